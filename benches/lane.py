@@ -1,0 +1,607 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# lane.py                  both-way PRBS7 lane run on transistors
+# ==============================================================================
+"""Lane bench: measure one end at the corner, set the codes, run the lane.
+
+Under signoff it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
+SIGNOFF_VDD. Standalone, --corner takes the header from build/corners and the
+blocks from spice/ (or from benches/behavioural with --behavioural).
+
+Code rule. The replica's gain and post codes of each end are those that
+minimise the largest residual at that end's own sampling instants over a
+PRBS7 stretch, found by superposition of four runs of one end at the same
+corner (echo alone, replica alone at gain 0 and 31 with post 0, replica alone
+at gain 0 with post 7), each tap taken as linear in its code. The slicers'
+trim and threshold codes sit at mid scale (16 and 32), because the lane
+carries no mismatch. The swing code is the nominal 5.
+"""
+
+import argparse
+import concurrent.futures
+import itertools
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from winbidi import measure, prbs  # noqa: E402
+
+# ==============================================================================
+# Lane timing
+# ==============================================================================
+
+UNIT_INTERVAL = 625e-12
+PERIOD = 2 * UNIT_INTERVAL
+EDGE = 50e-12
+START = 3e-9
+IDLE_BITS = 24
+PRBS_BITS = 150
+TAIL_BITS = 4
+GUARD_BITS = 3
+LAG_SPAN = 2
+
+SEED = {"a": 0x7F, "b": 0x2B}
+NEIGHBOUR_SEEDS = (0x11, 0x3C, 0x55, 0x6A)
+OTHER_LANES = 15
+LANE_CURRENT = 7.1e-3
+SWING_CODE = 5
+TRIM_CODE = 16
+THRESHOLD_CODE = 32
+
+# package and die supply of each end
+PACKAGE_R = 0.05
+PACKAGE_L = 0.5e-9
+DIE_C = 500e-12
+DIE_ESR = 0.5
+
+BLOCKS = ("pad_esd", "bias", "tx_driver", "replica_driver", "rx_frontend", "slicer",
+          "clock_buffer")
+
+# one-end runs for the replica codes
+PATTERN_BITS = 16
+FIT_BITS = 48
+CHARACTER_RUNS = {
+    "echo":    dict(en_tx=1, en_rep=0, gain=0, post=0),
+    "gain0":   dict(en_tx=0, en_rep=1, gain=0, post=0),
+    "gain31":  dict(en_tx=0, en_rep=1, gain=31, post=0),
+    "post7":   dict(en_tx=0, en_rep=1, gain=0, post=7),
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ==============================================================================
+# Set-up
+# ==============================================================================
+
+def setup(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--corner", help="standalone run at this corner")
+    parser.add_argument("--behavioural", action="store_true",
+                        help="standalone run on the behavioural stand-ins")
+    parser.add_argument("--dir", help="run folder of a standalone run")
+    args = parser.parse_args(argv)
+
+    if args.corner is None:
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                     "SIGNOFF_VDD") if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"not run by signoff and no --corner given ({', '.join(missing)} "
+                             "unset)")
+        return dict(header=pathlib.Path(os.environ["SIGNOFF_HEADER"]),
+                    cells=[pathlib.Path(os.environ["SIGNOFF_NETLIST"])],
+                    folder=pathlib.Path(os.environ["SIGNOFF_DIR"]),
+                    vdd=float(os.environ["SIGNOFF_VDD"]),
+                    corner=os.environ.get("SIGNOFF_CORNER", "unknown"))
+
+    sys.path.insert(0, str(ROOT / "tools"))
+    import corners
+    corner = corners.corners(ROOT / corners.LIMITS)[args.corner]
+    header = ROOT / "build/corners" / f"{args.corner}.spice"
+    header.parent.mkdir(parents=True, exist_ok=True)
+    header.write_text(corners.header(corner))
+    source = ROOT / ("benches/behavioural" if args.behavioural else "spice")
+    cells = [source / f"{block}.spice" for block in BLOCKS]
+    kind = "behavioural" if args.behavioural else "lane"
+    folder = pathlib.Path(args.dir or ROOT / "build" / kind / args.corner)
+    return dict(header=header, cells=cells, folder=folder, vdd=float(corner["vdd"]),
+                corner=args.corner)
+
+
+# ==============================================================================
+# Source text
+# ==============================================================================
+
+def pwl(times, values):
+    points = " ".join(f"{time:.6e} {value:.6g}" for time, value in zip(times, values))
+    return f"pwl({points})"
+
+
+def bit_wave(bits, first, spacing, high, low=0.0, edge=EDGE, before=0.0):
+    """PWL of a bit stream whose bit k starts at first + k*spacing."""
+    times, values = [0.0], [low if not bits[0] else high]
+    level = values[0]
+    for index, bit in enumerate(bits):
+        target = high if bit else low
+        if target != level:
+            start = first + index * spacing - before
+            times += [start, start + edge]
+            values += [level, target]
+            level = target
+    return pwl(times, values)
+
+
+def clock_source(name, node, vdd, rise_at, invert=False):
+    """Half-rate clock whose 50% rising crossings fall at rise_at + n*PERIOD."""
+    delay = (rise_at - EDGE / 2) % PERIOD
+    low, high = (vdd, 0.0) if invert else (0.0, vdd)
+    return (f"v{name} {name}_src 0 pulse({low} {high} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
+            f"{UNIT_INTERVAL - EDGE:.6e} {PERIOD:.6e})\n"
+            f"r{name} {name}_src {node} 50\n")
+
+
+def data_sources(end, bits, launch, vdd):
+    """d_even and d_odd of one end, each stable while its half is launched."""
+    even_wave = bit_wave(bits[0::2], launch - UNIT_INTERVAL / 2, PERIOD, vdd)
+    odd_wave = bit_wave(bits[1::2], launch + UNIT_INTERVAL / 2, PERIOD, vdd)
+    return (f"vd_even_{end} d_even_{end}_src 0 {even_wave}\n"
+            f"rd_even_{end} d_even_{end}_src d_even_{end} 100\n"
+            f"vd_odd_{end} d_odd_{end}_src 0 {odd_wave}\n"
+            f"rd_odd_{end} d_odd_{end}_src d_odd_{end} 100\n")
+
+
+def code_pins(end, prefix, code, width, rail_high, rail_low):
+    return "".join(f"r{prefix}{bit}_{end} {prefix}{bit}_{end} "
+                   f"{rail_high if code >> bit & 1 else rail_low} 1k\n" for bit in range(width))
+
+
+def end_instance(end, supply, enable_tx, enable_rep, gain, post, vdd):
+    """One lane_end with its bench codes, enables and iref."""
+    post_code = post & 0xF
+    pins = " ".join(
+        [f"{supply} 0 iref_{end} pad_{end} clk_tx_{end} clk_txb_{end} d_even_{end} "
+         f"d_odd_{end} clk_fwd_{end} en_tx_{end} en_rep_{end}"]
+        + [f"seg{bit}_{end}" for bit in range(3)]
+        + [f"gain{bit}_{end}" for bit in range(5)]
+        + [f"post{bit}_{end}" for bit in range(4)]
+        + [f"trim_e{bit}_{end}" for bit in range(5)] + [f"thr_e{bit}_{end}" for bit in range(6)]
+        + [f"trim_o{bit}_{end}" for bit in range(5)] + [f"thr_o{bit}_{end}" for bit in range(6)]
+        + [f"q_even_{end} q_odd_{end}"])
+    text = f"x{end} {pins} lane_end\n"
+    text += f"iiref_{end} 0 iref_{end} 50u\nrrref_{end} iref_{end} 0 1meg\n"
+    for name, wave in (("en_tx", enable_tx), ("en_rep", enable_rep)):
+        text += f"v{name}_{end} {name}_{end}_src 0 {wave}\n"
+        text += f"r{name}_{end} {name}_{end}_src {name}_{end} 1k\n"
+    text += code_pins(end, "seg", SWING_CODE, 3, supply, 0)
+    text += code_pins(end, "gain", gain, 5, supply, 0)
+    text += code_pins(end, "post", post_code, 4, supply, 0)
+    for half in ("e", "o"):
+        text += code_pins(end, f"trim_{half}", TRIM_CODE, 5, supply, 0)
+        text += code_pins(end, f"thr_{half}", THRESHOLD_CODE, 6, supply, 0)
+    text += f"cq_even_{end} q_even_{end} 0 5f\ncq_odd_{end} q_odd_{end} 0 5f\n"
+    return text
+
+
+def neighbour_sources(side, phase, vdd_level, length):
+    """Both neighbour traces at one side, each a 50 ohm driver of its own."""
+    text = ""
+    for index, node in enumerate((f"nb1_{side}", f"nb2_{side}")):
+        seed = NEIGHBOUR_SEEDS[2 * index + (side == "b")]
+        bits = prbs.prbs7(length, seed)
+        first = phase + (index + 1) * UNIT_INTERVAL / 3
+        wave = bit_wave(bits, first, UNIT_INTERVAL, vdd_level + 0.05, vdd_level - 0.05)
+        text += (f"v{node} {node}_src 0 {wave}\n"
+                 f"r{node} {node}_src {node} 50\n"
+                 f"c{node} {node} 0 200f\n")
+    return text
+
+
+def deck(title, setup_, body, stop, vectors, data):
+    includes = "".join(f".include {path}\n" for path in [setup_["header"], *setup_["cells"],
+                                                           ROOT / "spice/lane_end.spice",
+                                                           ROOT / "benches/channel_25mm.spice"])
+    saves = " ".join(vectors)
+    return (f"* {title}\n{includes}\n{body}\n"
+            ".control\n"
+            "set num_threads=1\n"
+            "set wr_singlescale\n"
+            "set wr_vecnames\n"
+            "set numdgt=15\n"
+            f"save {saves}\n"
+            f"tran 1p {stop:.6e} 0 5p\n"
+            f"wrdata {data} {saves}\n"
+            ".endc\n.end\n")
+
+
+def run(folder, name, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                            stdout=log.open("w"), stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    fatal = [line for line in output.splitlines()
+             if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
+             or "timestep too small" in line.lower()]
+    if result.returncode != 0 or fatal:
+        raise BenchError(f"ngspice failed on {path} (exit {result.returncode}): "
+                         f"{fatal[:3] or output.splitlines()[-3:]}")
+    return folder / "wave.dat"
+
+
+def vector(name):
+    return f"v({name})"
+
+
+# ==============================================================================
+# One end: delays and replica codes
+# ==============================================================================
+
+def character_deck(setup_, settings, bits, launch, forward):
+    vdd = setup_["vdd"]
+    stop = launch + len(bits) * UNIT_INTERVAL + 2 * UNIT_INTERVAL
+    on = pwl([0, START - 0.2e-9, START], [0, 0, vdd])
+    off = pwl([0], [0])
+    body = f"vsupply vdd 0 {vdd}\n"
+    body += end_instance("a", "vdd", on if settings["en_tx"] else off,
+                         on if settings["en_rep"] else off, settings["gain"], settings["post"],
+                         vdd)
+    body += end_instance("b", "vdd", off, off, 0, 0, vdd)
+    body += clock_source("clk_tx_a", "clk_tx_a", vdd, launch)
+    body += clock_source("clk_txb_a", "clk_txb_a", vdd, launch, invert=True)
+    body += clock_source("clk_tx_b", "clk_tx_b", vdd, launch)
+    body += clock_source("clk_txb_b", "clk_txb_b", vdd, launch, invert=True)
+    body += clock_source("clk_fwd_a", "clk_fwd_a", vdd, forward)
+    body += clock_source("clk_fwd_b", "clk_fwd_b", vdd, forward)
+    body += data_sources("a", bits, launch, vdd)
+    body += data_sources("b", np.zeros_like(bits), launch, vdd)
+    body += "xchannel pad_a nb1_a nb2_a pad_b nb1_b nb2_b channel_25mm\n"
+    for node in ("nb1_a", "nb2_a", "nb1_b", "nb2_b"):
+        body += f"r{node} {node} 0 50\nc{node} {node} 0 200f\n"
+    vectors = [vector(name) for name in ("pad_a", "pad_b", "xa.sum", "xa.ref", "clk_fwd_a",
+                                          "xa.clk")]
+    return deck("winbidi one-end characterisation", setup_, body, stop, vectors,
+                "wave.dat"), vectors
+
+
+def characterise(setup_):
+    """Delays of one end and the four superposition runs."""
+    pattern = np.tile([1, 1, 1, 1, 0, 0, 0, 0], PATTERN_BITS // 8)
+    bits = np.concatenate((pattern, prbs.prbs7(FIT_BITS, SEED["a"]))).astype(np.uint8)
+    launch = START + PERIOD
+    forward = launch + 0.3 * UNIT_INTERVAL
+    folder = setup_["folder"] / "character"
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(CHARACTER_RUNS)) as pool:
+        jobs = {}
+        for name, settings in CHARACTER_RUNS.items():
+            text, vectors = character_deck(setup_, settings, bits, launch, forward)
+            jobs[name] = (pool.submit(run, folder / name, name, text), vectors)
+        waves = {name: measure.read_waveforms(job.result(), vectors, min_rows=1000)
+                 for name, (job, vectors) in jobs.items()}
+
+    echo = waves["echo"]
+    time = echo["time"]
+    transitions = launch + UNIT_INTERVAL * np.flatnonzero(np.diff(pattern) != 0) + UNIT_INTERVAL
+    near = edge_delay(time, echo["v(pad_a)"], transitions, idle_level(echo, "v(pad_a)"))
+    far = edge_delay(time, echo["v(pad_b)"], transitions, idle_level(echo, "v(pad_b)"))
+    vdd = setup_["vdd"]
+    clock_in = measure.crossings(time, echo["v(clk_fwd_a)"], vdd / 2, "rise")
+    clock_out = measure.crossings(time, echo["v(xa.clk)"], vdd / 2, "rise")
+    buffer_delay = pair_delay(clock_in, clock_out)
+    return dict(waves=waves, bits=bits, launch=launch, driver_delay=near, wire_delay=far,
+                buffer_delay=buffer_delay)
+
+
+def idle_level(wave, name):
+    inside = (wave["time"] > START - 1e-9) & (wave["time"] < START - 0.3e-9)
+    if not inside.any():
+        raise BenchError(f"no idle samples of {name}")
+    return float(np.mean(wave[name][inside]))
+
+
+def edge_delay(time, value, transitions, level):
+    """Median delay from each launched transition to the next crossing of level."""
+    found = np.sort(np.concatenate([measure.crossings(time, value, level, "rise"),
+                                    measure.crossings(time, value, level, "fall")]))
+    delays = []
+    for launch in transitions:
+        later = found[(found > launch) & (found < launch + 3 * UNIT_INTERVAL)]
+        if later.size == 0:
+            raise BenchError(f"no crossing within 3 UI of the transition at {launch:.4e} s")
+        delays.append(later[0] - launch)
+    return float(np.median(delays))
+
+
+def pair_delay(inputs, outputs):
+    delays = [outputs[outputs > edge][0] - edge for edge in inputs if np.any(outputs > edge)]
+    if not delays:
+        raise BenchError("clock buffer output never follows its input")
+    return float(np.median(delays))
+
+
+def fit_codes(character, instants_after_launch):
+    """Gain and post codes with the smallest peak residual at the given instants."""
+    waves = character["waves"]
+    launch = character["launch"]
+    first = launch + (PATTERN_BITS + GUARD_BITS) * UNIT_INTERVAL
+    last = launch + (len(character["bits"]) - 1) * UNIT_INTERVAL
+    instants = launch + instants_after_launch
+    instants = instants[(instants > first) & (instants < last)]
+
+    def part(name):
+        wave = waves[name]
+        difference = wave["v(xa.sum)"] - wave["v(xa.ref)"]
+        baseline = np.mean(difference[(wave["time"] > START - 1e-9) &
+                                      (wave["time"] < START - 0.3e-9)])
+        return measure.sample(wave["time"], difference, instants) - baseline
+
+    echo, gain0, gain31, post7 = (part(name) for name in CHARACTER_RUNS)
+    best = None
+    for gain, post in itertools.product(range(32), range(-8, 8)):
+        residual = echo + gain0 + gain / 31 * (gain31 - gain0) + post / 7 * (post7 - gain0)
+        peak = float(np.max(np.abs(residual)))
+        if best is None or peak < best[2]:
+            best = (gain, post, peak)
+    return best
+
+
+# ==============================================================================
+# Whole lane
+# ==============================================================================
+
+def lane_plan(character):
+    """Launch instants of both ends and the forwarded-clock phases."""
+    driver, wire = character["driver_delay"], character["wire_delay"]
+    launch_a = START + PERIOD
+    # End B is placed so that A's own transitions land on A's sampling instants.
+    offset = (driver - wire - UNIT_INTERVAL / 2) % PERIOD
+    launch_b = launch_a + offset
+    return dict(launch={"a": launch_a, "b": launch_b},
+                forward={"a": launch_b + wire + UNIT_INTERVAL / 2,
+                         "b": launch_a + wire + UNIT_INTERVAL / 2},
+                buffer_delay=character["buffer_delay"])
+
+
+def windows(launch):
+    """Enable windows of one end: idle start, own echo window, far window, PRBS."""
+    echo_a = (launch["a"], launch["a"] + IDLE_BITS * UNIT_INTERVAL)
+    echo_b = (echo_a[1], echo_a[1] + IDLE_BITS * UNIT_INTERVAL)
+    both = (echo_b[1], echo_b[1] + PRBS_BITS * UNIT_INTERVAL)
+    return dict(echo_a=echo_a, echo_b=echo_b, both=both,
+                stop=both[1] + TAIL_BITS * UNIT_INTERVAL)
+
+
+def enable_wave(spans, vdd):
+    merged = []
+    for start, stop in sorted(spans):
+        if merged and start <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(stop, merged[-1][1]))
+        else:
+            merged.append((start, stop))
+    times, values = [0.0], [0.0]
+    for start, stop in merged:
+        times += [start - 0.2e-9, start - 0.1e-9, stop - 0.1e-9, stop]
+        values += [0.0, vdd, vdd, 0.0]
+    return pwl(times, values)
+
+
+def supply_network(end, vdd, length):
+    text = (f"vsupply_{end} supply_{end} 0 {vdd}\n"
+            f"rpkg_{end} supply_{end} pkg_{end} {PACKAGE_R}\n"
+            f"lpkg_{end} pkg_{end} vdd_{end} {PACKAGE_L:.3e}\n"
+            f"rdie_{end} vdd_{end} die_{end} {DIE_ESR}\n"
+            f"cdie_{end} die_{end} 0 {DIE_C:.3e}\n"
+            f"vmeas_{end} vdd_{end} vdd_lane_{end} 0\n")
+    rng = np.random.default_rng(2024 + (end == "b"))
+    for lane in range(1, OTHER_LANES + 1):
+        # each other lane draws its mean current with a data-dependent step
+        steps = rng.integers(0, 2, size=length)
+        times = [0.0]
+        values = [LANE_CURRENT]
+        for index, step in enumerate(steps):
+            at = START + (index + 0.5 * rng.random()) * UNIT_INTERVAL
+            times += [at, at + EDGE]
+            values += [values[-1], LANE_CURRENT + (0.5e-3 if step else -0.5e-3)]
+        text += f"ilane{lane}_{end} vdd_{end} 0 {pwl(times, values)}\n"
+    return text
+
+
+def lane_deck(setup_, plan, codes):
+    vdd = setup_["vdd"]
+    launch, forward = plan["launch"], plan["forward"]
+    window = windows(launch)
+    length = int(round(window["stop"] / UNIT_INTERVAL)) + 8
+    bits = {end: prbs.prbs7(length, SEED[end]) for end in ("a", "b")}
+
+    body = ""
+    for end in ("a", "b"):
+        other = "b" if end == "a" else "a"
+        own_echo = window[f"echo_{end}"]
+        enable = enable_wave([own_echo, window["both"]], vdd)
+        gain, post = codes[end]
+        body += supply_network(end, vdd, length)
+        body += end_instance(end, f"vdd_lane_{end}", enable, enable, gain, post, vdd)
+        body += clock_source(f"clk_tx_{end}", f"clk_tx_{end}", vdd, launch[end])
+        body += clock_source(f"clk_txb_{end}", f"clk_txb_{end}", vdd, launch[end], invert=True)
+        body += clock_source(f"clk_fwd_{end}", f"clk_fwd_{end}", vdd, forward[end])
+        body += data_sources(end, bits[end], launch[end], vdd)
+        body += neighbour_sources(end, launch[other], 0.8, length)
+    body += "xchannel pad_a nb1_a nb2_a pad_b nb1_b nb2_b channel_25mm\n"
+
+    names = ["pad_a", "pad_b", "nb1_a", "nb2_a", "nb1_b", "nb2_b"]
+    for end in ("a", "b"):
+        names += [f"x{end}.sum", f"x{end}.ref", f"x{end}.clk", f"x{end}.clkb",
+                  f"q_even_{end}", f"q_odd_{end}", f"vdd_lane_{end}"]
+    vectors = [vector(name) for name in names] + ["i(vmeas_a)", "i(vmeas_b)"]
+    vectors += [f"@ilane{lane}_{end}[current]" for end in ("a", "b")
+                for lane in range(1, OTHER_LANES + 1)]
+    return deck("winbidi lane, both ends on transistors", setup_, body, window["stop"],
+                vectors, "wave.dat"), vectors, bits, window
+
+
+# ==============================================================================
+# Lane figures
+# ==============================================================================
+
+def sampling_instants(wave, end, vdd):
+    even = measure.crossings(wave["time"], wave[f"v(x{end}.clk)"], vdd / 2, "rise")
+    odd = measure.crossings(wave["time"], wave[f"v(x{end}.clkb)"], vdd / 2, "rise")
+    return even, odd
+
+
+def received(wave, end, vdd, instants):
+    """Decisions of both slicers, each read one UI after its clock edge."""
+    even, odd = instants
+    time = wave["time"]
+    read_even = measure.decide(measure.sample(time, wave[f"v(q_even_{end})"],
+                                              even[even + UNIT_INTERVAL < time[-1]]
+                                              + UNIT_INTERVAL), vdd / 2)
+    read_odd = measure.decide(measure.sample(time, wave[f"v(q_odd_{end})"],
+                                             odd[odd + UNIT_INTERVAL < time[-1]]
+                                             + UNIT_INTERVAL), vdd / 2)
+    order = np.argsort(np.concatenate((even[even + UNIT_INTERVAL < time[-1]],
+                                       odd[odd + UNIT_INTERVAL < time[-1]])))
+    when = np.concatenate((even[even + UNIT_INTERVAL < time[-1]],
+                           odd[odd + UNIT_INTERVAL < time[-1]]))[order]
+    return when, np.concatenate((read_even, read_odd))[order]
+
+
+def lane_figures(wave, setup_, plan, bits, window):
+    vdd = setup_["vdd"]
+    time = wave["time"]
+    figures = {}
+    eyes, residuals, compared, errors = {}, {}, {}, {}
+    samples = {}
+
+    for end in ("a", "b"):
+        far = "b" if end == "a" else "a"
+        instants = sampling_instants(wave, end, vdd)
+        when, decisions = received(wave, end, vdd, instants)
+        difference = wave[f"v(x{end}.sum)"] - wave[f"v(x{end}.ref)"]
+
+        # far bit index of each sampling instant
+        index = np.round((when - plan["forward"][end] - plan["buffer_delay"])
+                         / UNIT_INTERVAL).astype(int)
+
+        # PRBS window, clear of both enable edges
+        first_bit = int(np.ceil((window["both"][0] - plan["launch"][far]) / UNIT_INTERVAL)) \
+            + GUARD_BITS
+        last_bit = int(np.floor((window["both"][1] - plan["launch"][far]) / UNIT_INTERVAL)) - 1
+        chosen = (index >= first_bit - LAG_SPAN) & (index <= last_bit)
+        if np.count_nonzero(chosen) < 127 + 2 * LAG_SPAN:
+            raise BenchError(f"end {end}: only {np.count_nonzero(chosen)} decisions in the "
+                             "PRBS window")
+        sent = bits[far][first_bit:last_bit + 1]
+        count, wrong, lag = measure.compare(sent, decisions[chosen], 2 * LAG_SPAN)
+        compared[end], errors[end] = count, wrong
+        figures[f"lag_{end}"] = lag - LAG_SPAN
+
+        # eye and swing at the slicer input
+        in_window = (index >= first_bit) & (index <= last_bit)
+        values = measure.sample(time, difference, when[in_window])
+        truth = bits[far][index[in_window]]
+        eyes[end] = measure.eye_height(values, truth)
+        swing = measure.received_swing(values, truth)
+        samples[end] = dict(values=values, bits=truth, instants=when[in_window])
+
+        # residual echo in the end's own window, far end idle
+        echo_start, echo_stop = window[f"echo_{end}"]
+        own = (when > echo_start + GUARD_BITS * UNIT_INTERVAL) & \
+              (when < echo_stop - UNIT_INTERVAL)
+        idle = (when > START - 1.5e-9) & (when < window["echo_a"][0] - 0.2e-9)
+        if not idle.any() or not own.any():
+            raise BenchError(f"end {end}: no samples in the idle or echo window")
+        baseline = float(np.mean(measure.sample(time, difference, when[idle])))
+        residuals[end] = measure.residual_echo_pct(
+            measure.sample(time, difference, when[own]), baseline, swing)
+        figures[f"swing_{end}_mv"] = 1e3 * swing
+
+    figures["bit_errors"] = errors["a"] + errors["b"]
+    figures["bits_each_way"] = min(compared.values())
+    figures["bits_a_to_b"] = compared["b"]
+    figures["bits_b_to_a"] = compared["a"]
+    figures["errors_a_to_b"] = errors["b"]
+    figures["errors_b_to_a"] = errors["a"]
+    figures["eye_height_mv"] = 1e3 * measure.worst(eyes, "min")[1]
+    figures["residual_echo_pct"] = measure.worst(residuals, "max")[1]
+
+    # rate from the simulated transmit clock
+    rises = measure.crossings(time, wave["v(xa.clk)"], vdd / 2, "rise")
+    figures["rate_gbps"] = 2 / np.median(np.diff(rises)) / 1e9
+
+    # neighbours and other lanes that were active
+    figures["aggressors"] = sum(
+        1 for trace in ("nb1", "nb2")
+        if all(np.ptp(wave[f"v({trace}_{end})"][time > START]) > 0.02 for end in ("a", "b")))
+    active = {end: sum(1 for lane in range(1, OTHER_LANES + 1)
+                       if np.mean(wave[f"@ilane{lane}_{end}[current]"][time > START]) > 1e-3)
+              for end in ("a", "b")}
+    figures["supply_lanes"] = 1 + min(active.values())
+
+    currents = [wave["i(vmeas_a)"], wave["i(vmeas_b)"]]
+    voltages = [wave["v(vdd_lane_a)"], wave["v(vdd_lane_b)"]]
+    figures["energy_pj_per_bit"] = measure.energy_pj_per_bit(
+        time, currents, voltages, window["both"][0], window["both"][1], 2 / UNIT_INTERVAL)
+    return figures, samples
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+def main(argv=None):
+    setup_ = setup(argv)
+    setup_["folder"].mkdir(parents=True, exist_ok=True)
+    print(f"corner = {setup_['corner']}", file=sys.stderr)
+
+    character = characterise(setup_)
+    plan = lane_plan(character)
+    codes = {}
+    for end in ("a", "b"):
+        offset = (plan["forward"][end] - plan["launch"][end] + plan["buffer_delay"]) \
+            % UNIT_INTERVAL
+        after_launch = offset + np.arange(len(character["bits"])) * UNIT_INTERVAL
+        gain, post, peak = fit_codes(character, after_launch)
+        codes[end] = (gain, post)
+        print(f"replica codes of end {end}: gain {gain}, post {post}, predicted peak "
+              f"residual {1e3 * peak:.2f} mV", file=sys.stderr)
+
+    text, vectors, bits, window = lane_deck(setup_, plan, codes)
+    data = run(setup_["folder"] / "lane", "lane", text)
+    wave = measure.read_waveforms(data, vectors, min_rows=10000)
+    figures, samples = lane_figures(wave, setup_, plan, bits, window)
+
+    figures["driver_delay_ps"] = 1e12 * character["driver_delay"]
+    figures["wire_delay_ps"] = 1e12 * character["wire_delay"]
+    figures["clock_buffer_delay_ps"] = 1e12 * character["buffer_delay"]
+    for end in ("a", "b"):
+        figures[f"gain_code_{end}"] = codes[end][0]
+        figures[f"post_code_{end}"] = codes[end][1]
+    np.savez(setup_["folder"] / "eye.npz", time=wave["time"],
+             **{f"difference_{end}": wave[f"v(x{end}.sum)"] - wave[f"v(x{end}.ref)"]
+                for end in ("a", "b")},
+             **{f"{key}_{end}": value for end, sample in samples.items()
+                for key, value in sample.items()},
+             corner=setup_["corner"], unit_interval=UNIT_INTERVAL)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.WaveformError, ValueError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        sys.exit(1)

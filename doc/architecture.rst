@@ -1,0 +1,149 @@
+.. ==============================================================================
+.. architecture.rst         winbidi lane plan and block interfaces
+.. ==============================================================================
+
+=======================
+winbidi lane plan
+=======================
+
+1. Design
+=========
+
+winbidi carries 1.6 Gb/s NRZ in each direction at once on one single-ended
+wire between two SKY130 dies at 1.8 V (1.71 to 1.89 V, -40 to 105 °C). Each
+end drives the wire with a push-pull current-mode driver and terminates it
+with a regulated-cascode (RGC) receiver whose input resistance is 50 ohm. A
+replica driver removes the local transmit current (the echo) at the
+receiver's summing node, so that the two half-rate StrongARM slicers see the
+far end's data. Each direction forwards an 800 MHz half-rate clock on its own
+wire. The logic works on 16-bit words at 100 MHz.
+
+This document is the project's working plan. It follows the plan of the
+winbidi lane architecture, with the changes of section 6, and fixes the
+electrical conventions between blocks so that each block can be designed and
+tested on its own.
+
+2. Signalling and timing
+========================
+
+The unit interval (UI) is 625 ps and the half-rate clock period is 1250 ps.
+A driver sources +I_tx into its pad for a one and sinks I_tx for a zero, with
+I_tx = 1.0 mA at the nominal swing code. About half of that current enters
+the local receiver as echo and half is launched. The far receiver sees about
+0.75 mA peak to peak.
+
+Each end launches its even bit while its local clock (clk_tx) is high and its
+odd bit while clk_tx is low. The forwarded clock leaves 0.5 UI after the data,
+so that its rising edge arrives in the middle of an even bit. The even slicer
+evaluates on the rising edge of clk, the odd slicer on the rising edge of
+clkb. The lane testbench places end B's launch so that end A's own
+transitions fall on end A's sampling instants.
+
+3. Block interfaces
+===================
+
+The table below gives each leaf block's ports in order. Bus bits are separate
+ports, least significant first.
+
+=================  =============================================================================
+Block              Ports
+=================  =============================================================================
+pad_esd            pad vdd vss
+bias               vdd vss iref ib_tx ib_rep ib_gm ib_rx ib_slc ib_clk
+tx_driver          vdd vss ib en clk clkb d_even d_odd seg0 seg1 seg2 pad txd txdb txd_late
+replica_driver     vdd vss ib ib_gm en seg0 seg1 seg2 txd txdb txd_late gain0 gain1 gain2 gain3
+                   gain4 post0 post1 post2 post3 sum
+rx_frontend        vdd vss ib pad sum ref
+slicer             vdd vss ib clk inp ref trim0 trim1 trim2 trim3 trim4 thr0 thr1 thr2 thr3 thr4
+                   thr5 q
+clock_buffer       vdd vss ib clkin clk clkb
+=================  =============================================================================
+
+The conventions that every block keeps are listed below.
+
+- Supplies are vdd (1.71 to 1.89 V) and vss (0 V). Every block runs from the
+  same vdd as its end.
+- Every ib pin takes a current that the bias block sources into it, nominally
+  50 uA at the typical corner. ib_slc carries 100 uA, because the two slicers
+  of an end share it and each takes 50 uA. The receiving block holds the pin with a
+  diode-connected NFET to vss and mirrors from it. ib_tx, ib_rep, ib_slc and
+  ib_clk are mirrors of iref. ib_rx and ib_gm come from the constant-gm core.
+- iref is 50 uA from a bench source with 1 Mohm in parallel, flowing into
+  the bias block, which holds it with a diode-connected NFET.
+- Digital inputs (en, codes, data, clocks) are CMOS levels at vdd and vss.
+  The codes and enables are static.
+- en low opens both switches of every segment of the driver and of the
+  replica, with at most 5 uA left at pad and at sum.
+- The swing code seg (0 to 7) enables seg+1 segments of 167 uA. The nominal
+  code is 5 (six segments, 1.0 mA).
+- d_even is stable while clk is high and changes in the middle of the low
+  half. d_odd is stable while clk is low and changes in the middle of the
+  high half. The bench's sources stand in for the transmit gearbox.
+- txd is the muxed bit as driven, txdb its complement, and txd_late the
+  previous bit, all CMOS and aligned to the driver's switching.
+- A one on the wire (current into the pad) raises sum above ref at the far
+  end, and the slicer then returns q = 1.
+- The replica's main tap is gain/31 of the way from 0.40 to 0.85 of the
+  local I_tx, with the sign that cancels the echo of txd. The post tap is a
+  two's-complement code (post3 is the sign) of code x 0.15/8 of I_tx on
+  txd_late, where a positive code cancels more of the previous bit's echo.
+  Both taps scale with the number of enabled segments.
+- sum and ref rest between 0.9 and 1.45 V. ref is a matched dummy branch at
+  the DC level of sum.
+- The slicer's trim code 16 and threshold code 32 are zero. A higher trim or
+  threshold code raises the input level at which q turns to one. The trim
+  step is about 2.9 mV (at least +/-45 mV nominal reach). The threshold step
+  is nominally 3.5 mV, at most 5 mV, with at least +/-90 mV of reach.
+- q is a CMOS level held by an SR latch from shortly after the rising edge
+  of clk until the next one.
+- clk follows clkin and clkb is its complement. The buffer's delay matches
+  the receiver's pad-to-sum delay at the typical corner.
+
+4. One end and the lane
+=======================
+
+spice/lane_end.spice wires the leaf blocks of one end, with two slicer
+instances. It brings out the driver's and the replica's enables apart (en_tx
+and en_rep), so that the echo and the replica can be measured alone. The
+register block drives both from one bit in normal operation. Each net between blocks carries an estimated wire load (a
+capacitor named cw_*, 0.2 fF per um of estimated length). The lane testbench
+holds two ends, the coupled channel with two driven neighbour traces, each
+end's supply through package inductance shared with the currents of 15 other
+lanes, and bench sources with real edges and source impedance for the
+clocks, data and iref.
+
+5. Budgets at the typical corner
+================================
+
+The current budgets of one end are listed below.
+
+================  ==========
+Block             Current
+================  ==========
+bias              0.3 mA
+tx_driver         1.3 mA
+replica_driver    1.5 mA
+rx_frontend       2.5 mA
+slicer (each)     0.2 mA
+clock_buffer      1.0 mA
+================  ==========
+
+6. Changes to the architecture plan
+===================================
+
+Two faults of the plan were found in a second reading and are fixed here.
+
+The replica's taps must track the driver's current, which is a mirror of the
+fixed iref, while the replica's dummy input stage must track the receiver,
+which runs on the constant-gm current. One ib pin can't serve both, and a tap
+biased from the constant-gm current drifts by about 17% of I_tx between 27
+and 60 °C. replica_driver therefore has two bias pins. ib is a mirror of
+iref matched to ib_tx and feeds the taps. ib_gm is a constant-gm current and
+feeds the dummy input stage. The bias block gains the output ib_gm, and
+ib_rep becomes a mirror of iref.
+
+The replica's taps did not follow the driver's swing code, so at two
+segments the lowest main tap overcancelled the echo by more than the far
+end's signal. replica_driver therefore takes seg0 to seg2, and both taps are
+built from seg+1 unit cells, so that the tap range is a fixed share of I_tx
+at every swing code.

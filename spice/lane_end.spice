@@ -1,0 +1,46 @@
+* ==============================================================================
+* lane_end.spice           one end of the lane: analog blocks wired
+* ==============================================================================
+
+.subckt lane_end vdd vss iref pad clk_tx clk_txb d_even d_odd clk_fwd en_tx en_rep
++ seg0 seg1 seg2 gain0 gain1 gain2 gain3 gain4 post0 post1 post2 post3
++ trim_e0 trim_e1 trim_e2 trim_e3 trim_e4 thr_e0 thr_e1 thr_e2 thr_e3 thr_e4 thr_e5
++ trim_o0 trim_o1 trim_o2 trim_o3 trim_o4 thr_o0 thr_o1 thr_o2 thr_o3 thr_o4 thr_o5
++ q_even q_odd
+
+* bias
+xbias vdd vss iref ib_tx ib_rep ib_gm ib_rx ib_slc ib_clk bias
+
+* transmit
+xtx vdd vss ib_tx en_tx clk_tx clk_txb d_even d_odd seg0 seg1 seg2 pad txd txdb txd_late tx_driver
+xpad pad vdd vss pad_esd
+
+* echo replica
+xrep vdd vss ib_rep ib_gm en_rep seg0 seg1 seg2 txd txdb txd_late
++ gain0 gain1 gain2 gain3 gain4 post0 post1 post2 post3 sum replica_driver
+
+* receive
+xrx vdd vss ib_rx pad sum ref rx_frontend
+xclk vdd vss ib_clk clk_fwd clk clkb clock_buffer
+xslc_e vdd vss ib_slc clk sum ref trim_e0 trim_e1 trim_e2 trim_e3 trim_e4
++ thr_e0 thr_e1 thr_e2 thr_e3 thr_e4 thr_e5 q_even slicer
+xslc_o vdd vss ib_slc clkb sum ref trim_o0 trim_o1 trim_o2 trim_o3 trim_o4
++ thr_o0 thr_o1 thr_o2 thr_o3 thr_o4 thr_o5 q_odd slicer
+
+* estimated wire loads, 0.2 fF/um
+cw_pad      pad      vss 12f   $ 60 um pad to driver and receiver
+cw_sum      sum      vss 16f   $ 80 um receiver, replica, two slicers
+cw_ref      ref      vss 12f   $ 60 um receiver to two slicers
+cw_clk      clk      vss 10f   $ 50 um buffer to even slicer
+cw_clkb     clkb     vss 10f   $ 50 um buffer to odd slicer
+cw_txd      txd      vss 8f    $ 40 um driver to replica
+cw_txdb     txdb     vss 8f    $ 40 um driver to replica
+cw_txd_late txd_late vss 8f    $ 40 um driver to replica
+cw_ib_tx    ib_tx    vss 20f   $ 100 um bias to driver
+cw_ib_rep   ib_rep   vss 20f   $ 100 um bias to replica
+cw_ib_gm    ib_gm    vss 20f   $ 100 um bias to replica
+cw_ib_rx    ib_rx    vss 20f   $ 100 um bias to receiver
+cw_ib_slc   ib_slc   vss 24f   $ 120 um bias to both slicers
+cw_ib_clk   ib_clk   vss 20f   $ 100 um bias to clock buffer
+
+.ends lane_end
