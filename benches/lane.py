@@ -40,7 +40,7 @@ UNIT_INTERVAL = 625e-12
 PERIOD = 2 * UNIT_INTERVAL
 EDGE = 50e-12
 START = 3e-9
-IDLE_BITS = 24
+IDLE_BITS = 16
 PRBS_BITS = 150
 TAIL_BITS = 4
 GUARD_BITS = 3
@@ -64,8 +64,9 @@ BLOCKS = ("pad_esd", "bias", "tx_driver", "replica_driver", "rx_frontend", "slic
           "clock_buffer")
 
 # one-end runs for the replica codes
-PATTERN_BITS = 16
-FIT_BITS = 48
+PATTERN = (0, 0, 0, 0, 1, 1, 1, 1, 0, 0, 0, 0)
+PATTERN_BITS = len(PATTERN)
+FIT_BITS = 40
 CHARACTER_RUNS = {
     "echo":    dict(en_tx=1, en_rep=0, gain=0, post=0),
     "gain0":   dict(en_tx=0, en_rep=1, gain=0, post=0),
@@ -88,6 +89,8 @@ def setup(argv=None):
     parser.add_argument("--corner", help="standalone run at this corner")
     parser.add_argument("--behavioural", action="store_true",
                         help="standalone run on the behavioural stand-ins")
+    parser.add_argument("--transistors", default="",
+                        help="with --behavioural, blocks taken from spice/ (comma list)")
     parser.add_argument("--dir", help="run folder of a standalone run")
     args = parser.parse_args(argv)
 
@@ -97,7 +100,8 @@ def setup(argv=None):
         if missing:
             raise BenchError(f"not run by signoff and no --corner given ({', '.join(missing)} "
                              "unset)")
-        return dict(header=pathlib.Path(os.environ["SIGNOFF_HEADER"]),
+        return dict(source="transistor-level",
+                    header=pathlib.Path(os.environ["SIGNOFF_HEADER"]),
                     cells=[pathlib.Path(os.environ["SIGNOFF_NETLIST"])],
                     folder=pathlib.Path(os.environ["SIGNOFF_DIR"]),
                     vdd=float(os.environ["SIGNOFF_VDD"]),
@@ -109,11 +113,15 @@ def setup(argv=None):
     header = ROOT / "build/corners" / f"{args.corner}.spice"
     header.parent.mkdir(parents=True, exist_ok=True)
     header.write_text(corners.header(corner))
-    source = ROOT / ("benches/behavioural" if args.behavioural else "spice")
-    cells = [source / f"{block}.spice" for block in BLOCKS]
+    real = set(filter(None, args.transistors.split(",")))
+    if real - set(BLOCKS):
+        raise BenchError(f"unknown blocks {sorted(real - set(BLOCKS))}")
+    cells = [ROOT / ("spice" if block in real or not args.behavioural else "benches/behavioural")
+             / f"{block}.spice" for block in BLOCKS]
     kind = "behavioural" if args.behavioural else "lane"
     folder = pathlib.Path(args.dir or ROOT / "build" / kind / args.corner)
-    return dict(header=header, cells=cells, folder=folder, vdd=float(corner["vdd"]),
+    return dict(source="behavioural stand-in" if args.behavioural else "transistor-level",
+                header=header, cells=cells, folder=folder, vdd=float(corner["vdd"]),
                 corner=args.corner)
 
 
@@ -216,8 +224,9 @@ def deck(title, setup_, body, stop, vectors, data):
             "set wr_singlescale\n"
             "set wr_vecnames\n"
             "set numdgt=15\n"
+            "option method=gear\n"
             f"save {saves}\n"
-            f"tran 1p {stop:.6e} 0 5p\n"
+            f"tran 20p {stop:.6e}\n"
             f"wrdata {data} {saves}\n"
             ".endc\n.end\n")
 
@@ -259,12 +268,12 @@ def character_deck(setup_, settings, bits, launch, forward):
     body += end_instance("b", "vdd", off, off, 0, 0, vdd)
     body += clock_source("clk_tx_a", "clk_tx_a", vdd, launch)
     body += clock_source("clk_txb_a", "clk_txb_a", vdd, launch, invert=True)
-    body += clock_source("clk_tx_b", "clk_tx_b", vdd, launch)
-    body += clock_source("clk_txb_b", "clk_txb_b", vdd, launch, invert=True)
     body += clock_source("clk_fwd_a", "clk_fwd_a", vdd, forward)
-    body += clock_source("clk_fwd_b", "clk_fwd_b", vdd, forward)
     body += data_sources("a", bits, launch, vdd)
-    body += data_sources("b", np.zeros_like(bits), launch, vdd)
+
+    # far end idle and unclocked
+    for name in ("clk_tx_b", "clk_txb_b", "clk_fwd_b", "d_even_b", "d_odd_b"):
+        body += f"r{name} {name} 0 1k\n"
     body += "xchannel pad_a nb1_a nb2_a pad_b nb1_b nb2_b channel_25mm\n"
     for node in ("nb1_a", "nb2_a", "nb1_b", "nb2_b"):
         body += f"r{node} {node} 0 50\nc{node} {node} 0 200f\n"
@@ -276,7 +285,7 @@ def character_deck(setup_, settings, bits, launch, forward):
 
 def characterise(setup_):
     """Delays of one end and the four superposition runs."""
-    pattern = np.tile([1, 1, 1, 1, 0, 0, 0, 0], PATTERN_BITS // 8)
+    pattern = np.array(PATTERN)
     bits = np.concatenate((pattern, prbs.prbs7(FIT_BITS, SEED["a"]))).astype(np.uint8)
     launch = START + PERIOD
     forward = launch + 0.3 * UNIT_INTERVAL
@@ -593,7 +602,8 @@ def main(argv=None):
                 for end in ("a", "b")},
              **{f"{key}_{end}": value for end, sample in samples.items()
                 for key, value in sample.items()},
-             corner=setup_["corner"], unit_interval=UNIT_INTERVAL)
+             corner=setup_["corner"], unit_interval=UNIT_INTERVAL,
+             source=setup_["source"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -17,13 +17,13 @@ xpmr   ar   pr   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2   m=1 ad=6.96 as=6
 xpcr   pr   cr   ar  vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 m=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode, low Vdsat
 xrcr   pr   cr   vss sky130_fd_pr__res_high_po w=0.35 l=19 $ about 20 kohm with head, holds xpmr out of triode
 
-* mirror outputs, 4 units each
+* mirror outputs, 4 units each and 8 for the slicers
 xpmtx  atx  pr   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2   m=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 units of xpmr
 xpctx  ib_tx  cr atx vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 m=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 4 units of xpcr
 xpmrep arep pr   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2   m=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 units of xpmr
 xpcrep ib_rep cr arep vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 m=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 4 units of xpcr
-xpmslc aslc pr   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2   m=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 units of xpmr
-xpcslc ib_slc cr aslc vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 m=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 4 units of xpcr
+xpmslc aslc pr   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2   m=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 8 units, both slicers share it
+xpcslc ib_slc cr aslc vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 m=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 8 units of xpcr
 xpmclk aclk pr   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2   m=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 units of xpmr
 xpcclk ib_clk cr aclk vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 m=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 4 units of xpcr
 

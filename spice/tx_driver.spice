@@ -33,42 +33,43 @@ xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn
 .ends tx_driver_nand2
 
 * transmission gate, on while g is high
+* The PMOS is three times the NMOS so that a rising and a falling output pass
+* in about the same time.
 .subckt tx_driver_tgate a y g gb vdd vss w=1
 xn a g y vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
-xp a gb y vdd sky130_fd_pr__pfet_01v8 w={2*w} l=0.15 ad={0.58*w} as={0.58*w} pd={2*(2*w+0.29)} ps={2*(2*w+0.29)}
+xp a gb y vdd sky130_fd_pr__pfet_01v8 w={3*w} l=0.15 ad={0.87*w} as={0.87*w} pd={2*(3*w+0.29)} ps={2*(3*w+0.29)}
 .ends tx_driver_tgate
 
 * 2:1 mux, a while s is high
 .subckt tx_driver_mux a b y s sb vdd vss
-xta a y s sb vdd vss tx_driver_tgate w=1
-xtb b y sb s vdd vss tx_driver_tgate w=1
+xta a y s sb vdd vss tx_driver_tgate w=2 $ passes one NOR and one NAND load in about 30 ps
+xtb b y sb s vdd vss tx_driver_tgate w=2
 .ends tx_driver_mux
 
 * latch, transparent while g is high
-.subckt tx_driver_latch d q g gb vdd vss
-xtin d x g gb vdd vss tx_driver_tgate w=0.5
-xi1 x xb vdd vss vdd vss tx_driver_inv wp=1 wn=0.5
-xi2 xb q vdd vss vdd vss tx_driver_inv wp=1 wn=0.5
-xtfb q x gb g vdd vss tx_driver_tgate w=0.42
+.subckt tx_driver_latch d q qb g gb vdd vss
+xtin d x g gb vdd vss tx_driver_tgate w=0.5 $ half a UI to settle
+xi1 x xb vdd vss vdd vss tx_driver_inv wp=1 wn=0.5 $ drives only the feedback path
+xi2 xb q vdd vss vdd vss tx_driver_inv wp=4 wn=2 $ as strong as the data input buffers
+xi3 x qb vdd vss vdd vss tx_driver_inv wp=4 wn=2
+xtfb q x gb g vdd vss tx_driver_tgate w=0.42 $ weak keeper
 .ends tx_driver_latch
 
 * ==============================================================================
 * Output bank of k segments
 * ==============================================================================
 
-* The bank's enable gates its current-source mirrors and leaves its switches
-* toggling, so the switch-gate load and the driver delay do not change with
-* the swing code.
+* The bank's enable opens a switch in series with the source of each current
+* source and leaves the output switches toggling, so the switch-gate load and
+* the driver delay do not change with the swing code.
 .subckt tx_driver_bank vdd vss pad gp gn vbp vbn e k=1
-xie e eb vdd vss vdd vss tx_driver_inv wp=1 wn=0.5
-xtn vbn gbn e eb vdd vss tx_driver_tgate w=0.5
-xtp vbp gbp e eb vdd vss tx_driver_tgate w=0.5
-xoffn gbn eb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds a disabled bank off
-xoffp gbp e vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds a disabled bank off
-xsn nn gbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m={10*k} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 units of the ib diode, 167 uA a segment
-xwn pad gn nn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 m={k} ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch and cascode, gate at vcn
-xsp np gbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m={10*k} ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 units of the pmos diode
-xwp pad gp np vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 m={k} ad=3.48 as=3.48 pd=24.58 ps=24.58 $ switch and cascode, gate at vcp
+xie e eb vdd vss vdd vss tx_driver_inv wp=1 wn=0.5 $ static
+xen sn e vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m={k} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bank enable, 20 mV at 167 uA
+xsn nn vbn sn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m={10*k} ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 10 units of the ib diode, short to keep its channel charge small
+xwn pad gn nn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m={k} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch and cascode, gate at vcn
+xep sp eb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m={k} ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bank enable, 20 mV at 167 uA
+xsp np vbp sp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m={10*k} ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 10 units of the pmos diode
+xwp pad gp np vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m={k} ad=1.74 as=1.74 pd=12.58 ps=12.58 $ switch and cascode, gate at vcp
 .ends tx_driver_bank
 
 * ==============================================================================
@@ -78,63 +79,80 @@ xwp pad gp np vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 m={k} ad=3.48 as=3.48 pd=2
 .subckt tx_driver vdd vss ib en clk clkb d_even d_odd seg0 seg1 seg2 pad txd txdb txd_late
 
 * bias
-* Each reference diode sits under a replica of the segment switch at the same
-* current density, so the mirrors see the segments' drain voltages.
-xnib nr ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ib diode, 3 units
-xnibw ib vcn nr vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ switch replica, 3/10 of a segment
-xnrp nq ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 50 uA into the pmos diode
-xnrpw vbp vcn nq vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ same drain voltage as the ib diode
-xpd pr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pmos diode, 3 units
-xpdw vbp vcp pr vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ switch replica, 3/10 of a segment
-xcbn ib vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ holds vbn against drain kick
-xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ holds vbp against drain kick
+* Each reference diode sits on a replica of the bank enable and under a
+* replica of the segment switch, at 3/10 of a segment's current, so the
+* mirrors see the segments' drain voltages.
+xnibe nre vdd vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ enable replica
+xnib nr ib nre vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=3 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ ib diode, 3 units
+xnibw ib vcn nr vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ switch replica
+xnrpe nqe vdd vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ enable replica
+xnrp nq ib nqe vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=3 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 50 uA into the pmos diode
+xnrpw vbp vcn nq vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ same drain voltage as the ib diode
+xpde pre vss vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ enable replica
+xpd pr vbp pre vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pmos diode, 3 units
+xpdw vbp vcp pr vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ switch replica
+xcbn ib vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ holds vbn against drain kick
+xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ holds vbp against drain kick
 
 * cascode rails
 * vcn and vcp also feed the switch drivers, so each rail carries a decoupling
 * capacitor that supplies the gate charge of one edge.
-xpcn vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 50 uA into the vcn diode
-xncn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets vcn about 0.3 V above the switch gate-source drop
-xccn vcn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xncp vcp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 50 uA out of the vcp diode
-xpcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets vcp about 0.3 V below the switch gate-source drop
-xccp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* vcn takes its current from a plain mirror, because the cascoded reference
+* diodes need vcn to start.
+xnrc vbc ib vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=3 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ about 120 uA at typical, its drain sits well above the ib diode's
+xpdc vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ plain pmos diode
+xpcn vcn vbc vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 120 uA into the vcn diode
+xncn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vcn 1.24 V, nmos sources at 0.28 V
+xccn vcn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xncp vcp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 110 uA out of the vcp diode
+xpcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vcp 0.11 V, pmos sources at 0.46 V
+xccp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * input buffers
-xide d_even deb vdd vss vdd vss tx_driver_inv wp=1 wn=0.5
-xido d_odd dob vdd vss vdd vss tx_driver_inv wp=1 wn=0.5
-xite deb det vdd vss vdd vss tx_driver_inv wp=1 wn=0.5
-xito dob dot vdd vss vdd vss tx_driver_inv wp=1 wn=0.5
-xien en enb vdd vss vdd vss tx_driver_inv wp=1 wn=0.5
+xide d_even deb vdd vss vdd vss tx_driver_inv wp=4 wn=2 $ drives a mux and a latch through pass gates
+xido d_odd dob vdd vss vdd vss tx_driver_inv wp=4 wn=2
+xite deb det vdd vss vdd vss tx_driver_inv wp=4 wn=2 $ same as xide, so mt and mc switch together
+xito dob dot vdd vss vdd vss tx_driver_inv wp=4 wn=2
+xien en enb vdd vss vdd vss tx_driver_inv wp=1 wn=0.5 $ static
 
 * bit and previous bit
-xle det le clk clkb vdd vss tx_driver_latch
-xlo dot lo clkb clk vdd vss tx_driver_latch
+xle det le leb clk clkb vdd vss tx_driver_latch
+xlo dot lo lob clkb clk vdd vss tx_driver_latch
 xmt det dot mt clk clkb vdd vss tx_driver_mux
 xmc deb dob mc clk clkb vdd vss tx_driver_mux
 xml lo le ml clk clkb vdd vss tx_driver_mux
+xmlc lob leb mlc clk clkb vdd vss tx_driver_mux
 
 * switch drivers
-xpa mc enb pa vdd vss tx_driver_nor2 wp=2 wn=0.5
-xgp pa gp vdd vcp vdd vss tx_driver_inv wp=4 wn=3 $ gp swings vdd to vcp
-xna mc en na vdd vss tx_driver_nand2 wp=1 wn=1
-xgn na gn vcn vss vcn vss tx_driver_invlvt wp=6 wn=2 $ gn swings vss to vcn
+xpa mc enb pa vdd vss tx_driver_nor2 wp=4 wn=1 $ series pull-up doubled
+xgp pa gp vdd vcp vdd vss tx_driver_inv wp=4 wn=2 $ gp swings vdd to vcp, pull-down sets the 10-90% rise near 60 ps
+xna mc en na vdd vss tx_driver_nand2 wp=6 wn=6 $ drives the wide lvt pull-up of xgn
+xgn na gn vcn vss vcn vss tx_driver_invlvt wp=16 wn=2 $ gn swings vss to vcn, lvt because vcn leaves little gate drive
 
 * replica outputs
 * Each output sees the same two gate stages as the switch gates, so its edge
 * lands with the switching. The nor2 with a grounded input matches the delay.
-xta mc vss ta vdd vss tx_driver_nor2 wp=2 wn=0.5
-xtdb ta txdb vdd vss vdd vss tx_driver_inv wp=3 wn=1.5
-xtb mt vss tb vdd vss tx_driver_nor2 wp=2 wn=0.5
-xtd tb txd vdd vss vdd vss tx_driver_inv wp=3 wn=1.5
-xtl ml vss tl vdd vss tx_driver_nor2 wp=2 wn=0.5
-xtdl tl txd_late vdd vss vdd vss tx_driver_inv wp=3 wn=1.5
+xta mc vss ta vdd vss tx_driver_nor2 wp=8 wn=2 $ sized with xtdb to land txdb on the pad current
+xtdb ta txdb vdd vss vdd vss tx_driver_inv wp=6 wn=3 $ 10 fF and the replica's gates
+xtb mt vss tb vdd vss tx_driver_nor2 wp=8 wn=2
+xtd tb txd vdd vss vdd vss tx_driver_inv wp=6 wn=3
+xkab ta tb vdd vss vdd vss tx_driver_inv wp=1 wn=0.5 $ cross-coupled pair, aligns the crossings of ta and tb
+xkba tb ta vdd vss vdd vss tx_driver_inv wp=1 wn=0.5
+xtl ml vss tl vdd vss tx_driver_nor2 wp=8 wn=2
+xtdl tl txd_late vdd vss vdd vss tx_driver_inv wp=6 wn=3
+xtlc mlc vss tlc vdd vss tx_driver_nor2 wp=8 wn=2
+xtdlc tlc tlcb vdd vss vdd vss tx_driver_inv wp=6 wn=3 $ dummy, loads tlc as txd loads tb
+xklc tl tlc vdd vss vdd vss tx_driver_inv wp=1 wn=0.5 $ same cross-coupled pair as on ta and tb
+xkcl tlc tl vdd vss vdd vss tx_driver_inv wp=1 wn=0.5
 
 * load match
-* mt and ml carry the same gate load as mc.
-xdmt1 mt vss dmt1 vdd vss tx_driver_nor2 wp=2 wn=0.5
-xdmt2 mt en dmt2 vdd vss tx_driver_nand2 wp=1 wn=1
-xdml1 ml vss dml1 vdd vss tx_driver_nor2 wp=2 wn=0.5
-xdml2 ml en dml2 vdd vss tx_driver_nand2 wp=1 wn=1
+* mt, ml and mlc carry the same gate load as mc.
+xdmt1 mt vss dmt1 vdd vss tx_driver_nor2 wp=4 wn=1
+xdmt2 mt en dmt2 vdd vss tx_driver_nand2 wp=6 wn=6
+xdml1 ml vss dml1 vdd vss tx_driver_nor2 wp=4 wn=1
+xdml2 ml en dml2 vdd vss tx_driver_nand2 wp=6 wn=6
+xdmc1 mlc vss dmc1 vdd vss tx_driver_nor2 wp=4 wn=1
+xdmc2 mlc en dmc2 vdd vss tx_driver_nand2 wp=6 wn=6
 
 * segments
 xb0 vdd vss pad gp gn vbp ib vdd tx_driver_bank k=1

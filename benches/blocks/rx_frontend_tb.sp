@@ -31,7 +31,8 @@ let pad_dc   = v(pad)
 let sum_dc   = v(sum)
 let ref_dc   = v(ref)
 let idd_ma   = -i(vdd)*1e3
-print pad_dc sum_dc ref_dc idd_ma
+let g2_dc = v(xdut.g2)
+print pad_dc sum_dc ref_dc idd_ma g2_dc
 
 * pad level against vdd
 dc vdd 1.75 1.85 0.05
@@ -68,7 +69,7 @@ let l_in     = l_in_nh*1e9
 print c_pad_ff l_in
 
 * pad to sum delay
-tran 1p 4n
+tran 2p 4n
 meas tran sum0 avg v(sum) from=1.5n to=1.95n
 meas tran sum1 avg v(sum) from=3.5n to=3.95n
 let sum_mid = (sum0+sum1)/2

@@ -45,14 +45,18 @@ ctxdl txd_late 0 10f
 * ==============================================================================
 
 * UI n starts at 525 ps + n x 625 ps. UIs 6 to 7 hold a one, 10 to 11 a zero.
+* skew = pad current 50% point minus the 50% crossing of txd (or txdb);
+* lateskew compares txd_late with txd one UI earlier.
 * Edges: 0 to 1 at UI 4 (rising clk), 1 to 0 at UI 8 (rising clk),
 * 1 to 0 at UI 13 and 0 to 1 at UI 17 (falling clk).
 .control
 set num_threads=1
-let vhalf = 0.5*v(vdd)
 
-tran 1p 20.5n
+tran 2p 12.5n
 let ipad = i(vmeas)
+let vsup = v(vdd)[0]
+set supply = "$&vsup"
+let vh = vsup/2
 meas tran ione  avg ipad from=4.6n to=5.4n
 meas tran izero avg ipad from=7.1n to=7.9n
 let i10 = ione - 0.1*(ione-izero)
@@ -60,33 +64,43 @@ let i90 = izero + 0.1*(ione-izero)
 let imid = 0.5*(ione+izero)
 meas tran trise  trig ipad val=$&i90 td=2.9n rise=1 targ ipad val=$&i10 td=2.9n rise=1
 meas tran tfall  trig ipad val=$&i10 td=5.4n fall=1 targ ipad val=$&i90 td=5.4n fall=1
-meas tran dclkr  trig v(clk) val=$&vhalf[0] td=2.9n rise=1 targ ipad val=$&imid td=2.9n rise=1
-meas tran dclkrf trig v(clk) val=$&vhalf[0] td=5.4n rise=1 targ ipad val=$&imid td=5.4n fall=1
-meas tran dclkf  trig v(clk) val=$&vhalf[0] td=8.6n fall=1 targ ipad val=$&imid td=8.6n fall=1
-meas tran dclkfr trig v(clk) val=$&vhalf[0] td=11.1n fall=1 targ ipad val=$&imid td=11.1n rise=1
-meas tran skewr  trig v(txd) val=$&vhalf[0] td=2.9n rise=1 targ ipad val=$&imid td=2.9n rise=1
-meas tran skewf  trig v(txd) val=$&vhalf[0] td=5.4n fall=1 targ ipad val=$&imid td=5.4n fall=1
-meas tran skewbr trig v(txdb) val=$&vhalf[0] td=5.4n rise=1 targ ipad val=$&imid td=5.4n fall=1
-meas tran skewlr trig v(txd) val=$&vhalf[0] td=8.6n fall=1 targ v(txd_late) val=$&vhalf[0] td=8.6n fall=1
+meas tran dclkr  trig v(clk) val=$&vh td=2.9n rise=1 targ ipad val=$&imid td=2.9n rise=1
+meas tran dclkrf trig v(clk) val=$&vh td=5.4n rise=1 targ ipad val=$&imid td=5.4n fall=1
+meas tran dclkf  trig v(clk) val=$&vh td=8.6n fall=1 targ ipad val=$&imid td=8.6n fall=1
+meas tran dclkfr trig v(clk) val=$&vh td=11.1n fall=1 targ ipad val=$&imid td=11.1n rise=1
+meas tran skewr  trig v(txd) val=$&vh td=2.9n rise=1 targ ipad val=$&imid td=2.9n rise=1
+meas tran skewf  trig v(txd) val=$&vh td=5.4n fall=1 targ ipad val=$&imid td=5.4n fall=1
+meas tran skewbr trig v(txdb) val=$&vh td=5.4n rise=1 targ ipad val=$&imid td=5.4n fall=1
+meas tran skewlr trig v(txd) val=$&vh td=8.6n fall=1 targ v(txd_late) val=$&vh td=8.6n fall=1
+let lateskew = skewlr - 625p
 meas tran isupply avg i(vdd) from=2.4n to=12.4n
-meas tran ipeak  max ipad from=2.9n to=20n
-meas tran imin   min ipad from=2.9n to=20n
-print ione izero trise tfall dclkr dclkrf dclkf dclkfr skewr skewf skewbr skewlr isupply ipeak imin
-wrdata build/work/tx/tx_tran.txt ipad v(txd) v(txdb) v(txd_late) v(clk) v(x1.gp) v(x1.gn)
+meas tran ipeak  max ipad from=2.9n to=12.4n
+meas tran imin   min ipad from=2.9n to=12.4n
+print ione izero trise tfall dclkr dclkrf dclkf dclkfr skewr skewf skewbr lateskew isupply ipeak imin
 
 * swing codes 0 and 7
 alter vs0 dc=0
 alter vs2 dc=0
-tran 2p 8n
+tran 4p 8n
 meas tran ione0  avg i(vmeas) from=4.6n to=5.4n
 meas tran izero0 avg i(vmeas) from=7.1n to=7.9n
-alter vs0 dc=$&vdd[0]
-alter vs1 dc=$&vdd[0]
-alter vs2 dc=$&vdd[0]
-tran 2p 8n
+alter vs0 dc=$supply
+alter vs1 dc=$supply
+alter vs2 dc=$supply
+tran 4p 8n
 meas tran ione7  avg i(vmeas) from=4.6n to=5.4n
 meas tran izero7 avg i(vmeas) from=7.1n to=7.9n
 print ione0 izero0 ione7 izero7
+
+* static zero and one at seg 7, pad swept over its range
+* At DC the clock is low, so d_odd sets the bit.
+dc vt 0.5 1.1 0.1
+let izeropad = i(vmeas)
+print izeropad
+alter vdo pwl = [ 0 $supply 1n $supply ]
+dc vt 0.5 1.1 0.1
+let ionepad = i(vmeas)
+print ionepad
 
 * enable low at seg 7, pad swept over its range
 alter ven dc=0

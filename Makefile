@@ -1,0 +1,75 @@
+# ==============================================================================
+# Makefile                 build, lane run, tests and sign-off
+# ==============================================================================
+
+PYTHON  ?= build/venv/bin/python
+CORNER  ?= typical
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+export TMPDIR       ?= /tmp
+
+.PHONY: all venv corners netlists lane behavioural channel tables blocks test pytest signoff pending clean
+
+all: venv corners netlists
+
+# ------------------------------------------------------------------------------
+# Environment and generated files
+# ------------------------------------------------------------------------------
+
+venv: build/venv/.done
+
+build/venv/.done: requirements.txt
+	tools/make_venv.sh build/venv requirements.txt
+	touch $@
+
+corners: venv
+	$(PYTHON) tools/corners.py --out build/corners
+
+netlists: venv
+	$(PYTHON) tools/make_channel.py
+
+tables: venv corners
+	$(PYTHON) tools/gmid.py --out tables
+
+# ------------------------------------------------------------------------------
+# Lane and benches
+# ------------------------------------------------------------------------------
+
+lane: all
+	$(SIGNOFF) sim signoff/winbidi.toml lane --corner $(CORNER)
+	$(PYTHON) tools/plot_eye.py build/signoff/winbidi.sim.lane/spec/lane/$(CORNER)/eye.npz doc/plots/eye_$(CORNER).png
+
+behavioural: all
+	$(PYTHON) benches/lane.py --corner $(CORNER) --behavioural
+
+channel: all
+	$(SIGNOFF) sim signoff/winbidi.toml channel --corner $(CORNER)
+	$(PYTHON) tools/plot_channel.py
+
+blocks: corners
+	tools/run_blocks.sh $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: pytest signoff pending
+
+pytest: all
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q -E 'SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build/signoff build/lane build/behavioural build/corners build/work

@@ -1,0 +1,117 @@
+.. ==============================================================================
+.. design_review.rst        faults found in the lane plan and their cover
+.. ==============================================================================
+
+=========================
+winbidi design review
+=========================
+
+1. First review of the plan
+===========================
+
+The lane plan was reviewed before design work by reviewers who had no part
+in it. They worked cases by hand and simulated nothing. The table below gives
+each fault they showed, the fix taken into the plan and the test or run that
+covers it now. A run named "lane" is the sign-off bench of that name, a
+transistor-level run of the whole lane. "Not yet run" names the part that
+will run it.
+
+=====  =========================================  ========  ==============================================  ==================================================
+Case   Failing case                               Severity  Fix                                             Test or run that covers it
+=====  =========================================  ========  ==============================================  ==================================================
+R1     An idle end held by constant data sinks    serious   en on tx_driver and replica_driver opens both   lane: each end's residual is read in the other
+       1 mA, 95 mV at the far slicer, and the               switches of every segment                        end's idle window at every corner.
+       DC loop can't follow the idle windows                                                                 benches/blocks/tx_driver_tb.sp and replica_tb.sp:
+                                                                                                             pad and sum current with en low (typical)
+R2     The replica skips the pre-driver, pad and  serious   replica current reaches sum through a           benches/blocks/replica_tb.sp: replica-to-echo skew
+       input stage, so 20 ps of skew leaves 9 to            half-scale dummy of the pad load and input      at typical. Not yet run at the other corners
+       21% of the swing at the transition phase             stage
+R3     At the lane's phase the sign-sign search   serious   update only on samples whose neighbouring       Not yet run: the logic bench
+       follows the edge skew and walks to a rail            local bits are equal
+R4     The echo share moves from 0.52 to 0.69 of  serious   post tap on the previous local bit and a main   lane: residual_echo with the main and post taps on
+       I_tx with frequency on this lossy wire               tap of 0.40 to 0.85 of I_tx                     the channel at every corner; the code fit prints
+                                                                                                             the predicted residual
+R5     The pad level follows vdd at 0.5 V/V, so   serious   input level held by a replica-bias loop         benches/blocks/rx_frontend_tb.sp: pad level against
+       supply noise drives current into the                 (at most 0.04 V/V), a DC-offset loop, each end  vdd at typical. The lane run at 1.71 V and 1.89 V
+       other die                                            on its own supply                               is not yet run
+R6     Rin of a high-gain RGC spreads from 32 to  serious   constant-gm bias from a kit poly resistor, Rin  benches/blocks/rx_frontend_tb.sp at every corner.
+       76 ohm with temperature                              resting on a kit resistor                       The frontend sign-off bench is not yet built
+R7     The eye-width budget left out slicer and   serious   both terms counted, slope of 0.4 mV/ps          Not yet run: the model bench
+       supply noise
+R8     The two dies' sequencers can't line up     serious   follower starts on the leader's forwarded       Not yet run: the logic bench
+       after a late reset                                   clock, guards longer than the reset skew
+R9     The far-end reflection returns 8.6% of     moderate  counted in the echo budget, Rin target +/-6     lane: residual_echo row at every corner
+       the swing on earlier local bits                      ohm, post tap
+R10    A fixed CMOS clock buffer samples 120 ps   moderate  current-starved stages from ib_clk              benches/blocks/clock_buffer_tb.sp at every corner
+       late at slow_cold
+R11    NEXT alone filled the crosstalk line       moderate  NEXT and FEXT budgeted apart                    channel bench prints FEXT at every corner
+R12    DAC reach shrinks with gm in the cold      moderate  trim of +/-45 mV, threshold step from a ratio   benches/blocks/slicer_tb.sp at every corner. The
+                                                            of kit resistors                                slicer sign-off bench is not yet built
+R13    The nominal swing was the top code         minor     8 segments, nominal 6                           benches/blocks/tx_driver_tb.sp: I_tx at codes 0, 5, 7
+R14    The lane run's CPU time was undercounted   minor     lane budget of 330 s a corner                   CI run time recorded in the README
+=====  =========================================  ========  ==============================================  ==================================================
+
+2. Second reading of the plan
+=============================
+
+A second reading of the plan found the five cases below. Each was checked
+against the design as it stands.
+
+=====  =========================================  ========  ==============================================  ==================================================
+Case   Failing case                               Severity  Fix or state                                    Test or run that covers it
+=====  =========================================  ========  ==============================================  ==================================================
+S1     Replica taps on the constant-gm current    serious   replica_driver has two bias pins: ib (an iref   Not yet run: a lane run that holds the codes while
+       drift 17% of I_tx between 27 and 60 °C               mirror, for the taps) and ib_gm (for the dummy  the temperature changes. Listed in signoff/pending
+       while the driver follows iref                        input stage)
+S2     A DC-offset loop with a 1 MHz corner       serious   not built: the receiver has no DC-offset loop   Listed in signoff/pending. The loop, when built,
+       removes the data in a long run of equal              yet. When built, it settles while both ends     gets a front-end run with a long constant input
+       bits                                                 idle and then holds its code
+S3     Equal-bit updates fix only the sum of the  serious   not built: the logic does not exist yet. Its    Listed in signoff/pending for the logic bench,
+       main and post taps                                   echo calibration must search the taps' sum on   which must start from opposite corners of the tap
+                                                            equal bits and their difference after a         range
+                                                            transition
+S4     Echo correlation can't tell which local    serious   not built: the logic does not exist yet. It     Listed in signoff/pending for the logic bench,
+       bit each decision belongs to                         must search the bit lag before it adapts        which must sweep all 16 word alignments
+S5     The replica ignored the swing code         serious   replica_driver takes seg0 to seg2 and builds    Not yet run at the lowest and highest swing codes.
+                                                            both taps from seg+1 unit cells                 Listed in signoff/pending
+=====  =========================================  ========  ==============================================  ==================================================
+
+3. Review of the changed plan
+=============================
+
+The changes of S1 and S5 were reviewed before design work by one reviewer
+who had no part in them and read only the specification and the changed
+plan.
+
+The reviewer showed the nine faults below. Each was checked against the
+design as it stands.
+
+=====  =========================================  ========  ==============================================  ==================================================
+Case   Failing case                               Severity  Fix or state                                    Test or run that covers it
+=====  =========================================  ========  ==============================================  ==================================================
+C1     The replica's dummy common-gate branch     serious   the dummy's DC current must exceed the peak     benches/blocks/replica_tb.sp at every corner.
+       on ib_gm carries 0.55 mA at -40 °C while             tap current at every corner; its bias is        Listed in signoff/pending until it has run at
+       the iref-mirror taps push 0.70 mA, so it             taken from the replica's own design (see its    slow_cold with the top codes
+       cuts off on half the bits                            file)
+C2     The dummy's DC current flows into sum but  moderate  the replica's net DC current into sum is        lane: sum against ref in the idle windows (residual
+       not into ref, 117 mV of offset, beyond               cancelled by a matched source at the dummy's    echo baseline) at every corner;
+       the trim reach                                       drain                                           benches/blocks/replica_tb.sp: sum less ref, en high
+                                                                                                             and low
+C3     One ib_slc output fed two slicer diodes,   moderate  ib_slc carries 100 uA, 50 uA for each slicer    benches/blocks/bias_tb.sp loads ib_slc with two
+       each getting 25 uA, which halves the                                                                 diodes (typical)
+       trim step
+C4     iref loses 7 to 9 uA in a 100 kohm         moderate  the bench's source impedance is 1 Mohm, which   benches/blocks/bias_tb.sp (at 100 kohm the block
+       source impedance                                     takes under 1 uA; the bias block's sink ratio   still gives 50 uA at typical). The lane bench uses
+                                                            also makes up the loss                          1 Mohm
+C5     At the lane's phase txd_late switches at   moderate  not built: the logic does not exist yet. The    Listed in signoff/pending for the logic bench
+       the sampling instant, so the post tap's              main tap must update only where three local
+       update follows the skew                              bits are equal
+C6     The lane run's CPU time is about twice     moderate  tap DACs scale their reference once by seg+1;   CI run time recorded in the README
+       the plan's 330 s                                     the lane run uses a 5 ps maximum step
+C7     A 2.9 mV trim step reaches only +43.5 mV   minor     the slicer's trim step is 3.1 mV at typical     benches/blocks/slicer_tb.sp: -50.0/+47.1 mV at
+                                                            (2.8 to 3.6 mV over the corners)                typical, +41.7 mV at fast
+C8     The post tap reaches only +0.131 of I_tx   minor     kept: the best post codes found so far lie      lane: the printed post codes at every corner
+                                                            inside the range
+C9     The bias block's current is over its 0.3   minor     budget raised to 0.4 mA; the block draws 0.39   benches/blocks/bias_tb.sp (typical)
+       mA budget                                            mA at typical with ib_slc at 100 uA
+=====  =========================================  ========  ==============================================  ==================================================

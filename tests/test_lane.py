@@ -1,0 +1,139 @@
+# ==============================================================================
+# test_lane.py             lane bench timing and code rule
+# ==============================================================================
+
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("lane", ROOT / "benches" / "lane.py")
+lane = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(lane)
+
+UI = lane.UNIT_INTERVAL
+
+
+def points(wave):
+    numbers = [float(token) for token in wave[len("pwl("):-1].split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+# ------------------------------------------------------------------------------
+# Sources
+# ------------------------------------------------------------------------------
+
+def test_bit_wave_edges_start_at_bit_boundaries():
+    times, values = points(lane.bit_wave([0, 1, 1, 0], 1e-9, 0.5e-9, 1.8))
+    assert values[0] == 0.0
+    assert np.allclose(times[1:], [1.5e-9, 1.55e-9, 2.5e-9, 2.55e-9])
+    assert np.allclose(values[1:], [0.0, 1.8, 1.8, 0.0])
+
+
+def test_bit_wave_high_first_bit():
+    times, values = points(lane.bit_wave([1, 0], 1e-9, 0.5e-9, 1.8))
+    assert values[0] == 1.8
+    assert np.allclose(times[1:], [1.5e-9, 1.55e-9])
+
+
+def test_enable_wave_merges_touching_windows():
+    times, values = points(lane.enable_wave([(5e-9, 6e-9), (4e-9, 5e-9)], 1.8))
+    assert np.all(np.diff(times) > 0)
+    assert np.count_nonzero(np.diff(values) > 0) == 1
+
+
+def test_clock_rises_at_given_instant():
+    text = lane.clock_source("clk", "clk", 1.8, 3.3e-9)
+    fields = text.split("pulse(")[1].split(")")[0].split()
+    delay, rise = float(fields[2]), float(fields[3])
+    period = float(fields[6])
+    assert period == pytest.approx(2 * UI)
+    assert (delay + rise / 2 - 3.3e-9) % period == pytest.approx(0.0, abs=1e-15)
+
+
+def test_data_sources_hold_each_half_around_its_launch():
+    bits = np.array([1, 0, 0, 1, 1, 1])
+    text = lane.data_sources("a", bits, 5e-9, 1.8)
+    even = points(text.splitlines()[0].split(" 0 ", 1)[1])
+    odd = points(text.splitlines()[2].split(" 0 ", 1)[1])
+    # even bits 1, 0, 1 change half a UI before their launch
+    assert np.allclose(even[0][1:3], [5e-9 + 2 * UI - UI / 2, 5e-9 + 2 * UI - UI / 2 + lane.EDGE])
+    # odd bits 0, 1, 1 change half a UI after the even launch
+    assert np.allclose(odd[0][1], 5e-9 + 2 * UI + UI / 2)
+
+
+# ------------------------------------------------------------------------------
+# Delays
+# ------------------------------------------------------------------------------
+
+def test_edge_delay_known_answer():
+    time = np.linspace(0, 10e-9, 10001)
+    launches = np.array([2e-9, 5e-9])
+    value = np.where((time > 2e-9 + 80e-12) & (time < 5e-9 + 80e-12), 1.0, -1.0)
+    assert lane.edge_delay(time, value, launches, 0.0) == pytest.approx(80e-12, abs=2e-12)
+
+
+def test_edge_delay_without_crossing_fails():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(lane.BenchError):
+        lane.edge_delay(time, np.ones_like(time), np.array([2e-9]), 0.0)
+
+
+def test_pair_delay_known_answer_and_order():
+    inputs = np.array([1e-9, 2.25e-9, 3.5e-9])
+    outputs = inputs + 93e-12
+    assert lane.pair_delay(inputs, outputs) == pytest.approx(93e-12)
+    with pytest.raises(lane.BenchError):
+        lane.pair_delay(outputs + 10e-9, inputs)
+
+
+def test_lane_plan_puts_own_transitions_on_sampling_instants():
+    character = dict(driver_delay=70e-12, wire_delay=330e-12, buffer_delay=90e-12)
+    plan = lane.lane_plan(character)
+    launch, forward = plan["launch"], plan["forward"]
+    own_transition = launch["a"] + character["driver_delay"]
+    phase = (forward["a"] - own_transition) % UI
+    assert min(phase, UI - phase) == pytest.approx(0.0, abs=1e-15)
+    # end B's clock sits half a UI after A's bits arrive
+    assert (forward["b"] - launch["a"] - character["wire_delay"]) % UI == pytest.approx(UI / 2)
+
+
+# ------------------------------------------------------------------------------
+# Code rule
+# ------------------------------------------------------------------------------
+
+def synthetic_character(gain, post):
+    """Four one-end runs whose residual vanishes at the given codes."""
+    launch = lane.START + lane.PERIOD
+    bits = np.concatenate((lane.PATTERN, np.random.default_rng(5).integers(0, 2, 40)))
+    time = np.linspace(0, launch + (len(bits) + 2) * UI, 20001)
+    index = np.clip(((time - launch) // UI).astype(int), 0, len(bits) - 1)
+    symbol = np.where(time < launch, 0.0, 2.0 * bits[index] - 1)
+    previous = np.where(time < launch + UI, 0.0, 2.0 * bits[np.maximum(index - 1, 0)] - 1)
+
+    main = 0.40 + 0.45 * gain / 31
+    echo = 0.1 * (main * symbol + 0.15 * post / 8 * previous)
+    gain0 = -0.1 * 0.40 * symbol
+    gain31 = -0.1 * 0.85 * symbol
+    post7 = gain0 - 0.1 * 0.15 * 7 / 8 * previous
+    waves = {name: {"time": time, "v(xa.sum)": 1.2 + part, "v(xa.ref)": np.full_like(time, 1.2)}
+             for name, part in zip(lane.CHARACTER_RUNS, (echo, gain0, gain31, post7))}
+    return dict(waves=waves, bits=bits, launch=launch)
+
+
+@pytest.mark.parametrize("gain, post", [(20, -3), (3, 6)])
+def test_fit_codes_finds_cancelling_pair(gain, post):
+    character = synthetic_character(gain, post)
+    instants = UI / 2 + np.arange(len(character["bits"])) * UI
+    found = lane.fit_codes(character, instants)
+    assert found[:2] == (gain, post)
+    assert found[2] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_setup_without_signoff_or_corner_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(lane.BenchError):
+        lane.setup([])
