@@ -10,9 +10,9 @@ blocks from spice/ (or from benches/behavioural with --behavioural).
 
 Code rule. The replica's gain and post codes of each end are those that
 minimise the largest residual at that end's own sampling instants over a
-PRBS7 stretch, found by superposition of four runs of one end at the same
-corner (echo alone, replica alone at gain 0 and 31 with post 0, replica alone
-at gain 0 with post 7), each tap taken as linear in its code. The slicers'
+PRBS7 stretch, found by superposition of three runs of one end at the same
+corner, driver and replica on, at (gain, post) of (0, 0), (31, 0) and
+(0, 7), each tap taken as linear in its code. The slicers'
 trim and threshold codes sit at mid scale (16 and 32), because the lane
 carries no mismatch. The swing code is the nominal 5.
 """
@@ -68,10 +68,9 @@ PATTERN = (0, 0, 0, 0, 1, 1, 1, 1, 0, 0, 0, 0)
 PATTERN_BITS = len(PATTERN)
 FIT_BITS = 40
 CHARACTER_RUNS = {
-    "echo":    dict(en_tx=1, en_rep=0, gain=0, post=0),
-    "gain0":   dict(en_tx=0, en_rep=1, gain=0, post=0),
-    "gain31":  dict(en_tx=0, en_rep=1, gain=31, post=0),
-    "post7":   dict(en_tx=0, en_rep=1, gain=0, post=7),
+    "gain0":  dict(gain=0, post=0),
+    "gain31": dict(gain=31, post=0),
+    "post7":  dict(gain=0, post=7),
 }
 
 
@@ -172,12 +171,12 @@ def code_pins(end, prefix, code, width, rail_high, rail_low):
                    f"{rail_high if code >> bit & 1 else rail_low} 1k\n" for bit in range(width))
 
 
-def end_instance(end, supply, enable_tx, enable_rep, gain, post, vdd):
+def end_instance(end, supply, enable, gain, post, vdd):
     """One lane_end with its bench codes, enables and iref."""
     post_code = post & 0xF
     pins = " ".join(
         [f"{supply} 0 iref_{end} pad_{end} clk_tx_{end} clk_txb_{end} d_even_{end} "
-         f"d_odd_{end} clk_fwd_{end} en_tx_{end} en_rep_{end}"]
+         f"d_odd_{end} clk_fwd_{end} en_{end}"]
         + [f"seg{bit}_{end}" for bit in range(3)]
         + [f"gain{bit}_{end}" for bit in range(5)]
         + [f"post{bit}_{end}" for bit in range(4)]
@@ -186,9 +185,7 @@ def end_instance(end, supply, enable_tx, enable_rep, gain, post, vdd):
         + [f"q_even_{end} q_odd_{end}"])
     text = f"x{end} {pins} lane_end\n"
     text += f"iiref_{end} 0 iref_{end} 50u\nrrref_{end} iref_{end} 0 1meg\n"
-    for name, wave in (("en_tx", enable_tx), ("en_rep", enable_rep)):
-        text += f"v{name}_{end} {name}_{end}_src 0 {wave}\n"
-        text += f"r{name}_{end} {name}_{end}_src {name}_{end} 1k\n"
+    text += f"ven_{end} en_{end}_src 0 {enable}\nren_{end} en_{end}_src en_{end} 1k\n"
     text += code_pins(end, "seg", SWING_CODE, 3, supply, 0)
     text += code_pins(end, "gain", gain, 5, supply, 0)
     text += code_pins(end, "post", post_code, 4, supply, 0)
@@ -262,10 +259,8 @@ def character_deck(setup_, settings, bits, launch, forward):
     on = pwl([0, START - 0.2e-9, START], [0, 0, vdd])
     off = pwl([0], [0])
     body = f"vsupply vdd 0 {vdd}\n"
-    body += end_instance("a", "vdd", on if settings["en_tx"] else off,
-                         on if settings["en_rep"] else off, settings["gain"], settings["post"],
-                         vdd)
-    body += end_instance("b", "vdd", off, off, 0, 0, vdd)
+    body += end_instance("a", "vdd", on, settings["gain"], settings["post"], vdd)
+    body += end_instance("b", "vdd", off, 0, 0, vdd)
     body += clock_source("clk_tx_a", "clk_tx_a", vdd, launch)
     body += clock_source("clk_txb_a", "clk_txb_a", vdd, launch, invert=True)
     body += clock_source("clk_fwd_a", "clk_fwd_a", vdd, forward)
@@ -299,7 +294,7 @@ def characterise(setup_):
         waves = {name: measure.read_waveforms(job.result(), vectors, min_rows=1000)
                  for name, (job, vectors) in jobs.items()}
 
-    echo = waves["echo"]
+    echo = waves["gain0"]
     time = echo["time"]
     transitions = launch + UNIT_INTERVAL * np.flatnonzero(np.diff(pattern) != 0) + UNIT_INTERVAL
     near = edge_delay(time, echo["v(pad_a)"], transitions, idle_level(echo, "v(pad_a)"))
@@ -355,10 +350,10 @@ def fit_codes(character, instants_after_launch):
                                       (wave["time"] < START - 0.3e-9)])
         return measure.sample(wave["time"], difference, instants) - baseline
 
-    echo, gain0, gain31, post7 = (part(name) for name in CHARACTER_RUNS)
+    gain0, gain31, post7 = (part(name) for name in CHARACTER_RUNS)
     best = None
     for gain, post in itertools.product(range(32), range(-8, 8)):
-        residual = echo + gain0 + gain / 31 * (gain31 - gain0) + post / 7 * (post7 - gain0)
+        residual = gain0 + gain / 31 * (gain31 - gain0) + post / 7 * (post7 - gain0)
         peak = float(np.max(np.abs(residual)))
         if best is None or peak < best[2]:
             best = (gain, post, peak)
@@ -440,7 +435,7 @@ def lane_deck(setup_, plan, codes):
         enable = enable_wave([own_echo, window["both"]], vdd)
         gain, post = codes[end]
         body += supply_network(end, vdd, length)
-        body += end_instance(end, f"vdd_lane_{end}", enable, enable, gain, post, vdd)
+        body += end_instance(end, f"vdd_lane_{end}", enable, gain, post, vdd)
         body += clock_source(f"clk_tx_{end}", f"clk_tx_{end}", vdd, launch[end])
         body += clock_source(f"clk_txb_{end}", f"clk_txb_{end}", vdd, launch[end], invert=True)
         body += clock_source(f"clk_fwd_{end}", f"clk_fwd_{end}", vdd, forward[end])

@@ -103,9 +103,7 @@ The conventions that every block keeps are listed below.
 =======================
 
 spice/lane_end.spice wires the leaf blocks of one end, with two slicer
-instances. It brings out the driver's and the replica's enables apart (en_tx
-and en_rep), so that the echo and the replica can be measured alone. The
-register block drives both from one bit in normal operation. Each net between blocks carries an estimated wire load (a
+instances. Each net between blocks carries an estimated wire load (a
 capacitor named cw_*, 0.2 fF per um of estimated length). The lane testbench
 holds two ends, the coupled channel with two driven neighbour traces, each
 end's supply through package inductance shared with the currents of 15 other

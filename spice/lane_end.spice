@@ -2,7 +2,7 @@
 * lane_end.spice           one end of the lane: analog blocks wired
 * ==============================================================================
 
-.subckt lane_end vdd vss iref pad clk_tx clk_txb d_even d_odd clk_fwd en_tx en_rep
+.subckt lane_end vdd vss iref pad clk_tx clk_txb d_even d_odd clk_fwd en
 + seg0 seg1 seg2 gain0 gain1 gain2 gain3 gain4 post0 post1 post2 post3
 + trim_e0 trim_e1 trim_e2 trim_e3 trim_e4 thr_e0 thr_e1 thr_e2 thr_e3 thr_e4 thr_e5
 + trim_o0 trim_o1 trim_o2 trim_o3 trim_o4 thr_o0 thr_o1 thr_o2 thr_o3 thr_o4 thr_o5
@@ -12,11 +12,11 @@
 xbias vdd vss iref ib_tx ib_rep ib_gm ib_rx ib_slc ib_clk bias
 
 * transmit
-xtx vdd vss ib_tx en_tx clk_tx clk_txb d_even d_odd seg0 seg1 seg2 pad txd txdb txd_late tx_driver
+xtx vdd vss ib_tx en clk_tx clk_txb d_even d_odd seg0 seg1 seg2 pad txd txdb txd_late tx_driver
 xpad pad vdd vss pad_esd
 
 * echo replica
-xrep vdd vss ib_rep ib_gm en_rep seg0 seg1 seg2 txd txdb txd_late
+xrep vdd vss ib_rep ib_gm en seg0 seg1 seg2 txd txdb txd_late
 + gain0 gain1 gain2 gain3 gain4 post0 post1 post2 post3 sum replica_driver
 
 * receive

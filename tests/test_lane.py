@@ -115,11 +115,11 @@ def synthetic_character(gain, post):
 
     main = 0.40 + 0.45 * gain / 31
     echo = 0.1 * (main * symbol + 0.15 * post / 8 * previous)
-    gain0 = -0.1 * 0.40 * symbol
-    gain31 = -0.1 * 0.85 * symbol
+    gain0 = echo - 0.1 * 0.40 * symbol
+    gain31 = echo - 0.1 * 0.85 * symbol
     post7 = gain0 - 0.1 * 0.15 * 7 / 8 * previous
     waves = {name: {"time": time, "v(xa.sum)": 1.2 + part, "v(xa.ref)": np.full_like(time, 1.2)}
-             for name, part in zip(lane.CHARACTER_RUNS, (echo, gain0, gain31, post7))}
+             for name, part in zip(lane.CHARACTER_RUNS, (gain0, gain31, post7))}
     return dict(waves=waves, bits=bits, launch=launch)
 
 
