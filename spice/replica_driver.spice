@@ -134,9 +134,8 @@ xmsf   fb   ib_gm vss vss  sky130_fd_pr__nfet_01v8     w=6    l=1    ad=1.74  as
 xrf    fb   din  vss  sky130_fd_pr__res_high_po w=0.69 l=4
 
 * dc return into sum
-* The return source is long, so its output resistance costs the receiver
-* little transimpedance, and it carries the sink's current less the share
-* that the feedback resistor supplies.
+* The return source is 1 um long, because its output resistance loads sum
+* and takes transimpedance from echo and far signal alike.
 xmnb   vpb  vnl  vss  vss  sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58   m=3    $ copy of the reference
 xmpb   vpb  vpb  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=6    l=1    ad=1.74  as=1.74  pd=12.58  ps=12.58  m=8
 xmbal  sum  vpb  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1    ad=1.16  as=2.32  pd=8.58   ps=16.58  m=40   $ shared drains, 1.0 I_tx

@@ -33,17 +33,19 @@ xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn
 .ends tx_driver_nand2
 
 * transmission gate, on while g is high
-* The PMOS is three times the NMOS so that a rising and a falling output pass
-* in about the same time.
 .subckt tx_driver_tgate a y g gb vdd vss w=1
 xn a g y vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
 xp a gb y vdd sky130_fd_pr__pfet_01v8 w={3*w} l=0.15 ad={0.87*w} as={0.87*w} pd={2*(3*w+0.29)} ps={2*(3*w+0.29)}
 .ends tx_driver_tgate
 
 * 2:1 mux, a while s is high
+* NAND-NAND, so that a rising and a falling output each take one series
+* stack. A pass-gate mux was tried first and made txd rise up to 75 ps later
+* than it fell, relative to the pad current.
 .subckt tx_driver_mux a b y s sb vdd vss
-xta a y s sb vdd vss tx_driver_tgate w=2 $ passes one NOR and one NAND load in about 30 ps
-xtb b y sb s vdd vss tx_driver_tgate w=2
+xna a s ya vdd vss tx_driver_nand2 wp=2 wn=2 $ drives one nand2 input
+xnb b sb yb vdd vss tx_driver_nand2 wp=2 wn=2
+xny ya yb y vdd vss tx_driver_nand2 wp=4 wn=8 $ series pull-down doubled, it sits in the same path as the series pull-up of xpa
 .ends tx_driver_mux
 
 * latch, transparent while g is high
@@ -132,7 +134,7 @@ xgn na gn vcn vss vcn vss tx_driver_invlvt wp=16 wn=2 $ gn swings vss to vcn, lv
 * replica outputs
 * Each output sees the same two gate stages as the switch gates, so its edge
 * lands with the switching. The nor2 with a grounded input matches the delay.
-xta mc vss ta vdd vss tx_driver_nor2 wp=8 wn=2 $ sized with xtdb to land txdb on the pad current
+xta mc vss ta vdd vss tx_driver_nor2 wp=8 wn=2 $ same stages as xpa and xgp
 xtdb ta txdb vdd vss vdd vss tx_driver_inv wp=6 wn=3 $ 10 fF and the replica's gates
 xtb mt vss tb vdd vss tx_driver_nor2 wp=8 wn=2
 xtd tb txd vdd vss vdd vss tx_driver_inv wp=6 wn=3

@@ -1,4 +1,8 @@
 * clock_buffer testbench: delays, duty cycle, crossing, supply current
+* ==============================================================================
+* clock_buffer_tb.sp       clock_buffer block testbench
+* ==============================================================================
+
 .include build/corners/typical.spice
 .include spice/clock_buffer.spice
 

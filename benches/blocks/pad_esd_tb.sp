@@ -1,4 +1,8 @@
 * pad_esd testbench: pad capacitance at 800 MHz
+* ==============================================================================
+* pad_esd_tb.sp            pad capacitance at 800 MHz
+* ==============================================================================
+
 .include build/corners/typical.spice
 .include spice/pad_esd.spice
 

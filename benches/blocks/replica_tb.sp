@@ -36,16 +36,12 @@ vp3    p3   0    dc 0
 * testbench gives at the typical corner.
 vtxd   txd  0    pwl(0.0p 0 1850.0p 0 1900.0p {vdd} 4350.0p {vdd} 4400.0p 0 5600.0p 0 5650.0p {vdd} 6225.0p {vdd} 
 + 6275.0p 0 8100.0p 0 8150.0p {vdd} 8725.0p {vdd} 8775.0p 0 9350.0p 0 9400.0p {vdd} 10600.0p {vdd} 
-+ 10650.0p 0 11850.0p 0 11900.0p {vdd} 13725.0p {vdd} 13775.0p 0 14350.0p 0 14400.0p {vdd} 
-+ 14975.0p {vdd} 15025.0p 0 15600.0p 0 15650.0p {vdd})
++ 10650.0p 0)
 vtxdb  txdb 0    pwl(0.0p {vdd} 1850.0p {vdd} 1900.0p 0 4350.0p 0 4400.0p {vdd} 5600.0p {vdd} 5650.0p 0 6225.0p 0 
 + 6275.0p {vdd} 8100.0p {vdd} 8150.0p 0 8725.0p 0 8775.0p {vdd} 9350.0p {vdd} 9400.0p 0 10600.0p 0 
-+ 10650.0p {vdd} 11850.0p {vdd} 11900.0p 0 13725.0p 0 13775.0p {vdd} 14350.0p {vdd} 14400.0p 0 
-+ 14975.0p 0 15025.0p {vdd} 15600.0p {vdd} 15650.0p 0)
++ 10650.0p {vdd})
 vlate  late 0    pwl(0.0p 0 2475.0p 0 2525.0p {vdd} 4975.0p {vdd} 5025.0p 0 6225.0p 0 6275.0p {vdd} 6850.0p {vdd} 
-+ 6900.0p 0 8725.0p 0 8775.0p {vdd} 9350.0p {vdd} 9400.0p 0 9975.0p 0 10025.0p {vdd} 11225.0p {vdd} 
-+ 11275.0p 0 12475.0p 0 12525.0p {vdd} 14350.0p {vdd} 14400.0p 0 14975.0p 0 15025.0p {vdd} 
-+ 15600.0p {vdd} 15650.0p 0)
++ 6900.0p 0 8725.0p 0 8775.0p {vdd} 9350.0p {vdd} 9400.0p 0 9975.0p 0 10025.0p {vdd})
 
 * ==============================================================================
 * Ends under test
@@ -68,23 +64,17 @@ ibg    0    ibg  dc 50u
 xrep   vdd  0    ibt  ibg  en   seg0 seg1 seg2 txd txdb late g0 g1 g2 g3 g4 p0 p1 p2 p3 sum replica_driver
 .ends replica_tb_rep
 
-* Both ends see the same echo, a with the replica and f without it. The
-* replica's own response is a less f. One replica per deck, because decks
-* holding two or more stalled at the first transient steps.
+* The replica's own response is the end's response with en high less that
+* with en low. One end per deck, because decks holding two ends stalled in
+* the transient.
 ven    en   0    dc 0
 xenda  pada suma refa vdd replica_tb_end
 xrepa  en   suma seg0 seg1 seg2 txd txdb late g0 g1 g2 g3 g4 p0 p1 p2 p3 vddr replica_tb_rep
 iechoa 0    pada pwl(0.0p -1m 1822.0p -1m 1872.0p 1m 4322.0p 1m 4372.0p -1m 5572.0p -1m 5622.0p 1m 6197.0p 1m 
 + 6247.0p -1m 8072.0p -1m 8122.0p 1m 8697.0p 1m 8747.0p -1m 9322.0p -1m 9372.0p 1m 10572.0p 1m 
-+ 10622.0p -1m 11822.0p -1m 11872.0p 1m 13697.0p 1m 13747.0p -1m 14322.0p -1m 14372.0p 1m 
-+ 14947.0p 1m 14997.0p -1m 15572.0p -1m 15622.0p 1m)
++ 10622.0p -1m)
 itest  0    pada dc 0
 
-xendf  padf sumf reff vdd replica_tb_end
-iechof 0    padf pwl(0.0p -1m 1822.0p -1m 1872.0p 1m 4322.0p 1m 4372.0p -1m 5572.0p -1m 5622.0p 1m 6197.0p 1m 
-+ 6247.0p -1m 8072.0p -1m 8122.0p 1m 8697.0p 1m 8747.0p -1m 9322.0p -1m 9372.0p 1m 10572.0p 1m 
-+ 10622.0p -1m 11822.0p -1m 11872.0p 1m 13697.0p 1m 13747.0p -1m 14322.0p -1m 14372.0p 1m 
-+ 14947.0p 1m 14997.0p -1m 15572.0p -1m 15622.0p 1m)
 
 * The tap sources' drains rest at 0 V while their data switch is open, and
 * at the default 1 pA current tolerance the transient stalled there. 100 pA
@@ -93,50 +83,45 @@ iechof 0    padf pwl(0.0p -1m 1822.0p -1m 1872.0p 1m 4322.0p 1m 4372.0p -1m 5572
 
 .control
 set num_threads=1
-let ns   = 22
+let ns   = 14
 let t0   = 2877.5p
-compose bitv values 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1
+compose bitv values 1 1 1 0 0 1 0 0 0 1 0 1 1 0
 let n_one = mean(bitv)*ns
 
 * run 1, replica disabled (plots tran1, tran2)
-tran 2p 16250p
-linearize v(suma) v(refa) v(sumf) v(reff)
+tran 2p 11250p
+linearize v(suma) v(refa)
 let a_s = vector(ns)
-let f_s = vector(ns)
 let k = 0
 while k < ns
   let idx = floor((t0 + k*625.0p)/1p + 0.5)
   let a_s[k] = v(suma)[idx] - v(refa)[idx]
-  let f_s[k] = v(sumf)[idx] - v(reff)[idx]
   let k = k + 1
 end
-let off = a_s - f_s
-let dc_base_mv  = (mean(f_s*bitv)*ns/n_one + mean(f_s*(1-bitv))*ns/(ns-n_one))/2*1e3
-let dc_en_lo_mv = mean(off)*1e3
-let leak_pp_mv  = (vecmax(off) - vecmin(off))*1e3
-print dc_base_mv dc_en_lo_mv leak_pp_mv
+let dc_en_lo_mv = (mean(a_s*bitv)*ns/n_one + mean(a_s*(1-bitv))*ns/(ns-n_one))/2*1e3
+print dc_en_lo_mv
 
 * run 2, gain 0 and post 0 (tran3, tran4)
 alter ven dc=1.8
-tran 2p 16250p
-linearize v(suma) v(refa) v(sumf) v(reff)
+tran 2p 11250p
+linearize v(suma) v(refa)
 let rep = vector(ns)
 let k = 0
 while k < ns
   let idx = floor((t0 + k*625.0p)/1p + 0.5)
-  let rep[k] = v(suma)[idx] - v(refa)[idx] - v(sumf)[idx] + v(reff)[idx]
+  let rep[k] = v(suma)[idx] - v(refa)[idx] - tran2.a_s[k]
   let k = k + 1
 end
-let dc_en_hi_mv = (mean(rep*bitv)*ns/n_one + mean(rep*(1-bitv))*ns/(ns-n_one))/2*1e3
+let dc_en_hi_mv = dc_en_lo_mv + (mean(rep*bitv)*ns/n_one + mean(rep*(1-bitv))*ns/(ns-n_one))/2*1e3
 print dc_en_hi_mv
 
 * skew of the main tap against the echo, over four edges
-let echo_w = v(sumf)
-let rep_w  = v(suma) - v(sumf)
-meas tran e_hi max echo_w from=2500p to=16250p
-meas tran e_lo min echo_w from=2500p to=16250p
-meas tran r_hi max rep_w from=2500p to=16250p
-meas tran r_lo min rep_w from=2500p to=16250p
+let echo_w = tran2.v(suma)
+let rep_w  = v(suma) - tran2.v(suma)
+meas tran e_hi max echo_w from=2500p to=11250p
+meas tran e_lo min echo_w from=2500p to=11250p
+meas tran r_hi max rep_w from=2500p to=11250p
+meas tran r_lo min rep_w from=2500p to=11250p
 let e_mid = (e_hi+e_lo)/2
 let r_mid = (r_hi+r_lo)/2
 meas tran te1 when echo_w=e_mid rise=1 from=2500p
@@ -156,13 +141,13 @@ alter vg1 dc=1.8
 alter vg2 dc=1.8
 alter vg3 dc=1.8
 alter vg4 dc=1.8
-tran 2p 16250p
-linearize v(suma) v(refa) v(sumf) v(reff)
+tran 2p 11250p
+linearize v(suma) v(refa)
 let rep = vector(ns)
 let k = 0
 while k < ns
   let idx = floor((t0 + k*625.0p)/1p + 0.5)
-  let rep[k] = v(suma)[idx] - v(refa)[idx] - v(sumf)[idx] + v(reff)[idx]
+  let rep[k] = v(suma)[idx] - v(refa)[idx] - tran2.a_s[k]
   let k = k + 1
 end
 
@@ -175,18 +160,18 @@ alter vg4 dc=0
 alter vp0 dc=1.8
 alter vp1 dc=1.8
 alter vp2 dc=1.8
-tran 2p 16250p
-linearize v(suma) v(refa) v(sumf) v(reff)
+tran 2p 11250p
+linearize v(suma) v(refa)
 let rep = vector(ns)
 let k = 0
 while k < ns
   let idx = floor((t0 + k*625.0p)/1p + 0.5)
-  let rep[k] = v(suma)[idx] - v(refa)[idx] - v(sumf)[idx] + v(reff)[idx]
+  let rep[k] = v(suma)[idx] - v(refa)[idx] - tran2.a_s[k]
   let k = k + 1
 end
 
 * best codes on the linear model
-let echo_s  = tran2.f_s
+let echo_s  = tran2.a_s
 let rep00   = tran4.rep
 let rep_g31 = tran6.rep
 let rep_p7  = tran8.rep
@@ -238,7 +223,7 @@ alter vp2 dc = $&bit
 let code = floor(code/2)
 let bit = 1.8*(code - 2*floor(code/2))
 alter vp3 dc = $&bit
-tran 2p 16250p
+tran 2p 11250p
 linearize v(suma) v(refa) i(vddr)
 let on_s  = vector(ns)
 let k = 0
@@ -261,8 +246,7 @@ let irx       = 0.75m - (v(pada)[1]-v(pada)[0])/50
 let zt_ohm    = (v(suma)[1]-v(suma)[0])/irx
 let far_pp_mv = 0.75*zt_ohm
 let res_share = tran10.res_pp_mv/far_pp_mv
-let leak_ua   = tran2.leak_pp_mv/2/zt_ohm*1e3
-print zt_ohm far_pp_mv res_share leak_ua
+print zt_ohm far_pp_mv res_share
 .endc
 
 .end

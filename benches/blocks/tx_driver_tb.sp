@@ -1,4 +1,8 @@
 * tx_driver testbench: pad current, edges, delays, leakage and supply
+* ==============================================================================
+* tx_driver_tb.sp          tx_driver block testbench
+* ==============================================================================
+
 .include build/corners/typical.spice
 .include spice/tx_driver.spice
 .include spice/pad_esd.spice
@@ -45,8 +49,8 @@ ctxdl txd_late 0 10f
 * ==============================================================================
 
 * UI n starts at 525 ps + n x 625 ps. UIs 6 to 7 hold a one, 10 to 11 a zero.
-* skew = pad current 50% point minus the 50% crossing of txd (or txdb);
-* lateskew compares txd_late with txd one UI earlier.
+* A skew is the pad current's 50% point minus the 50% crossing of txd or
+* txdb. lateskew compares txd_late with txd one UI earlier.
 * Edges: 0 to 1 at UI 4 (rising clk), 1 to 0 at UI 8 (rising clk),
 * 1 to 0 at UI 13 and 0 to 1 at UI 17 (falling clk).
 .control

@@ -10,4 +10,4 @@ came from a minimum NAND, so the NMOS segments turned on about 80 ps after the
 PMOS segments had turned off.
 
 The NAND was widened to 6 um in both halves and the gn pull-up to 16 um. Rise
-and fall are now 66 ps and 32 ps at typical.
+and fall are now 73 ps and 25 ps at typical.
