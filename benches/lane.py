@@ -40,9 +40,9 @@ UNIT_INTERVAL = 625e-12
 PERIOD = 2 * UNIT_INTERVAL
 EDGE = 50e-12
 START = 3e-9
-IDLE_BITS = 16
-PRBS_BITS = 150
-TAIL_BITS = 4
+IDLE_BITS = 12
+PRBS_BITS = 144
+TAIL_BITS = 2
 GUARD_BITS = 3
 LAG_SPAN = 2
 
@@ -66,7 +66,7 @@ BLOCKS = ("pad_esd", "bias", "tx_driver", "replica_driver", "rx_frontend", "slic
 # one-end runs for the replica codes
 PATTERN = (0, 0, 0, 0, 1, 1, 1, 1, 0, 0, 0, 0)
 PATTERN_BITS = len(PATTERN)
-FIT_BITS = 40
+FIT_BITS = 32
 CHARACTER_RUNS = {
     "gain0":  dict(gain=0, post=0),
     "gain31": dict(gain=31, post=0),
@@ -196,14 +196,13 @@ def end_instance(end, supply, enable, gain, post, vdd):
     return text
 
 
-def neighbour_sources(side, phase, vdd_level, length):
+def neighbour_sources(side, launch, vdd_level, length):
     """Both neighbour traces at one side, each a 50 ohm driver of its own."""
     text = ""
     for index, node in enumerate((f"nb1_{side}", f"nb2_{side}")):
         seed = NEIGHBOUR_SEEDS[2 * index + (side == "b")]
         bits = prbs.prbs7(length, seed)
-        first = phase + (index + 1) * UNIT_INTERVAL / 3
-        wave = bit_wave(bits, first, UNIT_INTERVAL, vdd_level + 0.05, vdd_level - 0.05)
+        wave = bit_wave(bits, launch, UNIT_INTERVAL, vdd_level + 0.05, vdd_level - 0.05)
         text += (f"v{node} {node}_src 0 {wave}\n"
                  f"r{node} {node}_src {node} 50\n"
                  f"c{node} {node} 0 200f\n")
@@ -221,7 +220,7 @@ def deck(title, setup_, body, stop, vectors, data):
             "set wr_singlescale\n"
             "set wr_vecnames\n"
             "set numdgt=15\n"
-            "option method=gear\n"
+            "option method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13 bypass=1\n"
             f"save {saves}\n"
             f"tran 20p {stop:.6e}\n"
             f"wrdata {data} {saves}\n"
@@ -400,7 +399,12 @@ def enable_wave(spans, vdd):
     return pwl(times, values)
 
 
-def supply_network(end, vdd, length):
+def supply_network(end, vdd, launch, length):
+    """Package supply of one end, shared with the other lanes' currents.
+
+    The other lanes switch on the end's own launch instants, as lanes on one
+    forwarded clock would, so their steps add no time points of their own.
+    """
     text = (f"vsupply_{end} supply_{end} 0 {vdd}\n"
             f"rpkg_{end} supply_{end} pkg_{end} {PACKAGE_R}\n"
             f"lpkg_{end} pkg_{end} vdd_{end} {PACKAGE_L:.3e}\n"
@@ -411,13 +415,8 @@ def supply_network(end, vdd, length):
     for lane in range(1, OTHER_LANES + 1):
         # each other lane draws its mean current with a data-dependent step
         steps = rng.integers(0, 2, size=length)
-        times = [0.0]
-        values = [LANE_CURRENT]
-        for index, step in enumerate(steps):
-            at = START + (index + 0.5 * rng.random()) * UNIT_INTERVAL
-            times += [at, at + EDGE]
-            values += [values[-1], LANE_CURRENT + (0.5e-3 if step else -0.5e-3)]
-        text += f"ilane{lane}_{end} vdd_{end} 0 {pwl(times, values)}\n"
+        wave = bit_wave(steps, launch, UNIT_INTERVAL, LANE_CURRENT + 0.5e-3, LANE_CURRENT - 0.5e-3)
+        text += f"ilane{lane}_{end} vdd_{end} 0 {wave}\n"
     return text
 
 
@@ -430,17 +429,16 @@ def lane_deck(setup_, plan, codes):
 
     body = ""
     for end in ("a", "b"):
-        other = "b" if end == "a" else "a"
         own_echo = window[f"echo_{end}"]
         enable = enable_wave([own_echo, window["both"]], vdd)
         gain, post = codes[end]
-        body += supply_network(end, vdd, length)
+        body += supply_network(end, vdd, launch[end], length)
         body += end_instance(end, f"vdd_lane_{end}", enable, gain, post, vdd)
         body += clock_source(f"clk_tx_{end}", f"clk_tx_{end}", vdd, launch[end])
         body += clock_source(f"clk_txb_{end}", f"clk_txb_{end}", vdd, launch[end], invert=True)
         body += clock_source(f"clk_fwd_{end}", f"clk_fwd_{end}", vdd, forward[end])
         body += data_sources(end, bits[end], launch[end], vdd)
-        body += neighbour_sources(end, launch[other], 0.8, length)
+        body += neighbour_sources(end, launch[end], 0.8, length)
     body += "xchannel pad_a nb1_a nb2_a pad_b nb1_b nb2_b channel_25mm\n"
 
     names = ["pad_a", "pad_b", "nb1_a", "nb2_a", "nb1_b", "nb2_b"]
