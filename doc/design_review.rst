@@ -21,11 +21,11 @@ Case   Failing case                               Severity  Fix                 
 =====  =========================================  ========  ==============================================  ==================================================
 R1     An idle end held by constant data sinks    serious   en on tx_driver and replica_driver opens both   lane: each end's residual is read in the other
        1 mA, 95 mV at the far slicer, and the               switches of every segment                        end's idle window at every corner.
-       DC loop can't follow the idle windows                                                                 benches/blocks/tx_driver_tb.sp and replica_tb.sp:
-                                                                                                             pad and sum current with en low (typical)
-R2     The replica skips the pre-driver, pad and  serious   replica current reaches sum through a           benches/blocks/replica_tb.sp: replica-to-echo skew
-       input stage, so 20 ps of skew leaves 9 to            half-scale dummy of the pad load and input      at typical. Not yet run at the other corners
-       21% of the swing at the transition phase             stage
+       DC loop can't follow the idle windows                                                                 benches/blocks/tx_driver_tb.sp: pad leakage with
+                                                                                                             en low at every corner (0.9 nA at most)
+R2     The replica skips the pre-driver, pad and  serious   replica current reaches sum through a           Not yet measured. benches/blocks/replica_tb.sp
+       input stage, so 20 ps of skew leaves 9 to            dummy of the pad load and input stage           holds the measurement, but its transient has not
+       21% of the swing at the transition phase                                                             completed. Listed in signoff/pending
 R3     At the lane's phase the sign-sign search   serious   update only on samples whose neighbouring       Not yet run: the logic bench
        follows the edge skew and walks to a rail            local bits are equal
 R4     The echo share moves from 0.52 to 0.69 of  serious   post tap on the previous local bit and a main   lane: residual_echo with the main and post taps on
@@ -89,14 +89,14 @@ design as it stands.
 =====  =========================================  ========  ==============================================  ==================================================
 Case   Failing case                               Severity  Fix or state                                    Test or run that covers it
 =====  =========================================  ========  ==============================================  ==================================================
-C1     The replica's dummy common-gate branch     serious   the dummy's DC current must exceed the peak     benches/blocks/replica_tb.sp at every corner.
-       on ib_gm carries 0.55 mA at -40 °C while             tap current at every corner; its bias is        Listed in signoff/pending until it has run at
-       the iref-mirror taps push 0.70 mA, so it             taken from the replica's own design (see its    slow_cold with the top codes
-       cuts off on half the bits                            file)
-C2     The dummy's DC current flows into sum but  moderate  the replica's net DC current into sum is        lane: sum against ref in the idle windows (residual
-       not into ref, 117 mV of offset, beyond               cancelled by a matched source at the dummy's    echo baseline) at every corner;
-       the trim reach                                       drain                                           benches/blocks/replica_tb.sp: sum less ref, en high
-                                                                                                             and low
+C1     The replica's dummy common-gate branch     serious   the dummy's DC sink is 1.0 of I_tx from the     Operating points of replica_driver at every corner
+       on ib_gm carries 0.55 mA at -40 °C while             tap reference, so it scales with seg and        during design (seg 5, gain 31, post -8): the dummy
+       the iref-mirror taps push 0.70 mA, so it             tracks the taps; only its auxiliary amplifier   keeps 40 to 48% of its idle current. No committed
+       cuts off on half the bits                            stays on ib_gm                                  bench repeats it yet; listed in signoff/pending
+C2     The dummy's DC current flows into sum but  moderate  a matched PMOS source returns the dummy's DC    Operating points at every corner during design: 1
+       not into ref, 117 mV of offset, beyond               current into sum                                to 6 mV with en low, but 13 to 42 mV with en high.
+       the trim reach                                                                                       Not met with en high; listed in signoff/pending.
+                                                                                                             The lane's eye and residual figures are offset-free
 C3     One ib_slc output fed two slicer diodes,   moderate  ib_slc carries 100 uA, 50 uA for each slicer    benches/blocks/bias_tb.sp loads ib_slc with two
        each getting 25 uA, which halves the                                                                 diodes (typical)
        trim step

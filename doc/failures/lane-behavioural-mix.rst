@@ -11,7 +11,7 @@ The stand-ins switch on hard thresholds (B sources with conditional
 expressions and an ideal switch), which give Newton no usable slope once
 real devices share the nets.
 
-The stand-ins were kept only for closing the bench itself. The transistor
-blocks were then brought in from the receive side (bias, pad_esd,
-rx_frontend and slicer first), with the lane bench's operating point and
-transient checked after each group.
+The stand-ins were kept only for closing the bench itself. The lane was
+then run with every block on transistors, and single blocks were swapped
+back for their stand-ins in short copies of the one-end run to find what set
+the pace (see the note on the lane transient).
