@@ -296,8 +296,9 @@ def characterise(setup_):
     echo = waves["gain0"]
     time = echo["time"]
     transitions = launch + UNIT_INTERVAL * np.flatnonzero(np.diff(pattern) != 0) + UNIT_INTERVAL
-    near = edge_delay(time, echo["v(pad_a)"], transitions, idle_level(echo, "v(pad_a)"))
-    far = edge_delay(time, echo["v(pad_b)"], transitions, idle_level(echo, "v(pad_b)"))
+    window = (time > launch) & (time < launch + PATTERN_BITS * UNIT_INTERVAL)
+    near = edge_delay(time, echo["v(pad_a)"], transitions, mid_level(echo["v(pad_a)"][window]))
+    far = edge_delay(time, echo["v(pad_b)"], transitions, mid_level(echo["v(pad_b)"][window]))
     vdd = setup_["vdd"]
     clock_in = measure.crossings(time, echo["v(clk_fwd_a)"], vdd / 2, "rise")
     clock_out = measure.crossings(time, echo["v(xa.clk)"], vdd / 2, "rise")
@@ -306,11 +307,16 @@ def characterise(setup_):
                 buffer_delay=buffer_delay)
 
 
-def idle_level(wave, name):
-    inside = (wave["time"] > START - 1e-9) & (wave["time"] < START - 0.3e-9)
-    if not inside.any():
-        raise BenchError(f"no idle samples of {name}")
-    return float(np.mean(wave[name][inside]))
+def mid_level(value):
+    """Half-way between the settled high and low levels of a pattern.
+
+    The pad's idle level is not used, because an enabled driver can move the
+    pad's mean away from it.
+    """
+    if value.size < 10:
+        raise BenchError("too few samples in the pattern window")
+    low, high = np.percentile(value, [5, 95])
+    return float((low + high) / 2)
 
 
 def edge_delay(time, value, transitions, level):

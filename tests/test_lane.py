@@ -75,6 +75,14 @@ def test_edge_delay_known_answer():
     assert lane.edge_delay(time, value, launches, 0.0) == pytest.approx(80e-12, abs=2e-12)
 
 
+def test_mid_level_known_answer_and_short_input():
+    value = np.concatenate((np.full(40, 0.70), np.full(60, 0.80)))
+    assert lane.mid_level(value) == pytest.approx(0.75)
+    assert lane.mid_level(value[::-1]) == pytest.approx(0.75)
+    with pytest.raises(lane.BenchError):
+        lane.mid_level(value[:5])
+
+
 def test_edge_delay_without_crossing_fails():
     time = np.linspace(0, 10e-9, 1001)
     with pytest.raises(lane.BenchError):
