@@ -22,6 +22,7 @@ import concurrent.futures
 import itertools
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 
@@ -220,7 +221,7 @@ def deck(title, setup_, body, stop, vectors, data):
             "set wr_singlescale\n"
             "set wr_vecnames\n"
             "set numdgt=15\n"
-            "option method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13 bypass=1\n"
+            "option method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13\n"
             f"save {saves}\n"
             f"tran 20p {stop:.6e}\n"
             f"wrdata {data} {saves}\n"
@@ -603,6 +604,7 @@ def main(argv=None):
                 for key, value in sample.items()},
              corner=setup_["corner"], unit_interval=UNIT_INTERVAL,
              source=setup_["source"])
+    figures["cpu_seconds"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -110,8 +110,9 @@ C6     The lane run's CPU time is about twice     moderate  tap DACs scale their
        the plan's 330 s                                     the lane run uses a 5 ps maximum step
 C7     A 2.9 mV trim step reaches only +43.5 mV   minor     the slicer's trim step is 3.1 mV at typical     benches/blocks/slicer_tb.sp: -50.0/+47.1 mV at
                                                             (2.8 to 3.6 mV over the corners)                typical, +41.7 mV at fast
-C8     The post tap reaches only +0.131 of I_tx   minor     kept: the best post codes found so far lie      lane: the printed post codes at every corner
-                                                            inside the range
+C8     The post tap reaches only +0.131 of I_tx   minor     not fixed: the code fit of the lane bench       lane: the code fit prints the codes at every
+                                                            puts the post code on its top code (7) at       corner. Listed in signoff/pending
+                                                            slow_cold, so the range is short there
 C9     The bias block's current is over its 0.3   minor     budget raised to 0.4 mA; the block draws 0.39   benches/blocks/bias_tb.sp (typical)
        mA budget                                            mA at typical with ib_slc at 100 uA
 =====  =========================================  ========  ==============================================  ==================================================

@@ -32,6 +32,14 @@ are kept in doc/failures/.
 
 ## Results
 
+The table below gives every locked row of signoff/winbidi.limits.toml with
+its limit and its figure from the sign-off run named under the table. A
+figure marked schematic comes from a transistor-level simulation of the
+hand-written netlists with estimated wire loads; no block is drawn yet, so
+no figure comes from an extracted layout, and the statistical model is not
+built yet. Rows not met or not built are listed in signoff/pending with
+their reasons.
+
 RESULTS-TABLE
 
 ## Set-up
