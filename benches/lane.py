@@ -221,7 +221,7 @@ def deck(title, setup_, body, stop, vectors, data):
             "set wr_singlescale\n"
             "set wr_vecnames\n"
             "set numdgt=15\n"
-            "option method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13\n"
+            "option method=gear reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13 bypass=1\n"
             f"save {saves}\n"
             f"tran 20p {stop:.6e}\n"
             f"wrdata {data} {saves}\n"

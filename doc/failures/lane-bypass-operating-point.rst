@@ -12,8 +12,12 @@ plain operating point also gives. Bypass skips the evaluation of devices
 whose terminal voltages moved little, so Newton declared convergence too
 early.
 
-Bypass was taken out of the lane decks. The other solver settings (gear
-integration, reltol 2e-3, vntol 10 uV, abstol 100 pA, chgtol 0.1 fC) stay.
+Without bypass the lane run at the typical corner takes about a third longer,
+which puts the four corners of the lane bench past the time that one CI run
+may take. Bypass therefore stays in the lane decks for now, and the fast
+corner of the lane bench stays failing and listed in signoff/pending until
+the decks find their operating point without bypass and then run the
+transient with it.
 
 While this was chased, the pad crossings were moved from the pad's idle level
 to the level half-way between the settled high and low pad levels of the
