@@ -12,9 +12,9 @@ plain operating point also gives. Bypass skips the evaluation of devices
 whose terminal voltages moved little, so Newton declared convergence too
 early.
 
-Without bypass the lane run at the typical corner takes about a third longer,
-which puts the four corners of the lane bench past the time that one CI run
-may take. Bypass therefore stays in the lane decks for now, and the fast
+In four-minute test runs of the typical lane deck, bypass advanced the
+transient about a third faster, and without it the four corners of the lane
+bench would not fit in the time that one CI run may take. Bypass therefore stays in the lane decks for now, and the fast
 corner of the lane bench stays failing and listed in signoff/pending until
 the decks find their operating point without bypass and then run the
 transient with it.
