@@ -40,10 +40,10 @@ from winbidi import measure, prbs  # noqa: E402
 UNIT_INTERVAL = 625e-12
 PERIOD = 2 * UNIT_INTERVAL
 EDGE = 50e-12
-START = 3e-9
-IDLE_BITS = 12
-PRBS_BITS = 144
-TAIL_BITS = 2
+START = 2e-9
+IDLE_BITS = 10
+PRBS_BITS = 138
+TAIL_BITS = 1
 GUARD_BITS = 3
 LAG_SPAN = 2
 
@@ -67,7 +67,7 @@ BLOCKS = ("pad_esd", "bias", "tx_driver", "replica_driver", "rx_frontend", "slic
 # one-end runs for the replica codes
 PATTERN = (0, 0, 0, 0, 1, 1, 1, 1, 0, 0, 0, 0)
 PATTERN_BITS = len(PATTERN)
-FIT_BITS = 32
+FIT_BITS = 24
 CHARACTER_RUNS = {
     "gain0":  dict(gain=0, post=0),
     "gain31": dict(gain=31, post=0),
