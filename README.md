@@ -40,7 +40,45 @@ no figure comes from an extracted layout, and the statistical model is not
 built yet. Rows not met or not built are listed in signoff/pending with
 their reasons.
 
-RESULTS-TABLE
+| Row | What | Limit | Figure | Source |
+|---|---|---|---|---|
+| prbs_errors_typical | PRBS7 bit errors both ways, typical | = 0 | LANE:LANE_T_ERR | schematic |
+| prbs_bits_typical | PRBS7 bits compared each way, typical | >= 127 | LANE:LANE_T_BITS | schematic |
+| prbs_errors | PRBS7 bit errors both ways, every corner | = 0 | LANE:LANE_ERR | schematic |
+| prbs_bits | PRBS7 bits compared each way, every corner | >= 127 | LANE:LANE_BITS | schematic |
+| lane_rate | line rate each way | >= 1.6 Gb/s | LANE:LANE_RATE | schematic |
+| lane_aggressors | neighbour traces driven | >= 2 | LANE:LANE_AGG | schematic |
+| lane_supply_lanes | lanes on the shared package supply | >= 16 | LANE:LANE_SUP | schematic |
+| eye_height | eye height at the slicer input, slow corners | >= 50 mV | LANE:LANE_EYE | schematic |
+| residual_echo | residual echo, share of received swing | <= 10 % | LANE:LANE_ECHO | schematic |
+| model_agreement | model against transistors on eye height | <= 20 % | not built (model) | model |
+| energy_per_bit | energy per bit, stretch | <= 3 pJ/b | see note 1 | schematic |
+| rx_input_resistance | receiver input resistance | 38 to 62 ohm | not built (frontend bench) | schematic |
+| pad_return_loss | pad return loss to 1.6 GHz | <= -12 dB | not built (frontend bench) | schematic |
+| pad_capacitance | pad and ESD capacitance | >= 200 fF | not built (frontend bench) | schematic |
+| slicer_offset_trimmed | slicer offset after trim, 30 samples | <= 10 mV | not built (slicer bench) | schematic |
+| slicer_trim_range | trim reach, smaller side | >= 35 mV | not built (slicer bench) | schematic |
+| slicer_threshold_high | highest threshold | >= 90 mV | not built (slicer bench) | schematic |
+| slicer_threshold_low | lowest threshold, magnitude | >= 90 mV | not built (slicer bench) | schematic |
+| slicer_threshold_step | largest threshold step | <= 5 mV | not built (slicer bench) | schematic |
+| slicer_threshold_monotonic | smallest threshold step | >= 0 mV | not built (slicer bench) | schematic |
+| channel_loss | channel loss at 800 MHz | >= 4 dB | 4.21 to 4.25 dB (met) | schematic (pad_esd) and ideal ladder |
+| channel_next | NEXT from one neighbour at 800 MHz | >= -28 dB | -27.43 to -27.31 dB (met) | schematic (pad_esd) and ideal ladder |
+| model_eye_width | model eye width at 1e-12, 16 lanes | >= 0.45 UI | not built (model) | model |
+| model_eye_width_2g | model eye width at 2 Gb/s, stretch | >= 0.3 UI | not built (model) | model |
+| model_rate | model line rate | >= 1.6 Gb/s | not built (model) | model |
+| model_lanes | lanes in the model | >= 16 | not built (model) | model |
+| model_ber | model BER, log10 | <= -12 | not built (model) | model |
+| model_supply_noise | assumed supply noise | >= 60 mV pp | not built (model) | model |
+| model_random_jitter | assumed random jitter | >= 4 ps rms | not built (model) | model |
+| model_slicer_noise | assumed slicer noise | >= 2 mV rms | not built (model) | model |
+| logic_failures | logic bench failures | = 0 | not built (logic) | RTL |
+| logic_checks | logic bench checks | >= 50 | not built (logic) | RTL |
+| logic_unknown_outputs | unknown outputs after reset | = 0 | not built (logic) | RTL |
+| flow_route_violations | route violations | = 0 | not built (flow) | layout of the logic |
+| flow_antenna_violations | antenna violations | = 0 | not built (flow) | layout of the logic |
+| flow_setup_slack | setup slack, slow and fast | >= 0 ns | not built (flow) | layout of the logic |
+| flow_hold_slack | hold slack, slow and fast | >= 0 ns | not built (flow) | layout of the logic |
 
 ## Set-up
 
@@ -69,4 +107,12 @@ measurement code, the channel model and the plots.
 
 ## Run time
 
-RUN-TIME
+The lane bench is the longest job. Each corner runs three one-end
+simulations and then the two-end lane, every ngspice run on one thread, and
+signoff runs the four corners side by side. In the CI rehearsal on this
+machine (8 cores, .ci/run on a clean clone at commit 6763b18, with a 109 ns
+lane and 33 ns one-end runs), the one-end runs took about 25 minutes and the
+lanes more than 85 minutes of wall time. The lane and one-end runs were then
+shortened to 101 ns and 27 ns. The whole CI run therefore exceeds the
+specification's aim of 30 minutes; its wall time is printed by signoff at the
+end of each run. The bench prints its own CPU time as lane.cpu_seconds.
