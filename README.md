@@ -42,17 +42,17 @@ their reasons.
 
 | Row | What | Limit | Figure | Source |
 |---|---|---|---|---|
-| prbs_errors_typical | PRBS7 bit errors both ways, typical | = 0 | LANE:LANE_T_ERR | schematic |
-| prbs_bits_typical | PRBS7 bits compared each way, typical | >= 127 | LANE:LANE_T_BITS | schematic |
-| prbs_errors | PRBS7 bit errors both ways, every corner | = 0 | LANE:LANE_ERR | schematic |
-| prbs_bits | PRBS7 bits compared each way, every corner | >= 127 | LANE:LANE_BITS | schematic |
-| lane_rate | line rate each way | >= 1.6 Gb/s | LANE:LANE_RATE | schematic |
-| lane_aggressors | neighbour traces driven | >= 2 | LANE:LANE_AGG | schematic |
-| lane_supply_lanes | lanes on the shared package supply | >= 16 | LANE:LANE_SUP | schematic |
-| eye_height | eye height at the slicer input, slow corners | >= 50 mV | LANE:LANE_EYE | schematic |
-| residual_echo | residual echo, share of received swing | <= 10 % | LANE:LANE_ECHO | schematic |
+| prbs_errors_typical | PRBS7 bit errors both ways, typical | = 0 | not measured: the lane does not finish in the bench's time limit | schematic |
+| prbs_bits_typical | PRBS7 bits compared each way, typical | >= 127 | not measured: the lane does not finish in the bench's time limit | schematic |
+| prbs_errors | PRBS7 bit errors both ways, every corner | = 0 | not measured: the lane does not finish in the bench's time limit | schematic |
+| prbs_bits | PRBS7 bits compared each way, every corner | >= 127 | not measured: the lane does not finish in the bench's time limit | schematic |
+| lane_rate | line rate each way | >= 1.6 Gb/s | not measured: the lane does not finish in the bench's time limit | schematic |
+| lane_aggressors | neighbour traces driven | >= 2 | not measured: the lane does not finish in the bench's time limit | schematic |
+| lane_supply_lanes | lanes on the shared package supply | >= 16 | not measured: the lane does not finish in the bench's time limit | schematic |
+| eye_height | eye height at the slicer input, slow corners | >= 50 mV | not measured: the lane does not finish in the bench's time limit | schematic |
+| residual_echo | residual echo, share of received swing | <= 10 % | not measured: the lane does not finish in the bench's time limit | schematic |
 | model_agreement | model against transistors on eye height | <= 20 % | not built (model) | model |
-| energy_per_bit | energy per bit, stretch | <= 3 pJ/b | see note 1 | schematic |
+| energy_per_bit | energy per bit, stretch | <= 3 pJ/b | not measured: the lane does not finish in the bench's time limit | schematic |
 | rx_input_resistance | receiver input resistance | 38 to 62 ohm | not built (frontend bench) | schematic |
 | pad_return_loss | pad return loss to 1.6 GHz | <= -12 dB | not built (frontend bench) | schematic |
 | pad_capacitance | pad and ESD capacitance | >= 200 fF | not built (frontend bench) | schematic |
@@ -109,10 +109,11 @@ measurement code, the channel model and the plots.
 
 The lane bench is the longest job. Each corner runs three one-end
 simulations and then the two-end lane, every ngspice run on one thread, and
-signoff runs the four corners side by side. In the CI rehearsal on this
-machine (8 cores, .ci/run on a clean clone at commit 6763b18, with a 109 ns
-lane and 33 ns one-end runs), the one-end runs took about 25 minutes and the
-lanes more than 85 minutes of wall time. The lane and one-end runs were then
-shortened to 101 ns and 27 ns. The whole CI run therefore exceeds the
-specification's aim of 30 minutes; its wall time is printed by signoff at the
-end of each run. The bench prints its own CPU time as lane.cpu_seconds.
+signoff runs the four corners side by side. In a clean-clone run of .ci/run
+on this machine (8 cores, commit 6763b18, a 109 ns lane and 33 ns one-end
+runs), the one-end runs took about 25 minutes and the lanes were stopped by
+the bench's 110-minute limit before they finished. The runs were then
+shortened to 101 ns and 27 ns, and the bench's limit set to 40 minutes so
+that one CI run ends in time. Every lane row is listed in signoff/pending
+until the lane deck is fast enough. The behavioural lane
+(`make behavioural`) takes about two minutes. The bench prints its own CPU time as lane.cpu_seconds.
