@@ -12,9 +12,11 @@ winbidi design review
 The lane plan was reviewed before design work by reviewers who had no part
 in it. They worked cases by hand and simulated nothing. The table below gives
 each fault they showed, the fix taken into the plan and the test or run that
-covers it now. A run named "lane" is the sign-off bench of that name, a
-transistor-level run of the whole lane. "Not yet run" names the part that
-will run it.
+covers it. A run named "lane" is the sign-off bench of that name, a
+transistor-level run of the whole lane. That bench does not yet finish inside
+its time limit, so no case marked "lane" has been shown by a completed run;
+its one-end runs did complete at typical, slow and slow_cold. "Not yet run"
+names the part that will run it.
 
 =====  =========================================  ========  ==============================================  ==================================================
 Case   Failing case                               Severity  Fix                                             Test or run that covers it
