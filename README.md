@@ -84,7 +84,8 @@ their reasons.
 
 The main job runs the lane at the typical corner from a clean clone, prints
 the bits compared and the errors in each direction, and writes the eye plot
-doc/plots/eye_typical.png:
+doc/plots/eye_typical.png. The two-end transistor lane does not yet finish
+inside the bench's 40-minute limit, so no eye plot is committed yet:
 
     make lane
 
