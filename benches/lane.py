@@ -471,19 +471,16 @@ def sampling_instants(wave, end, vdd):
 
 def received(wave, end, vdd, instants):
     """Decisions of both slicers, each read one UI after its clock edge."""
-    even, odd = instants
     time = wave["time"]
-    read_even = measure.decide(measure.sample(time, wave[f"v(q_even_{end})"],
-                                              even[even + UNIT_INTERVAL < time[-1]]
-                                              + UNIT_INTERVAL), vdd / 2)
-    read_odd = measure.decide(measure.sample(time, wave[f"v(q_odd_{end})"],
-                                             odd[odd + UNIT_INTERVAL < time[-1]]
-                                             + UNIT_INTERVAL), vdd / 2)
-    order = np.argsort(np.concatenate((even[even + UNIT_INTERVAL < time[-1]],
-                                       odd[odd + UNIT_INTERVAL < time[-1]])))
-    when = np.concatenate((even[even + UNIT_INTERVAL < time[-1]],
-                           odd[odd + UNIT_INTERVAL < time[-1]]))[order]
-    return when, np.concatenate((read_even, read_odd))[order]
+    when, decisions = [], []
+    for edges, slicer in zip(instants, ("q_even", "q_odd")):
+        edges = edges[edges + UNIT_INTERVAL < time[-1]]
+        when.append(edges)
+        decisions.append(measure.decide(
+            measure.sample(time, wave[f"v({slicer}_{end})"], edges + UNIT_INTERVAL), vdd / 2))
+    when = np.concatenate(when)
+    order = np.argsort(when)
+    return when[order], np.concatenate(decisions)[order]
 
 
 def lane_figures(wave, setup_, plan, bits, window):

@@ -40,6 +40,11 @@ no figure comes from an extracted layout, and the statistical model is not
 built yet. Rows not met or not built are listed in signoff/pending with
 their reasons.
 
+The channel figures come from the bench channel in one `.ci/run` on a clean
+clone at commit 6763b18, at all four corners, on the schematic of pad_esd and
+the project's ideal RLGC ladder. In that run the lane bench did not finish,
+so no lane figure was recorded.
+
 | Row | What | Limit | Figure | Source |
 |---|---|---|---|---|
 | prbs_errors_typical | PRBS7 bit errors both ways, typical | = 0 | not measured: the lane does not finish in the bench's time limit | schematic |
