@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export TMPDIR       ?= /tmp
 
-.PHONY: all venv corners netlists lane lane-accuracy behavioural channel tables blocks test pytest signoff pending clean
+.PHONY: all venv corners netlists lane lane-accuracy lane-op behavioural channel tables blocks test pytest signoff pending clean
 
 all: venv corners netlists
 
@@ -45,6 +45,11 @@ lane: all
 # the both-way window, at most 2 mV apart at the sampling instants.
 lane-accuracy: all
 	$(PYTHON) benches/lane.py --corner $(CORNER) --accuracy --dir build/accuracy/$(CORNER)
+
+# Outside CI: the lane deck's operating point at the bench's options against
+# a plain op, supply current of each end within 5%.
+lane-op: all
+	$(PYTHON) benches/lane.py --corner $(CORNER) --operating-point --dir build/operating_point/$(CORNER)
 
 behavioural: all
 	$(PYTHON) benches/lane.py --corner $(CORNER) --behavioural

@@ -67,15 +67,12 @@ BLOCKS = ("pad_esd", "bias", "tx_driver", "replica_driver", "rx_frontend", "slic
           "clock_buffer")
 
 # solver
-# Trapezoidal integration with a little damping (xmu below 0.5) stops the
-# point-to-point ringing of the kit's 50 ohm body-resistor nodes. The 100 pA
-# current tolerance and the 1 Gohm shunt on every node hold the stack nodes
-# that float between open switches in the idle ends. The 10 ps maximum step
-# keeps the transient out of the stalls in which the step collapsed to a few
-# femtoseconds for minutes. KLU is not on by default, and device bypass
-# converges falsely at the fast corner. make lane-accuracy compares these
-# options with reltol 1e-4.
-OPTIONS = "option klu method=trap xmu=0.49 abstol=1e-10 rshunt=1e9 bypass=0"
+# KLU is not on by default, and device bypass converges falsely at the fast
+# corner. The trapezoidal rule runs at default tolerances. The 10 ps maximum
+# step is part of the accuracy: without it the same window came out 4.1 mV
+# from the reltol 1e-4 run at the sampling instants, with it 0.9 mV.
+# make lane-accuracy compares these options with reltol 1e-4.
+OPTIONS = "option klu method=trap bypass=0"
 MAX_STEP = 10e-12
 ACCURATE = "option klu method=trap bypass=0 reltol=1e-4"
 
@@ -110,6 +107,9 @@ def setup(argv=None):
     parser.add_argument("--dir", help="run folder of a standalone run")
     parser.add_argument("--accuracy", action="store_true",
                         help="compare a window of the lane at the bench's options with reltol 1e-4")
+    parser.add_argument("--operating-point", action="store_true",
+                        help="compare the lane deck's operating point at the bench's options "
+                             "with a plain op")
     args = parser.parse_args(argv)
 
     if args.corner is None:
@@ -119,6 +119,7 @@ def setup(argv=None):
             raise BenchError(f"not run by signoff and no --corner given ({', '.join(missing)} "
                              "unset)")
         return dict(source="transistor-level", transistors=set(BLOCKS), accuracy=args.accuracy,
+                    operating_point=args.operating_point,
                     header=pathlib.Path(os.environ["SIGNOFF_HEADER"]),
                     cells=[pathlib.Path(os.environ["SIGNOFF_NETLIST"])],
                     folder=pathlib.Path(os.environ["SIGNOFF_DIR"]),
@@ -140,6 +141,7 @@ def setup(argv=None):
     folder = pathlib.Path(args.dir or ROOT / "build" / kind / args.corner)
     return dict(source="behavioural stand-in" if args.behavioural else "transistor-level",
                 transistors=real if args.behavioural else set(BLOCKS), accuracy=args.accuracy,
+                operating_point=args.operating_point,
                 header=header, cells=cells, folder=folder, vdd=float(corner["vdd"]),
                 corner=args.corner)
 
@@ -639,6 +641,21 @@ def received(wave, end, vdd, instants):
     return when[order], np.concatenate(decisions)[order]
 
 
+def line_rate(time, clock, vdd):
+    """Line rate in Gb/s carried by a half-rate clock waveform.
+
+    The period is the slope of a straight line through all rising
+    crossings. In the lane the crossings scatter by 80 to 130 fs rms (supply
+    noise and interpolation), which leaves the slope about 1e-6 uncertain, so
+    the rate is given to 0.1 Mb/s.
+    """
+    rises = measure.crossings(time, clock, vdd / 2, "rise")
+    if rises.size < 20:
+        raise BenchError(f"only {rises.size} rising crossings of the forwarded clock")
+    period = np.polyfit(np.arange(rises.size), rises, 1)[0]
+    return round(2 / period / 1e9, 4)
+
+
 def lane_figures(wave, setup_, plan, bits, window):
     vdd = setup_["vdd"]
     time = wave["time"]
@@ -698,9 +715,7 @@ def lane_figures(wave, setup_, plan, bits, window):
     figures["eye_height_mv"] = 1e3 * measure.worst(eyes, "min")[1]
     figures["residual_echo_pct"] = measure.worst(residuals, "max")[1]
 
-    # rate from the simulated transmit clock
-    rises = measure.crossings(time, wave["v(xa.clk)"], vdd / 2, "rise")
-    figures["rate_gbps"] = 2 / np.median(np.diff(rises)) / 1e9
+    figures["rate_gbps"] = line_rate(time, wave["v(xa.clk)"], vdd)
 
     # neighbours and other lanes that were active
     figures["aggressors"] = sum(
@@ -764,6 +779,46 @@ def accuracy(setup_, plan, codes):
     return figures, worst <= ACCURACY_LIMIT
 
 
+OPERATING_POINT_LIMIT = 0.05
+NOMINAL_CHARACTER = dict(driver_delay=275e-12, wire_delay=500e-12, buffer_delay=80e-12)
+
+
+def operating_point(setup_):
+    """Supply current of each end at the lane deck's operating point, bench options against a plain op.
+
+    The operating point does not depend on the clock timing or the codes'
+    fit, so the deck uses nominal delays and the mid gain code.
+    """
+    plan = lane_plan(NOMINAL_CHARACTER)
+    codes = {"a": (16, 0), "b": (16, 0)}
+    text, _, _, _ = lane_deck(setup_, plan, codes)
+    head, _ = text.split(".control\n", 1)
+    runs = {"bench": OPTIONS, "plain": ""}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(run, setup_["folder"] / "operating_point" / name, name,
+                                  head + ".control\nset num_threads=1\n" + options + "\nop\n"
+                                  "print i(vmeas_a) i(vmeas_b)\n.endc\n.end\n")
+                for name, options in runs.items()}
+        for job in jobs.values():
+            job.result()
+    figures, worst = {}, 0.0
+    currents = {}
+    for name in runs:
+        output = (setup_["folder"] / "operating_point" / name / f"{name}.log").read_text()
+        for end in ("a", "b"):
+            found = re.findall(rf"^i\(vmeas_{end}\) = (\S+)", output, re.M)
+            if len(found) != 1:
+                raise BenchError(f"{name} operating point: {len(found)} lines of i(vmeas_{end})")
+            currents[name, end] = float(found[0])
+    for end in ("a", "b"):
+        for name in runs:
+            figures[f"{name}_supply_{end}_ma"] = 1e3 * currents[name, end]
+        share = abs(currents["bench", end] / currents["plain", end] - 1)
+        figures[f"difference_{end}_pct"] = 100 * share
+        worst = max(worst, share)
+    return figures, worst <= OPERATING_POINT_LIMIT
+
+
 # ==============================================================================
 # Main
 # ==============================================================================
@@ -772,6 +827,14 @@ def main(argv=None):
     setup_ = setup(argv)
     setup_["folder"].mkdir(parents=True, exist_ok=True)
     print(f"corner = {setup_['corner']}", file=sys.stderr)
+
+    if setup_["operating_point"]:
+        figures, within = operating_point(setup_)
+        for name, value in figures.items():
+            print(f"operating_point.{name} = {value:.6g}")
+        print(f"operating point: {'within' if within else 'outside'} "
+              f"{100 * OPERATING_POINT_LIMIT:g}% of a plain op")
+        return 0 if within else 1
 
     character = characterise(setup_)
     plan = lane_plan(character)

@@ -131,26 +131,30 @@ schematic (`benches/lane.py --corner typical`), unless a run is named.
 =====  =========================================  ========  ==============================================  ==================================================
 Case   Failing case                               Severity  Fix or state                                    Test or run that covers it
 =====  =========================================  ========  ==============================================  ==================================================
-L1     The lane can't finish in CI: 12 to 24 CPU  serious   KLU, the causes of L2 to L5 addressed, and      The lane bench prints lane.lane_cpu_seconds,
-       seconds a simulated ns, Sparse 1.3, and              three short step runs in place of the 27 ns     lane.lane_cpu_seconds_per_ui and
-       four decks a corner                                  one-end PRBS runs. Not yet met: 25.5 CPU        lane.step_cpu_seconds; the README records them.
-                                                            seconds a UI at typical, and the other corners  CI run at c095b42: typical finished in 86
-                                                            reach the bench's 95-minute limit               minutes with 0 errors in 134 bits each way
-L2     Gear chatters, and no local loop is        serious   trapezoidal rule with xmu=0.49 (see the         lane.lane_iterations_per_point (15.3 at
-       checked                                              failure notes lane-trap-ringing and             typical). benches/blocks/loops_tb.sp: phase
-                                                            lane-idle-far-end)                              margin at rest 72.7 to 91.5 degrees (receiver)
-                                                                                                             and 55.1 to 63.0 (replica), at least 52.2 over
-                                                                                                             the pad-current sweep, at all four corners. Its
-                                                                                                             ring-down ran at typical and fast only
-L3     Solver options decide the figures          serious   no bypass; trapezoidal rule; abstol 100 pA and  make lane-accuracy: 10 ns of the both-way window
-                                                            a 1 Gohm node shunt, checked against reltol     against reltol 1e-4 at typical gave 4.39 mV at the
-                                                            1e-4                                            sampling instants, outside the 2 mV bar (failure
-                                                                                                             note lane-accuracy). The fast corner's operating
-                                                                                                             point is listed in signoff/pending
+L1     The lane can't finish in CI: 12 to 24 CPU  serious   KLU, three short step runs in place of the 27   The lane bench prints lane.lane_cpu_seconds,
+       seconds a simulated ns, Sparse 1.3, and              ns one-end PRBS runs, and the pad diodes moved  lane.lane_cpu_seconds_per_ui and
+       four decks a corner                                  to the kit's ESD diode cells: the rounding      lane.step_cpu_seconds; the README records them
+                                                            noise of the former p+/n-well cell caused the   per corner. Standalone runs (schematic): 4.35 to
+                                                            Newton failures behind L2 to L4 (failure note   4.56 CPU seconds a UI and 18 to 19 CPU minutes
+                                                            "Rounding noise of the p+/n-well diode stalled  for the bench at each corner
+                                                            every lane run")
+L2     Gear chatters, and no local loop is        serious   plain trapezoidal rule; gear is not used in     lane.lane_iterations_per_point (3.3 to 3.6 in
+       checked                                              the lane decks                                  the standalone runs). benches/blocks/loops_tb.sp
+                                                                                                             at all four corners: worst phase margin over the
+                                                                                                             pad-current sweep 72.6 to 80.5 degrees
+                                                                                                             (receiver) and 52.2 to 57.7 (replica); the
+                                                                                                             ring-down settles with no ringing at every
+                                                                                                             corner
+L3     Solver options decide the figures          serious   no bypass; trapezoidal rule at default          make lane-accuracy at typical: 0.91 mV from
+                                                            tolerances with a 10 ps maximum step, checked   reltol 1e-4 at the sampling instants, within the
+                                                            against reltol 1e-4; the operating point        2 mV bar (failure note lane-accuracy, second
+                                                            checked against a plain op                      attempt). make lane-op at fast: 5.21 mA per end
+                                                                                                             at the bench's options and in a plain op, 0.0%
+                                                                                                             apart
 L4     Latches start at their metastable points,  moderate  a nodeset starts every driver latch and slicer  The static two-end deck settles at 3.7 iterations
-       and stack nodes float                                on one side; floating stack nodes are held by   a point from its start (failure note
-                                                            the node shunt in simulation, not yet in the    lane-latch-start). Holding them in the circuits is
-                                                            circuits                                        listed in signoff/pending
+       and stack nodes float                                on one side. The floating stack nodes no        a point from its start (failure note
+                                                            longer slow the lane, but are not held in the   lane-latch-start). Holding the stack nodes in
+                                                            circuits                                        the circuits is listed in signoff/pending
 L5     Source breakpoints at 12.8 a UI            moderate  the other lanes' currents, the neighbours and   lane.lane_breakpoints_per_ui at every corner
                                                             the enables step on the clock edges of their
                                                             own end

@@ -108,8 +108,9 @@ xcp2   vdd vss vpl vnl cp2 cp2b txd_late txd_late dpad replica_driver_cell k=0.5
 xcps   vdd vss vpl vnl cp3 cp3b ds       ds       dpad replica_driver_cell k=1 f=2 $ sign, -8 steps
 
 * dummy pad load
-xdn    vss  dpad sky130_fd_pr__diode_pw2nd_05v5 area=50 perim=20
-xdp    dpad vdd  sky130_fd_pr__diode_pd2nw_05v5 area=50 perim=20
+* the pad's own ESD diode cells, so that the dummy pad follows the pad
+xdn    vss  dpad sky130_fd_pr__diode_pw2nd_05v5_esd area=32.47 perim=20 $ 50 um2 of junction
+xdp    dpad vdd  sky130_fd_pr__diode_pd2nw_05v5_esd area=32.47 perim=20 $ 50 um2 of junction
 xrz    dpad zb   vss  sky130_fd_pr__res_high_po w=2.85 l=1.5
 xcz    zb   vss  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 

@@ -214,6 +214,34 @@ def test_breakpoints_count_shared_corners_once():
     assert lane.breakpoints_per_ui(body, 0.5e-9, 0.5e-9 + window) == pytest.approx(4 / 4)
 
 
+def square_clock(period, cycles, jitter, seed):
+    """Half-rate clock sampled every 5 ps, rising edges moved by Gaussian jitter."""
+    rng = np.random.default_rng(seed)
+    time = np.arange(0, cycles * period, 5e-12)
+    rises = np.arange(cycles) * period + period / 4 + rng.normal(0, jitter, cycles)
+    phase = np.zeros_like(time)
+    for rise in rises:
+        phase += np.clip((time - rise) / 50e-12 + 0.5, 0, 1)
+        phase -= np.clip((time - rise - period / 2) / 50e-12 + 0.5, 0, 1)
+    return time, 1.8 * phase
+
+
+def test_line_rate_known_answer_under_crossing_jitter():
+    time, clock = square_clock(2 * UI, 80, 130e-15, seed=3)
+    assert lane.line_rate(time, clock, 1.8) == 1.6
+
+
+def test_line_rate_sees_a_slower_clock():
+    time, clock = square_clock(2 / 1.59e9, 80, 130e-15, seed=4)
+    assert lane.line_rate(time, clock, 1.8) == pytest.approx(1.59, abs=1e-4)
+
+
+def test_line_rate_needs_enough_crossings():
+    time, clock = square_clock(2 * UI, 10, 0.0, seed=5)
+    with pytest.raises(lane.BenchError):
+        lane.line_rate(time, clock, 1.8)
+
+
 def test_setup_without_signoff_or_corner_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)

@@ -202,12 +202,12 @@ end
 * Ring-down, product netlists
 * ==============================================================================
 
-* Gear integration with abstol at 100 pA keeps the replica's floating switch
-* nodes from crawling. With the slow models it still stops on "timestep too
-* small" at a tap data source, and the trapezoidal rule crawls at about
-* 0.1 ns in 5 minutes there, so slow and slow_cold report the stop as an
-* error. The steps are measured against a run without them, because the
-* kit's ESD diodes move sum by about 3 mV after the operating point.
+* Gear integration with abstol at 100 pA. The ring-down used to stop on
+* "timestep too small" at slow and slow_cold; the cause was the rounding noise
+* of the former pad diodes (failure note "Rounding noise of the p+/n-well
+* diode stalled every lane run"), and with the kit's ESD diode cells it runs
+* at every corner. The steps are measured against a run without them, so
+* that any drift after the operating point cancels.
 setcirc 2
 option method=gear vntol=1e-5 abstol=1e-10 chgtol=1e-13
 tran 1p 2.5n

@@ -112,7 +112,7 @@ while k < ns
   let rep[k] = v(suma)[idx] - v(refa)[idx] - tran2.a_s[k]
   let k = k + 1
 end
-let dc_en_hi_mv = dc_en_lo_mv + (mean(rep*bitv)*ns/n_one + mean(rep*(1-bitv))*ns/(ns-n_one))/2*1e3
+let dc_en_hi_mv = tran2.dc_en_lo_mv + (mean(rep*bitv)*ns/n_one + mean(rep*(1-bitv))*ns/(ns-n_one))/2*1e3
 print dc_en_hi_mv
 
 * skew of the main tap against the echo, over four edges

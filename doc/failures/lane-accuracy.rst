@@ -18,3 +18,17 @@ it, so part of the difference comes from reltol itself and part from the
 current tolerance and the node shunt. Which term dominates, and whether the
 differences sit on the slicers' kickback at the clock edges, is not yet
 known. The item stays in signoff/pending with this figure.
+
+Second attempt, met. The cause of the first figure was the rounding noise
+of the p+/n-well pad diode (failure note "Rounding noise of the p+/n-well
+diode stalled every lane run"), which jumps by tens of microamperes between
+iterations and time points. With the kit's ESD diode cells the decks run
+the trapezoidal rule at default tolerances, KLU, no bypass and a 10 ps
+maximum step, with no shunt and no raised current tolerance. make
+lane-accuracy at typical (standalone, schematic, the codes of its own step
+runs: gain 13 and post 6 at end A, gain 15 and post 5 at end B) then gave
+0.91 mV at end A and 0.23 mV at end B, within the 2 mV bar; the bench run
+took 215 CPU seconds at 3.5 Newton iterations a point, the reference 331 at
+4.2. In a diagnostic copy of the same window (nominal delays, codes 12/6
+and 15/4), the same options without the maximum step came 4.1 mV from the
+reference and with it 0.93 mV, so the 10 ps step stays.

@@ -33,3 +33,11 @@ current that the lane measures (the slicer DAC unit of 0.27 uA). The
 accuracy of these options against reltol 1e-4 is checked by
 make lane-accuracy. The floating stack nodes themselves are still in the
 circuits, and holding them in the circuit is listed in signoff/pending.
+
+Cause found later: not the floating stack nodes. The far end added a second
+p+/n-well pad diode and a dummy-pad diode, whose series resistance of a few
+picoohm turns rounding into tens of microamperes (failure note "Rounding
+noise of the p+/n-well diode stalled every lane run"). With the kit's ESD
+diode cells the same gain-0 step deck ran at 3.3 iterations a point with or
+without abstol 100 pA and the node shunt, and both options are gone from
+the decks. The stack nodes still float in the circuits.

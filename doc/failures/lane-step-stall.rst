@@ -15,3 +15,10 @@ step run then passed 7.05 ns without a pause and finished its 15.75 ns in
 about three minutes. make lane-accuracy runs its reference with the same
 maximum step, so the step bound is covered by the accuracy check only
 through the tighter reltol of the reference.
+
+Cause found later: the stalls were Newton failures, each costing at least
+100 iterations, set off by the rounding noise of the p+/n-well pad diode
+(failure note "Rounding noise of the p+/n-well diode stalled every lane
+run"). With the kit's ESD diode cells the maximum step stays at 10 ps for
+accuracy alone: without it the lane's sum - ref came out 4.1 mV from the
+reltol 1e-4 run, with it 0.9 mV.
