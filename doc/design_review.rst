@@ -25,9 +25,11 @@ R1     An idle end held by constant data sinks    serious   en on tx_driver and 
        1 mA, 95 mV at the far slicer, and the               switches of every segment                        end's idle window at every corner.
        DC loop can't follow the idle windows                                                                 benches/blocks/tx_driver_tb.sp: pad leakage with
                                                                                                              en low at every corner (0.9 nA at most)
-R2     The replica skips the pre-driver, pad and  serious   replica current reaches sum through a           Not yet measured. benches/blocks/replica_tb.sp
-       input stage, so 20 ps of skew leaves 9 to            dummy of the pad load and input stage           holds the measurement, but its transient has not
-       21% of the swing at the transition phase                                                             completed. Listed in signoff/pending
+R2     The replica skips the pre-driver, pad and  serious   replica current reaches sum through a           benches/blocks/replica_tb.sp measures the main
+       input stage, so 20 ps of skew leaves 9 to            dummy of the pad load and input stage           tap's skew: 25.4 ps at typical, 29.9 at slow,
+       21% of the swing at the transition phase                                                             6.7 at slow_cold and 23.1 at fast (schematic,
+                                                                                                            make blocks at each corner), against 8 ps. Listed
+                                                                                                            in signoff/pending
 R3     At the lane's phase the sign-sign search   serious   update only on samples whose neighbouring       Not yet run: the logic bench
        follows the edge skew and walks to a rail            local bits are equal
 R4     The echo share moves from 0.52 to 0.69 of  serious   post tap on the previous local bit and a main   lane: residual_echo with the main and post taps on
@@ -134,12 +136,12 @@ Case   Failing case                               Severity  Fix or state        
 L1     The lane can't finish in CI: 12 to 24 CPU  serious   KLU, three short step runs in place of the 27   The lane bench prints lane.lane_cpu_seconds,
        seconds a simulated ns, Sparse 1.3, and              ns one-end PRBS runs, and the pad diodes moved  lane.lane_cpu_seconds_per_ui and
        four decks a corner                                  to the kit's ESD diode cells: the rounding      lane.step_cpu_seconds; the README records them
-                                                            noise of the former p+/n-well cell caused the   per corner. Standalone runs (schematic): 4.35 to
-                                                            Newton failures behind L2 to L4 (failure note   4.56 CPU seconds a UI and 18 to 19 CPU minutes
-                                                            "Rounding noise of the p+/n-well diode stalled  for the bench at each corner
+                                                            noise of the former p+/n-well cell caused the   per corner. CI run at 372c95e (schematic): 4.50
+                                                            Newton failures behind L2 to L4 (failure note   to 4.67 CPU seconds a UI and 17.6 to 18.6 CPU
+                                                            "Rounding noise of the p+/n-well diode stalled  minutes for the bench at each corner
                                                             every lane run")
-L2     Gear chatters, and no local loop is        serious   plain trapezoidal rule; gear is not used in     lane.lane_iterations_per_point (3.3 to 3.6 in
-       checked                                              the lane decks                                  the standalone runs). benches/blocks/loops_tb.sp
+L2     Gear chatters, and no local loop is        serious   plain trapezoidal rule; gear is not used in     lane.lane_iterations_per_point (3.36 to 3.62 in
+       checked                                              the lane decks                                  the CI run at 372c95e). benches/blocks/loops_tb.sp
                                                                                                              at all four corners: worst phase margin over the
                                                                                                              pad-current sweep 72.6 to 80.5 degrees
                                                                                                              (receiver) and 52.2 to 57.7 (replica); the
