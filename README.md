@@ -127,8 +127,8 @@ lane runs at 10 to 25 iterations a point (failure note "Rounding noise of
 the p+/n-well diode stalled every lane run").
 
 The table below gives the lane bench's cost in the `.ci/run` named under
-Results (commit 372c95e). The whole `.ci/run` took 17.5 minutes of wall time
-(09:21:27 to 09:38:53), of which the sign-off's spec check took 937 s.
+Results (commit 372c95e). The whole `.ci/run` took 16.5 minutes of wall time
+(09:21:27 to 09:37:58), of which the sign-off's spec check took 937 s.
 
 | Corner | Step runs, CPU s | Two-end lane, CPU s | Lane CPU s a UI | Newton iterations a point | Breakpoints a UI | Bench CPU s |
 |---|---|---|---|---|---|---|
