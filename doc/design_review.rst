@@ -141,18 +141,19 @@ L1     The lane can't finish in CI: 12 to 24 CPU  serious   KLU, three short ste
                                                             "Rounding noise of the p+/n-well diode stalled  minutes for the bench at each corner
                                                             every lane run")
 L2     Gear chatters, and no local loop is        serious   plain trapezoidal rule; gear is not used in     lane.lane_iterations_per_point (3.36 to 3.62 in
-       checked                                              the lane decks                                  the CI run at 372c95e). benches/blocks/loops_tb.sp
-                                                                                                             at all four corners: worst phase margin over the
-                                                                                                             pad-current sweep 72.6 to 80.5 degrees
+       checked                                              the lane decks                                  the CI run at 372c95e, schematic).
+                                                                                                             benches/blocks/loops_tb.sp at all four corners
+                                                                                                             (make blocks, schematic): worst phase margin over
+                                                                                                             the pad-current sweep 72.6 to 80.5 degrees
                                                                                                              (receiver) and 52.2 to 57.7 (replica); the
                                                                                                              ring-down settles with no ringing at every
                                                                                                              corner
 L3     Solver options decide the figures          serious   no bypass; trapezoidal rule at default          make lane-accuracy at typical: 0.91 mV from
                                                             tolerances with a 10 ps maximum step, checked   reltol 1e-4 at the sampling instants, within the
                                                             against reltol 1e-4; the operating point        2 mV bar (failure note lane-accuracy, second
-                                                            checked against a plain op                      attempt). make lane-op at fast: 5.21 mA per end
-                                                                                                             at the bench's options and in a plain op, 0.0%
-                                                                                                             apart
+                                                            checked against a plain op                      attempt). make lane-op at fast (standalone,
+                                                                                                             schematic): 5.21 mA per end at the bench's
+                                                                                                             options and in a plain op, 0.0% apart
 L4     Latches start at their metastable points,  moderate  a nodeset starts every driver latch and slicer  The static two-end deck settles at 3.7 iterations
        and stack nodes float                                on one side. The floating stack nodes no        a point from its start (failure note
                                                             longer slow the lane, but are not held in the   lane-latch-start). Holding the stack nodes in

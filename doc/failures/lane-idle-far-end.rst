@@ -38,6 +38,7 @@ Cause found later: not the floating stack nodes. The far end added a second
 p+/n-well pad diode and a dummy-pad diode, whose series resistance of a few
 picoohm turns rounding into tens of microamperes (failure note "Rounding
 noise of the p+/n-well diode stalled every lane run"). With the kit's ESD
-diode cells the same gain-0 step deck ran at 3.3 iterations a point with or
-without abstol 100 pA and the node shunt, and both options are gone from
+diode cells the first 7 ns of the gain-0 step deck (schematic, typical) ran
+at 3.3 iterations a point with abstol 100 pA, the node shunt and xmu 0.49,
+and at 3.4 without the three, and both options are gone from
 the decks. The stack nodes still float in the circuits.

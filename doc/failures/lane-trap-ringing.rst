@@ -22,9 +22,10 @@ cost lies in the case described in lane-idle-far-end.rst.
 Cause found later: most of the iterations came from the pad diode's
 rounding noise (failure note "Rounding noise of the p+/n-well diode stalled
 every lane run"), not from the body-resistor nodes. Setting rbodymod to 0
-in a copy of the kit's transistor models left the step deck at 8.4
-iterations a point against 10.0; the diode fix alone brought it to 3.3.
-With the ESD diode cells, over the lane deck up to 10 ns into the both-way
+in a copy of the kit's transistor models left the first 7 ns of the gain-0
+step deck (schematic, typical) at 8.4 iterations a point against 10.0; the
+diode fix alone brought it to 3.3. With the ESD diode cells, over the lane
+deck (schematic, typical, diagnostic copy with nominal delays) up to 10 ns into the both-way
 window, the undamped trapezoidal rule and xmu 0.49 each took 3.8 iterations
 a point and came 0.93 and 0.94 mV from the reltol 1e-4 run at the sampling
 instants, so the decks now run the plain trapezoidal rule.
