@@ -40,5 +40,4 @@ picoohm turns rounding into tens of microamperes (failure note "Rounding
 noise of the p+/n-well diode stalled every lane run"). With the kit's ESD
 diode cells the first 7 ns of the gain-0 step deck (schematic, typical) ran
 at 3.3 iterations a point with abstol 100 pA, the node shunt and xmu 0.49,
-and at 3.4 without the three, and both options are gone from
-the decks. The stack nodes still float in the circuits.
+and at 3.4 without the three, and all three are gone from the decks. The stack nodes still float in the circuits.
