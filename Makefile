@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export TMPDIR       ?= /tmp
 
-.PHONY: all venv corners netlists lane lane-accuracy lane-op behavioural channel tables blocks test pytest signoff pending clean
+.PHONY: all venv corners netlists lane lane-accuracy lane-op lane-supply-split behavioural channel tables blocks crossed test pytest signoff pending clean
 
 all: venv corners netlists
 
@@ -51,6 +51,11 @@ lane-accuracy: all
 lane-op: all
 	$(PYTHON) benches/lane.py --corner $(CORNER) --operating-point --dir build/operating_point/$(CORNER)
 
+# Outside CI: the lane at the typical corner with end A at 1.71 V and end B at
+# 1.89 V, on the codes that the logic found on the typical model.
+lane-supply-split: all
+	$(PYTHON) benches/lane.py --corner typical --supply-split --dir build/supply_split
+
 behavioural: all
 	$(PYTHON) benches/lane.py --corner $(CORNER) --behavioural
 
@@ -60,6 +65,10 @@ channel: all
 
 blocks: corners
 	tools/run_blocks.sh $(CORNER)
+
+# Outside CI: block testbenches and the frontend bench at the crossed corners
+crossed: venv
+	$(PYTHON) tools/crossed_corners.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -2,25 +2,22 @@
 # ==============================================================================
 # lane.py                  both-way PRBS7 lane run on transistors
 # ==============================================================================
-"""Lane bench: measure one end at the corner, set the codes, run the lane.
+"""Lane bench: build the model at the corner, train the codes on it, run the lane.
 
 Under signoff it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
 SIGNOFF_VDD. Standalone, --corner takes the header from build/corners and the
 blocks from spice/ (or from benches/behavioural with --behavioural).
 
-Code rule. The replica's gain and post codes of each end are those that
-minimise the largest residual at that end's own sampling instants over one
-PRBS7 period. The residual is built by superposition from the rising and
-falling step responses of three short runs of one end at the same corner,
-driver and replica on, at (gain, post) of (0, 0), (31, 0) and (0, 7), each
-tap taken as linear in its code. The slicers' trim and threshold codes sit
-at mid scale (16 and 32), because the lane carries no mismatch. The swing
-code is the nominal 5.
+Codes. The model bench's two step runs of one end give the corner's model
+parameters. Both ends' logic then runs its bring-up on that model in Icarus
+(benches/logic/run.py), and the transistor lane runs with exactly the codes
+it left: replica gain and post, and both slicers' trims. Thresholds sit at
+mid scale (32) and the swing code at its nominal 5.
 """
 
 import argparse
 import concurrent.futures
-import itertools
+import json
 import os
 import pathlib
 import re
@@ -57,6 +54,9 @@ SWING_CODE = 5
 TRIM_CODE = 16
 THRESHOLD_CODE = 32
 
+# the two dies at opposite ends of the supply range (make lane-supply-split)
+SPLIT_SUPPLIES = {"a": 1.71, "b": 1.89}
+
 # package and die supply of each end
 PACKAGE_R = 0.05
 PACKAGE_L = 0.5e-9
@@ -76,16 +76,14 @@ OPTIONS = "option klu method=trap bypass=0"
 MAX_STEP = 10e-12
 ACCURATE = "option klu method=trap bypass=0 reltol=1e-4"
 
-# one-end step runs for the delays and replica codes
+# one-end step runs of the model bench
 STEP_LEAD = 4
 STEP_BITS = 8
 STEP_TAIL = 8
 BURST_CYCLES = 3
-CHARACTER_RUNS = {
-    "gain0":  dict(gain=0, post=0),
-    "gain31": dict(gain=31, post=0),
-    "post7":  dict(gain=0, post=7),
-}
+
+# model history ahead of the compared bits
+MODEL_LEAD_BITS = 24
 
 
 class BenchError(RuntimeError):
@@ -107,6 +105,8 @@ def setup(argv=None):
     parser.add_argument("--dir", help="run folder of a standalone run")
     parser.add_argument("--accuracy", action="store_true",
                         help="compare a window of the lane at the bench's options with reltol 1e-4")
+    parser.add_argument("--supply-split", action="store_true",
+                        help="standalone run with end A at 1.71 V and end B at 1.89 V")
     parser.add_argument("--operating-point", action="store_true",
                         help="compare the lane deck's operating point at the bench's options "
                              "with a plain op")
@@ -118,7 +118,11 @@ def setup(argv=None):
         if missing:
             raise BenchError(f"not run by signoff and no --corner given ({', '.join(missing)} "
                              "unset)")
+        if args.supply_split:
+            raise BenchError("--supply-split is a standalone run and needs --corner")
+        vdd = float(os.environ["SIGNOFF_VDD"])
         return dict(source="transistor-level", transistors=set(BLOCKS), accuracy=args.accuracy,
+                    standalone=False, netlist="signoff netlist", supplies={"a": vdd, "b": vdd},
                     operating_point=args.operating_point,
                     header=pathlib.Path(os.environ["SIGNOFF_HEADER"]),
                     cells=[pathlib.Path(os.environ["SIGNOFF_NETLIST"])],
@@ -139,8 +143,11 @@ def setup(argv=None):
              / f"{block}.spice" for block in BLOCKS]
     kind = "behavioural" if args.behavioural else "lane"
     folder = pathlib.Path(args.dir or ROOT / "build" / kind / args.corner)
+    supplies = dict(SPLIT_SUPPLIES) if args.supply_split else {"a": float(corner["vdd"]),
+                                                              "b": float(corner["vdd"])}
     return dict(source="behavioural stand-in" if args.behavioural else "transistor-level",
                 transistors=real if args.behavioural else set(BLOCKS), accuracy=args.accuracy,
+                standalone=True, netlist="schematic", supplies=supplies,
                 operating_point=args.operating_point,
                 header=header, cells=cells, folder=folder, vdd=float(corner["vdd"]),
                 corner=args.corner)
@@ -193,8 +200,8 @@ def code_pins(end, prefix, code, width, rail_high, rail_low):
                    f"{rail_high if code >> bit & 1 else rail_low} 1k\n" for bit in range(width))
 
 
-def end_instance(end, supply, enable, gain, post, vdd):
-    """One lane_end with its bench codes, enables and iref."""
+def end_instance(end, supply, enable, gain, post, vdd, trims=(TRIM_CODE, TRIM_CODE)):
+    """One lane_end with its bench codes, enables and iref; trims are (even, odd)."""
     post_code = post & 0xF
     pins = " ".join(
         [f"{supply} 0 iref_{end} pad_{end} clk_tx_{end} clk_txb_{end} d_even_{end} "
@@ -211,8 +218,8 @@ def end_instance(end, supply, enable, gain, post, vdd):
     text += code_pins(end, "seg", SWING_CODE, 3, supply, 0)
     text += code_pins(end, "gain", gain, 5, supply, 0)
     text += code_pins(end, "post", post_code, 4, supply, 0)
-    for half in ("e", "o"):
-        text += code_pins(end, f"trim_{half}", TRIM_CODE, 5, supply, 0)
+    for half, trim in zip(("e", "o"), trims):
+        text += code_pins(end, f"trim_{half}", trim, 5, supply, 0)
         text += code_pins(end, f"thr_{half}", THRESHOLD_CODE, 6, supply, 0)
     text += f"cq_even_{end} q_even_{end} 0 5f\ncq_odd_{end} q_odd_{end} 0 5f\n"
     return text
@@ -240,9 +247,9 @@ def start_state(setup_):
     nanosecond of every run is spent resolving them.
     """
     real = setup_["transistors"]
-    vdd = setup_["vdd"]
     nodes = {}
     for end in ("a", "b"):
+        vdd = setup_["supplies"][end]
         if "tx_driver" in real:
             for latch in ("xle", "xlo"):
                 nodes[f"x{end}.xtx.{latch}.x"] = 0.0
@@ -338,7 +345,7 @@ def vector(name):
 
 
 # ==============================================================================
-# One end: delays and replica codes
+# One end: step pattern and delays
 # ==============================================================================
 
 def clock_burst(name, node, vdd, rise_at, cycles):
@@ -353,68 +360,6 @@ def clock_burst(name, node, vdd, rise_at, cycles):
 
 def step_bits():
     return np.array([0] * STEP_LEAD + [1] * STEP_BITS + [0] * STEP_TAIL, dtype=np.uint8)
-
-
-def character_deck(setup_, settings, launch, forward):
-    """One end driving a rising and a falling step into the idle far end.
-
-    The forwarded clock runs only for a short burst before the step, for the
-    buffer delay, so that slicer kickback stays out of the step responses.
-    """
-    vdd = setup_["vdd"]
-    bits = step_bits()
-    stop = launch + len(bits) * UNIT_INTERVAL
-    on = pwl([0, START - 0.2e-9, START], [0, 0, vdd])
-    off = pwl([0], [0])
-    body = f"vsupply vdd 0 {vdd}\n"
-    body += end_instance("a", "vdd", on, settings["gain"], settings["post"], vdd)
-    body += end_instance("b", "vdd", off, 0, 0, vdd)
-    body += clock_source("clk_tx_a", "clk_tx_a", vdd, launch)
-    body += clock_source("clk_txb_a", "clk_txb_a", vdd, launch, invert=True)
-    body += clock_burst("clk_fwd_a", "clk_fwd_a", vdd, forward, BURST_CYCLES)
-    body += data_sources("a", bits, launch, vdd)
-
-    # far end idle and unclocked
-    for name in ("clk_tx_b", "clk_txb_b", "clk_fwd_b", "d_even_b", "d_odd_b"):
-        body += f"r{name} {name} 0 1k\n"
-    body += "xchannel pad_a nb1_a nb2_a pad_b nb1_b nb2_b channel_25mm\n"
-    for node in ("nb1_a", "nb2_a", "nb1_b", "nb2_b"):
-        body += f"r{node} {node} 0 50\nc{node} {node} 0 200f\n"
-    vectors = [vector(name) for name in ("pad_a", "pad_b", "xa.sum", "xa.ref", "clk_fwd_a",
-                                          "xa.clk")]
-    return deck("winbidi one-end step response", setup_, body, stop, vectors,
-                "wave.dat"), vectors
-
-
-def characterise(setup_):
-    """Delays of one end and its step responses at three code pairs."""
-    launch = START + PERIOD
-    forward = START + 0.3 * UNIT_INTERVAL
-    folder = setup_["folder"] / "character"
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(CHARACTER_RUNS)) as pool:
-        jobs = {}
-        for name, settings in CHARACTER_RUNS.items():
-            text, vectors = character_deck(setup_, settings, launch, forward)
-            jobs[name] = (pool.submit(run, folder / name, name, text), vectors)
-        waves = {name: measure.read_waveforms(job.result(), vectors, min_rows=500)
-                 for name, (job, vectors) in jobs.items()}
-    runs = {name: statistics(folder / name, name) for name in CHARACTER_RUNS}
-
-    echo = waves["gain0"]
-    time = echo["time"]
-    rise = launch + STEP_LEAD * UNIT_INTERVAL
-    fall = rise + STEP_BITS * UNIT_INTERVAL
-    window = (time > rise - UNIT_INTERVAL) & (time < fall + STEP_TAIL * UNIT_INTERVAL)
-    transitions = np.array([rise, fall])
-    near = edge_delay(time, echo["v(pad_a)"], transitions, mid_level(echo["v(pad_a)"][window]))
-    far = edge_delay(time, echo["v(pad_b)"], transitions, mid_level(echo["v(pad_b)"][window]))
-    vdd = setup_["vdd"]
-    clock_in = measure.crossings(time, echo["v(clk_fwd_a)"], vdd / 2, "rise")
-    clock_out = measure.crossings(time, echo["v(xa.clk)"], vdd / 2, "rise")
-    buffer_delay = pair_delay(clock_in, clock_out)
-    return dict(waves=waves, launch=launch, rise=rise, fall=fall, driver_delay=near,
-                wire_delay=far, buffer_delay=buffer_delay, runs=runs)
 
 
 def mid_level(value):
@@ -449,75 +394,69 @@ def pair_delay(inputs, outputs):
     return float(np.median(delays))
 
 
-def step_responses(wave, rise, fall):
-    """Rising and falling step responses of sum - ref, each from its own start level.
+# ==============================================================================
+# Model and training
+# ==============================================================================
 
-    Returned as functions of the time since the transition, held at their
-    last value beyond the settling window.
+def build_model(setup_):
+    """The model bench's step runs at the corner, as a checked parameter table."""
+    import model as model_bench
+    from winbidi import model
+
+    setup_ = dict(setup_, folder=setup_["folder"] / "model", parameters=None,
+                  command=f"benches/lane.py at {setup_['corner']}")
+    setup_["folder"].mkdir(parents=True, exist_ok=True)
+    setup_["digest"] = model_bench.cells_digest(setup_["cells"])
+    waves, counts = model_bench.simulate(setup_)
+    values = model_bench.parameters(setup_, waves)
+    path = setup_["folder"] / "parameters.json"
+    path.write_text(json.dumps(values, indent=1) + "\n")
+    return model.load_parameters(values), path, counts
+
+
+def train(setup_, parameters):
+    """Both ends' codes from their logic's bring-up on the model, in Icarus."""
+    folder = setup_["folder"] / "logic"
+    codes_file = folder / "codes.json"
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [sys.executable, str(ROOT / "benches/logic/run.py"), "--parameters",
+               str(parameters), "--codes-out", str(codes_file), "--dir", str(folder)]
+    with (folder / "run.log").open("w") as log:
+        result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or not codes_file.exists():
+        raise BenchError(f"the logic's bring-up failed (exit {result.returncode}), "
+                         f"see {folder / 'run.log'}")
+    try:
+        found = json.loads(codes_file.read_text())
+        return {end: dict(gain=int(found[end]["gain"]), post=int(found[end]["post"]),
+                          trims=(int(found[end]["trim_even"]), int(found[end]["trim_odd"])),
+                          state=str(found[end]["state"]))
+                for end in ("a", "b")}
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{codes_file}: unreadable codes ({error})") from None
+
+
+def model_eye(params, codes, own_bits, far_bits, own_index, far_index, phase_ui):
+    """Eye height that the model predicts at the compared instants, noise terms off.
+
+    own_index and far_index give, for each compared instant, the own bit whose
+    transition sits on it and the far bit whose main cursor does. The model
+    sees the same bits from MODEL_LEAD_BITS earlier, so its history is the
+    lane's own.
     """
-    time = wave["time"]
-    difference = wave["v(xa.sum)"] - wave["v(xa.ref)"]
-    span = STEP_BITS * UNIT_INTERVAL
+    from winbidi import model
 
-    def response(start):
-        before = (time > start - 0.3e-9) & (time < start - 0.05e-9)
-        if not before.any():
-            raise BenchError(f"no samples before the step at {start:.4e} s")
-        level = float(np.mean(difference[before]))
-        delay = np.linspace(0.0, span, 401)
-        values = measure.sample(time, difference, start + delay) - level
-        return lambda after: np.interp(after, delay, values, left=0.0)
-
-    return response(rise), response(fall)
-
-
-def superpose(responses, bits, offset):
-    """sum - ref at bit k's instant (launch + k*UI + offset) for a periodic pattern.
-
-    Each transition adds the step response of its own direction, relative to
-    its settled value, on top of the settled level of the current bit, so
-    that a mismatch of the rising and falling levels does not accumulate.
-    """
-    rising, falling = responses
-    span = STEP_BITS * UNIT_INTERVAL
-    rising_tail = float(rising(span))
-    falling_tail = float(falling(span))
-    settled = {1: rising_tail, 0: 0.0}
-    memory = STEP_BITS
-    bits = np.asarray(bits, dtype=int)
-    history = bits[np.arange(-memory - 1, len(bits)) % len(bits)]
-    values = np.empty(len(bits))
-    for index in range(len(bits)):
-        here = index + memory + 1
-        total = settled[history[here]]
-        for back in range(memory):
-            change = history[here - back] - history[here - back - 1]
-            after = offset + back * UNIT_INTERVAL
-            if change > 0:
-                total += float(rising(after)) - rising_tail
-            elif change < 0:
-                total += float(falling(after)) - falling_tail
-        values[index] = total
-    return values
-
-
-def fit_codes(character, offset):
-    """Gain and post codes with the smallest peak residual over one PRBS7 period.
-
-    offset is the sampling instant's place after its bit's launch.
-    """
-    pattern = prbs.prbs7(prbs.PERIOD, SEED["a"])
-    parts = [superpose(step_responses(character["waves"][name], character["rise"],
-                                      character["fall"]), pattern, offset)
-             for name in CHARACTER_RUNS]
-    gain0, gain31, post7 = parts
-    best = None
-    for gain, post in itertools.product(range(32), range(-8, 8)):
-        residual = gain0 + gain / 31 * (gain31 - gain0) + post / 7 * (post7 - gain0)
-        peak = float(np.max(np.abs(residual)))
-        if best is None or peak < best[2]:
-            best = (gain, post, peak)
-    return best
+    order = np.argsort(far_index)
+    own_index, far_index = own_index[order], far_index[order]
+    if np.any(np.diff(far_index) != 1) or np.any(np.diff(own_index) != 1):
+        raise BenchError("the compared instants are not one per bit")
+    lead = min(MODEL_LEAD_BITS, int(own_index[0]), int(far_index[0]))
+    count = far_index.size + lead
+    own = own_bits[own_index[0] - lead:own_index[0] - lead + count]
+    far = far_bits[far_index[0] - lead:far_index[0] - lead + count]
+    values = model.slicer_inputs(params, dict(gain=codes["gain"], post=codes["post"]), own, far,
+                                 phase_ui)[lead:]
+    return measure.eye_height(values, far[lead:])
 
 
 # ==============================================================================
@@ -525,16 +464,20 @@ def fit_codes(character, offset):
 # ==============================================================================
 
 def lane_plan(character):
-    """Launch instants of both ends and the forwarded-clock phases."""
-    driver, wire = character["driver_delay"], character["wire_delay"]
+    """Launch instants of both ends and the forwarded-clock phases.
+
+    End B is placed so that A's own echo crosses half-way at sum exactly on
+    A's sampling instants, the forwarded clock's pad edge plus the buffer.
+    """
+    echo, wire, buffer = (character[name] for name in ("echo_delay", "wire_delay",
+                                                        "buffer_delay"))
     launch_a = START + PERIOD
-    # End B is placed so that A's own transitions land on A's sampling instants.
-    offset = (driver - wire - UNIT_INTERVAL / 2) % PERIOD
+    offset = (echo - buffer - wire - UNIT_INTERVAL / 2) % PERIOD
     launch_b = launch_a + offset
     return dict(launch={"a": launch_a, "b": launch_b},
                 forward={"a": launch_b + wire + UNIT_INTERVAL / 2,
                          "b": launch_a + wire + UNIT_INTERVAL / 2},
-                buffer_delay=character["buffer_delay"])
+                buffer_delay=buffer)
 
 
 def windows(launch):
@@ -585,7 +528,6 @@ def supply_network(end, vdd, launch, length):
 
 
 def lane_deck(setup_, plan, codes, stop=None, options=OPTIONS):
-    vdd = setup_["vdd"]
     launch, forward = plan["launch"], plan["forward"]
     window = windows(launch)
     length = int(round(window["stop"] / UNIT_INTERVAL)) + 8
@@ -593,11 +535,12 @@ def lane_deck(setup_, plan, codes, stop=None, options=OPTIONS):
 
     body = ""
     for end in ("a", "b"):
+        vdd = setup_["supplies"][end]
         own_echo = window[f"echo_{end}"]
         enable = enable_wave([own_echo, window["both"]], vdd)
-        gain, post = codes[end]
         body += supply_network(end, vdd, launch[end], length)
-        body += end_instance(end, f"vdd_lane_{end}", enable, gain, post, vdd)
+        body += end_instance(end, f"vdd_lane_{end}", enable, codes[end]["gain"],
+                             codes[end]["post"], vdd, codes[end]["trims"])
         body += clock_source(f"clk_tx_{end}", f"clk_tx_{end}", vdd, launch[end])
         body += clock_source(f"clk_txb_{end}", f"clk_txb_{end}", vdd, launch[end], invert=True)
         body += clock_source(f"clk_fwd_{end}", f"clk_fwd_{end}", vdd, forward[end])
@@ -657,7 +600,6 @@ def line_rate(time, clock, vdd):
 
 
 def lane_figures(wave, setup_, plan, bits, window):
-    vdd = setup_["vdd"]
     time = wave["time"]
     figures = {}
     eyes, residuals, compared, errors = {}, {}, {}, {}
@@ -665,6 +607,7 @@ def lane_figures(wave, setup_, plan, bits, window):
 
     for end in ("a", "b"):
         far = "b" if end == "a" else "a"
+        vdd = setup_["supplies"][end]
         instants = sampling_instants(wave, end, vdd)
         when, decisions = received(wave, end, vdd, instants)
         difference = wave[f"v(x{end}.sum)"] - wave[f"v(x{end}.ref)"]
@@ -692,7 +635,8 @@ def lane_figures(wave, setup_, plan, bits, window):
         truth = bits[far][index[in_window]]
         eyes[end] = measure.eye_height(values, truth)
         swing = measure.received_swing(values, truth)
-        samples[end] = dict(values=values, bits=truth, instants=when[in_window])
+        samples[end] = dict(values=values, bits=truth, instants=when[in_window],
+                            far_index=index[in_window])
 
         # residual echo in the end's own window, far end idle
         echo_start, echo_stop = window[f"echo_{end}"]
@@ -715,7 +659,7 @@ def lane_figures(wave, setup_, plan, bits, window):
     figures["eye_height_mv"] = 1e3 * measure.worst(eyes, "min")[1]
     figures["residual_echo_pct"] = measure.worst(residuals, "max")[1]
 
-    figures["rate_gbps"] = line_rate(time, wave["v(xa.clk)"], vdd)
+    figures["rate_gbps"] = line_rate(time, wave["v(xa.clk)"], setup_["supplies"]["a"])
 
     # neighbours and other lanes that were active
     figures["aggressors"] = sum(
@@ -762,7 +706,7 @@ def accuracy(setup_, plan, codes):
     worst = 0.0
     for end in ("a", "b"):
         reference = waves["accurate"]
-        instants = np.concatenate(sampling_instants(reference, end, setup_["vdd"]))
+        instants = np.concatenate(sampling_instants(reference, end, setup_["supplies"][end]))
         instants = np.sort(instants[(instants > start) & (instants < stop)])
         if instants.size < 10:
             raise BenchError(f"end {end}: only {instants.size} sampling instants in the window")
@@ -780,7 +724,8 @@ def accuracy(setup_, plan, codes):
 
 
 OPERATING_POINT_LIMIT = 0.05
-NOMINAL_CHARACTER = dict(driver_delay=275e-12, wire_delay=500e-12, buffer_delay=80e-12)
+NOMINAL_CHARACTER = dict(driver_delay=275e-12, echo_delay=400e-12, wire_delay=500e-12,
+                         buffer_delay=170e-12)
 
 
 def operating_point(setup_):
@@ -790,7 +735,7 @@ def operating_point(setup_):
     fit, so the deck uses nominal delays and the mid gain code.
     """
     plan = lane_plan(NOMINAL_CHARACTER)
-    codes = {"a": (16, 0), "b": (16, 0)}
+    codes = {end: dict(gain=16, post=0, trims=(TRIM_CODE, TRIM_CODE)) for end in ("a", "b")}
     text, _, _, _ = lane_deck(setup_, plan, codes)
     head, _ = text.split(".control\n", 1)
     runs = {"bench": OPTIONS, "plain": ""}
@@ -836,17 +781,15 @@ def main(argv=None):
               f"{100 * OPERATING_POINT_LIMIT:g}% of a plain op")
         return 0 if within else 1
 
-    character = characterise(setup_)
+    params, parameters, model_runs = build_model(setup_)
+    timing = params["timing"]
+    character = dict(driver_delay=timing["driver_delay_s"], echo_delay=timing["echo_delay_s"],
+                     wire_delay=timing["wire_delay_s"],
+                     buffer_delay=timing["clock_buffer_delay_s"])
     plan = lane_plan(character)
-    codes, predicted = {}, {}
+    codes = train(setup_, parameters)
     for end in ("a", "b"):
-        offset = (plan["forward"][end] - plan["launch"][end] + plan["buffer_delay"]) \
-            % UNIT_INTERVAL
-        gain, post, peak = fit_codes(character, offset)
-        codes[end] = (gain, post)
-        print(f"replica codes of end {end}: gain {gain}, post {post}, predicted peak "
-              f"residual {1e3 * peak:.2f} mV", file=sys.stderr)
-        predicted[end] = peak
+        print(f"codes of end {end} from the logic: {codes[end]}", file=sys.stderr)
 
     if setup_["accuracy"]:
         figures, within = accuracy(setup_, plan, codes)
@@ -862,16 +805,33 @@ def main(argv=None):
     figures, samples = lane_figures(wave, setup_, plan, bits, window)
 
     figures["driver_delay_ps"] = 1e12 * character["driver_delay"]
+    figures["echo_delay_ps"] = 1e12 * character["echo_delay"]
     figures["wire_delay_ps"] = 1e12 * character["wire_delay"]
     figures["clock_buffer_delay_ps"] = 1e12 * character["buffer_delay"]
+    figures["logic_error_ends"] = sum(codes[end]["state"] != "run" for end in ("a", "b"))
     for end in ("a", "b"):
-        figures[f"gain_code_{end}"] = codes[end][0]
-        figures[f"post_code_{end}"] = codes[end][1]
-        figures[f"predicted_residual_{end}_mv"] = 1e3 * predicted[end]
+        figures[f"gain_code_{end}"] = codes[end]["gain"]
+        figures[f"post_code_{end}"] = codes[end]["post"]
+        figures[f"trim_even_{end}"], figures[f"trim_odd_{end}"] = codes[end]["trims"]
+
+    # model against transistors on the lane's own bits
+    errors = {}
+    for end, sample in samples.items():
+        own = (sample["instants"] - plan["launch"][end] - character["echo_delay"]) \
+            / UNIT_INTERVAL
+        own_index = np.round(own).astype(int)
+        phase = float(np.clip(np.mean(own - own_index), -0.5, 0.5))
+        predicted = model_eye(params, codes[end], bits[end], bits["b" if end == "a" else "a"],
+                              own_index, sample["far_index"], phase)
+        measured = measure.eye_height(sample["values"], sample["bits"])
+        figures[f"model_eye_height_{end}_mv"] = 1e3 * predicted
+        figures[f"eye_height_{end}_mv"] = 1e3 * measured
+        errors[end] = 100 * abs(predicted - measured) / abs(measured)
+    figures["model_error_pct"] = measure.worst(errors, "max")[1]
 
     # run cost, a benchmark and never a limit
     simulated_ui = (window["stop"] - START) / UNIT_INTERVAL
-    figures["step_cpu_seconds"] = sum(run_["cpu"] for run_ in character["runs"].values())
+    figures["step_cpu_seconds"] = sum(run_["cpu"] for run_ in model_runs.values())
     figures["lane_cpu_seconds"] = counts["cpu"]
     figures["lane_cpu_seconds_per_ui"] = counts["cpu"] / simulated_ui
     figures["lane_iterations_per_point"] = counts["iterations"] / counts["accepted"]
@@ -892,8 +852,11 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    # the model bench imports this file as lane, and must find this module
+    sys.modules["lane"] = sys.modules["__main__"]
+    from winbidi import model
     try:
         sys.exit(main())
-    except (BenchError, measure.WaveformError, ValueError) as error:
+    except (BenchError, model.ModelError, ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

@@ -83,11 +83,12 @@ The conventions that every block keeps are listed below.
   previous bit, all CMOS and aligned to the driver's switching.
 - A one on the wire (current into the pad) raises sum above ref at the far
   end, and the slicer then returns q = 1.
-- The replica's main tap is gain/31 of the way from 0.40 to 0.85 of the
-  local I_tx, with the sign that cancels the echo of txd. The post tap is a
-  two's-complement code (post3 is the sign) of code x 0.15/8 of I_tx on
-  txd_late, where a positive code cancels more of the previous bit's echo.
-  Both taps scale with the number of enabled segments.
+- The replica's main tap is 0.394 of the local I_tx plus gain x 0.0141 of
+  I_tx by its cell sizes, with the sign that cancels the echo of txd. The
+  delivered taps are about 12% smaller at typical, because the nmos
+  reference runs at 7/8 to match the pmos sources' current. The post tap is a two's-complement code (post3 is the sign) of code x
+  0.225/8 of I_tx on txd_late, where a positive code cancels more of the
+  previous bit's echo. Both taps scale with the number of enabled segments.
 - sum and ref rest between 0.9 and 1.45 V. ref is a matched dummy branch at
   the DC level of sum.
 - The slicer's trim code 16 and threshold code 32 are zero. A higher trim or
@@ -96,8 +97,12 @@ The conventions that every block keeps are listed below.
   is nominally 3.5 mV, at most 5 mV, with at least +/-90 mV of reach.
 - q is a CMOS level held by an SR latch from shortly after the rising edge
   of clk until the next one.
-- clk follows clkin and clkb is its complement. The buffer's delay matches
-  the receiver's pad-to-sum delay at the typical corner.
+- clk follows clkin and clkb is its complement. The buffer's delay puts the
+  slicers' edges at the centre of the far pulse's half-maximum window at sum,
+  which lies later than the receiver's pad-to-sum step delay because of the
+  channel's dispersion (failure note "Slicers sampled the far data about
+  85 ps before the eye centre"). benches/blocks/clock_buffer_tb.sp prints the delay against that
+  target at every corner.
 
 4. One end and the lane
 =======================
@@ -145,3 +150,20 @@ segments the lowest main tap overcancelled the echo by more than the far
 end's signal. replica_driver therefore takes seg0 to seg2, and both taps are
 built from seg+1 unit cells, so that the tap range is a fixed share of I_tx
 at every swing code.
+
+Two more changes followed from the lane's first runs at every corner. The
+post tap reached only 0.131 of I_tx (finding C8), and the code fit and the
+logic both rested on its top code, so its cells were scaled by 1.5 to reach
++/-0.225 of I_tx over the same 4-bit code. The tap cells' current sources
+were rebuilt from fingers of the reference diodes' own width, because
+fingers of other widths fell in other model bins and the sourced and sunk
+currents parted by 18% (failure note "Replica taps sourced less than they
+sank"). A replica delay trim was reviewed and not built (design review,
+section 5).
+
+The clock buffer first matched the receiver's pad-to-sum step delay, as the
+plan has it, and so sampled 175 to 190 ps ahead of the far pulse's peak at
+every corner. It now has two more current-starved stages in each path and
+aims at the centre of the far pulse. The lane bench places end B by the
+echo's half-way crossing at sum, not by the pad, so that end A's own
+transitions stay on its sampling instants whatever the buffer's delay.

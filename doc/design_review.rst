@@ -25,29 +25,42 @@ R1     An idle end held by constant data sinks    serious   en on tx_driver and 
        1 mA, 95 mV at the far slicer, and the               switches of every segment                        end's idle window at every corner.
        DC loop can't follow the idle windows                                                                 benches/blocks/tx_driver_tb.sp: pad leakage with
                                                                                                              en low at every corner (0.9 nA at most)
-R2     The replica skips the pre-driver, pad and  serious   replica current reaches sum through a           benches/blocks/replica_tb.sp measures the main
-       input stage, so 20 ps of skew leaves 9 to            dummy of the pad load and input stage           tap's skew: 25.4 ps at typical, 29.9 at slow,
-       21% of the swing at the transition phase                                                             6.7 at slow_cold and 23.1 at fast (schematic,
-                                                                                                            make blocks at each corner), against 8 ps. Listed
-                                                                                                            in signoff/pending
-R3     At the lane's phase the sign-sign search   serious   update only on samples whose neighbouring       Not yet run: the logic bench
-       follows the edge skew and walks to a rail            local bits are equal
-R4     The echo share moves from 0.52 to 0.69 of  serious   post tap on the previous local bit and a main   lane: residual_echo with the main and post taps on
-       I_tx with frequency on this lossy wire               tap of 0.40 to 0.85 of I_tx                     the channel at every corner; the code fit prints
-                                                                                                             the predicted residual
-R5     The pad level follows vdd at 0.5 V/V, so   serious   input level held by a replica-bias loop         benches/blocks/rx_frontend_tb.sp: pad level against
-       supply noise drives current into the                 (at most 0.04 V/V), a DC-offset loop, each end  vdd at typical. The lane run at 1.71 V and 1.89 V
-       other die                                            on its own supply                               is not yet run
-R6     Rin of a high-gain RGC spreads from 32 to  serious   constant-gm bias from a kit poly resistor, Rin  benches/blocks/rx_frontend_tb.sp at every corner.
-       76 ohm with temperature                              resting on a kit resistor                       The frontend sign-off bench is not yet built
-R7     The eye-width budget left out slicer and   serious   both terms counted, slope of 0.4 mV/ps          Not yet run: the model bench
-       supply noise
-R8     The two dies' sequencers can't line up     serious   follower starts on the leader's forwarded       Not yet run: the logic bench
-       after a late reset                                   clock, guards longer than the reset skew
+R2     The replica skips the pre-driver, pad and  serious   replica current reaches sum through a dummy of  model bench at every corner: replica_main_skew_ps,
+       input stage, so 20 ps of skew leaves 9 to            the pad load and input stage                    the main tap's half-way crossing against the
+       21% of the swing at the transition phase                                                             echo's alone, from its step runs (schematic).
+                                                                                                            benches/blocks/replica_tb.sp compares the main tap
+                                                                                                            with the echo plus the fixed tap. Listed in
+                                                                                                            signoff/pending
+R3     At the lane's phase the sign-sign search   serious   update only on samples whose neighbouring       logic bench on the typical model (signoff sim
+       follows the edge skew and walks to a rail            local bits are equal                            logic, this landing): the lane's phase and half a
+                                                                                                            UI either side, both ends from opposite corners of
+                                                                                                            the tap range. Every case reaches PRBS7; 12 of 408
+                                                                                                            checks missed, the post tap settling 1 to 3 codes
+                                                                                                            above the best fit. Listed in signoff/pending
+R4     The echo share moves from 0.52 to 0.69 of  serious   post tap on the previous local bit and a main   lane: residual_echo at every corner with the codes
+       I_tx with frequency on this lossy wire               tap of 0.40 to 0.85 of I_tx                     that the logic found on the model; the model bench
+                                                                                                            fits the taps at 32 lane phases and prints the
+                                                                                                            echo residual
+R5     The pad level follows vdd at 0.5 V/V, so   serious   input level held by a replica-bias loop (at     frontend bench at every corner: pad level against
+       supply noise drives current into the                 most 0.04 V/V), a DC-offset loop, each end on   vdd 0.023 to 0.061 V/V (0.061 at slow, 0.053 at
+       other die                                            its own supply                                  slow_cold, schematic), listed in signoff/pending.
+                                                                                                            The lane run at 1.71 V and 1.89 V is not yet run
+R6     Rin of a high-gain RGC spreads from 32 to  serious   constant-gm bias from a kit poly resistor, Rin  frontend bench, rx_input_resistance at every
+       76 ohm with temperature                              resting on a kit resistor                       corner: 40.9 to 57.9 ohm (schematic), inside the
+                                                                                                            row and outside the +/-6 ohm design target at slow
+                                                                                                            and fast, listed in signoff/pending
+R7     The eye-width budget left out slicer and   serious   both terms counted, slope of 0.4 mV/ps          model bench at every corner (schematic parameters)
+       supply noise                                                                                         prints each term of the eye (swing, ISI, echo
+                                                                                                            residual, NEXT, FEXT, supply). Eye width 0 to 0.14
+                                                                                                            UI against 0.45, listed in signoff/pending
+R8     The two dies' sequencers can't line up     serious   follower starts on the leader's forwarded       logic bench: reset skew of 32 words in both
+       after a late reset                                   clock, guards longer than the reset skew        orders; no calibration window overlaps the far
+                                                                                                            end's transmitting (met on the typical model)
 R9     The far-end reflection returns 8.6% of     moderate  counted in the echo budget, Rin target +/-6     lane: residual_echo row at every corner
        the swing on earlier local bits                      ohm, post tap
-R10    A fixed CMOS clock buffer samples 120 ps   moderate  current-starved stages from ib_clk              benches/blocks/clock_buffer_tb.sp at every corner
-       late at slow_cold
+R10    A fixed CMOS clock buffer samples 120 ps   moderate  current-starved stages from ib_clk, aimed at    benches/blocks/clock_buffer_tb.sp at every corner
+       late at slow_cold                                    the centre of the far pulse at sum              prints the delay against that target: -10.2 to
+                                                                                                            +20.1 ps (schematic)
 R11    NEXT alone filled the crosstalk line       moderate  NEXT and FEXT budgeted apart                    channel bench prints FEXT at every corner
 R12    DAC reach shrinks with gm in the cold      moderate  trim of +/-45 mV, threshold step from a ratio   benches/blocks/slicer_tb.sp at every corner. The
                                                             of kit resistors                                slicer sign-off bench is not yet built
@@ -70,12 +83,12 @@ S1     Replica taps on the constant-gm current    serious   replica_driver has t
 S2     A DC-offset loop with a 1 MHz corner       serious   not built: the receiver has no DC-offset loop   Listed in signoff/pending. The loop, when built,
        removes the data in a long run of equal              yet. When built, it settles while both ends     gets a front-end run with a long constant input
        bits                                                 idle and then holds its code
-S3     Equal-bit updates fix only the sum of the  serious   not built: the logic does not exist yet. Its    Listed in signoff/pending for the logic bench,
-       main and post taps                                   echo calibration must search the taps' sum on   which must start from opposite corners of the tap
-                                                            equal bits and their difference after a         range
-                                                            transition
-S4     Echo correlation can't tell which local    serious   not built: the logic does not exist yet. It     Listed in signoff/pending for the logic bench,
-       bit each decision belongs to                         must search the bit lag before it adapts        which must sweep all 16 word alignments
+S3     Equal-bit updates fix only the sum of the  serious   the echo calibration searches the taps' sum on  logic bench from opposite corners of the tap range
+       main and post taps                                   samples with four equal local bits, then both   (gain 0 and post -8, gain 31 and post +7): both
+                                                            taps with transition samples                    converge to the same codes within two codes on the
+                                                                                                            typical model
+S4     Echo correlation can't tell which local    serious   the echo calibration searches the bit lag       logic bench over all 16 word alignments: the lag
+       bit each decision belongs to                         before it adapts the taps                       is found in every case (typical model)
 S5     The replica ignored the swing code         serious   replica_driver takes seg0 to seg2 and builds    Not yet run at the lowest and highest swing codes.
                                                             both taps from seg+1 unit cells                 Listed in signoff/pending
 =====  =========================================  ========  ==============================================  ==================================================
@@ -107,16 +120,18 @@ C3     One ib_slc output fed two slicer diodes,   moderate  ib_slc carries 100 u
 C4     iref loses 7 to 9 uA in a 100 kohm         moderate  the bench's source impedance is 1 Mohm, which   benches/blocks/bias_tb.sp (at 100 kohm the block
        source impedance                                     takes under 1 uA; the bias block's sink ratio   still gives 50 uA at typical). The lane bench uses
                                                             also makes up the loss                          1 Mohm
-C5     At the lane's phase txd_late switches at   moderate  not built: the logic does not exist yet. The    Listed in signoff/pending for the logic bench
-       the sampling instant, so the post tap's              main tap must update only where three local
-       update follows the skew                              bits are equal
+C5     At the lane's phase txd_late switches at   moderate  the first pass updates only where four local    logic bench on the typical model; the second pass,
+       the sampling instant, so the post tap's              bits are equal                                  which needs transition samples to tell the taps
+       update follows the skew                                                                              apart, leaves the post tap 1 to 3 codes high
+                                                                                                            (listed in signoff/pending under logic_failures)
 C6     The lane run's CPU time is about twice     moderate  tap DACs scale their reference once by seg+1;   CI run time recorded in the README
        the plan's 330 s                                     the lane run uses a 5 ps maximum step
 C7     A 2.9 mV trim step reaches only +43.5 mV   minor     the slicer's trim step is 3.1 mV at typical     benches/blocks/slicer_tb.sp: -50.0/+47.1 mV at
                                                             (2.8 to 3.6 mV over the corners)                typical, +41.7 mV at fast
-C8     The post tap reaches only +0.131 of I_tx   minor     not fixed: the code fit of the lane bench       lane: the code fit prints the codes at every
-                                                            puts the post code on its top code (7) at       corner. Listed in signoff/pending
-                                                            slow_cold, so the range is short there
+C8     The post tap reaches only +0.131 of I_tx   minor     the post tap's cells were scaled by 1.5, to     lane: the post codes that the logic finds at every
+                                                            +/-0.225 of I_tx over the same code             corner; logic bench on the typical model. Listed
+                                                                                                            in signoff/pending while the logic rests on the
+                                                                                                            top code
 C9     The bias block's current is over its 0.3   minor     budget raised to 0.4 mA; the block draws 0.39   benches/blocks/bias_tb.sp (typical)
        mA budget                                            mA at typical with ib_slc at 100 uA
 =====  =========================================  ========  ==============================================  ==================================================
@@ -133,13 +148,13 @@ schematic (`benches/lane.py --corner typical`), unless a run is named.
 =====  =========================================  ========  ==============================================  ==================================================
 Case   Failing case                               Severity  Fix or state                                    Test or run that covers it
 =====  =========================================  ========  ==============================================  ==================================================
-L1     The lane can't finish in CI: 12 to 24 CPU  serious   KLU, three short step runs in place of the 27   The lane bench prints lane.lane_cpu_seconds,
-       seconds a simulated ns, Sparse 1.3, and              ns one-end PRBS runs, and the pad diodes moved  lane.lane_cpu_seconds_per_ui and
-       four decks a corner                                  to the kit's ESD diode cells: the rounding      lane.step_cpu_seconds; the README records them
-                                                            noise of the former p+/n-well cell caused the   per corner. CI run at 372c95e (schematic): 4.50
-                                                            Newton failures behind L2 to L4 (failure note   to 4.67 CPU seconds a UI and 17.6 to 18.6 CPU
-                                                            "Rounding noise of the p+/n-well diode stalled  minutes for the bench at each corner
-                                                            every lane run")
+L1     The lane can't finish in CI: 12 to 24 CPU  serious   KLU, the model bench's two short step runs in   The lane bench prints lane.lane_cpu_seconds,
+       seconds a simulated ns, Sparse 1.3, and              place of the 27 ns one-end PRBS runs, and the   lane.lane_cpu_seconds_per_ui and
+       four decks a corner                                  pad diodes moved to the kit's ESD diode cells:  lane.step_cpu_seconds; the README records them per
+                                                            the rounding noise of the former p+/n-well      corner. CI run at 372c95e (schematic): 4.50 to
+                                                            cell caused the Newton failures behind L2 to    4.67 CPU seconds a UI and 17.6 to 18.6 CPU minutes
+                                                            L4 (failure note "Rounding noise of the         for the bench at each corner
+                                                            p+/n-well diode stalled every lane run")
 L2     Gear chatters, and no local loop is        serious   plain trapezoidal rule; gear is not used in     lane.lane_iterations_per_point (3.36 to 3.62 in
        checked                                              the lane decks                                  the CI run at 372c95e, schematic).
                                                                                                              benches/blocks/loops_tb.sp at all four corners
@@ -161,8 +176,69 @@ L4     Latches start at their metastable points,  moderate  a nodeset starts eve
 L5     Source breakpoints at 12.8 a UI            moderate  the other lanes' currents, the neighbours and   lane.lane_breakpoints_per_ui at every corner
                                                             the enables step on the clock edges of their
                                                             own end
-L6     Residual echo at the lane's phase is 13    serious   not fixed. Step runs measure the echo and the   lane: lane.predicted_residual_a_mv and _b_mv and
-       to 21% of the received swing                         taps at every corner, and the code fit prints   residual_echo at every corner. The replica delay
-                                                            its predicted peak residual. A timing knob for  trim is listed in signoff/pending
-                                                            the canceller is not yet designed
+L6     Residual echo at the lane's phase is 13    serious   not fixed. The model bench measures the echo    lane: residual_echo at every corner; model bench:
+       to 21% of the received swing                         and the taps at every corner and the logic      echo residual at the worst of 32 lane phases.
+                                                            sets the codes on it. A replica delay trim was  Listed in signoff/pending
+                                                            reviewed and not built (section 5)
 =====  =========================================  ========  ==============================================  ==================================================
+
+5. Review of the echo-canceller change
+======================================
+
+A timing knob for the echo canceller (finding L6) was proposed as a change to
+the plan: a 3-bit replica delay trim of about 6 ps a step on the main tap's
+data, a fixed mid-code delay on the post tap's data, a sign-sign search of
+the trim on the samples at local transitions, and the replica's DC offset
+with en high removed in the circuit. One reviewer who had no part in it read
+only the specification and the changed plan, and worked the cases below by
+hand from the plan's figures. The figures the plan gave were the step runs
+of the clean-clone CI run at 372c95e (schematic), superposed over one PRBS7
+period with the gain and post codes fitted for the smallest peak residual at
+each added replica delay.
+
+=====  =========================================  ========  ==============================================  ==================================================
+Case   Failing case                               Severity  Fix or state                                    Test or run that covers it
+=====  =========================================  ========  ==============================================  ==================================================
+D1     At the best delay the fit still leaves     serious   the trim is not built. The residual that stays  lane: residual_echo at every corner. Listed in
+       12.4 to 21.7% of the swing (typical 34.5             at the best delay is shape, not timing: the     signoff/pending
+       mV of 264, slow 62.8 of 289), so the                 replica's step overshoots and droops while the
+       trim can't hold residual_echo                        echo rises over two UI, and the fit's peak
+                                                            falls on samples away from transitions as
+                                                            often as on them
+D2     The trim only adds delay, while the block  serious   not built (see D1). A trim would need the       benches/blocks/replica_tb.sp skew at every corner;
+       bench shows the replica lagging the echo             replica's data taken one stage earlier          the crossed corners give -17.2 to 31.0 ps
+       by 6.7 to 29.9 ps
+D3     Sign-sign on transition samples aligns     serious   not built (see D1)                              Not run
+       the crossings, which is not the fit's
+       best delay, and rests at code 0 unseen
+D4     The codes span +10 to +74 ps, slow wants   serious   not built (see D1)                              Not run
+       -10 ps and fast more than +34 ps
+D5     A fixed mid-code post delay leaves 10 to   moderate  not built (see D1)                              Not run
+       28 ps of post-tap skew
+D6     The sign cells as drawn in the change      minor     not built. The replica's sign cell still takes  Not run
+       get the positive cells' polarity                     txd_late through one inverter
+D7     A DC offset freezes a sign-sign timing     moderate  not built (see D1). The DC offset is reduced    Operating points of one end (failure note
+       search                                               in the circuit (D9)                             "Replica taps sourced less than they sank")
+D8     A wrong bit lag or a phase of +/-0.5 UI    moderate  not built (see D1)                              Not run
+       flips the search's sense
+D9     The offset is nearly code-independent, so  moderate  found to be the tap cells' source ratio: pmos   Operating points at gain 0, 16 and 31 at every
+       a balance that scales with the taps can't            sources 8 to 25% weak, nmos 9% strong. Sources  corner (schematic, build/x, not committed): within
+       hold 5 mV                                            now of the diodes' finger width, the nmos       4.5 mV of idle at typical, slow and fast; 19 to
+                                                            reference 7/8, wider pmos switches             21 mV at slow_cold, from the front end's
+                                                                                                            compression of the echo. Listed in signoff/pending
+D10    A cold calibration run hot moves the best  moderate  not built (see D1). Held codes over a          Listed in signoff/pending (case_replica_temperature)
+       delay by about 5 codes                               temperature change are not yet run
+D11    MOS capacitors switched on a live node     moderate  not built (see D1)                              Not run
+       give unequal rise and fall steps
+D12    Supply noise moves a long delay path by    minor     not built (see D1)                              Not run
+       about 8 ps
+D13    Moving the main tap from txdb to txd       minor     not built (see D1). The main tap's inverter     benches/blocks/tx_driver_tb.sp at every corner
+       changes the driver's loads                           grew from 10/5 to 14/7 um on txdb
+D14    A one-code dither can exceed the 8 ps      minor     not built (see D1)                              Not run
+       skew bar at slow_cold
+=====  =========================================  ========  ==============================================  ==================================================
+
+On these findings the delay trim was not built, and the replica's DC balance
+(part of the same change) was. The reviewer also worked the change's power,
+its run time, its interaction with the equal-bit rule of R3, the bias from a
+post-tap error and the idle leakage, and found no fault there.

@@ -28,14 +28,23 @@ xpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.5
 xcn ib vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds the footer bias through each edge
 xcp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds the header bias through each edge
 
+* The delay pairs put the slicers' edges on the centre of the far pulse, which
+* the channel's dispersion places about 90 ps after the front end's step delay
+* at typical. Both stages of a pair carry about 1.3 um of load gate per unit of
+* m, so their rise and fall asymmetries cancel and the paths stay matched.
+
 * true path
-xs1 clkin x1 vdd vss vbp ib clock_buffer_stage wp=8 wn=4 m=32 $ delay equal to the pass gate's
-xs2 x1 clk vdd vss vbp ib clock_buffer_stage wp=20 wn=10 m=96 $ delay trim, m of this stage and of xs2b sets the buffer delay
+xs1 clkin x1 vdd vss vbp ib clock_buffer_stage wp=8 wn=4 m=60 $ delay equal to the pass gate's into the light load of xa1
+xa1 x1  a1  vdd vss vbp ib clock_buffer_stage wp=6  wn=3  m=14 $ starved delay, tracks ib
+xa2 a1  a2  vdd vss vbp ib clock_buffer_stage wp=12 wn=6  m=23 $ starved delay and drive for xs2
+xs2 a2  clk vdd vss vbp ib clock_buffer_stage wp=20 wn=10 m=96 $ output edge for the slicer
 
 * complement path
 xtn clkin vdd y1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always-on pass gate, one inverter delay
 xtp clkin vss y1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs2b y1 clkb vdd vss vbp ib clock_buffer_stage wp=20 wn=10 m=96 $ same as the true output stage
+xb1 y1  b1   vdd vss vbp ib clock_buffer_stage wp=6  wn=3  m=14 $ same as xa1
+xb2 b1  b2   vdd vss vbp ib clock_buffer_stage wp=12 wn=6  m=23 $ same as xa2
+xs2b b2 clkb vdd vss vbp ib clock_buffer_stage wp=20 wn=10 m=96 $ same as the true output stage
 
 * crossing alignment
 xk1 clk clkb vdd vss vbp ib clock_buffer_stage wp=2 wn=1 m=4

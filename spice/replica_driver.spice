@@ -29,17 +29,20 @@ xnb    y    b    vss  vss  sky130_fd_pr__nfet_01v8     w={wn} l=0.15 ad={0.29*wn
 * Push-pull tap cell
 * ==============================================================================
 
-* k is the cell's current in units of the 0.15 I_tx reference, split over f
-* fingers. The code switch, which also carries the enable, sits next to the
-* rail and the data switch next to the output, so data edges see no gating
-* delay and a code change never moves the output's charge.
-.subckt replica_driver_cell vdd vss vpl vnl bit bitb dp dn out k=1 f=1
-xps    a    vpl  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w={8*k/f}       l=0.5  ad={2.32*k/f}        as={2.32*k/f}        pd={2*(8*k/f+0.29)}      ps={2*(8*k/f+0.29)}      m={6*f}
+* k is the cell's current in units of the 0.15 I_tx reference and sizes the
+* switches over f fingers. The current sources are units fingers of exactly
+* the reference diodes' width, eight to a reference, because fingers of other
+* widths fall in other model bins and the sourced and sunk currents then part.
+* The code switch, which also carries the enable, sits next to the rail and
+* the data switch next to the output, so data edges see no gating delay and a
+* code change never moves the output's charge.
+.subckt replica_driver_cell vdd vss vpl vnl bit bitb dp dn out k=1 f=1 units=8 wp=6 wn=1.5
+xps    a    vpl  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w={wp}          l=0.5  ad={0.29*wp}         as={0.29*wp}         pd={2*(wp+0.29)}         ps={2*(wp+0.29)}         m={units}
 xpb    b    bitb a    vdd  sky130_fd_pr__pfet_01v8     w={(8*k+0.5)/f} l=0.15 ad={0.29*(8*k+0.5)/f} as={0.29*(8*k+0.5)/f} pd={2*((8*k+0.5)/f+0.29)} ps={2*((8*k+0.5)/f+0.29)} m={f}
 xpd    out  dp   b    vdd  sky130_fd_pr__pfet_01v8     w={(3*k+0.5)/f} l=0.15 ad={0.29*(3*k+0.5)/f} as={0.29*(3*k+0.5)/f} pd={2*((3*k+0.5)/f+0.29)} ps={2*((3*k+0.5)/f+0.29)} m={f}
 xnd    out  dn   c    vss  sky130_fd_pr__nfet_01v8     w={(1.5*k+0.42)/f} l=0.15 ad={0.29*(1.5*k+0.42)/f} as={0.29*(1.5*k+0.42)/f} pd={2*((1.5*k+0.42)/f+0.29)} ps={2*((1.5*k+0.42)/f+0.29)} m={f}
 xnb    c    bit  e    vss  sky130_fd_pr__nfet_01v8     w={(4*k+0.42)/f} l=0.15 ad={0.29*(4*k+0.42)/f} as={0.29*(4*k+0.42)/f} pd={2*((4*k+0.42)/f+0.29)} ps={2*((4*k+0.42)/f+0.29)} m={f}
-xns    e    vnl  vss  vss  sky130_fd_pr__nfet_01v8     w={12*k/f}      l=1    ad={3.48*k/f}        as={3.48*k/f}        pd={2*(12*k/f+0.29)}     ps={2*(12*k/f+0.29)}     m={f}
+xns    e    vnl  vss  vss  sky130_fd_pr__nfet_01v8     w={wn}          l=1    ad={0.29*wn}         as={0.29*wn}         pd={2*(wn+0.29)}         ps={2*(wn+0.29)}         m={units}
 .ends replica_driver_cell
 
 * code bit gated by the enable
@@ -69,9 +72,9 @@ xsl2   vpl  ib   s2   vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58  as
 xsw2   s2   seg1 vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58   m=2
 xsl3   vpl  ib   s3   vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58   ps=4.58   m=4
 xsw3   s3   seg2 vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58   m=4
-xmpl   vpl  vpl  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.5  ad=1.74  as=1.74  pd=12.58  ps=12.58  m=8    $ lvt at low density keeps the slices saturated
-xmpn   vnl  vpl  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.5  ad=1.74  as=1.74  pd=12.58  ps=12.58  m=8
-xmnl   vnl  vnl  vss  vss  sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58   m=3
+xmpl   vpl  vpl  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.5  ad=1.74  as=1.74  pd=12.58  ps=12.58  m=8    $ lvt at low density keeps the slices saturated, the cells' finger
+xmpn   vnl  vpl  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.5  ad=1.74  as=1.74  pd=12.58  ps=12.58  m=7    $ 7 of the diode's 8: its drain sits 0.25 V above vpl, and the cells' pmos sources about as far below
+xmnl   vnl  vnl  vss  vss  sky130_fd_pr__nfet_01v8     w=1.5  l=1    ad=0.435 as=0.435 pd=3.58   ps=3.58   m=8    $ the cells' finger
 
 * enables and data
 * The main tap's switches follow txdb through one inverter. The post tap's
@@ -79,7 +82,7 @@ xmnl   vnl  vnl  vss  vss  sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16  as
 * inverter, which keeps its load on txd_late small.
 xinve  vdd  vss  en       enb   replica_driver_inv
 xinvm  vdd  vss  txdb     dm    replica_driver_inv wp=10 wn=5
-xinvs  vdd  vss  txd_late ds    replica_driver_inv wp=3  wn=1.5
+xinvs  vdd  vss  txd_late ds    replica_driver_inv wp=4.5 wn=2.25
 
 * gated codes
 xcgain0 vdd vss gain0 en cg0 cg0b replica_driver_code
@@ -94,18 +97,18 @@ xcpost3 vdd vss post3 en cp3 cp3b replica_driver_code
 
 * main tap
 * A one on txd sinks current from the dummy pad, which lowers sum.
-xcfix  vdd vss vpl vnl en  enb dm dm dpad replica_driver_cell k=2.6667 f=4 $ 0.40 of I_tx
-xcg0   vdd vss vpl vnl cg0 cg0b dm dm dpad replica_driver_cell k=0.0968       $ 0.45/31 of I_tx
-xcg1   vdd vss vpl vnl cg1 cg1b dm dm dpad replica_driver_cell k=0.1935
-xcg2   vdd vss vpl vnl cg2 cg2b dm dm dpad replica_driver_cell k=0.3871
-xcg3   vdd vss vpl vnl cg3 cg3b dm dm dpad replica_driver_cell k=0.7742 f=2
-xcg4   vdd vss vpl vnl cg4 cg4b dm dm dpad replica_driver_cell k=1.5484 f=2
+xcfix  vdd vss vpl vnl en  enb dm dm dpad replica_driver_cell k=2.625  f=4 units=21 $ 0.394 of I_tx
+xcg0   vdd vss vpl vnl cg0 cg0b dm dm dpad replica_driver_cell k=0.0938 units=1 wp=4.5 wn=1.125 $ 0.0141 of I_tx, three quarters of a finger
+xcg1   vdd vss vpl vnl cg1 cg1b dm dm dpad replica_driver_cell k=0.1875 units=2 wp=4.5 wn=1.125
+xcg2   vdd vss vpl vnl cg2 cg2b dm dm dpad replica_driver_cell k=0.375  units=3
+xcg3   vdd vss vpl vnl cg3 cg3b dm dm dpad replica_driver_cell k=0.75   f=2 units=6
+xcg4   vdd vss vpl vnl cg4 cg4b dm dm dpad replica_driver_cell k=1.5    f=2 units=12
 
 * post tap
-xcp0   vdd vss vpl vnl cp0 cp0b txd_late txd_late dpad replica_driver_cell k=0.125 $ 0.15/8 of I_tx
-xcp1   vdd vss vpl vnl cp1 cp1b txd_late txd_late dpad replica_driver_cell k=0.25
-xcp2   vdd vss vpl vnl cp2 cp2b txd_late txd_late dpad replica_driver_cell k=0.5
-xcps   vdd vss vpl vnl cp3 cp3b ds       ds       dpad replica_driver_cell k=1 f=2 $ sign, -8 steps
+xcp0   vdd vss vpl vnl cp0 cp0b txd_late txd_late dpad replica_driver_cell k=0.1875 units=2 wp=4.5 wn=1.125 $ 0.028 of I_tx, twice three quarters of a finger
+xcp1   vdd vss vpl vnl cp1 cp1b txd_late txd_late dpad replica_driver_cell k=0.375  units=3
+xcp2   vdd vss vpl vnl cp2 cp2b txd_late txd_late dpad replica_driver_cell k=0.75   units=6
+xcps   vdd vss vpl vnl cp3 cp3b ds       ds       dpad replica_driver_cell k=1.5    f=2 units=12 $ sign, -8 steps
 
 * dummy pad load
 * the pad's own ESD diode cells, so that the dummy pad follows the pad

@@ -9,15 +9,19 @@
 * Bias
 * ------------------------------------------------------------------------------
 
+* Every arrayed device carries mult equal to m. The kit scales its mismatch
+* by 1/sqrt(w*l*mult), and ngspice does not pass m into the model, so without
+* mult the m units of an array share one draw.
+
 * DAC unit, 1/200 of ib at equal W and L (0.27 uA at typical)
-xdiode   ib    ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=200 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 200 units of the DAC unit, 50 uA
+xdiode   ib    ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=200 mult=200 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 200 units of the DAC unit, 50 uA
 
 * pmos source reference, 8 threshold units and 4 trim units
 * The cascode puts the reference units at the sinks' drain voltage. Without it
 * the sources came out 5% short of the sinks and nb sat 11 mV low at code 32.
-xrefcas  pref  vdd   prefc vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same cascode as the steering switches
-xrefthr  prefc ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold unit
-xreftrim prefc ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trim unit, longer for 0.86 of the current
+xrefcas  pref  vdd   prefc vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=12 mult=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same cascode as the steering switches
+xrefthr  prefc ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold unit
+xreftrim prefc ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trim unit, longer for 0.86 of the current
 xpdiode  pref  pref  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low overdrive, nb rises to 0.1 V below vdd
 
 * ------------------------------------------------------------------------------
@@ -40,9 +44,9 @@ xcapa    na    vss  sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF, holds na 
 xresb    nb    ref   vss  sky130_fd_pr__res_high_po w=0.5 l=19.2 $ 13 kohm with its head, 3.5 mV per 0.27 uA unit
 xcapb    nb    vss  sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF, holds nb through the evaluation
 xcapab   na    nb   sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 290 fF, holds nb - na against unequal parasitics
-xsrcb    nb    pref  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half scale, low overdrive for 0.1 V headroom
+xsrcb    nb    pref  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half scale, low overdrive for 0.1 V headroom
 xresd    nd    ref   vss  sky130_fd_pr__res_high_po w=0.5 l=7.6 $ dump return, any value with headroom
-xsrcd    nd    pref  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half scale, matches xsrcb
+xsrcd    nd    pref  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half scale, matches xsrcb
 
 * ------------------------------------------------------------------------------
 * Threshold DAC
@@ -65,25 +69,25 @@ xthrinv5 thrb5 thr5  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xthrinp5 thrb5 thr5  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code, minimum
 
 xthrsnk0 thrs0 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit
-xthrsnk1 thrs1 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 units
-xthrsnk2 thrs2 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 units
-xthrsnk3 thrs3 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 units
-xthrsnk4 thrs4 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 16 units
-xthrsnk5 thrs5 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 units
+xthrsnk1 thrs1 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 units
+xthrsnk2 thrs2 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 units
+xthrsnk3 thrs3 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 units
+xthrsnk4 thrs4 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 16 units
+xthrsnk5 thrs5 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 units
 xthrsnkf thrsf ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fixed unit
 
 xthrswa0 nd    thr0  thrs0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
 xthrswb0 nb    thrb0 thrs0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
-xthrswa1 nd    thr1  thrs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
-xthrswb1 nb    thrb1 thrs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
-xthrswa2 nd    thr2  thrs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
-xthrswb2 nb    thrb2 thrs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
-xthrswa3 nd    thr3  thrs3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
-xthrswb3 nb    thrb3 thrs3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
-xthrswa4 nd    thr4  thrs4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
-xthrswb4 nb    thrb4 thrs4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
-xthrswa5 nd    thr5  thrs5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
-xthrswb5 nb    thrb5 thrs5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
+xthrswa1 nd    thr1  thrs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
+xthrswb1 nb    thrb1 thrs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
+xthrswa2 nd    thr2  thrs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
+xthrswb2 nb    thrb2 thrs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
+xthrswa3 nd    thr3  thrs3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
+xthrswb3 nb    thrb3 thrs3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
+xthrswa4 nd    thr4  thrs4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
+xthrswb4 nb    thrb4 thrs4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
+xthrswa5 nd    thr5  thrs5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
+xthrswb5 nb    thrb5 thrs5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
 xthrswbf nb    vdd   thrsf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, matches the others
 
 * ------------------------------------------------------------------------------
@@ -103,22 +107,22 @@ xtrminv4 trmb4 trim4 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xtrminp4 trmb4 trim4 vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code, minimum
 
 xtrmsnk0 trms0 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 trim unit
-xtrmsnk1 trms1 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 trim units
-xtrmsnk2 trms2 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 trim units
-xtrmsnk3 trms3 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 trim units
-xtrmsnk4 trms4 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 16 trim units
+xtrmsnk1 trms1 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 trim units
+xtrmsnk2 trms2 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 trim units
+xtrmsnk3 trms3 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 trim units
+xtrmsnk4 trms4 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 16 trim units
 xtrmsnkf trmsf ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fixed trim unit
 
 xtrmswa0 nd    trim0 trms0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
 xtrmswb0 nb    trmb0 trms0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
-xtrmswa1 nd    trim1 trms1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
-xtrmswb1 nb    trmb1 trms1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
-xtrmswa2 nd    trim2 trms2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
-xtrmswb2 nb    trmb2 trms2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
-xtrmswa3 nd    trim3 trms3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
-xtrmswb3 nb    trmb3 trms3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
-xtrmswa4 nd    trim4 trms4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
-xtrmswb4 nb    trmb4 trms4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
+xtrmswa1 nd    trim1 trms1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
+xtrmswb1 nb    trmb1 trms1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
+xtrmswa2 nd    trim2 trms2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
+xtrmswb2 nb    trmb2 trms2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
+xtrmswa3 nd    trim3 trms3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
+xtrmswb3 nb    trmb3 trms3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
+xtrmswa4 nd    trim4 trms4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
+xtrmswb4 nb    trmb4 trms4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
 xtrmswbf nb    vdd   trmsf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, matches the others
 
 * ------------------------------------------------------------------------------

@@ -1,8 +1,9 @@
 # ==============================================================================
-# test_lane.py             lane bench timing and code rule
+# test_lane.py             lane bench timing, training and model comparison
 # ==============================================================================
 
 import importlib.util
+import json
 import pathlib
 
 import numpy as np
@@ -98,112 +99,86 @@ def test_pair_delay_known_answer_and_order():
 
 
 def test_lane_plan_puts_own_transitions_on_sampling_instants():
-    character = dict(driver_delay=70e-12, wire_delay=330e-12, buffer_delay=90e-12)
+    character = dict(driver_delay=70e-12, echo_delay=190e-12, wire_delay=330e-12,
+                     buffer_delay=160e-12)
     plan = lane.lane_plan(character)
     launch, forward = plan["launch"], plan["forward"]
-    own_transition = launch["a"] + character["driver_delay"]
-    phase = (forward["a"] - own_transition) % UI
+    own_transition = launch["a"] + character["echo_delay"]
+    phase = (forward["a"] + character["buffer_delay"] - own_transition) % UI
     assert min(phase, UI - phase) == pytest.approx(0.0, abs=1e-15)
-    # end B's clock sits half a UI after A's bits arrive
+    # end B's clock edge at the pad sits half a UI after A's bits arrive there
     assert (forward["b"] - launch["a"] - character["wire_delay"]) % UI == pytest.approx(UI / 2)
 
 
+def test_lane_plan_moves_with_the_buffer_delay():
+    character = dict(driver_delay=70e-12, echo_delay=190e-12, wire_delay=330e-12,
+                     buffer_delay=60e-12)
+    early = lane.lane_plan(character)
+    late = lane.lane_plan(dict(character, buffer_delay=160e-12))
+    shift = (late["launch"]["b"] - early["launch"]["b"]) % lane.PERIOD
+    assert shift == pytest.approx(lane.PERIOD - 100e-12)
+
+
 # ------------------------------------------------------------------------------
-# Code rule
+# Model comparison and training
 # ------------------------------------------------------------------------------
 
-def ramp(after, width=0.4 * UI):
-    return np.clip(np.asarray(after, dtype=float) / width, 0.0, 1.0)
+def cursor_model(main, post):
+    """A stand-in for the model: one far cursor and one far post-cursor, in volts."""
+    def slicer_inputs(params, codes, local_bits, far_bits, phase_ui=0.0):
+        signed = 2 * np.asarray(far_bits, dtype=float) - 1
+        previous = np.concatenate(([signed[0]], signed[:-1]))
+        return main * signed + post * previous
+    return slicer_inputs
 
 
-def synthetic_character(gain, post):
-    """Three step runs whose residual vanishes at the given codes.
-
-    The main tap follows the local bit at once and the post tap one UI
-    later, each as a linear ramp of 0.4 UI.
-    """
-    launch = lane.START + lane.PERIOD
-    rise = launch + lane.STEP_LEAD * UI
-    fall = rise + lane.STEP_BITS * UI
-    time = np.linspace(0, fall + lane.STEP_TAIL * UI, 40001)
-    level = ramp(time - rise) - ramp(time - fall)
-    late = ramp(time - rise - UI) - ramp(time - fall - UI)
-
-    echo = 0.1 * ((0.40 + 0.45 * gain / 31) * level - 0.15 * post / 8 * late)
-    gain0 = echo - 0.1 * 0.40 * level
-    gain31 = echo - 0.1 * 0.85 * level
-    post7 = gain0 + 0.1 * 0.15 * 7 / 8 * late
-    waves = {name: {"time": time, "v(xa.sum)": 1.2 + part, "v(xa.ref)": np.full_like(time, 1.2)}
-             for name, part in zip(lane.CHARACTER_RUNS, (gain0, gain31, post7))}
-    return dict(waves=waves, launch=launch, rise=rise, fall=fall)
+def test_model_eye_known_answer(monkeypatch):
+    from winbidi import model
+    monkeypatch.setattr(model, "slicer_inputs", cursor_model(0.1, 0.03))
+    own = lane.prbs.prbs7(200, 0x7F)
+    far = lane.prbs.prbs7(200, 0x2B)
+    far_index = np.arange(60, 187)
+    found = lane.model_eye({}, dict(gain=10, post=2), own, far, far_index - 5, far_index, 0.0)
+    assert found == pytest.approx(2 * (0.1 - 0.03))
 
 
-@pytest.mark.parametrize("gain, post", [(20, -3), (3, 6)])
-def test_fit_codes_finds_cancelling_pair(gain, post):
-    character = synthetic_character(gain, post)
-    found = lane.fit_codes(character, UI / 2)
-    assert found[:2] == (gain, post)
-    assert found[2] == pytest.approx(0.0, abs=1e-9)
+def test_model_eye_takes_instants_in_any_order(monkeypatch):
+    from winbidi import model
+    monkeypatch.setattr(model, "slicer_inputs", cursor_model(0.1, -0.02))
+    bits = lane.prbs.prbs7(200, 0x2B)
+    far_index = np.arange(40, 167)
+    order = np.argsort(far_index % 2, kind="stable")
+    found = lane.model_eye({}, dict(gain=0, post=0), bits, bits, far_index[order],
+                           far_index[order], 0.0)
+    assert found == pytest.approx(2 * (0.1 - 0.02))
 
 
-def test_residual_grows_away_from_the_cancelling_pair():
-    character = synthetic_character(12, 2)
-    pattern = lane.prbs.prbs7(lane.prbs.PERIOD, lane.SEED["a"])
-    gain0, gain31, post7 = (
-        lane.superpose(lane.step_responses(character["waves"][name], character["rise"],
-                                           character["fall"]), pattern, UI / 2)
-        for name in lane.CHARACTER_RUNS)
-
-    def peak(gain, post):
-        residual = gain0 + gain / 31 * (gain31 - gain0) + post / 7 * (post7 - gain0)
-        return np.max(np.abs(residual))
-
-    assert peak(12, 2) == pytest.approx(0.0, abs=1e-9)
-    # one main-tap step is 0.1 x 0.45/31 of the unit swing at a one
-    assert peak(13, 2) == pytest.approx(0.1 * 0.45 / 31, rel=0.02)
-    assert peak(11, 2) == pytest.approx(peak(13, 2), rel=0.02)
-    assert peak(12, 3) > 0.5 * 0.1 * 0.15 / 8
-
-
-def test_superpose_matches_a_linear_system():
-    tau = UI / 3
-    rising = lambda after: np.where(np.asarray(after) < 0, 0.0, 1 - np.exp(-np.maximum(after, 0) / tau))
-    falling = lambda after: -rising(after)
-    bits = lane.prbs.prbs7(127, 0x35)
-    offset = 0.4 * UI
-    found = lane.superpose((rising, falling), bits, offset)
-
-    # direct sum over every earlier transition of the periodic pattern
-    periodic = np.concatenate((bits, bits, bits)).astype(int)
-    expected = []
-    for index in range(len(bits)):
-        here = index + 2 * len(bits)
-        instant = here * UI + offset
-        total = 0.0
-        for edge in range(1, here + 1):
-            change = periodic[edge] - periodic[edge - 1]
-            if change:
-                total += change * (1 - np.exp(-(instant - edge * UI) / tau))
-        total += periodic[0]
-        expected.append(total)
-    assert np.allclose(found, expected, atol=1e-6)
-
-
-def test_superpose_keeps_rise_and_fall_apart():
-    rising = lambda after: np.where(np.asarray(after) < 0, 0.0, 1.0)
-    falling = lambda after: np.where(np.asarray(after) < 0, 0.0, -0.5)
-    found = lane.superpose((rising, falling), np.array([0, 1, 1, 0, 0, 0, 1, 0]), 0.1 * UI)
-    # a one sits at the rising level, a zero at the base level once settled
-    assert found[2] == pytest.approx(1.0)
-    assert found[5] == pytest.approx(0.0)
-
-
-def test_step_responses_need_samples_before_the_step():
-    character = synthetic_character(10, 0)
-    wave = character["waves"]["gain0"]
-    early = {key: value[wave["time"] > character["rise"] - 0.01e-9] for key, value in wave.items()}
+def test_model_eye_needs_one_instant_per_bit(monkeypatch):
+    from winbidi import model
+    monkeypatch.setattr(model, "slicer_inputs", cursor_model(0.1, 0.0))
+    bits = lane.prbs.prbs7(200, 0x2B)
+    far_index = np.concatenate((np.arange(40, 100), np.arange(101, 168)))
     with pytest.raises(lane.BenchError):
-        lane.step_responses(early, character["rise"], character["fall"])
+        lane.model_eye({}, dict(gain=0, post=0), bits, bits, far_index, far_index, 0.0)
+
+
+def test_train_fails_without_codes(monkeypatch, tmp_path):
+    monkeypatch.setattr(lane.subprocess, "run",
+                        lambda *args, **kwargs: lane.subprocess.CompletedProcess(args, 0))
+    with pytest.raises(lane.BenchError):
+        lane.train(dict(folder=tmp_path), tmp_path / "parameters.json")
+
+
+def test_train_reads_both_ends(monkeypatch, tmp_path):
+    def bring_up(command, **kwargs):
+        codes = {end: dict(gain=gain, post=post, trim_even=15, trim_odd=17, state="run")
+                 for end, gain, post in (("a", 19, -2), ("b", 21, 3))}
+        pathlib.Path(command[command.index("--codes-out") + 1]).write_text(json.dumps(codes))
+        return lane.subprocess.CompletedProcess(command, 0)
+    monkeypatch.setattr(lane.subprocess, "run", bring_up)
+    codes = lane.train(dict(folder=tmp_path), tmp_path / "parameters.json")
+    assert codes["a"] == dict(gain=19, post=-2, trims=(15, 17), state="run")
+    assert codes["b"]["gain"] == 21 and codes["b"]["post"] == 3
 
 
 def test_breakpoints_count_shared_corners_once():

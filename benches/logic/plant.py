@@ -1,0 +1,238 @@
+# ==============================================================================
+# plant.py                 lane model around both logic ends
+# ==============================================================================
+
+import dataclasses
+
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge
+
+from winbidi import model
+
+WORD = 16
+HISTORY_WORDS = 3
+FAR_FLIGHT_BITS = 3
+GEARBOX_WORDS = 1
+CLOCK_NS = 10
+
+STATES = {0: "reset", 1: "wait_clock", 2: "bias", 3: "offset", 4: "echo_leader",
+          5: "echo_follower", 6: "preamble_leader", 7: "preamble_follower", 8: "lock",
+          9: "margin", 10: "run", 15: "error"}
+RUN, ERROR = 10, 15
+
+FAULTS = ("no_far_clock", "no_bias", "offset_even", "offset_odd", "offset_timeout", "echo_lag",
+          "echo_gain", "echo_post", "echo_timeout", "lock_timeout", "margin_timeout")
+
+# register addresses
+START_CODES, CODES, TRIMS, STATUS, FAULT_BITS = 0x0, 0x1, 0x2, 0x3, 0x4
+ERRORS_EVEN, ERRORS_ODD, MARGIN_EVEN, MARGIN_ODD, UPDATES, CONTROL = 0x5, 0x6, 0x7, 0x8, 0x9, 0xa
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Case:
+    name: str
+    phase_ui: float = 0.0
+    skew_words: int = 0              # positive: end b leaves reset later
+    alignment: tuple = (0, 0)        # bit latency of each end's receive path
+    start_codes: tuple = ((16, 0), (16, 0))
+    seed: int = 1
+    run_words: int = 160
+    limit_words: int = 6000
+
+
+def signed4(value):
+    return value - 16 if value & 8 else value
+
+
+def resolve(signal, name):
+    value = signal.value
+    if not value.is_resolvable:
+        raise BenchError(f"{name} is unknown: {value}")
+    return int(value)
+
+
+def bits_of(word):
+    return np.array([(word >> i) & 1 for i in range(WORD)], dtype=np.uint8)
+
+
+def word_of(bits):
+    return int(sum(int(bit) << i for i, bit in enumerate(bits)))
+
+
+# ------------------------------------------------------------------------------
+# One end's receive path
+# ------------------------------------------------------------------------------
+
+class End:
+    def __init__(self, handle, name, alignment, rng):
+        self.handle = handle
+        self.name = name
+        self.alignment = alignment
+        self.rng = rng
+        self.bits = []
+        self.active = []
+        self.decisions = []
+
+    def read(self, port):
+        return resolve(getattr(self.handle, port), f"{self.name}.{port}")
+
+    def transmit(self):
+        enabled = self.read("tx_enable")
+        word = self.read("tx_word")
+        self.bits.extend(bits_of(word))
+        self.active.extend([bool(enabled)] * WORD)
+
+    def codes(self):
+        return dict(gain=self.read("gain"), post=signed4(self.read("post")))
+
+
+def window(stream, active, stop, length):
+    """Bits [stop - length, stop) with zeros before the start, or None when idle."""
+    start = stop - length
+    if stop <= 0 or not any(active[max(0, stop - WORD):stop]):
+        return None
+    head = max(0, -start)
+    return np.concatenate((np.zeros(head, dtype=np.uint8),
+                           np.asarray(stream[max(0, start):stop], dtype=np.uint8)))
+
+
+def receive(params, near, far, phase_ui):
+    """Decisions of one end for the word it sent this cycle, and its next rx word."""
+    length = HISTORY_WORDS * WORD
+    stop = len(near.bits)
+    local = window(near.bits, near.active, stop, length)
+    remote = window(far.bits, far.active, stop - FAR_FLIGHT_BITS, length)
+    if local is None and remote is None:
+        # the model needs one bit stream for its length, so both idle is its idle level
+        values = np.full(WORD, float(params["levels"]["idle_v"]))
+    else:
+        if local is not None and remote is not None and len(remote) != len(local):
+            raise BenchError("local and far windows differ in length")
+        values = model.slicer_inputs(params, near.codes(), local, remote, phase_ui=phase_ui)
+        values = np.asarray(values, dtype=float)[-WORD:]
+    if values.shape != (WORD,) or not np.all(np.isfinite(values)):
+        raise BenchError(f"{near.name}: model returned {values!r}")
+
+    # the slicer of each sample follows the receive index, model instant plus alignment
+    decisions = np.zeros(WORD, dtype=np.uint8)
+    parity = (np.arange(WORD) + near.alignment) % 2
+    for slicer, bit in (("even", 0), ("odd", 1)):
+        chosen = parity == bit
+        decisions[chosen] = model.decide(params, values[chosen], slicer, near.read(f"trim_{slicer}"),
+                                         near.read(f"threshold_{slicer}"), rng=near.rng)
+    near.decisions.extend(decisions)
+
+    first = stop - (1 + GEARBOX_WORDS) * WORD - near.alignment
+    rx = [near.decisions[index] if index >= 0 else 0 for index in range(first, first + WORD)]
+    return word_of(rx)
+
+
+# ------------------------------------------------------------------------------
+# Bring-up of both ends
+# ------------------------------------------------------------------------------
+
+class Lane:
+    def __init__(self, dut, params, case):
+        self.dut = dut
+        self.params = params
+        self.case = case
+        self.ends = dict(
+            a=End(dut.end_a, "a", case.alignment[0], np.random.default_rng(case.seed)),
+            b=End(dut.end_b, "b", case.alignment[1], np.random.default_rng(case.seed + 1000)))
+        self.cycle = 0
+        self.trace = []
+        self.updates = dict(a=[], b=[])
+
+    async def reset(self):
+        dut = self.dut
+        for port in ("rx_word_a", "rx_word_b", "reg_address_a", "reg_write_a", "reg_write_data_a",
+                     "reg_address_b", "reg_write_b", "reg_write_data_b"):
+            getattr(dut, port).value = 0
+        dut.bias_ready.value = 1
+        dut.rst_n_a.value = 0
+        dut.rst_n_b.value = 0
+        self.clock = Clock(dut.clk, CLOCK_NS, unit="ns").start()
+        for _ in range(4):
+            await FallingEdge(dut.clk)
+
+    async def step(self):
+        """One word: every end transmits, the model answers, the logic samples."""
+        await FallingEdge(self.dut.clk)
+        a, b = self.ends["a"], self.ends["b"]
+        released = dict(a=int(self.dut.rst_n_a.value), b=int(self.dut.rst_n_b.value))
+        a.transmit()
+        b.transmit()
+        self.dut.rx_word_a.value = receive(self.params, a, b, self.case.phase_ui)
+        self.dut.rx_word_b.value = receive(self.params, b, a, self.case.phase_ui)
+        row = dict(cycle=self.cycle)
+        for key, end in self.ends.items():
+            row[key] = dict(state=end.read("state"), tx=end.read("tx_enable"),
+                            locked=resolve(end.handle.locked, "locked"),
+                            offset_busy=resolve(end.handle.offset_busy, "offset_busy"),
+                            echo_busy=resolve(end.handle.echo_busy, "echo_busy"),
+                            released=released[key], **end.codes())
+            if end.read("echo_update"):
+                self.updates[key].append(end.codes())
+        self.trace.append(row)
+        self.cycle += 1
+
+    async def write(self, key, address, data):
+        dut = self.dut
+        getattr(dut, f"reg_address_{key}").value = address
+        getattr(dut, f"reg_write_data_{key}").value = data
+        getattr(dut, f"reg_write_{key}").value = 1
+        await self.step()
+        getattr(dut, f"reg_write_{key}").value = 0
+
+    async def read(self, key, address):
+        getattr(self.dut, f"reg_address_{key}").value = address
+        await self.step()
+        await self.step()
+        return resolve(getattr(self.ends[key].handle, "reg_read_data"), f"{key}.reg_read_data")
+
+    async def bring_up(self):
+        """Release both resets with the case's skew and run until both ends settle."""
+        await self.reset()
+        first, second = ("a", "b") if self.case.skew_words >= 0 else ("b", "a")
+        getattr(self.dut, f"rst_n_{first}").value = 1
+        await self.start_codes(first)
+        for _ in range(abs(self.case.skew_words) - 1):
+            await self.step()
+        getattr(self.dut, f"rst_n_{second}").value = 1
+        await self.start_codes(second)
+
+        while self.cycle < self.case.limit_words:
+            states = [end.read("state") for end in self.ends.values()]
+            if all(state in (RUN, ERROR) for state in states):
+                break
+            await self.step()
+        for _ in range(self.case.run_words):
+            await self.step()
+
+    async def start_codes(self, key):
+        gain, post = self.case.start_codes[0 if key == "a" else 1]
+        await self.write(key, START_CODES, gain | (post & 0xF) << 5)
+
+    async def report(self, key):
+        """Everything a caller needs from one end, read through the register block."""
+        codes = await self.read(key, CODES)
+        trims = await self.read(key, TRIMS)
+        status = await self.read(key, STATUS)
+        faults = await self.read(key, FAULT_BITS)
+        margin = [await self.read(key, address) for address in (MARGIN_EVEN, MARGIN_ODD)]
+        return dict(
+            gain=codes & 0x1F, post=signed4(codes >> 5 & 0xF),
+            trim_even=trims & 0x1F, trim_odd=trims >> 5 & 0x1F,
+            state=STATES.get(status & 0xF, f"unknown_{status & 0xF}"),
+            role="follower" if status >> 4 & 1 else "leader",
+            locked=bool(status >> 5 & 1), lag=status >> 6 & 0x3F,
+            faults=[name for bit, name in enumerate(FAULTS) if faults >> bit & 1],
+            errors_even=await self.read(key, ERRORS_EVEN), errors_odd=await self.read(key, ERRORS_ODD),
+            margin_even=dict(low=margin[0] & 0x3F, high=margin[0] >> 6 & 0x3F, found=bool(margin[0] >> 12 & 1)),
+            margin_odd=dict(low=margin[1] & 0x3F, high=margin[1] >> 6 & 0x3F, found=bool(margin[1] >> 12 & 1)),
+            updates=await self.read(key, UPDATES))
