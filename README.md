@@ -7,8 +7,10 @@ terminates it with a regulated-cascode (RGC) receiver of 50 ohm input
 resistance. A replica driver subtracts the local transmit current at the
 receiver's summing node, and two half-rate StrongARM slicers sample the far
 end's data on a forwarded 800 MHz clock. Every block is a hand-written SPICE
-subcircuit on the kit's devices, and the lane bench runs both ends as
-transistors through the project's own coupled channel model in ngspice.
+subcircuit on the kit's devices. SystemVerilog logic calibrates the replica
+and the slicers on a statistical model of the lane, and the lane bench runs
+both ends as transistors through the project's own coupled channel model in
+ngspice, on the codes that the logic found.
 
 ```
                      clk_tx, clk_txb (local half-rate clock)
@@ -23,74 +25,98 @@ transistors through the project's own coupled channel model in ngspice.
  trim_o[4:0], thr_o[5:0] --> [ slicer (odd)  ] <-- clkb --> q_odd
  clk_fwd (from far end) ---> [ clock_buffer ] --> clk, clkb
  iref ---------------------> [ bias ] --> constant-gm and mirrored currents
+
+ rtl/ (per end): PRBS7 generator and checker, sequencer, registers,
+ echo and offset calibration, margin scan
 ```
 
 The block interfaces and conventions are in doc/architecture.rst, the
-channel in doc/channel.rst, and the faults found in the plan, with the runs
-that cover them, in doc/design_review.rst. Design failures met on the way
-are kept in doc/failures/.
+channel in doc/channel.rst, the crossed corners in doc/crossed_corners.rst,
+and the faults found in the plan, with the runs that cover them, in
+doc/design_review.rst. Design failures met on the way are kept in
+doc/failures/.
 
 ## Results
 
 The table below gives every locked row of signoff/winbidi.limits.toml with
-its limit and its figure from the sign-off run named here. A figure marked
-schematic comes from a transistor-level simulation of the hand-written
-netlists with estimated wire loads; no block is drawn yet, so no figure
-comes from an extracted layout, and the statistical model is not built yet.
-Rows not met or not built are listed in signoff/pending with their reasons.
-
-Every figure comes from one `.ci/run` on a clean clone at commit 372c95e,
-beside a copy of the shared lock, on this machine (8 cores); later commits
-change only docs and the reasons in signoff/pending. The channel and lane
-rows ran at all four corners. The typical eye is doc/plots/eye_typical.png,
-made by tools/plot_eye.py from that run's eye.npz.
+its limit and its figure at each corner it is locked for, from one `.ci/run`
+on a clean clone at commit b809b41, beside a copy of the shared lock, on this
+machine (8 cores). A figure marked schematic comes from a transistor-level
+simulation of the hand-written netlists with estimated wire loads. No block
+is drawn yet, so no figure comes from an extracted layout. A figure marked
+model comes from the statistical model, whose parameters that same run
+measured on the schematic at the corner, and a figure marked RTL from the
+logic bench in Icarus. Rows not met or not built are listed in
+signoff/pending with their reasons. Corners are given in the order typical,
+slow, slow_cold, fast.
 
 | Row | What | Limit | Figure | Source |
 |---|---|---|---|---|
 | prbs_errors_typical | PRBS7 bit errors both ways, typical | = 0 | 0 (met) | schematic |
 | prbs_bits_typical | PRBS7 bits compared each way, typical | >= 127 | 134 (met) | schematic |
-| prbs_errors | PRBS7 bit errors both ways, every corner | = 0 | typical 0, fast 0, slow 2, slow_cold 33 (not met at the slow corners) | schematic |
-| prbs_bits | PRBS7 bits compared each way, every corner | >= 127 | 134 at every corner (met) | schematic |
+| prbs_errors | PRBS7 bit errors both ways | = 0 | 0, 0, 18, 0 (not met at slow_cold) | schematic |
+| prbs_bits | PRBS7 bits compared each way | >= 127 | 134 at every corner (met) | schematic |
 | lane_rate | line rate each way | >= 1.6 Gb/s | 1.6 at every corner (met) | schematic |
 | lane_aggressors | neighbour traces driven | >= 2 | 2 at every corner (met) | schematic |
 | lane_supply_lanes | lanes on the shared package supply | >= 16 | 16 at every corner (met) | schematic |
-| eye_height | eye height at the slicer input, slow corners | >= 50 mV | slow 31.1 mV, slow_cold -46.5 mV (not met); typical 105.2 and fast 76.1 mV, where the row does not apply | schematic |
-| residual_echo | residual echo, share of received swing | <= 10 % | slow 24.7, typical 28.0, fast 37.5, slow_cold 41.4 % (not met) | schematic |
-| model_agreement | model against transistors on eye height | <= 20 % | not built (model) | model |
-| energy_per_bit | energy per bit, stretch | <= 3 pJ/b | 5.98 to 8.47 pJ/b over the corners (not met, stretch) | schematic |
-| rx_input_resistance | receiver input resistance | 38 to 62 ohm | not built (frontend bench) | schematic |
-| pad_return_loss | pad return loss to 1.6 GHz | <= -12 dB | not built (frontend bench) | schematic |
-| pad_capacitance | pad and ESD capacitance | >= 200 fF | not built (frontend bench) | schematic |
-| slicer_offset_trimmed | slicer offset after trim, 30 samples | <= 10 mV | not built (slicer bench) | schematic |
-| slicer_trim_range | trim reach, smaller side | >= 35 mV | not built (slicer bench) | schematic |
-| slicer_threshold_high | highest threshold | >= 90 mV | not built (slicer bench) | schematic |
-| slicer_threshold_low | lowest threshold, magnitude | >= 90 mV | not built (slicer bench) | schematic |
-| slicer_threshold_step | largest threshold step | <= 5 mV | not built (slicer bench) | schematic |
-| slicer_threshold_monotonic | smallest threshold step | >= 0 mV | not built (slicer bench) | schematic |
-| channel_loss | channel loss at 800 MHz | >= 4 dB | 4.20 to 4.25 dB over the four corners (met) | schematic (pad_esd) and ideal ladder |
-| channel_next | NEXT from one neighbour at 800 MHz | >= -28 dB | -27.43 to -27.30 dB over the four corners (met) | schematic (pad_esd) and ideal ladder |
-| model_eye_width | model eye width at 1e-12, 16 lanes | >= 0.45 UI | not built (model) | model |
-| model_eye_width_2g | model eye width at 2 Gb/s, stretch | >= 0.3 UI | not built (model) | model |
-| model_rate | model line rate | >= 1.6 Gb/s | not built (model) | model |
-| model_lanes | lanes in the model | >= 16 | not built (model) | model |
-| model_ber | model BER, log10 | <= -12 | not built (model) | model |
-| model_supply_noise | assumed supply noise | >= 60 mV pp | not built (model) | model |
-| model_random_jitter | assumed random jitter | >= 4 ps rms | not built (model) | model |
-| model_slicer_noise | assumed slicer noise | >= 2 mV rms | not built (model) | model |
-| logic_failures | logic bench failures | = 0 | not built (logic) | RTL |
-| logic_checks | logic bench checks | >= 50 | not built (logic) | RTL |
-| logic_unknown_outputs | unknown outputs after reset | = 0 | not built (logic) | RTL |
+| eye_height | eye height at the slicer input, slow corners | >= 50 mV | slow 116.1, slow_cold 36.4 mV (not met at slow_cold); typical 81.7 and fast 70.3 mV, where the row does not apply | schematic |
+| residual_echo | residual echo, share of received swing | <= 10 % | 29.2, 18.1, 45.0, 48.0 % (not met) | schematic |
+| model_agreement | model against transistors on eye height | <= 20 % | 111.7, 92.8, 527.8, 81.2 % (not met) | model against schematic |
+| energy_per_bit | energy per bit, stretch | <= 3 pJ/b | 8.00, 7.52, 6.12, 8.56 pJ/b (not met, stretch) | schematic |
+| rx_input_resistance | receiver input resistance | 38 to 62 ohm | 48.2, 57.9, 54.4, 40.9 ohm (met) | schematic |
+| pad_return_loss | pad return loss to 1.6 GHz | <= -12 dB | -25.8, -17.0, -16.5, -20.0 dB (met) | schematic |
+| pad_capacitance | pad and ESD capacitance | >= 200 fF | 267.9, 308.4, 287.7, 225.1 fF (met) | schematic |
+| slicer_offset_trimmed | slicer offset after trim, worst of 30 samples | <= 10 mV | 11.3, 3.9, 6.3, 18.5 mV (not met in 3 of 120 samples) | schematic |
+| slicer_trim_range | trim reach, smaller side | >= 35 mV | 45.2, 51.9, 45.7, 39.4 mV (met) | schematic |
+| slicer_threshold_high | highest threshold | >= 90 mV | 108.4, 123.5, 110.5, 94.0 mV (met) | schematic |
+| slicer_threshold_low | lowest threshold, magnitude | >= 90 mV | 111.4, 126.1, 113.1, 97.2 mV (met) | schematic |
+| slicer_threshold_step | largest threshold step | <= 5 mV | 3.6, 4.1, 3.7, 3.2 mV (met) | schematic |
+| slicer_threshold_monotonic | smallest threshold step | >= 0 mV | 3.3, 3.7, 3.4, 2.9 mV (met) | schematic |
+| channel_loss | channel loss at 800 MHz | >= 4 dB | 4.22, 4.25, 4.24, 4.20 dB (met) | schematic (pad_esd) and ideal ladder |
+| channel_next | NEXT from one neighbour at 800 MHz | >= -28 dB | -27.36, -27.43, -27.40, -27.30 dB (met) | schematic (pad_esd) and ideal ladder |
+| model_eye_width | model eye width at 1e-12, 16 lanes | >= 0.45 UI | 0.110, 0.212, 0, 0 UI (not met) | model |
+| model_eye_width_2g | model eye width at 2 Gb/s, stretch | >= 0.3 UI | 0 at every corner (not met, stretch) | model |
+| model_rate | model line rate | >= 1.6 Gb/s | 1.6 at every corner (met) | model |
+| model_lanes | lanes in the model | >= 16 | 16 at every corner (met) | model |
+| model_ber | BER at which the model eye is read, log10 | <= -12 | -12 at every corner (met, an estimate) | model |
+| model_supply_noise | supply noise that the model assumes | >= 60 mV pp | 60 at every corner (met) | model |
+| model_random_jitter | random jitter that the model assumes | >= 4 ps rms | 4 at every corner (met) | model |
+| model_slicer_noise | slicer noise that the model assumes | >= 2 mV rms | 2 at every corner (met) | model |
+| logic_failures | logic bench failures | = 0 | 18 of 408 checks (not met) | RTL on the typical model |
+| logic_checks | logic bench checks | >= 50 | 408 (met) | RTL on the typical model |
+| logic_unknown_outputs | unknown outputs after reset | = 0 | 0 (met) | RTL |
 | flow_route_violations | route violations | = 0 | not built (flow) | layout of the logic |
 | flow_antenna_violations | antenna violations | = 0 | not built (flow) | layout of the logic |
 | flow_setup_slack | setup slack, slow and fast | >= 0 ns | not built (flow) | layout of the logic |
 | flow_hold_slack | hold slack, slow and fast | >= 0 ns | not built (flow) | layout of the logic |
 
+A short lane run proves no low error rate: each direction compares 134 bits
+at each corner. The model's BER is an estimate at 60 mV pp of supply noise on
+each die, 4 ps rms of random jitter and 2 mV rms of slicer noise.
+
+The model's eye is closed mostly by two terms. The supply term (60 mV pp on
+both dies times the front end's supply gains) is 102 to 149 mV, and the
+echo residual at the worst lane phase is 53 to 75 mV, against a received
+swing of 269 to 394 mV (model bench, same run). The model adds its step
+responses linearly, while the transistors compress the sum of echo and far
+signal, so it overstates the lane's eye (model_agreement).
+
+The lane's replica and slicer codes come from both ends' logic, run in
+Icarus on the model measured at the corner. In that run the logic put the
+post tap on its top code (7) at every corner, and at slow both ends ended
+their bring-up in the error state with echo_post set; the lane then ran on
+the codes they held. The typical eye is doc/plots/eye_typical.png, the
+model's bathtub at typical doc/plots/bathtub_typical.png, and a training
+trace of the logic doc/plots/training_trace.png, each made by the generator
+under tools/ that it names.
+
 ## Set-up
 
-The main job runs the lane at the typical corner from a clean clone, prints
-the bits compared and the errors in each direction, and writes the eye plot
-doc/plots/eye_typical.png. It takes about 18 CPU minutes, 6 of them in three
-step runs side by side and 12 in the two-end lane on one core:
+The main job runs the lane at the typical corner from a clean clone: it
+measures one end in two step runs, builds the model, runs both ends' logic on
+it in Icarus, runs the two-end lane on the codes found, prints the bits
+compared and the errors in each direction, and writes the eye plot
+doc/plots/eye_typical.png. It takes about 25 CPU minutes:
 
     make lane
 
@@ -100,49 +126,51 @@ then the pending list) are run by:
     make test
 
 `.ci/run` installs the Python packages (pinned in requirements.txt) into
-build/venv and calls `make test`.
+build/venv and calls `make test`. Other targets, outside CI, are
+`make lane-accuracy`, `make lane-op`, `make lane-supply-split` (end A at
+1.71 V and end B at 1.89 V), `make blocks` (the block testbenches at one
+corner) and `make crossed` (the block testbenches at the crossed corners).
 
 ## Tools
 
-The project needs ngspice 45, the sky130A PDK under $PDK_ROOT and the
-sign-off command `signoff`, which judges every locked row of
-signoff/winbidi.limits.toml. Only a last line of SIGNOFF PASS is signed off;
-SIGNOFF OPEN means that every failure is listed in signoff/pending. Python
-3.11 with NumPy, SciPy, scikit-rf, Matplotlib and pytest serves the
-measurement code, the channel model and the plots.
+The project needs ngspice 45, the sky130A PDK under $PDK_ROOT, Icarus
+Verilog (iverilog and vvp) and the sign-off command `signoff`, which judges
+every locked row of signoff/winbidi.limits.toml. Only a last line of SIGNOFF
+PASS is signed off; SIGNOFF OPEN means that every failure is listed in
+signoff/pending. Python 3.11 with NumPy, SciPy, scikit-rf, Matplotlib,
+pytest and cocotb serves the measurement code, the model, the logic bench
+and the plots. Yosys (with its built-in read_slang) was used by hand to
+check that the logic synthesises without latches (3,453 cells for one end).
 
 ## Run time
 
-The lane bench is the longest job. Each corner runs three one-end step runs
-(15.75 ns each, side by side) that set the clock timing and the replica
-codes, and then the two-end lane of 121 ns, every ngspice run on one thread.
-signoff runs the four corners side by side, and the bench's limit is 40
-minutes. The decks run on KLU with the trapezoidal rule at default
-tolerances, a 10 ps maximum step and no device bypass, with every latch
-started on one side by a nodeset (failure notes "Latches started at their
-metastable points" and "Device bypass found a false operating point at the
-fast corner"). The pad diodes are the kit's ESD diode cells: the plain
-p+/n-well cell's rounding noise made the Newton failures that kept earlier
-lane runs at 10 to 25 iterations a point (failure note "Rounding noise of
-the p+/n-well diode stalled every lane run").
+The lane bench is the longest job. At each corner it runs the model bench's
+two one-end step runs (side by side), the logic's bring-up in Icarus, and
+then the two-end lane of 121 ns, every ngspice run on one thread. signoff
+runs the benches side by side, and the lane bench's limit is 40 minutes.
+The decks run on KLU with the trapezoidal rule at default tolerances, a
+10 ps maximum step and no device bypass, with every latch started on one
+side by a nodeset.
 
 The table below gives the lane bench's cost in the `.ci/run` named under
-Results (commit 372c95e). The whole `.ci/run` took 16.5 minutes of wall time
-(09:21:27 to 09:37:58), of which the sign-off's spec check took 937 s.
+Results. The whole `.ci/run` took CI_WALL of wall time, of which the
+sign-off's spec check took 2200 s.
 
-| Corner | Step runs, CPU s | Two-end lane, CPU s | Lane CPU s a UI | Newton iterations a point | Breakpoints a UI | Bench CPU s |
-|---|---|---|---|---|---|---|
-| typical | 327 | 737 | 4.58 | 3.49 | 11.8 | 1,063 |
-| slow | 334 | 724 | 4.50 | 3.36 | 11.8 | 1,058 |
-| slow_cold | 332 | 740 | 4.60 | 3.42 | 11.8 | 1,072 |
-| fast | 364 | 752 | 4.67 | 3.62 | 11.8 | 1,116 |
+| Corner | Step runs, CPU s | Two-end lane, CPU s | Lane CPU s a UI | Newton iterations a point | Bench CPU s |
+|---|---|---|---|---|---|
+| typical | 546 | 935 | 5.81 | 3.46 | 1,502 |
+| slow | 523 | 876 | 5.44 | 3.39 | 1,411 |
+| slow_cold | 563 | 878 | 5.45 | 3.52 | 1,461 |
+| fast | 646 | 929 | 5.77 | 3.58 | 1,597 |
 
-The aim of 5 CPU seconds a UI and 20 CPU minutes for the bench at one corner
-is met at every corner. `make lane-accuracy` compares the bench's options
-with reltol 1e-4 over 10 ns of the both-way window; its run at typical
-(standalone, schematic) put them 0.91 mV apart at the sampling instants,
-within the 2 mV bar (failure note "Lane options 4.4 mV from the reltol 1e-4
-reference", second attempt). `make lane-op` compares
-the lane deck's operating point at the bench's options with a plain op; at
-fast (standalone, schematic) each end drew 5.21 mA in both, 0.0% apart. The
-behavioural lane (`make behavioural`) takes about two minutes.
+The lane misses the aim of 5 CPU seconds a UI by 9 to 16% in this run, in
+which eight ngspice runs shared the eight cores, and each corner's bench
+stays under 27 CPU minutes. The model bench takes 516 to 622 CPU s a corner
+and the slicer bench about a CPU minute a mismatch sample. `make
+lane-accuracy` compares the bench's options with reltol 1e-4 over 10 ns of
+the both-way window; its run at typical before this landing's circuit
+changes (standalone, schematic) put them 0.91 mV apart at the sampling
+instants, within the 2 mV bar. `make lane-op` compares the lane deck's
+operating point at the bench's options with a plain op; at fast before this
+landing's circuit changes (standalone, schematic) each end drew 5.21 mA in
+both, 0.0% apart.
