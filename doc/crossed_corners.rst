@@ -39,7 +39,9 @@ tools/crossed_corners.py on the netlists of 221a960 (schematic). Every other
 figure that the runner reads was met at every crossing, and the runner
 writes the whole list to build/crossed/results.csv. The last column gives the
 same figure at the four locked corners, from make blocks and signoff sim on
-the same netlists (schematic).
+the same netlists (schematic). The replica's tap cells, the clock buffer and
+the slicer's mismatch parameters changed after that run, and the crossed
+corners have not been run again on them.
 
 ============  ===================  =====================================  ==============  ===============  ==========  ======================
 Block         Crossing             Figure                                 Value           Design target    Met         Locked corners

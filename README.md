@@ -40,8 +40,9 @@ doc/failures/.
 
 The table below gives every locked row of signoff/winbidi.limits.toml with
 its limit and its figure at each corner it is locked for, from one `.ci/run`
-on a clean clone at commit b809b41, beside a copy of the shared lock, on this
-machine (8 cores). A figure marked schematic comes from a transistor-level
+on a clean clone at commit 26505c3, beside a copy of the shared lock, on this
+machine (8 cores). An earlier run at b809b41, whose circuits, benches and
+model were the same, gave identical figures. A figure marked schematic comes from a transistor-level
 simulation of the hand-written netlists with estimated wire loads. No block
 is drawn yet, so no figure comes from an extracted layout. A figure marked
 model comes from the statistical model, whose parameters that same run
@@ -105,10 +106,13 @@ The lane's replica and slicer codes come from both ends' logic, run in
 Icarus on the model measured at the corner. In that run the logic put the
 post tap on its top code (7) at every corner, and at slow both ends ended
 their bring-up in the error state with echo_post set; the lane then ran on
-the codes they held. The typical eye is doc/plots/eye_typical.png, the
-model's bathtub at typical doc/plots/bathtub_typical.png, and a training
-trace of the logic doc/plots/training_trace.png, each made by the generator
-under tools/ that it names.
+the codes they held. The typical eye is doc/plots/eye_typical.png, drawn
+by tools/plot_eye.py from that run's eye.npz. The model's bathtub at typical
+(doc/plots/bathtub_typical.png, tools/plot_bathtub.py) comes from the
+committed parameters in tests/cases/model_typical.json, which a standalone
+model bench run wrote on the same netlists, and the logic's training trace
+(doc/plots/training_trace.png, tools/plot_training.py) from case lane_04 of
+that run's logic bench, on those same committed parameters.
 
 ## Set-up
 
@@ -116,7 +120,7 @@ The main job runs the lane at the typical corner from a clean clone: it
 measures one end in two step runs, builds the model, runs both ends' logic on
 it in Icarus, runs the two-end lane on the codes found, prints the bits
 compared and the errors in each direction, and writes the eye plot
-doc/plots/eye_typical.png. It takes about 25 CPU minutes:
+doc/plots/eye_typical.png. It takes about 20 CPU minutes:
 
     make lane
 
@@ -153,20 +157,22 @@ The decks run on KLU with the trapezoidal rule at default tolerances, a
 side by a nodeset.
 
 The table below gives the lane bench's cost in the `.ci/run` named under
-Results. The whole `.ci/run` took CI_WALL of wall time, of which the
-sign-off's spec check took 2200 s.
+Results. The whole `.ci/run` took 36.9 minutes of wall time (13:42:32 to
+14:19:26), of which the sign-off's spec check took 1677 s and its three
+faults 442 s.
 
-| Corner | Step runs, CPU s | Two-end lane, CPU s | Lane CPU s a UI | Newton iterations a point | Bench CPU s |
-|---|---|---|---|---|---|
-| typical | 546 | 935 | 5.81 | 3.46 | 1,502 |
-| slow | 523 | 876 | 5.44 | 3.39 | 1,411 |
-| slow_cold | 563 | 878 | 5.45 | 3.52 | 1,461 |
-| fast | 646 | 929 | 5.77 | 3.58 | 1,597 |
+| Corner | Step runs, CPU s | Two-end lane, CPU s | Lane CPU s a UI | Newton iterations a point | Bench CPU s | Model bench CPU s |
+|---|---|---|---|---|---|---|
+| typical | 387 | 803 | 4.99 | 3.46 | 1,202 | 478 |
+| slow | 377 | 756 | 4.69 | 3.39 | 1,140 | 472 |
+| slow_cold | 401 | 774 | 4.81 | 3.52 | 1,188 | 484 |
+| fast | 470 | 803 | 4.99 | 3.58 | 1,286 | 543 |
 
-The lane misses the aim of 5 CPU seconds a UI by 9 to 16% in this run, in
-which eight ngspice runs shared the eight cores, and each corner's bench
-stays under 27 CPU minutes. The model bench takes 516 to 622 CPU s a corner
-and the slicer bench about a CPU minute a mismatch sample. `make
+The two-end lane stays within the aim of 5 CPU seconds a UI at every corner
+(4.69 to 4.99). The whole lane bench takes 19.0 to 21.4 CPU minutes a
+corner, step runs and model loading included, so it misses the 20-minute
+aim at fast by 7%. The slicer bench takes about a CPU minute a
+mismatch sample, 124 runs in all. `make
 lane-accuracy` compares the bench's options with reltol 1e-4 over 10 ns of
 the both-way window; its run at typical before this landing's circuit
 changes (standalone, schematic) put them 0.91 mV apart at the sampling
