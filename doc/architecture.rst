@@ -87,9 +87,9 @@ The conventions that every block keeps are listed below.
   I_tx by its cell sizes, with the sign that cancels the echo of txd. The
   delivered taps are about 12% smaller at typical (operating points of one
   end, schematic), because the nmos reference runs at 7/8 to match the pmos
-  sources' current. The post tap is a two's-complement code (post3 is the sign) of code x
-  0.225/8 of I_tx on txd_late, where a positive code cancels more of the
-  previous bit's echo. Both taps scale with the number of enabled segments.
+  sources' current. The post tap is a two's-complement code (post3 is the
+  sign) of code x 0.225/8 of I_tx on txd_late, where a positive code cancels
+  more of the previous bit's echo. Both taps scale with the number of enabled segments.
 - sum and ref rest between 0.9 and 1.45 V. ref is a matched dummy branch at
   the DC level of sum.
 - The slicer's trim code 16 and threshold code 32 are zero. A higher trim or
