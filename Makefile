@@ -37,9 +37,12 @@ tables: venv corners
 # Lane and benches
 # ------------------------------------------------------------------------------
 
+# The main job: signoff sim of the lane bench, its stages on stderr as they
+# start, the eye plot, and the rows met and missed. The job exits 0 when every
+# row is met, 1 when a row is missed and 2 when the run failed; make shows
+# that status as "Error 1" or "Error 2".
 lane: all
-	$(SIGNOFF) sim signoff/winbidi.toml lane --corner $(CORNER)
-	$(PYTHON) tools/plot_eye.py build/signoff/winbidi.sim.lane/spec/lane/$(CORNER)/eye.npz doc/plots/eye_$(CORNER).png
+	$(PYTHON) benches/lane.py --main-job $(CORNER) --signoff "$(SIGNOFF)"
 
 # Outside CI: the bench's solver options against reltol 1e-4 over 10 ns of
 # the both-way window, at most 2 mV apart at the sampling instants.

@@ -6,18 +6,11 @@
 
 Under signoff it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
 SIGNOFF_VDD. Standalone, --corner takes the header from build/corners and the
-blocks from spice/.
-
-Two ngspice runs, side by side, hold every measurement. The first holds two
-one-end step circuits at replica codes (0, 0) and (31, 0). The second holds
-the step circuit at (0, 7), whose idle far end then gets a 30 mV step on its
-own supply, and six slicers on input ramps. The circuits of one run share no
-node.
+blocks from spice/ (or from benches/behavioural with --behavioural).
 """
 
 import argparse
 import concurrent.futures
-import hashlib
 import json
 import pathlib
 import resource
@@ -27,32 +20,50 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import lane  # noqa: E402
-from winbidi import measure, model  # noqa: E402
+from winbidi import bench, measure, model  # noqa: E402
 from winbidi import channel as channel_model  # noqa: E402
+from winbidi.bench import BenchError, PERIOD, START, TAPS, TAP_NAMES, UNIT_INTERVAL  # noqa: E402
 
-UNIT_INTERVAL = lane.UNIT_INTERVAL
-START = lane.START
-LAUNCH = START + lane.PERIOD
+# ==============================================================================
+# Step pattern
+# ==============================================================================
+
+STEP_LEAD = 5
+STEP_BITS = 10
+STEP_TAIL = 10
+BURST_CYCLES = 3
+
+LAUNCH = START + PERIOD
 FORWARD = START + 0.3 * UNIT_INTERVAL
-RISE = LAUNCH + lane.STEP_LEAD * UNIT_INTERVAL
-FALL = RISE + lane.STEP_BITS * UNIT_INTERVAL
-STOP = LAUNCH + len(lane.step_bits()) * UNIT_INTERVAL
-SPAN = lane.STEP_BITS * UNIT_INTERVAL
+RISE = LAUNCH + STEP_LEAD * UNIT_INTERVAL
+FALL = RISE + STEP_BITS * UNIT_INTERVAL
+STOP = LAUNCH + (STEP_LEAD + STEP_BITS + STEP_TAIL) * UNIT_INTERVAL
 GRID_STEP = 5e-12
 
-GAIN_CODE = 31
-POST_CODE = 7
+# The span holds the post4 tap, which moves five UI after the launch, and
+# three UI of its settling. The high run is one UI longer, so that the
+# pre-cursor tap's answer to the falling edge stays out of the rising step.
+SPAN = (bench.DRIVER_LATENCY_UI + 8) * UNIT_INTERVAL
+LEVEL_WINDOW = (-0.3e-9, -0.05e-9)
 
-# supply step of the far end, after the step pattern
+# ==============================================================================
+# Codes of the passes
+# ==============================================================================
+
+NOMINAL = bench.nominal_codes(32)
+TAP_MOVE = 4
+PASS_B_RUNS = 3
+ACCEPTED_MOVE = 1
+LANE_PHASE = 0.0
+
+# far end's supply step, after the step pattern
 SUPPLY_STEP = 0.03
 SUPPLY_EDGE = 100e-12
 SUPPLY_SOURCE_R = 0.1
 SUPPLY_CLOCK_AT = STOP + 0.3 * UNIT_INTERVAL
-SUPPLY_AT = STOP + 4 * lane.PERIOD
-SUPPLY_STOP = SUPPLY_AT + 3 * lane.PERIOD + 0.6e-9
+SUPPLY_AT = STOP + 4 * PERIOD
+SUPPLY_STOP = SUPPLY_AT + 3 * PERIOD + 0.6e-9
 
 # slicer ramps, each about its expected threshold
 # The expected steps are 15% above the nominal 3.5 and 3.0 mV, as at typical,
@@ -71,86 +82,81 @@ SLICERS = (
 EXPECTED_THRESHOLD_STEP = 4.0e-3
 EXPECTED_TRIM_STEP = 3.45e-3
 
+# Each step circuit runs in an ngspice process of its own. ngspice's subcircuit
+# and parameter expansion of the kit's devices costs about 110 CPU seconds for
+# one circuit and grows faster than the circuit count, so packing six
+# circuits into one process cost more than running them apart.
+PROCESSES = 4
 
-class BenchError(RuntimeError):
-    pass
+# Each run holds about 2 GB, and signoff runs the lane and model benches of
+# every corner side by side, so two at once is the default.
+DEFAULT_PROCESSES = 2
+
+# ends of the moved-tap circuits, near and far
+MOVED_ENDS = {"nominal": ("o", "p"), "pre": ("c", "d"), "main": ("e", "f"), "post1": ("g", "h"),
+              "post2": ("i", "j"), "post3": ("k", "l"), "post4": ("m", "n")}
 
 
-def fixed_main_codes(cells):
-    """Replica's fixed main cell in gain steps, from the k of xcfix and xcg0 in the netlist.
+def step_bits():
+    return np.array([0] * STEP_LEAD + [1] * STEP_BITS + [0] * STEP_TAIL, dtype=np.uint8)
 
-    The echo alone is the step at gain 0 less this many gain steps, since
-    the enable holds the fixed cell on whenever the driver runs.
-    """
-    sizes = {}
-    for path in cells:
-        for line in pathlib.Path(path).read_text().splitlines():
-            fields = line.split()
-            if fields and fields[0].lower() in ("xcfix", "xcg0"):
-                found = [field for field in fields if field.lower().startswith("k=")]
-                if len(found) == 1:
-                    sizes[fields[0].lower()] = float(found[0].split("=", 1)[1])
-    if set(sizes) != {"xcfix", "xcg0"}:
-        raise BenchError(f"replica cells xcfix and xcg0 with a k= not both found in {cells}")
-    return sizes["xcfix"] / sizes["xcg0"]
+
+def moved_codes(tap):
+    """Nominal codes with one tap moved by TAP_MOVE codes, inside its range."""
+    spec = TAPS[tap]
+    value = NOMINAL[tap] + TAP_MOVE
+    if value > spec["high"]:
+        value = NOMINAL[tap] - TAP_MOVE
+    return dict(NOMINAL, **{tap: value})
 
 
 # ==============================================================================
 # Circuits
 # ==============================================================================
 
-def step_circuit(near, far, gain, post, vdd, supply_step=False):
+def step_circuit(near, far, codes, vdd, supply_step=False, termination=None):
     """One end driving a rising and a falling step into the idle far end.
 
-    The same sources as the lane bench's step runs, with the wire's current
-    read at both pads and the far end on a supply of its own. With
-    supply_step, the far end's clock starts once the pattern has settled
-    and its supply then steps by 30 mV.
+    The wire's current is read at both pads and the far end has a supply of
+    its own. With supply_step, the far end's clock starts once the pattern
+    has settled and its supply then steps by 30 mV. With termination
+    (resistance, level), the far end is its pad cell and that Thevenin
+    equivalent of its idle receiver.
     """
-    bits = lane.step_bits()
-    on = lane.pwl([0, START - 0.2e-9, START], [0, 0, vdd])
+    bits = step_bits()
+    on = bench.pwl([0, START - 0.2e-9, START], [0, 0, vdd])
     level = [vdd, vdd, vdd + SUPPLY_STEP] if supply_step else [vdd] * 3
-    supply = lane.pwl([0, SUPPLY_AT, SUPPLY_AT + SUPPLY_EDGE], level)
-    text = lane.end_instance(near, "vdd", on, gain, post, vdd)
-    text += lane.end_instance(far, f"vdd_{far}", lane.pwl([0], [0]), 0, 0, vdd)
+    supply = bench.pwl([0, SUPPLY_AT, SUPPLY_AT + SUPPLY_EDGE], level)
+    text = bench.end_instance(near, "vdd", on, codes)
+    if termination is None:
+        text += bench.end_instance(far, f"vdd_{far}", bench.pwl([0], [0]), bench.nominal_codes(0))
+    else:
+        resistance, pad_level = termination
+        text += (f"xpad_{far} pad_{far} vdd_{far} 0 pad_esd\n"
+                 f"rterm_{far} pad_{far} term_{far} {resistance:.4g}\n"
+                 f"vterm_{far} term_{far} 0 {pad_level:.6g}\n")
     text += (f"vsupply_{far} supply_{far} 0 {supply}\n"
              f"rsupply_{far} supply_{far} vdd_{far} {SUPPLY_SOURCE_R}\n")
-    text += lane.clock_source(f"clk_tx_{near}", f"clk_tx_{near}", vdd, LAUNCH)
-    text += lane.clock_source(f"clk_txb_{near}", f"clk_txb_{near}", vdd, LAUNCH, invert=True)
-    text += lane.clock_burst(f"clk_fwd_{near}", f"clk_fwd_{near}", vdd, FORWARD,
-                             lane.BURST_CYCLES)
-    text += lane.data_sources(near, bits, LAUNCH, vdd)
+    text += bench.clock_source(f"clk_tx_{near}", f"clk_tx_{near}", vdd, LAUNCH)
+    text += bench.clock_source(f"clk_txb_{near}", f"clk_txb_{near}", vdd, LAUNCH, invert=True)
+    text += bench.clock_burst(f"clk_fwd_{near}", f"clk_fwd_{near}", vdd, FORWARD, BURST_CYCLES)
+    text += bench.data_sources(near, bits, LAUNCH, vdd)
     if supply_step:
-        cycles = int((SUPPLY_STOP - SUPPLY_CLOCK_AT) / lane.PERIOD)
-        text += lane.clock_burst(f"clk_fwd_{far}", f"clk_fwd_{far}", vdd, SUPPLY_CLOCK_AT, cycles)
+        cycles = int((SUPPLY_STOP - SUPPLY_CLOCK_AT) / PERIOD)
+        text += bench.clock_burst(f"clk_fwd_{far}", f"clk_fwd_{far}", vdd, SUPPLY_CLOCK_AT,
+                                  cycles)
         text += "".join(f"r{name}_{far} {name}_{far} 0 1k\n"
                         for name in ("clk_tx", "clk_txb", "d_even", "d_odd"))
-    else:
-        text += idle_pins(far)
-    text += channel(near, far)
-    return text
-
-
-def idle_pins(end):
-    return "".join(f"r{name}_{end} {name}_{end} 0 1k\n"
-                   for name in ("clk_tx", "clk_txb", "clk_fwd", "d_even", "d_odd"))
-
-
-def channel(near, far):
-    """Ladder between two ends, each pad reached through a current probe."""
-    text = (f"xchannel_{near}{far} wire_{near} nb1_{near} nb2_{near} wire_{far} nb1_{far} "
-            f"nb2_{far} channel_25mm\n")
-    for end in (near, far):
-        text += f"vprobe_{end} wire_{end} pad_{end} 0\n"
-        for node in (f"nb1_{end}", f"nb2_{end}"):
-            text += f"r{node} {node} 0 50\nc{node} {node} 0 200f\n"
+    elif termination is None:
+        text += bench.idle_pins(far)
+    text += bench.channel_probed(near, far)
     return text
 
 
 def slicer_circuit(vdd):
     """Slicers in pairs on bias blocks, each deciding once a cycle on a slow input ramp."""
     common = vdd - SLICER_COMMON_BELOW_VDD
-    text = lane.clock_source("clk_slc", "clk_slc", vdd, START)
+    text = bench.clock_source("clk_slc", "clk_slc", vdd, START)
     first, last = 0.8e-9, SUPPLY_STOP - 0.2e-9
     for index, (name, threshold, trim, span) in enumerate(SLICERS):
         if index % 2 == 0:
@@ -158,16 +164,22 @@ def slicer_circuit(vdd):
             text += (f"xbias_slc{pair} vdd 0 iref_slc{pair} tx_slc{pair} rep_slc{pair} "
                      f"gm_slc{pair} rx_slc{pair} ib_slc{pair} clkb_slc{pair} bias\n"
                      f"iiref_slc{pair} 0 iref_slc{pair} 50u\nrrref_slc{pair} iref_slc{pair} 0 1meg\n")
+            # The unused outputs get a load, since an ideal current source into an
+            # open node has no operating point.
+            text += "".join(f"r{output}_slc{pair} {output}_slc{pair} 0 10k\n"
+                            for output in ("tx", "rep", "gm", "rx", "clkb"))
         expected = expected_threshold(threshold, trim)
-        ramp = lane.pwl([0, first, last], [common + expected - span, common + expected - span,
-                                           common + expected + span])
+        ramp = bench.pwl([0, first, last], [common + expected - span, common + expected - span,
+                                            common + expected + span])
         text += (f"vinp_{name} inp_{name}_src 0 {ramp}\n"
                  f"rinp_{name} inp_{name}_src inp_{name} {SLICER_SOURCE_R}\n"
                  f"vref_{name} ref_{name}_src 0 {common}\n"
                  f"rref_{name} ref_{name}_src ref_{name} {SLICER_SOURCE_R}\n"
                  f"cw_inp_{name} inp_{name} 0 16f\ncw_ref_{name} ref_{name} 0 12f\n")
-        text += lane.code_pins(name, "trim", trim, 5, "vdd", 0)
-        text += lane.code_pins(name, "thr", threshold, 6, "vdd", 0)
+        text += bench.pin_resistors(name, [f"trim{bit}" for bit in range(5)],
+                                    bench.code_bits(trim, 5), "vdd", 0)
+        text += bench.pin_resistors(name, [f"thr{bit}" for bit in range(6)],
+                                    bench.code_bits(threshold, 6), "vdd", 0)
         pins = " ".join([f"vdd 0 ib_slc{index // 2} clk_slc inp_{name} ref_{name}"]
                         + [f"trim{bit}_{name}" for bit in range(5)]
                         + [f"thr{bit}_{name}" for bit in range(6)] + [f"q_{name}"])
@@ -179,63 +191,85 @@ def expected_threshold(threshold, trim):
     return (threshold - 32) * EXPECTED_THRESHOLD_STEP + (trim - 16) * EXPECTED_TRIM_STEP
 
 
-def nodesets(ends, vdd, slicers=False):
-    """Latches of the extra ends and the ramp slicers started on one side."""
+def slicer_nodes(setup_, vdd):
+    if "slicer" not in setup_["transistors"]:
+        return {}
     nodes = {}
-    for end in ends:
-        for latch in ("xle", "xlo"):
-            nodes[f"x{end}.xtx.{latch}.x"] = 0.0
-            nodes[f"x{end}.xtx.{latch}.xb"] = vdd
-        for slicer, output in (("xslc_e", "q_even"), ("xslc_o", "q_odd")):
-            nodes.update({f"x{end}.{slicer}.outp": vdd, f"x{end}.{slicer}.outn": 0.0,
-                          f"{output}_{end}": 0.0, f"x{end}.{slicer}.qb": vdd})
-    if slicers:
-        for name, *_ in SLICERS:
-            nodes.update({f"xslc_{name}.outp": vdd, f"xslc_{name}.outn": 0.0,
-                          f"q_{name}": 0.0, f"xslc_{name}.qb": vdd})
-    return ".nodeset " + " ".join(f"v({node})={value:g}" for node, value in nodes.items()) + "\n"
+    for name, *_ in SLICERS:
+        nodes.update({f"xslc_{name}.outp": vdd, f"xslc_{name}.outn": 0.0, f"q_{name}": 0.0,
+                      f"xslc_{name}.qb": vdd})
+    return nodes
+
+
+def near_vectors(near, far):
+    names = [f"pad_{near}", f"pad_{far}", f"x{near}.sum", f"x{near}.ref"]
+    return [bench.vector(name) for name in names]
 
 
 def step_vectors(near, far):
     names = [f"pad_{near}", f"pad_{far}", f"x{near}.sum", f"x{near}.ref", f"x{far}.sum",
              f"x{far}.ref", f"clk_fwd_{near}", f"x{near}.clk", f"x{near}.clkb"]
-    return [lane.vector(name) for name in names] + [f"i(vprobe_{near})", f"i(vprobe_{far})"]
+    return [bench.vector(name) for name in names] + [f"i(vprobe_{near})", f"i(vprobe_{far})"]
 
 
-def decks(setup_):
-    """Text and vectors of the two runs."""
+def state(setup_, ends, extra=None):
+    return bench.start_state(ends, setup_["transistors"], {end: setup_["vdd"] for end in ends},
+                             extra)
+
+
+def tap_deck(setup_, tap, termination):
+    """Pass A: the step circuit with one tap moved off the nominal codes (or none).
+
+    A tap's change reaches sum through the replica's own dummy stage, never
+    the wire, so these runs end the wire in the far receiver's Thevenin
+    equivalent, which halves their devices.
+    """
     vdd = setup_["vdd"]
-    first = f"vsupply vdd 0 {vdd}\n"
-    first += step_circuit("a", "b", 0, 0, vdd) + step_circuit("c", "d", GAIN_CODE, 0, vdd)
-    first += nodesets(("c", "d"), vdd)
-    first_vectors = step_vectors("a", "b") + step_vectors("c", "d")
+    near, far = MOVED_ENDS[tap]
+    codes = NOMINAL if tap == "nominal" else moved_codes(tap)
+    body = f"vsupply vdd 0 {vdd}\n" + step_circuit(near, far, codes, vdd,
+                                                    termination=termination)
+    body += state(setup_, (near,))
+    vectors = near_vectors(near, far)
+    return bench.deck(f"winbidi model bench, steps with {tap} moved", setup_, body, STOP,
+                      vectors, "wave.dat"), vectors
 
-    second = f"vsupply vdd 0 {vdd}\n"
-    second += step_circuit("a", "b", 0, POST_CODE, vdd, supply_step=True)
-    second += slicer_circuit(vdd)
-    second += nodesets((), vdd, slicers=True)
-    second_vectors = step_vectors("a", "b")
-    second_vectors += [lane.vector(name) for name in ("xb.clk", "clk_fwd_b", "vdd_b", "clk_slc")]
+
+def blocks_deck(setup_):
+    """Pass A, second process: nominal codes, then the far supply step; slicer ramps."""
+    vdd = setup_["vdd"]
+    body = f"vsupply vdd 0 {vdd}\n"
+    body += step_circuit("a", "b", NOMINAL, vdd, supply_step=True)
+    body += slicer_circuit(vdd)
+    body += state(setup_, ("a", "b"), slicer_nodes(setup_, vdd))
+    vectors = step_vectors("a", "b")
+    vectors += [bench.vector(name) for name in ("xb.clk", "clk_fwd_b", "vdd_b", "clk_slc")]
     for name, *_ in SLICERS:
-        second_vectors += [lane.vector(f"inp_{name}"), lane.vector(f"ref_{name}"),
-                           lane.vector(f"q_{name}")]
-    return {
-        "taps": (lane.deck("winbidi model bench, step runs at gain 0 and 31", setup_, first,
-                           STOP, first_vectors, "wave.dat"), first_vectors),
-        "blocks": (lane.deck("winbidi model bench, post step, supply step and slicer ramps",
-                             setup_, second, SUPPLY_STOP, second_vectors, "wave.dat"),
-                   second_vectors),
-    }
+        vectors += [bench.vector(f"inp_{name}"), bench.vector(f"ref_{name}"),
+                    bench.vector(f"q_{name}")]
+    return bench.deck("winbidi model bench, nominal steps, supply step and slicer ramps",
+                      setup_, body, SUPPLY_STOP, vectors, "wave.dat"), vectors
 
 
-def simulate(setup_):
+def echo_deck(setup_, codes):
+    """Pass B: the step circuit at the fitted codes."""
+    vdd = setup_["vdd"]
+    body = f"vsupply vdd 0 {vdd}\n" + step_circuit("a", "b", codes, vdd)
+    body += state(setup_, ("a", "b"))
+    vectors = step_vectors("a", "b")
+    title = "winbidi model bench, steps at " + " ".join(f"{tap} {codes[tap]}" for tap in TAP_NAMES)
+    return bench.deck(title, setup_, body, STOP, vectors, "wave.dat"), vectors
+
+
+def simulate(setup_, decks):
+    """Run the decks side by side; waves and ngspice counts by name."""
     folder = setup_["folder"]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: (pool.submit(lane.run, folder / name, name, text), vectors)
-                for name, (text, vectors) in decks(setup_).items()}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=setup_["processes"]) as pool:
+        jobs = {name: (pool.submit(bench.run, folder / name, name, text), vectors)
+                for name, (text, vectors) in decks.items()}
         waves = {name: measure.read_waveforms(job.result(), vectors, min_rows=500)
                  for name, (job, vectors) in jobs.items()}
-    counts = {name: lane.statistics(folder / name, name) for name in jobs}
+    counts = {name: bench.statistics(folder / name, name) for name in jobs}
     return waves, counts
 
 
@@ -250,32 +284,51 @@ def mean_between(time, value, start, stop):
     return float(np.mean(value[inside]))
 
 
+def grid():
+    return np.arange(0.0, SPAN + GRID_STEP / 2, GRID_STEP)
+
+
 def step_pair(time, value):
     """Rising and falling steps on the model's grid, each less its own start level."""
-    grid = np.arange(0.0, SPAN + GRID_STEP / 2, GRID_STEP)
     steps = []
     for start in (RISE, FALL):
-        level = mean_between(time, value, start - 0.3e-9, start - 0.05e-9)
-        steps.append(measure.sample(time, value, start + grid) - level)
+        level = mean_between(time, value, start + LEVEL_WINDOW[0], start + LEVEL_WINDOW[1])
+        steps.append(measure.sample(time, value, start + grid()) - level)
     return steps
 
 
 def end_levels(time, value):
-    """Idle level and the shift of the level once the near end is enabled."""
+    """Idle level and the shift of the level once the near end transmits zeros."""
     idle = mean_between(time, value, 1.0e-9, START - 0.3e-9)
-    zero = mean_between(time, value, RISE - 0.3e-9, RISE - 0.05e-9)
+    zero = mean_between(time, value, RISE + LEVEL_WINDOW[0], RISE + LEVEL_WINDOW[1])
     return idle, zero - idle
+
+
+def near_end(wave, near):
+    time = wave["time"]
+    difference = wave[f"v(x{near}.sum)"] - wave[f"v(x{near}.ref)"]
+    idle, shift = end_levels(time, difference)
+    return dict(echo=step_pair(time, difference), idle=idle, shift=shift)
 
 
 def one_end(wave, near, far):
     time = wave["time"]
     difference = {end: wave[f"v(x{end}.sum)"] - wave[f"v(x{end}.ref)"] for end in (near, far)}
-    echo_rise, echo_fall = step_pair(time, difference[near])
-    far_rise, far_fall = step_pair(time, difference[far])
     idle, shift = end_levels(time, difference[near])
     far_idle, far_shift = end_levels(time, difference[far])
-    return dict(echo=(echo_rise, echo_fall), far=(far_rise, far_fall), idle=idle, shift=shift,
-                far_idle=far_idle, far_shift=far_shift)
+    return dict(echo=step_pair(time, difference[near]), far=step_pair(time, difference[far]),
+                idle=idle, shift=shift, far_idle=far_idle, far_shift=far_shift)
+
+
+def tap_responses(nominal, moved):
+    """Each tap's change of sum - ref per code, steps and zero level, about the nominal codes."""
+    taps = {}
+    for tap, run in moved.items():
+        delta = moved_codes(tap)[tap] - NOMINAL[tap]
+        taps[tap] = dict(
+            steps=[(high - low) / delta for high, low in zip(run["echo"], nominal["echo"])],
+            zero=(run["shift"] - nominal["shift"]) / delta)
+    return taps
 
 
 def settled_change(time, value):
@@ -290,14 +343,14 @@ def crossing_time(step, fraction=0.5):
     final = float(np.mean(step[-20:]))
     if abs(final) < 1e-5:
         raise BenchError(f"step settles at {1e3 * final:.3g} mV, too small to time")
-    level = fraction * final
     normalised = step / final
     index = np.flatnonzero(normalised >= fraction)
     if index.size == 0 or index[0] == 0:
-        raise BenchError("step never crosses its half level")
-    grid = np.arange(step.size) * GRID_STEP
+        raise BenchError("step never crosses its half level on the grid")
+    times = grid()
     k = index[0]
-    return float(grid[k - 1] + (level - step[k - 1]) / (step[k] - step[k - 1]) * GRID_STEP)
+    level = fraction * final
+    return float(times[k - 1] + (level - step[k - 1]) / (step[k] - step[k - 1]) * GRID_STEP)
 
 
 # ==============================================================================
@@ -310,23 +363,37 @@ def frontend_fit(time, pad, difference):
     Fitted on the far end's rising step by least squares over a grid of
     delays and time constants.
     """
-    grid = np.arange(-1e-9, SPAN, 1e-12)
-    pad_step = measure.sample(time, pad, RISE + grid) - mean_between(time, pad, RISE - 0.3e-9,
+    span = np.arange(-1e-9, SPAN, 1e-12)
+    pad_step = measure.sample(time, pad, RISE + span) - mean_between(time, pad, RISE - 0.3e-9,
                                                                      RISE - 0.05e-9)
-    target = measure.sample(time, difference, RISE + grid) - mean_between(
+    target = measure.sample(time, difference, RISE + span) - mean_between(
         time, difference, RISE - 0.3e-9, RISE - 0.05e-9)
     best = None
     for constant in np.arange(2e-12, 200e-12, 2e-12):
-        filtered = model.single_pole(pad_step, 1e-12, constant)
+        filtered = measure.single_pole(pad_step, 1e-12, constant)
         for delay in np.arange(0, 200e-12, 2e-12):
-            shifted = np.interp(grid - delay, grid, filtered, left=0.0)
+            shifted = np.interp(span - delay, span, filtered, left=0.0)
             gain = float(np.dot(shifted, target) / np.dot(shifted, shifted))
             error = float(np.sum((target - gain * shifted) ** 2))
             if best is None or error < best[0]:
                 best = (error, gain, delay, constant)
     error, gain, delay, constant = best
-    rms = np.sqrt(error / grid.size)
-    return dict(gain=gain, delay=delay, constant=constant, fit_rms=rms)
+    return dict(gain=gain, delay=delay, constant=constant, fit_rms=np.sqrt(error / span.size))
+
+
+def echo_time(time, pad, frontend):
+    """Half-way crossing at sum of the echo alone, the near pad's step through the front end.
+
+    The replica's cells may not reach zero current at code 0, so the echo
+    alone is taken through the front end's fit rather than from a code.
+    """
+    span = grid()
+    fine = np.arange(span[0] - 1e-9, span[-1] + 1e-12, 1e-12)
+    pad_step = measure.sample(time, pad, RISE + fine) - mean_between(
+        time, pad, RISE + LEVEL_WINDOW[0], RISE + LEVEL_WINDOW[1])
+    filtered = measure.single_pole(pad_step, 1e-12, frontend["constant"])
+    response = frontend["gain"] * np.interp(span - frontend["delay"], fine, filtered)
+    return crossing_time(response)
 
 
 # ==============================================================================
@@ -350,7 +417,7 @@ def supply_gains(wave, vdd):
         difference = wave[f"v(x{end}.sum)"] - wave[f"v(x{end}.ref)"]
         peaks, settled = [], []
         for found in instants.values():
-            before = found[(found > SUPPLY_AT - 3 * lane.PERIOD) & (found < SUPPLY_AT)]
+            before = found[(found > SUPPLY_AT - 3 * PERIOD) & (found < SUPPLY_AT)]
             after = found[(found > SUPPLY_AT) & (found < SUPPLY_STOP - 0.05e-9)]
             if before.size < 2 or after.size < 2:
                 raise BenchError(f"{before.size} sampling instants before and {after.size} "
@@ -365,12 +432,12 @@ def supply_gains(wave, vdd):
     # clock buffer delay against its own supply
     inputs = measure.crossings(time, wave["v(clk_fwd_b)"], vdd / 2, "rise")
     outputs = measure.crossings(time, wave["v(xb.clk)"], vdd / 2, "rise")
-    before = inputs[(inputs > SUPPLY_AT - 2 * lane.PERIOD) & (inputs < SUPPLY_AT - 0.3e-9)]
-    after = inputs[(inputs > SUPPLY_AT + lane.PERIOD) & (inputs < SUPPLY_STOP - 0.5e-9)]
+    before = inputs[(inputs > SUPPLY_AT - 2 * PERIOD) & (inputs < SUPPLY_AT - 0.3e-9)]
+    after = inputs[(inputs > SUPPLY_AT + PERIOD) & (inputs < SUPPLY_STOP - 0.5e-9)]
     if before.size < 1 or after.size < 1:
         raise BenchError("no clock edges on one side of the supply step")
-    figures["clock_s_per_v"] = (lane.pair_delay(after, outputs)
-                                - lane.pair_delay(before, outputs)) / SUPPLY_STEP
+    figures["clock_s_per_v"] = (bench.pair_delay(after, outputs)
+                                - bench.pair_delay(before, outputs)) / SUPPLY_STEP
     return figures
 
 
@@ -382,13 +449,13 @@ def slicer_thresholds(wave, vdd):
     """Decision threshold of each ramp slicer, half-way between its last 0 and first 1."""
     time = wave["time"]
     edges = measure.crossings(time, wave["v(clk_slc)"], vdd / 2, "rise")
-    edges = edges[(edges > 0.9e-9) & (edges + lane.PERIOD < time[-1])]
+    edges = edges[(edges > 0.9e-9) & (edges + PERIOD < time[-1])]
     thresholds = {}
     for name, *_ in SLICERS:
         inputs = measure.sample(time, wave[f"v(inp_{name})"] - wave[f"v(ref_{name})"],
                                 edges - 0.1e-9)
         decisions = measure.decide(
-            measure.sample(time, wave[f"v(q_{name})"], edges + lane.PERIOD - 60e-12), vdd / 2)
+            measure.sample(time, wave[f"v(q_{name})"], edges + PERIOD - 60e-12), vdd / 2)
         changes = np.flatnonzero(np.diff(decisions.astype(int)) != 0)
         if changes.size != 1 or decisions[0] != 0 or decisions[-1] != 1:
             raise BenchError(f"slicer {name}: decisions {''.join(map(str, decisions))} on its "
@@ -412,59 +479,60 @@ def slicer_parameters(thresholds):
 # Parameters of the corner
 # ==============================================================================
 
-def parameters(setup_, waves):
+def blocks(setup_, wave):
+    """Everything that does not depend on the replica's codes, from pass A's nominal run."""
     vdd = setup_["vdd"]
-    taps, blocks = waves["taps"], waves["blocks"]
-    runs = {
-        "gain0": one_end(taps, "a", "b"),
-        "gain31": one_end(taps, "c", "d"),
-        "post7": one_end(blocks, "a", "b"),
-    }
-    time = taps["time"]
-
-    # replica taps per code and the echo alone
-    gain0, gain31, post7 = (runs[name] for name in ("gain0", "gain31", "post7"))
-    main = [(high - low) / GAIN_CODE for high, low in zip(gain31["echo"], gain0["echo"])]
-    post = [(high - low) / POST_CODE for high, low in zip(post7["echo"], gain0["echo"])]
-    fixed = fixed_main_codes(setup_["cells"])
-    echo = [low - fixed * tap for low, tap in zip(gain0["echo"], main)]
-    main_shift = (gain31["shift"] - gain0["shift"]) / GAIN_CODE
-    post_shift = (post7["shift"] - gain0["shift"]) / POST_CODE
-    echo_shift = gain0["shift"] - fixed * main_shift
-
-    # skew of the replica's taps against the echo, on rising steps
-    echo_time = crossing_time(echo[0])
-    main_skew = crossing_time(-main[0]) - echo_time
-    post_skew = crossing_time(post[0]) - UNIT_INTERVAL - echo_time
+    time = wave["time"]
+    nominal = one_end(wave, "a", "b")
+    pad_a, pad_b = wave["v(pad_a)"], wave["v(pad_b)"]
 
     # delays of the end
-    pad_a = taps["v(pad_a)"]
-    pad_b = taps["v(pad_b)"]
     transitions = np.array([RISE, FALL])
-    window = (time > RISE - UNIT_INTERVAL) & (time < FALL + lane.STEP_TAIL * UNIT_INTERVAL)
-    driver_delay = lane.edge_delay(time, pad_a, transitions, lane.mid_level(pad_a[window]))
-    wire_delay = lane.edge_delay(time, pad_b, transitions, lane.mid_level(pad_b[window]))
-    clock_in = measure.crossings(time, taps["v(clk_fwd_a)"], vdd / 2, "rise")
-    clock_in_fall = measure.crossings(time, taps["v(clk_fwd_a)"], vdd / 2, "fall")
-    buffer_delay = lane.pair_delay(clock_in, measure.crossings(time, taps["v(xa.clk)"], vdd / 2,
-                                                              "rise"))
-    buffer_delay_b = lane.pair_delay(clock_in_fall, measure.crossings(time, taps["v(xa.clkb)"],
-                                                                     vdd / 2, "rise"))
-    duty_cycle_error = buffer_delay_b - buffer_delay
+    window = (time > RISE - UNIT_INTERVAL) & (time < FALL + STEP_TAIL * UNIT_INTERVAL)
+    driver_delay = bench.edge_delay(time, pad_a, transitions, bench.mid_level(pad_a[window]))
+    wire_delay = bench.edge_delay(time, pad_b, transitions, bench.mid_level(pad_b[window]))
+    clock_in = measure.crossings(time, wave["v(clk_fwd_a)"], vdd / 2, "rise")
+    clock_in_fall = measure.crossings(time, wave["v(clk_fwd_a)"], vdd / 2, "fall")
+    buffer_delay = bench.pair_delay(clock_in, measure.crossings(time, wave["v(xa.clk)"],
+                                                                vdd / 2, "rise"))
+    buffer_delay_b = bench.pair_delay(clock_in_fall, measure.crossings(time, wave["v(xa.clkb)"],
+                                                                       vdd / 2, "rise"))
 
     # driver current, input resistance and transimpedance from the settled steps
-    far_difference = taps["v(xb.sum)"] - taps["v(xb.ref)"]
-    into_far = settled_change(time, taps["i(vprobe_b)"])
-    launched = -settled_change(time, taps["i(vprobe_a)"])
+    far_difference = wave["v(xb.sum)"] - wave["v(xb.ref)"]
+    into_far = settled_change(time, wave["i(vprobe_b)"])
+    launched = -settled_change(time, wave["i(vprobe_a)"])
     input_resistance = settled_change(time, pad_b) / into_far
-    transimpedance = settled_change(time, far_difference) / into_far
-    driver_current = (launched + settled_change(time, pad_a) / input_resistance) / 2
-    rise_time = edge_time(time, pad_a, driver_delay)
     frontend = frontend_fit(time, pad_b, far_difference)
+    return dict(
+        nominal=nominal, driver_delay=driver_delay, wire_delay=wire_delay,
+        far_pad_idle=mean_between(time, pad_b, 1.0e-9, START - 0.3e-9),
+        buffer_delay=buffer_delay, duty_cycle_error=buffer_delay_b - buffer_delay,
+        input_resistance=input_resistance,
+        transimpedance=settled_change(time, far_difference) / into_far,
+        driver_current=(launched + settled_change(time, pad_a) / input_resistance) / 2,
+        rise_time=edge_time(time, pad_a, driver_delay), frontend=frontend,
+        echo_time=echo_time(time, pad_a, frontend), supply=supply_gains(wave, vdd),
+        slicer=slicer_parameters(slicer_thresholds(wave, vdd)))
 
-    supply = supply_gains(blocks, vdd)
-    thresholds = slicer_thresholds(blocks, vdd)
-    slicer = slicer_parameters(thresholds)
+
+def parameters(setup_, measured, taps, echo, base):
+    """Parameter table with the echo measured at the codes base and the taps about nominal."""
+    nominal, frontend = measured["nominal"], measured["frontend"]
+    supply, slicer = measured["supply"], measured["slicer"]
+    echo_delay = measured["echo_time"]
+    skews = {}
+    for tap, response in taps.items():
+        skews[f"{tap}_skew_s"] = (crossing_time(response["steps"][0])
+                                  - TAPS[tap]["lag"] * UNIT_INTERVAL - echo_delay)
+    steps = {"echo_rise": rounded(echo["echo"][0]), "echo_fall": rounded(echo["echo"][1])}
+    levels = {"idle_v": nominal["idle"], "echo_zero_v": echo["shift"]}
+    for tap in TAP_NAMES:
+        steps[f"{tap}_rise"] = rounded(taps[tap]["steps"][0])
+        steps[f"{tap}_fall"] = rounded(taps[tap]["steps"][1])
+        levels[f"{tap}_zero_v"] = taps[tap]["zero"]
+    steps["far_rise"], steps["far_fall"] = (rounded(step) for step in nominal["far"])
+    levels["far_zero_v"] = nominal["far_shift"]
 
     return {
         "header": {
@@ -473,41 +541,30 @@ def parameters(setup_, waves):
             "cells_sha256": setup_["digest"],
             "source": f"{setup_['source']} ({setup_['netlist']})",
             "note": "Generated file. Steps are sum - ref in volts against the time since the "
-                    "launch of a transition, on a grid of grid_step_s, each less its own start "
-                    "level and held at its last value beyond the grid.",
+                    "launch of a transition (its bit entering txd_next, one UI ahead of the pad), "
+                    "on a grid of grid_step_s, each less its own start level and held at its last "
+                    "value beyond the grid. Tap steps are per code, measured about the nominal "
+                    f"codes with each tap moved by {TAP_MOVE}.",
         },
         "unit_interval_s": UNIT_INTERVAL,
         "grid_step_s": GRID_STEP,
-        "steps": {
-            "echo_rise": rounded(echo[0]), "echo_fall": rounded(echo[1]),
-            "main_rise": rounded(main[0]), "main_fall": rounded(main[1]),
-            "post_rise": rounded(post[0]), "post_fall": rounded(post[1]),
-            "far_rise": rounded(gain0["far"][0]), "far_fall": rounded(gain0["far"][1]),
-        },
-        "levels": {
-            "idle_v": gain0["idle"],
-            "echo_zero_v": echo_shift,
-            "main_zero_v": main_shift,
-            "post_zero_v": post_shift,
-            "far_zero_v": gain0["far_shift"],
-        },
+        "codes": {"base": {tap: int(base[tap]) for tap in TAP_NAMES}},
+        "taps": {tap: {"lag_ui": TAPS[tap]["lag"], "range": [TAPS[tap]["low"], TAPS[tap]["high"]]}
+                 for tap in TAP_NAMES},
+        "steps": steps,
+        "levels": levels,
         "timing": {
-            "driver_delay_s": driver_delay,
-            "echo_delay_s": echo_time,
-            "wire_delay_s": wire_delay,
-            "clock_buffer_delay_s": buffer_delay,
-            "duty_cycle_error_s": duty_cycle_error,
+            "driver_delay_s": measured["driver_delay"],
+            "echo_delay_s": echo_delay,
+            "wire_delay_s": measured["wire_delay"],
+            "clock_buffer_delay_s": measured["buffer_delay"],
+            "duty_cycle_error_s": measured["duty_cycle_error"],
             "clock_supply_s_per_v": supply["clock_s_per_v"],
         },
-        "replica": {
-            "fixed_main_codes": fixed,
-            "measured_unit_interval_s": UNIT_INTERVAL,
-            "main_skew_s": main_skew,
-            "post_skew_s": post_skew,
-        },
+        "replica": {"measured_unit_interval_s": UNIT_INTERVAL, **skews},
         "frontend": {
-            "input_resistance_ohm": input_resistance,
-            "transimpedance_ohm": transimpedance,
+            "input_resistance_ohm": measured["input_resistance"],
+            "transimpedance_ohm": measured["transimpedance"],
             "pad_gain": frontend["gain"],
             "delay_s": frontend["delay"],
             "time_constant_s": frontend["constant"],
@@ -518,8 +575,8 @@ def parameters(setup_, waves):
             "supply_gain_far_settled": supply["far_settled"],
         },
         "driver": {
-            "current_a": driver_current,
-            "rise_time_s": rise_time,
+            "current_a": measured["driver_current"],
+            "rise_time_s": measured["rise_time"],
         },
         "slicer": {
             "threshold_step_v": slicer["threshold_step"],
@@ -534,14 +591,6 @@ def parameters(setup_, waves):
 def rounded(values):
     """Volts to 0.1 uV, which keeps the parameter file small."""
     return [round(float(value), 7) for value in values]
-
-
-def cells_digest(cells):
-    """First 16 hex digits of the SHA-256 of the block netlists, in order."""
-    digest = hashlib.sha256()
-    for path in [*cells, ROOT / "spice/lane_end.spice"]:
-        digest.update(pathlib.Path(path).read_bytes())
-    return digest.hexdigest()[:16]
 
 
 def edge_time(time, pad, driver_delay):
@@ -559,6 +608,63 @@ def edge_time(time, pad, driver_delay):
 
 
 # ==============================================================================
+# Passes
+# ==============================================================================
+
+def fitted(values):
+    codes = model.fit_codes(model.load_parameters(values), LANE_PHASE, UNIT_INTERVAL)
+    return {tap: int(codes[tap]) for tap in TAP_NAMES}
+
+
+def code_moves(before, after):
+    return max(abs(after[tap] - before[tap]) for tap in TAP_NAMES)
+
+
+def measure_corner(setup_):
+    """Both passes: (parameter table, ngspice counts by run, figures of the passes)."""
+    # The blocks run goes first and alone: it gives the far receiver's
+    # equivalent for the tap runs, and a slicer that can't be read stops the
+    # bench before the costly runs.
+    bench.progress("model", "pass A: nominal step run with the supply step and slicer ramps")
+    waves, counts = simulate(setup_, {"blocks": blocks_deck(setup_)})
+    measured = blocks(setup_, waves["blocks"])
+    nominal = measured["nominal"]
+    termination = (measured["input_resistance"], measured["far_pad_idle"])
+
+    decks = {f"tap_{tap}": tap_deck(setup_, tap, termination) for tap in MOVED_ENDS}
+    bench.progress("model", f"pass A: step runs of one end at nominal codes and with each tap "
+                   f"moved ({len(decks)} ngspice runs, {setup_['processes']} at once)")
+    waves, tap_counts = simulate(setup_, decks)
+    counts.update(tap_counts)
+    moved = {tap: near_end(waves[f"tap_{tap}"], near) for tap, (near, far) in MOVED_ENDS.items()}
+    taps = tap_responses(moved.pop("nominal"), moved)
+
+    bench.progress("model", "fit at the lane's phase on pass A")
+    codes = fitted(parameters(setup_, measured, taps, nominal, NOMINAL))
+    passes = dict(first_fit=dict(codes))
+    for attempt in range(1, PASS_B_RUNS + 1):
+        if codes == NOMINAL:
+            echo = nominal
+        else:
+            name = f"echo{attempt}"
+            bench.progress("model", f"pass B{attempt}: step run at "
+                           + " ".join(f"{tap} {codes[tap]}" for tap in TAP_NAMES))
+            wave, count = simulate(setup_, {name: echo_deck(setup_, codes)})
+            counts.update(count)
+            echo = one_end(wave[name], "a", "b")
+        values = parameters(setup_, measured, taps, echo, codes)
+        refit = fitted(values)
+        moves = code_moves(codes, refit)
+        bench.progress("model", f"refit after pass B{attempt}: largest code move {moves}")
+        if moves <= ACCEPTED_MOVE:
+            break
+        if attempt < PASS_B_RUNS:
+            codes = refit
+    passes.update(base=codes, refit=refit, moves=moves, pass_b_runs=attempt)
+    return values, counts, passes
+
+
+# ==============================================================================
 # Set-up and main
 # ==============================================================================
 
@@ -566,18 +672,26 @@ def setup(argv=None):
     parser = argparse.ArgumentParser(description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--corner", help="standalone run at this corner")
-    parser.add_argument("--dir", help="run folder of a standalone run")
+    parser.add_argument("--behavioural", action="store_true",
+                        help="standalone run on the behavioural stand-ins")
+    parser.add_argument("--transistors", default="",
+                        help="with --behavioural, blocks taken from spice/ (comma list)")
+    parser.add_argument("--dir", help="run folder")
     parser.add_argument("--write-parameters", type=pathlib.Path,
                         help="write the corner's model parameters to this JSON file")
+    parser.add_argument("--parameters-only", action="store_true",
+                        help="measure and write the parameters, without the statistical eye")
+    parser.add_argument("--processes", type=int, default=DEFAULT_PROCESSES,
+                        help=f"ngspice runs at once, 1 to {PROCESSES} (default {DEFAULT_PROCESSES})")
     args = parser.parse_args(argv)
-    lane_argv = [] if args.corner is None else ["--corner", args.corner]
-    lane_argv += ["--dir", args.dir] if args.dir else []
-    setup_ = lane.setup(lane_argv)
-    if args.corner is not None and not args.dir:
-        setup_["folder"] = ROOT / "build" / "model" / args.corner
-    setup_["standalone"] = args.corner is not None
-    setup_["netlist"] = "schematic" if args.corner is not None else "signoff netlist"
+    if not 1 <= args.processes <= PROCESSES:
+        raise BenchError(f"--processes takes 1 to {PROCESSES}, not {args.processes}")
+    setup_ = bench.setup(args.corner, args.behavioural, args.transistors, args.dir, kind="model")
+    if args.dir:
+        setup_["folder"] = pathlib.Path(args.dir)
     setup_["parameters"] = args.write_parameters
+    setup_["parameters_only"] = args.parameters_only
+    setup_["processes"] = args.processes
     setup_["command"] = " ".join(["build/venv/bin/python benches/model.py", *(argv or sys.argv[1:])]) \
         if args.corner is not None else "benches/model.py under signoff"
     return setup_
@@ -586,26 +700,34 @@ def setup(argv=None):
 def main(argv=None):
     setup_ = setup(argv)
     setup_["folder"].mkdir(parents=True, exist_ok=True)
-    print(f"corner = {setup_['corner']}", file=sys.stderr)
+    bench.progress("model", f"corner {setup_['corner']}, {setup_['source']}")
 
     # the netlists are read once, as ngspice starts
-    setup_["digest"] = cells_digest(setup_["cells"])
-    waves, counts = simulate(setup_)
-    values = parameters(setup_, waves)
+    setup_["digest"] = bench.cells_digest(setup_["cells"])
+    values, counts, passes = measure_corner(setup_)
     params = model.load_parameters(values)
-    if setup_["parameters"]:
-        setup_["parameters"].parent.mkdir(parents=True, exist_ok=True)
-        setup_["parameters"].write_text(json.dumps(values, indent=1) + "\n")
+    path = setup_["parameters"] or setup_["folder"] / "parameters.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(values, indent=1) + "\n")
 
-    figures = model.report(params)
+    figures = {}
+    if not setup_["parameters_only"]:
+        bench.progress("model", "statistical eye")
+        figures.update(model.report(params))
+    figures["refit_code_moves"] = passes["moves"]
+    figures["pass_b_runs"] = passes["pass_b_runs"]
+    for tap in TAP_NAMES:
+        figures[f"base_{tap}_code"] = passes["base"][tap]
+        figures[f"first_fit_{tap}_code"] = passes["first_fit"][tap]
+        figures[f"refit_{tap}_code"] = passes["refit"][tap]
     figures["ngspice_runs"] = len(counts)
     for name, run_ in counts.items():
         figures[f"{name}_cpu_seconds"] = run_["cpu"]
         figures[f"{name}_iterations_per_point"] = run_["iterations"] / run_["accepted"]
-    simulators = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["step_cpu_seconds"] = sum(run_["cpu"] for run_ in counts.values())
     own = resource.getrusage(resource.RUSAGE_SELF)
     figures["model_cpu_seconds"] = own.ru_utime + own.ru_stime
-    figures["cpu_seconds"] = simulators.ru_utime + simulators.ru_stime + figures["model_cpu_seconds"]
+    figures["cpu_seconds"] = figures["step_cpu_seconds"] + figures["model_cpu_seconds"]
     for name, value in figures.items():
         if not np.isfinite(value):
             raise BenchError(f"figure {name} is {value}")
@@ -616,7 +738,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, lane.BenchError, measure.WaveformError, model.ModelError,
-            channel_model.LadderError, ValueError) as error:
+    except (BenchError, measure.WaveformError, model.ModelError, channel_model.LadderError,
+            ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -50,9 +50,15 @@ Block              Ports
 =================  =============================================================================
 pad_esd            pad vdd vss
 bias               vdd vss iref ib_tx ib_rep ib_gm ib_rx ib_slc ib_clk
-tx_driver          vdd vss ib en clk clkb d_even d_odd seg0 seg1 seg2 pad txd txdb txd_late
-replica_driver     vdd vss ib ib_gm en seg0 seg1 seg2 txd txdb txd_late gain0 gain1 gain2 gain3
-                   gain4 post0 post1 post2 post3 sum
+tx_driver          vdd vss ib en clk clkb d_even d_odd seg0 seg1 seg2 pad txd_next txd txdb
+                   txd_late1 txd_late2 txd_late3 txd_late4 en_next en_main en_late1 en_late2
+                   en_late3 en_late4
+replica_driver     vdd vss ib ib_gm seg0 seg1 seg2 txd_next txd txdb txd_late1 txd_late2
+                   txd_late3 txd_late4 en_next en_main en_late1 en_late2 en_late3 en_late4
+                   gain0 gain1 gain2 gain3 gain4 coarse pre0 pre1 pre2 pre3 pre4 post1_0
+                   post1_1 post1_2 post1_3 post1_4 post1_5 post2_0 post2_1 post2_2 post2_3
+                   post2_4 post3_0 post3_1 post3_2 post3_3 post3_4 post4_0 post4_1 post4_2
+                   post4_3 post4_4 sum
 rx_frontend        vdd vss ib pad sum ref
 slicer             vdd vss ib clk inp ref trim0 trim1 trim2 trim3 trim4 thr0 thr1 thr2 thr3 thr4
                    thr5 q
@@ -72,24 +78,29 @@ The conventions that every block keeps are listed below.
   the bias block, which holds it with a diode-connected NFET.
 - Digital inputs (en, codes, data, clocks) are CMOS levels at vdd and vss.
   The codes and enables are static.
-- en low opens both switches of every segment of the driver and of the
-  replica, with at most 5 uA left at pad and at sum.
+- en is captured on the rising edge of clk and travels down the driver's
+  shift chain with the data. en_main gates the driver's segments, and
+  en_next, en_late1 to en_late4 gate the replica's taps, so that each tap
+  turns on and off with its own bit. With every enable low both switches of
+  every segment and tap are open, with at most 5 uA left at pad and at sum.
 - The swing code seg (0 to 7) enables seg+1 segments of 167 uA. The nominal
   code is 5 (six segments, 1.0 mA).
 - d_even is stable while clk is high and changes in the middle of the low
   half. d_odd is stable while clk is low and changes in the middle of the
   high half. The bench's sources stand in for the transmit gearbox.
-- txd is the muxed bit as driven, txdb its complement, and txd_late the
-  previous bit, all CMOS and aligned to the driver's switching.
+- In the UI in which the pad launches bit k, txd carries bit k and txdb its
+  complement, txd_next carries bit k+1 and txd_late1 to txd_late4 carry bits
+  k-1 to k-4. Every line is CMOS and switches on the same clocked stages as
+  the pad's switch path. Bit k enters txd_next one UI before the pad
+  launches it, and the model's steps are timed from that instant.
 - A one on the wire (current into the pad) raises sum above ref at the far
   end, and the slicer then returns q = 1.
-- The replica's main tap is 0.394 of the local I_tx plus gain x 0.0141 of
-  I_tx by its cell sizes, with the sign that cancels the echo of txd. The
-  delivered taps are about 12% smaller at typical (operating points of one
-  end, schematic), because the nmos reference runs at 7/8 to match the pmos
-  sources' current. The post tap is a two's-complement code (post3 is the
-  sign) of code x 0.225/8 of I_tx on txd_late, where a positive code cancels
-  more of the previous bit's echo. Both taps scale with the number of enabled segments.
+- The replica is a six-tap FIR with the taps of the table below, each built
+  from source fingers of I_tx/240 and scaled with the number of enabled
+  segments. A positive code acts in the same sense as the main tap, so that
+  a one on the tap's bit lowers sum. The signed taps are two's-complement
+  codes whose sign cell sits on the inverted bit. The main code is
+  gain + 32 coarse.
 - sum and ref rest between 0.9 and 1.45 V. ref is a matched dummy branch at
   the DC level of sum.
 - The slicer's trim code 16 and threshold code 32 are zero. A higher trim or
@@ -104,6 +115,25 @@ The conventions that every block keeps are listed below.
   channel's dispersion (failure note "Slicers sampled the far data about
   85 ps before the eye centre"). benches/blocks/clock_buffer_tb.sp prints the delay against that
   target at every corner.
+
+The replica's taps are listed below. Steps and reach are shares of I_tx by
+the cells' finger counts.
+
+=====  ===========  ==============  ========  ===========  ===================
+Tap    Line         Code bits       Codes     Step         Reach
+=====  ===========  ==============  ========  ===========  ===================
+pre    txd_next     pre0 to pre4    -16..15   1/80         -0.200 to +0.1875
+main   txd          gain0 to gain4, 0..63     1/120        0.233 to 0.758
+                    coarse
+post1  txd_late1    post1_0 to      -32..31   1/80         -0.400 to +0.3875
+                    post1_5
+post2  txd_late2    post2_0 to      -16..15   1/120        -0.133 to +0.125
+                    post2_4
+post3  txd_late3    post3_0 to      -16..15   1/120        -0.133 to +0.125
+                    post3_4
+post4  txd_late4    post4_0 to      -16..15   1/120        -0.133 to +0.125
+                    post4_4
+=====  ===========  ==============  ========  ===========  ===================
 
 4. One end and the lane
 =======================

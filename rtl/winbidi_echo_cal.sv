@@ -1,62 +1,118 @@
 // ==============================================================================
-// winbidi_echo_cal.sv      replica calibration against the local bits
+// winbidi_echo_cal.sv      replica taps and DC trims against the local bits
 // ==============================================================================
 
 // The search runs with the far end idle, so a decision is the sign of the
-// residual echo. Local bits are taken from a history of the transmitted words
-// at the lag that the first phase finds, with b0 the bit whose echo lands on
-// the sample. Each update is the sign of agreements less disagreements over
-// one block, for two classes of sample:
+// residual echo less the slicer's level. Local bits come from a history of the
+// transmitted words at the lag that the first phase finds, with b0 the bit on
+// the main tap. Tap t is driven by its own bit (pre b+1, main b0, post j b-j)
+// and each slicer's trim by a constant, as a sign-sign search over blocks.
 //
-//   quiet       b-2 = b-1 = b0 = b+1    sum of main and post taps
-//   transition  b-2 = b-1 != b0 = b+1   their difference
+// A tap's pulse spans its own bit and the older one by a share that depends
+// on the lane phase. A sample on which the two are equal sees the whole
+// pulse, whatever the phase, and counts twice. A sample at a local
+// transition counts once. Those samples alone tell the pre-cursor and main
+// taps apart, but their sign follows the larger share, which the skew between
+// echo and replica can move. In the final pass the post taps drop the
+// transition samples, which near the lane's phase pull the small post taps
+// into an alternating pattern that the peak residual does not want.
 //
-// The first pass uses quiet samples alone. Neither txd nor txd_late switches
-// near them at any sampling phase, so the skew between echo and replica can't
-// bias it. Only then do transition samples, which may sit on a local edge,
-// split the sum between the taps.
+// The echo's correlation peaks on one bit over most of the UI, so it can't
+// place the replica's pulses. The search starts with b0 one bit newer than
+// the echo's peak, as the replica leads the echo. Where that bit is wrong the
+// taps run onto their rails or keep wandering, so a first pass that ends with
+// a code on a rail, or with a code that moved by more than MOVE_LIMIT over its
+// last MOVE_UPDATES updates, is run again at the echo's peak. Near the lane's
+// phase the small post taps can wander in the right frame too. Where the
+// second pass looks no better, the first one's codes and lag are taken back,
+// unless the first pass ended on a rail.
 //
-// The lag search also places the sampling instant. Where the newer neighbour
-// of the best lag correlates at least half as well, the instant sits on the
-// edge between them and the newer bit is taken as b0.
+// The trims move with the taps from the first block. A DC error larger than
+// the residual would otherwise fix every decision's sign and stall the taps.
+// The final pass ends on the mean of each tap's codes over its last
+// 2^FINAL_SHIFT updates, which takes out the search's dither. Rail time-outs
+// end the search in the final pass only, as taps lean on their rails while
+// the others are still far away.
 
 module winbidi_echo_cal #(
-  parameter int SETTLE_WORDS   = 2,
-  parameter int BLOCK_WORDS    = 4,
-  parameter int LAG_DWELL      = 6,
-  parameter int LAG_FIRST      = 8,
-  parameter int LAG_COUNT      = 40,
-  parameter int LAG_MIN_PEAK   = 40,
-  parameter int FIRST_UPDATES  = 48,
-  parameter int FINAL_UPDATES  = 64,
-  parameter int RAIL_LIMIT     = 12
+  parameter int SETTLE_WORDS  = 3,
+  parameter int FIRST_WORDS   = 4,
+  parameter int FINAL_WORDS   = 16,
+  parameter int LAG_DWELL     = 6,
+  parameter int LAG_FIRST     = 8,
+  parameter int LAG_COUNT     = 40,
+  parameter int LAG_MIN_PEAK  = 40,
+  parameter int FIRST_UPDATES = 96,
+  parameter int MOVE_UPDATES  = 32,
+  parameter int MOVE_LIMIT    = 6,
+  parameter int FINAL_SKIP    = 16,
+  parameter int FINAL_SHIFT   = 5,
+  parameter int RAIL_LIMIT    = 12
 ) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
   input  logic [15:0] tx_word,
   input  logic [15:0] rx_word,
-  input  logic [4:0]  gain_start,
-  input  logic [3:0]  post_start,
-  output logic [4:0]  gain,
-  output logic [3:0]  post,
+  input  logic [4:0]  pre_start,
+  input  logic [5:0]  main_start,
+  input  logic [5:0]  post1_start,
+  input  logic [4:0]  post2_start,
+  input  logic [4:0]  post3_start,
+  input  logic [4:0]  post4_start,
+  input  logic [4:0]  trim_even,
+  input  logic [4:0]  trim_odd,
+  output logic [4:0]  pre,
+  output logic [5:0]  main,
+  output logic [5:0]  post1,
+  output logic [4:0]  post2,
+  output logic [4:0]  post3,
+  output logic [4:0]  post4,
+  output logic [1:0]  trim_raise,
+  output logic [1:0]  trim_lower,
   output logic [5:0]  lag,
+  output logic        retried,
+  output logic        restored,
   output logic        busy,
   output logic        done,
   output logic        fail_lag,
-  output logic        fail_gain,
-  output logic        fail_post,
+  output logic [5:0]  fail_tap,
+  output logic        fail_trim,
   output logic        update
 );
+
+  localparam int TAPS          = 6;
+  localparam int FINAL_UPDATES = FINAL_SKIP + (1 << FINAL_SHIFT);
+
+  localparam logic signed [7:0] MOVE_TOP = 8'(MOVE_LIMIT);
 
   localparam logic [2:0] IDLE     = 3'd0;
   localparam logic [2:0] LAG      = 3'd1;
   localparam logic [2:0] FIRST    = 3'd2;
-  localparam logic [2:0] FINAL    = 3'd4;
-  localparam logic [2:0] FINISHED = 3'd5;
+  localparam logic [2:0] FINAL    = 3'd3;
+  localparam logic [2:0] FINISHED = 3'd4;
 
-  localparam logic [3:0] POST_TOP    = 4'b0111;
-  localparam logic [3:0] POST_BOTTOM = 4'b1000;
+  localparam logic [15:0] EVEN_BITS = 16'h5555;
+  localparam logic [15:0] ODD_BITS  = 16'haaaa;
+
+  // tap 0 is pre, 1 main, 2 to 5 post1 to post4
+  function automatic logic signed [6:0] top_code(input int tap);
+    case (tap)
+      0:       top_code = 7'sd15;
+      1:       top_code = 7'sd63;
+      2:       top_code = 7'sd31;
+      default: top_code = 7'sd15;
+    endcase
+  endfunction
+
+  function automatic logic signed [6:0] bottom_code(input int tap);
+    case (tap)
+      0:       bottom_code = -7'sd16;
+      1:       bottom_code = 7'sd0;
+      2:       bottom_code = -7'sd32;
+      default: bottom_code = -7'sd16;
+    endcase
+  endfunction
 
   function automatic logic [4:0] ones(input logic [15:0] value);
     ones = '0;
@@ -64,7 +120,7 @@ module winbidi_echo_cal #(
       ones = ones + 5'(value[i]);
   endfunction
 
-  // agreements minus disagreements of decision and local bit over a mask
+  // agreements minus disagreements of decision and bit over a mask
   function automatic logic signed [5:0] score(input logic [15:0] agree, input logic [15:0] mask);
     score = $signed({1'b0, ones(agree & mask)}) - $signed({1'b0, ones(~agree & mask)});
   endfunction
@@ -81,14 +137,10 @@ module winbidi_echo_cal #(
   logic [79:0] history;
   logic [5:0]  lag_used;
   logic [5:0]  candidate;
-  logic [18:0] window;
-  logic [15:0] b_before;
-  logic [15:0] b_previous;
-  logic [15:0] b_main;
-  logic [15:0] b_next;
-  logic [15:0] agree;
-  logic [15:0] quiet;
-  logic [15:0] transition;
+  logic [21:0] window;
+  logic [15:0] local_bit [TAPS + 1];
+  logic [15:0] agree [TAPS];
+  logic [15:0] equal [TAPS];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
@@ -97,105 +149,97 @@ module winbidi_echo_cal #(
       history <= {tx_word, history[79:16]};
   end
 
+  // local_bit[m] holds b(1-m) of every sample, b+1 down to b-5
   assign lag_used = (phase == LAG) ? candidate : lag;
-  assign window   = history[7'd62 - 7'(lag_used) +: 19];
+  assign window   = history[7'd59 - 7'(lag_used) +: 22];
 
   always_comb begin
-    for (int i = 0; i < 16; i++) begin
-      b_before[i]   = window[i];
-      b_previous[i] = window[i + 1];
-      b_main[i]     = window[i + 2];
-      b_next[i]     = window[i + 3];
+    for (int m = 0; m <= TAPS; m++)
+      for (int i = 0; i < 16; i++)
+        local_bit[m][i] = window[i + 6 - m];
+    for (int t = 0; t < TAPS; t++) begin
+      agree[t] = ~(rx_word ^ local_bit[t]);
+      equal[t] = ~(local_bit[t] ^ local_bit[t + 1]);
     end
   end
 
-  assign agree      = ~(rx_word ^ b_main);
-  assign quiet      = ~(b_before ^ b_previous) & ~(b_previous ^ b_main) & ~(b_main ^ b_next);
-  assign transition = ~(b_before ^ b_previous) & (b_previous ^ b_main) & ~(b_main ^ b_next);
-
   // ---------------------------------------------------------------------------
-  // Block signs
+  // Block sums and steps
   // ---------------------------------------------------------------------------
 
-  logic [3:0]        settle;
-  logic [3:0]        words;
-  logic [7:0]        updates;
-  logic signed [9:0] sum_total;
-  logic signed [9:0] difference_total;
-  logic [9:0]        best_peak;
-  logic [5:0]        best_lag;
-  logic [9:0]        last_peak;
-  logic [9:0]        newer_peak;
-  logic [3:0]        rail_sum;
-  logic [3:0]        rail_gain;
-  logic [3:0]        rail_post;
+  logic signed [6:0]  code [TAPS];
+  logic signed [6:0]  next_code [TAPS];
+  logic signed [12:0] code_sum [TAPS];
+  logic signed [12:0] rounded [TAPS];
+  logic signed [9:0]  total [TAPS];
+  logic [TAPS-1:0]    pushing;
+  logic [TAPS-1:0]    on_rail;
+  logic [TAPS-1:0]    moved;
+  logic signed [6:0]  snapshot [TAPS];
+  logic signed [6:0]  saved [TAPS];
+  logic               saved_rail;
+  logic [5:0]         lag_saved;
+  logic signed [7:0]  move [TAPS];
+  logic signed [9:0]  level_even;
+  logic signed [9:0]  level_odd;
+  logic [4:0]         settle;
+  logic [4:0]         words;
+  logic [7:0]         updates;
+  logic [4:0]         block_words;
+  logic [3:0]         rail_count [TAPS];
+  logic [3:0]         rail_trim_even;
+  logic [3:0]         rail_trim_odd;
+  logic [5:0]         lag_other;
+  logic               measuring;
+  logic               failed;
 
-  logic sum_up, sum_down, difference_up, difference_down;
-  logic gain_up, gain_down, post_up, post_down;
-  logic gain_top, gain_bottom, post_top, post_bottom, post_negative;
-  logic measuring;
+  assign block_words = (phase == FINAL) ? 5'(FINAL_WORDS) : 5'(FIRST_WORDS);
+  assign measuring   = busy && settle == '0 && words != block_words;
+  assign failed      = fail_trim || fail_tap != '0;
 
-  assign sum_up          = sum_total > 0;
-  assign sum_down        = sum_total < 0;
-  assign difference_up   = difference_total > 0;
-  assign difference_down = difference_total < 0;
+  assign pre   = code[0][4:0];
+  assign main  = code[1][5:0];
+  assign post1 = code[2][5:0];
+  assign post2 = code[3][4:0];
+  assign post3 = code[4][4:0];
+  assign post4 = code[5][4:0];
 
-  assign gain_top    = gain == 5'd31;
-  assign gain_bottom = gain == 5'd0;
-  assign post_top    = post == POST_TOP;
-  assign post_bottom = post == POST_BOTTOM;
-  assign post_negative = post[3];
-
-  // Equal signs move the main tap and opposite signs the post tap, and a tied
-  // difference counts as equal. The first pass sees the sum alone, so it
-  // walks the post tap back towards zero where that also moves the sum the
-  // right way, and moves the post tap past zero only while the main tap rests
-  // on a rail.
+  // one code a block, and the mean of the final pass rounded half up
   always_comb begin
-    gain_up   = 1'b0;
-    gain_down = 1'b0;
-    post_up   = 1'b0;
-    post_down = 1'b0;
-    if (phase == FIRST) begin
-      if (sum_up) begin
-        post_up = post_negative || gain_top;
-        gain_up = !post_up;
-      end else if (sum_down) begin
-        post_down = (!post_negative && post != 4'd0) || gain_bottom;
-        gain_down = !post_down;
-      end
-    end else begin
-      gain_up   = sum_up && !difference_down;
-      gain_down = sum_down && !difference_up;
-      post_up   = sum_up && difference_down;
-      post_down = sum_down && difference_up;
+    for (int t = 0; t < TAPS; t++) begin
+      next_code[t] = code[t];
+      if (total[t] > 0 && code[t] != top_code(t))
+        next_code[t] = code[t] + 7'sd1;
+      else if (total[t] < 0 && code[t] != bottom_code(t))
+        next_code[t] = code[t] - 7'sd1;
+      pushing[t] = (total[t] > 0 && code[t] == top_code(t)) || (total[t] < 0 && code[t] == bottom_code(t));
+      on_rail[t] = next_code[t] == top_code(t) || next_code[t] == bottom_code(t);
+      move[t]    = 8'(next_code[t]) - 8'(snapshot[t]);
+      moved[t]   = move[t] > MOVE_TOP || move[t] < -MOVE_TOP;
+      rounded[t] = code_sum[t] + 13'(next_code[t]) + (13'sd1 <<< (FINAL_SHIFT - 1));
     end
   end
 
-  assign measuring = busy && settle == '0 && words != 4'(BLOCK_WORDS);
+  // ---------------------------------------------------------------------------
+  // Lag search
+  // ---------------------------------------------------------------------------
 
-  // lag at the end of the search
-  logic [9:0] total_magnitude;
+  logic [9:0] best_peak;
+  logic [5:0] best_lag;
+  logic [9:0] candidate_peak;
   logic [9:0] final_peak;
-  logic [9:0] final_newer;
   logic [5:0] final_lag;
-  logic [5:0] lag_choice;
 
-  assign total_magnitude = magnitude(sum_total);
+  assign candidate_peak = magnitude(total[1]);
 
   always_comb begin
-    if (total_magnitude > best_peak) begin
-      final_peak  = total_magnitude;
-      final_newer = last_peak;
-      final_lag   = candidate;
+    if (candidate_peak > best_peak) begin
+      final_peak = candidate_peak;
+      final_lag  = candidate;
     end else begin
-      final_peak  = best_peak;
-      final_newer = newer_peak;
-      final_lag   = best_lag;
+      final_peak = best_peak;
+      final_lag  = best_lag;
     end
-    lag_choice = final_lag;
-    if (2 * final_newer >= final_peak && final_lag != 6'(LAG_FIRST))
-      lag_choice = final_lag - 6'd1;
   end
 
   // ---------------------------------------------------------------------------
@@ -204,80 +248,101 @@ module winbidi_echo_cal #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase            <= IDLE;
-      settle           <= '0;
-      words            <= '0;
-      updates          <= '0;
-      candidate        <= '0;
-      sum_total        <= '0;
-      difference_total <= '0;
-      best_peak        <= '0;
-      best_lag         <= '0;
-      last_peak        <= '0;
-      newer_peak       <= '0;
-      rail_sum         <= '0;
-      rail_gain        <= '0;
-      rail_post        <= '0;
-      gain             <= 5'd16;
-      post             <= 4'd0;
-      lag              <= '0;
-      busy             <= 1'b0;
-      done             <= 1'b0;
-      fail_lag         <= 1'b0;
-      fail_gain        <= 1'b0;
-      fail_post        <= 1'b0;
-      update           <= 1'b0;
+      phase          <= IDLE;
+      settle         <= '0;
+      words          <= '0;
+      updates        <= '0;
+      candidate      <= '0;
+      level_even     <= '0;
+      level_odd      <= '0;
+      best_peak      <= '0;
+      best_lag       <= '0;
+      lag_other      <= '0;
+      lag_saved      <= '0;
+      saved_rail     <= 1'b0;
+      rail_trim_even <= '0;
+      rail_trim_odd  <= '0;
+      for (int t = 0; t < TAPS; t++) begin
+        total[t]      <= '0;
+        rail_count[t] <= '0;
+        code_sum[t]   <= '0;
+        snapshot[t]   <= '0;
+        saved[t]      <= '0;
+        code[t]       <= (t == 1) ? 7'sd32 : 7'sd0;
+      end
+      trim_raise <= '0;
+      trim_lower <= '0;
+      lag        <= '0;
+      retried    <= 1'b0;
+      restored   <= 1'b0;
+      busy       <= 1'b0;
+      done       <= 1'b0;
+      fail_lag   <= 1'b0;
+      fail_tap   <= '0;
+      fail_trim  <= 1'b0;
+      update     <= 1'b0;
     end else begin
-      update <= 1'b0;
+      update     <= 1'b0;
+      trim_raise <= '0;
+      trim_lower <= '0;
 
       if (start) begin
-        // lag search on the lowest main tap, so the echo is under-cancelled
-        phase            <= LAG;
-        settle           <= 4'(SETTLE_WORDS);
-        words            <= '0;
-        updates          <= '0;
-        candidate        <= 6'(LAG_FIRST);
-        sum_total        <= '0;
-        difference_total <= '0;
-        best_peak        <= '0;
-        best_lag         <= 6'(LAG_FIRST);
-        last_peak        <= '0;
-        newer_peak       <= '0;
-        rail_sum         <= '0;
-        rail_gain        <= '0;
-        rail_post        <= '0;
-        gain             <= 5'd0;
-        post             <= 4'd0;
-        busy             <= 1'b1;
-        done             <= 1'b0;
-        fail_lag         <= 1'b0;
-        fail_gain        <= 1'b0;
-        fail_post        <= 1'b0;
+        // lag search with every tap at zero, so the echo stands alone
+        phase          <= LAG;
+        settle         <= 5'(SETTLE_WORDS);
+        words          <= '0;
+        updates        <= '0;
+        candidate      <= 6'(LAG_FIRST);
+        level_even     <= '0;
+        level_odd      <= '0;
+        best_peak      <= '0;
+        best_lag       <= 6'(LAG_FIRST);
+        lag_other      <= '0;
+        lag_saved      <= '0;
+        saved_rail     <= 1'b0;
+        rail_trim_even <= '0;
+        rail_trim_odd  <= '0;
+        for (int t = 0; t < TAPS; t++) begin
+          total[t]      <= '0;
+          rail_count[t] <= '0;
+          code_sum[t]   <= '0;
+          snapshot[t]   <= '0;
+          saved[t]      <= '0;
+          code[t]       <= '0;
+        end
+        retried   <= 1'b0;
+        restored  <= 1'b0;
+        busy      <= 1'b1;
+        done      <= 1'b0;
+        fail_lag  <= 1'b0;
+        fail_tap  <= '0;
+        fail_trim <= 1'b0;
       end else if (busy && settle != '0) begin
-        settle <= settle - 4'd1;
+        settle <= settle - 5'd1;
       end else if (busy && phase == LAG) begin
-        if (measuring) begin
-          sum_total <= sum_total + 10'(score(agree, 16'hffff));
-          words     <= words + 4'd1;
-          if (words == 4'(LAG_DWELL - 1))
-            words <= 4'(BLOCK_WORDS);
+        if (words != 5'(LAG_DWELL)) begin
+          total[1] <= total[1] + 10'(score(agree[1], 16'hffff));
+          words    <= words + 5'd1;
         end else begin
           // candidate finished
-          if (magnitude(sum_total) > best_peak) begin
-            best_peak  <= magnitude(sum_total);
-            best_lag   <= candidate;
-            newer_peak <= last_peak;
+          if (candidate_peak > best_peak) begin
+            best_peak <= candidate_peak;
+            best_lag  <= candidate;
           end
-          last_peak <= magnitude(sum_total);
-          sum_total <= '0;
+          total[1]  <= '0;
           words     <= '0;
           candidate <= candidate + 6'd1;
           if (candidate == 6'(LAG_FIRST + LAG_COUNT - 1)) begin
-            lag    <= lag_choice;
-            gain   <= gain_start;
-            post   <= post_start;
-            phase  <= FIRST;
-            settle <= 4'(SETTLE_WORDS);
+            lag       <= (final_lag != 6'(LAG_FIRST)) ? final_lag - 6'd1 : final_lag;
+            lag_other <= final_lag;
+            code[0]   <= $signed({{2{pre_start[4]}}, pre_start});
+            code[1]   <= $signed({1'b0, main_start});
+            code[2]   <= $signed({post1_start[5], post1_start});
+            code[3]   <= $signed({{2{post2_start[4]}}, post2_start});
+            code[4]   <= $signed({{2{post3_start[4]}}, post3_start});
+            code[5]   <= $signed({{2{post4_start[4]}}, post4_start});
+            phase     <= FIRST;
+            settle    <= 5'(SETTLE_WORDS);
             if (final_peak < 10'(LAG_MIN_PEAK)) begin
               fail_lag <= 1'b1;
               phase    <= FINISHED;
@@ -288,57 +353,90 @@ module winbidi_echo_cal #(
         end
       end else if (busy) begin
         if (measuring) begin
-          sum_total        <= sum_total + 10'(score(agree, quiet));
-          difference_total <= difference_total + 10'(score(agree, transition));
-          words            <= words + 4'd1;
+          for (int t = 0; t < TAPS; t++)
+            if (phase == FINAL && t >= 2)
+              total[t] <= total[t] + 10'(score(agree[t], equal[t]));
+            else
+              total[t] <= total[t] + 10'(score(agree[t], 16'hffff)) + 10'(score(agree[t], equal[t]));
+          level_even <= level_even + 10'(score(rx_word, EVEN_BITS));
+          level_odd  <= level_odd + 10'(score(rx_word, ODD_BITS));
+          words      <= words + 5'd1;
         end else begin
-          // one sign-sign update
-          update           <= 1'b1;
-          updates          <= updates + 8'd1;
-          words            <= '0;
-          settle           <= 4'(SETTLE_WORDS);
-          sum_total        <= '0;
-          difference_total <= '0;
+          // one sign-sign update of every tap and trim
+          update     <= 1'b1;
+          updates    <= updates + 8'd1;
+          words      <= '0;
+          settle     <= 5'(SETTLE_WORDS);
+          level_even <= '0;
+          level_odd  <= '0;
 
-          if (gain_up && !gain_top)
-            gain <= gain + 5'd1;
-          else if (gain_down && !gain_bottom)
-            gain <= gain - 5'd1;
-          if (post_up && !post_top)
-            post <= post + 4'd1;
-          else if (post_down && !post_bottom)
-            post <= post - 4'd1;
-
-          // rail time-outs
-          if (phase == FIRST) begin
-            if ((post_up && post_top) || (post_down && post_bottom)) begin
-              rail_sum <= rail_sum + 4'd1;
-              if (rail_sum == 4'(RAIL_LIMIT - 1))
-                fail_gain <= 1'b1;
-            end else begin
-              rail_sum <= '0;
-            end
-          end else begin
-            if ((gain_up && gain_top) || (gain_down && gain_bottom)) begin
-              rail_gain <= rail_gain + 4'd1;
-              if (rail_gain == 4'(RAIL_LIMIT - 1))
-                fail_gain <= 1'b1;
-            end else begin
-              rail_gain <= '0;
-            end
-            if ((post_up && post_top) || (post_down && post_bottom)) begin
-              rail_post <= rail_post + 4'd1;
-              if (rail_post == 4'(RAIL_LIMIT - 1))
-                fail_post <= 1'b1;
-            end else begin
-              rail_post <= '0;
+          for (int t = 0; t < TAPS; t++) begin
+            total[t] <= '0;
+            code[t]  <= next_code[t];
+            if (phase == FIRST && updates == 8'(FIRST_UPDATES - MOVE_UPDATES - 1))
+              snapshot[t] <= next_code[t];
+            if (phase == FINAL) begin
+              if (updates >= 8'(FINAL_SKIP))
+                code_sum[t] <= code_sum[t] + 13'(next_code[t]);
+              if (updates == 8'(FINAL_UPDATES - 1))
+                code[t] <= 7'(rounded[t] >>> FINAL_SHIFT);
+              if (pushing[t]) begin
+                rail_count[t] <= rail_count[t] + 4'd1;
+                if (rail_count[t] == 4'(RAIL_LIMIT - 1))
+                  fail_tap[t] <= 1'b1;
+              end else begin
+                rail_count[t] <= '0;
+              end
             end
           end
 
-          // next phase
+          // more ones than zeros means the level sits below the mean
+          trim_raise[0] <= level_even > 0 && trim_even != 5'd31;
+          trim_lower[0] <= level_even < 0 && trim_even != 5'd0;
+          trim_raise[1] <= level_odd > 0 && trim_odd != 5'd31;
+          trim_lower[1] <= level_odd < 0 && trim_odd != 5'd0;
+          if (phase == FINAL) begin
+            if ((level_even > 0 && trim_even == 5'd31) || (level_even < 0 && trim_even == 5'd0)) begin
+              rail_trim_even <= rail_trim_even + 4'd1;
+              if (rail_trim_even == 4'(RAIL_LIMIT - 1))
+                fail_trim <= 1'b1;
+            end else begin
+              rail_trim_even <= '0;
+            end
+            if ((level_odd > 0 && trim_odd == 5'd31) || (level_odd < 0 && trim_odd == 5'd0)) begin
+              rail_trim_odd <= rail_trim_odd + 4'd1;
+              if (rail_trim_odd == 4'(RAIL_LIMIT - 1))
+                fail_trim <= 1'b1;
+            end else begin
+              rail_trim_odd <= '0;
+            end
+          end
+
+          // next pass
           if (phase == FIRST && updates == 8'(FIRST_UPDATES - 1)) begin
-            phase   <= FINAL;
             updates <= '0;
+            if ((on_rail != '0 || moved != '0) && !retried && lag != lag_other) begin
+              lag        <= lag_other;
+              lag_saved  <= lag;
+              retried    <= 1'b1;
+              saved_rail <= on_rail != '0;
+              for (int t = 0; t < TAPS; t++)
+                saved[t] <= next_code[t];
+              code[0] <= $signed({{2{pre_start[4]}}, pre_start});
+              code[1] <= $signed({1'b0, main_start});
+              code[2] <= $signed({post1_start[5], post1_start});
+              code[3] <= $signed({{2{post2_start[4]}}, post2_start});
+              code[4] <= $signed({{2{post3_start[4]}}, post3_start});
+              code[5] <= $signed({{2{post4_start[4]}}, post4_start});
+            end else begin
+              phase <= FINAL;
+              if ((on_rail != '0 || moved != '0) && retried && !saved_rail) begin
+                lag      <= lag_saved;
+                restored <= 1'b1;
+                for (int t = 0; t < TAPS; t++)
+                  code[t] <= saved[t];
+              end
+            end
           end else if (phase == FINAL && updates == 8'(FINAL_UPDATES - 1)) begin
             phase <= FINISHED;
             busy  <= 1'b0;
@@ -348,7 +446,7 @@ module winbidi_echo_cal #(
       end
 
       // a rail time-out ends the search
-      if (busy && !start && (fail_gain || fail_post)) begin
+      if (busy && !start && failed) begin
         phase <= FINISHED;
         busy  <= 1'b0;
         done  <= 1'b1;

@@ -20,8 +20,12 @@ module winbidi_logic (
   output logic        tx_enable,
   output logic        replica_enable,
   output logic        clock_forward_enable,
-  output logic [4:0]  gain,
-  output logic [3:0]  post,
+  output logic [4:0]  pre,
+  output logic [5:0]  main,
+  output logic [5:0]  post1,
+  output logic [4:0]  post2,
+  output logic [4:0]  post3,
+  output logic [4:0]  post4,
   output logic [4:0]  trim_even,
   output logic [4:0]  trim_odd,
   output logic [5:0]  threshold_even,
@@ -41,16 +45,18 @@ module winbidi_logic (
 
   logic        generator_load;
   logic        offset_start, offset_busy, offset_done, offset_fail_even, offset_fail_odd;
-  logic        echo_start, echo_busy, echo_done, echo_fail_lag, echo_fail_gain, echo_fail_post;
+  logic        echo_start, echo_busy, echo_done, echo_fail_lag, echo_fail_trim, retried, restored;
+  logic [5:0]  echo_fail_tap;
+  logic [1:0]  trim_raise, trim_lower;
   logic [5:0]  lag;
   logic        checker_enable, checker_hold, checker_count, clear_errors, locked;
   logic [15:0] error_bits, errors_even, errors_odd;
   logic        margin_start, margin_busy, margin_done;
   logic [5:0]  low_even, high_even, low_odd, high_odd;
   logic        found_even, found_odd;
-  logic [10:0] faults;
-  logic [4:0]  gain_start;
-  logic [3:0]  post_start;
+  logic [15:0] faults;
+  logic [4:0]  pre_start, post2_start, post3_start, post4_start;
+  logic [5:0]  main_start, post1_start;
 
   // ---------------------------------------------------------------------------
   // Inputs
@@ -76,7 +82,7 @@ module winbidi_logic (
     .far_clock            (far_clock_sync[1]),
     .bias_ready,
     .offset_done, .offset_fail_even, .offset_fail_odd,
-    .echo_done, .echo_fail_lag, .echo_fail_gain, .echo_fail_post,
+    .echo_done, .echo_fail_lag, .echo_fail_tap, .echo_fail_trim,
     .locked, .margin_done,
     .state, .generator_load, .tx_enable, .clock_forward_enable,
     .offset_start, .echo_start,
@@ -106,6 +112,7 @@ module winbidi_logic (
     .clk, .rst_n,
     .start     (offset_start),
     .word      (rx_q),
+    .trim_raise, .trim_lower,
     .trim_even, .trim_odd,
     .busy      (offset_busy),
     .done      (offset_done),
@@ -118,13 +125,16 @@ module winbidi_logic (
     .start       (echo_start),
     .tx_word,
     .rx_word     (rx_q),
-    .gain_start, .post_start,
-    .gain, .post, .lag,
+    .pre_start, .main_start, .post1_start, .post2_start, .post3_start, .post4_start,
+    .trim_even, .trim_odd,
+    .pre, .main, .post1, .post2, .post3, .post4,
+    .trim_raise, .trim_lower,
+    .lag, .retried, .restored,
     .busy        (echo_busy),
     .done        (echo_done),
     .fail_lag    (echo_fail_lag),
-    .fail_gain   (echo_fail_gain),
-    .fail_post   (echo_fail_post),
+    .fail_tap    (echo_fail_tap),
+    .fail_trim   (echo_fail_trim),
     .update      (echo_update)
   );
 
@@ -145,13 +155,14 @@ module winbidi_logic (
     .write      (reg_write),
     .write_data (reg_write_data),
     .read_data  (reg_read_data),
-    .gain, .post, .trim_even, .trim_odd,
-    .state, .role, .locked, .lag, .faults,
+    .pre, .main, .post1, .post2, .post3, .post4,
+    .trim_even, .trim_odd,
+    .state, .role, .locked, .lag, .retried, .restored, .faults,
     .errors_even, .errors_odd,
     .low_even, .high_even, .found_even,
     .low_odd, .high_odd, .found_odd,
     .update     (echo_update),
-    .gain_start, .post_start,
+    .pre_start, .main_start, .post1_start, .post2_start, .post3_start, .post4_start,
     .clear_errors
   );
 

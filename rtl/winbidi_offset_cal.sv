@@ -6,6 +6,9 @@
 // while the slicer still decides 1 on most samples, since a higher trim code
 // raises its threshold. The last step repeats the final code and flags a
 // slicer that is still one-sided on a rail code.
+//
+// Outside the search the echo calibration steps each trim by one code, as it
+// adapts the trims to the DC at sum with the local end transmitting.
 
 module winbidi_offset_cal #(
   parameter int SETTLE_WORDS = 2,
@@ -15,6 +18,8 @@ module winbidi_offset_cal #(
   input  logic        rst_n,
   input  logic        start,
   input  logic [15:0] word,
+  input  logic [1:0]  trim_raise,
+  input  logic [1:0]  trim_lower,
   output logic [4:0]  trim_even,
   output logic [4:0]  trim_odd,
   output logic        busy,
@@ -121,6 +126,15 @@ module winbidi_offset_cal #(
           done      <= 1'b1;
         end
       end
+    end else begin
+      if (trim_raise[0] && trim_even != 5'd31)
+        trim_even <= trim_even + 5'd1;
+      else if (trim_lower[0] && trim_even != 5'd0)
+        trim_even <= trim_even - 5'd1;
+      if (trim_raise[1] && trim_odd != 5'd31)
+        trim_odd <= trim_odd + 5'd1;
+      else if (trim_lower[1] && trim_odd != 5'd0)
+        trim_odd <= trim_odd - 5'd1;
     end
   end
 

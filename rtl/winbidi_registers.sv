@@ -10,15 +10,21 @@ module winbidi_registers (
   input  logic [15:0] write_data,
   output logic [15:0] read_data,
 
-  input  logic [4:0]  gain,
-  input  logic [3:0]  post,
+  input  logic [4:0]  pre,
+  input  logic [5:0]  main,
+  input  logic [5:0]  post1,
+  input  logic [4:0]  post2,
+  input  logic [4:0]  post3,
+  input  logic [4:0]  post4,
   input  logic [4:0]  trim_even,
   input  logic [4:0]  trim_odd,
   input  logic [3:0]  state,
   input  logic        role,
   input  logic        locked,
   input  logic [5:0]  lag,
-  input  logic [10:0] faults,
+  input  logic        retried,
+  input  logic        restored,
+  input  logic [15:0] faults,
   input  logic [15:0] errors_even,
   input  logic [15:0] errors_odd,
   input  logic [5:0]  low_even,
@@ -29,8 +35,12 @@ module winbidi_registers (
   input  logic        found_odd,
   input  logic        update,
 
-  output logic [4:0]  gain_start,
-  output logic [3:0]  post_start,
+  output logic [4:0]  pre_start,
+  output logic [5:0]  main_start,
+  output logic [5:0]  post1_start,
+  output logic [4:0]  post2_start,
+  output logic [4:0]  post3_start,
+  output logic [4:0]  post4_start,
   output logic        clear_errors
 );
 
@@ -38,18 +48,21 @@ module winbidi_registers (
   // Addresses and fields
   // ---------------------------------------------------------------------------
 
-  // Only START_CODES and CONTROL take writes. Unused bits read as 0.
-  localparam logic [3:0] START_CODES = 4'h0;   // gain 4:0, post 8:5 (signed)
-  localparam logic [3:0] CODES       = 4'h1;   // gain 4:0, post 8:5 (signed)
-  localparam logic [3:0] TRIMS       = 4'h2;   // trim_even 4:0, trim_odd 9:5
-  localparam logic [3:0] STATUS      = 4'h3;   // state 3:0, role 4, locked 5, lag 11:6
-  localparam logic [3:0] FAULTS      = 4'h4;   // fault bits 10:0 of the sequencer
-  localparam logic [3:0] ERRORS_EVEN = 4'h5;   // error count 15:0
-  localparam logic [3:0] ERRORS_ODD  = 4'h6;   // error count 15:0
-  localparam logic [3:0] MARGIN_EVEN = 4'h7;   // low 5:0, high 11:6, found 12
-  localparam logic [3:0] MARGIN_ODD  = 4'h8;   // low 5:0, high 11:6, found 12
-  localparam logic [3:0] UPDATES     = 4'h9;   // echo updates 15:0, saturating
-  localparam logic [3:0] CONTROL     = 4'ha;   // bit 0 clears the error counts
+  // Only the start codes and CONTROL take writes. Unused bits and addresses
+  // read as 0. Signed codes are two's complement in their own width.
+  localparam logic [3:0] START_LOW   = 4'h0;   // pre 4:0, main 10:5, post2 15:11
+  localparam logic [3:0] START_HIGH  = 4'h1;   // post1 5:0, post3 10:6, post4 15:11
+  localparam logic [3:0] CODES_LOW   = 4'h2;   // pre 4:0, main 10:5, post2 15:11
+  localparam logic [3:0] CODES_HIGH  = 4'h3;   // post1 5:0, post3 10:6, post4 15:11
+  localparam logic [3:0] TRIMS       = 4'h4;   // trim_even 4:0, trim_odd 9:5
+  localparam logic [3:0] STATUS      = 4'h5;   // state 3:0, role 4, locked 5, lag 11:6, retried 12, restored 13
+  localparam logic [3:0] FAULTS      = 4'h6;   // fault bits 15:0 of the sequencer
+  localparam logic [3:0] ERRORS_EVEN = 4'h7;   // error count 15:0
+  localparam logic [3:0] ERRORS_ODD  = 4'h8;   // error count 15:0
+  localparam logic [3:0] MARGIN_EVEN = 4'h9;   // low 5:0, high 11:6, found 12
+  localparam logic [3:0] MARGIN_ODD  = 4'ha;   // low 5:0, high 11:6, found 12
+  localparam logic [3:0] UPDATES     = 4'hb;   // echo updates 15:0, saturating
+  localparam logic [3:0] CONTROL     = 4'hc;   // bit 0 clears the error counts
 
   logic [15:0] updates;
 
@@ -59,15 +72,25 @@ module winbidi_registers (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      gain_start   <= 5'd16;
-      post_start   <= 4'd0;
+      pre_start    <= '0;
+      main_start   <= 6'd32;
+      post1_start  <= '0;
+      post2_start  <= '0;
+      post3_start  <= '0;
+      post4_start  <= '0;
       clear_errors <= 1'b0;
       updates      <= '0;
     end else begin
       clear_errors <= write && address == CONTROL && write_data[0];
-      if (write && address == START_CODES) begin
-        gain_start <= write_data[4:0];
-        post_start <= write_data[8:5];
+      if (write && address == START_LOW) begin
+        pre_start   <= write_data[4:0];
+        main_start  <= write_data[10:5];
+        post2_start <= write_data[15:11];
+      end
+      if (write && address == START_HIGH) begin
+        post1_start <= write_data[5:0];
+        post3_start <= write_data[10:6];
+        post4_start <= write_data[15:11];
       end
       if (update && updates != 16'hffff)
         updates <= updates + 16'd1;
@@ -83,11 +106,13 @@ module winbidi_registers (
       read_data <= '0;
     end else begin
       case (address)
-        START_CODES: read_data <= {7'd0, post_start, gain_start};
-        CODES:       read_data <= {7'd0, post, gain};
+        START_LOW:   read_data <= {post2_start, main_start, pre_start};
+        START_HIGH:  read_data <= {post4_start, post3_start, post1_start};
+        CODES_LOW:   read_data <= {post2, main, pre};
+        CODES_HIGH:  read_data <= {post4, post3, post1};
         TRIMS:       read_data <= {6'd0, trim_odd, trim_even};
-        STATUS:      read_data <= {4'd0, lag, locked, role, state};
-        FAULTS:      read_data <= {5'd0, faults};
+        STATUS:      read_data <= {2'd0, restored, retried, lag, locked, role, state};
+        FAULTS:      read_data <= faults;
         ERRORS_EVEN: read_data <= errors_even;
         ERRORS_ODD:  read_data <= errors_odd;
         MARGIN_EVEN: read_data <= {3'd0, found_even, high_even, low_even};

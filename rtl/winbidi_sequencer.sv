@@ -16,7 +16,7 @@ module winbidi_sequencer #(
   parameter int WAIT_WORDS     = 512,
   parameter int BIAS_WORDS     = 64,
   parameter int OFFSET_WORDS   = 192,
-  parameter int ECHO_WORDS     = 1344,
+  parameter int ECHO_WORDS     = 3008,
   parameter int PREAMBLE_WORDS = 96,
   parameter int LOCK_WORDS     = 128,
   parameter int MARGIN_WORDS   = 832,
@@ -32,8 +32,8 @@ module winbidi_sequencer #(
   input  logic        offset_fail_odd,
   input  logic        echo_done,
   input  logic        echo_fail_lag,
-  input  logic        echo_fail_gain,
-  input  logic        echo_fail_post,
+  input  logic [5:0]  echo_fail_tap,
+  input  logic        echo_fail_trim,
   input  logic        locked,
   input  logic        margin_done,
   output logic [3:0]  state,
@@ -46,7 +46,7 @@ module winbidi_sequencer #(
   output logic        checker_hold,
   output logic        checker_count,
   output logic        margin_start,
-  output logic [10:0] faults
+  output logic [15:0] faults
 );
 
   // ---------------------------------------------------------------------------
@@ -74,15 +74,15 @@ module winbidi_sequencer #(
   localparam int OFFSET_ODD     = 3;
   localparam int OFFSET_TIMEOUT = 4;
   localparam int ECHO_LAG       = 5;
-  localparam int ECHO_GAIN      = 6;
-  localparam int ECHO_POST      = 7;
-  localparam int ECHO_TIMEOUT   = 8;
-  localparam int LOCK_TIMEOUT   = 9;
-  localparam int MARGIN_TIMEOUT = 10;
+  localparam int ECHO_TIMEOUT   = 6;
+  localparam int LOCK_TIMEOUT   = 7;
+  localparam int MARGIN_TIMEOUT = 8;
+  localparam int ECHO_TRIM      = 9;
+  localparam int ECHO_TAP       = 10;   // pre, main, post1 to post4 in bits 10 to 15
 
   logic [15:0] count;
   logic [3:0]  next_state;
-  logic [10:0] new_faults;
+  logic [15:0] new_faults;
   logic        own_window;
 
   assign own_window = (state == ECHO_LEADER || state == PREAMBLE_LEADER) ? (role == LEADER)
@@ -128,9 +128,9 @@ module winbidi_sequencer #(
       ECHO_LEADER, ECHO_FOLLOWER: begin
         if (own_window) begin
           if (echo_done) begin
-            new_faults[ECHO_LAG]  = echo_fail_lag;
-            new_faults[ECHO_GAIN] = echo_fail_gain;
-            new_faults[ECHO_POST] = echo_fail_post;
+            new_faults[ECHO_LAG]      = echo_fail_lag;
+            new_faults[ECHO_TRIM]     = echo_fail_trim;
+            new_faults[ECHO_TAP +: 6] = echo_fail_tap;
           end else if (count == 16'(ECHO_WORDS - GUARD_WORDS - 1)) begin
             new_faults[ECHO_TIMEOUT] = 1'b1;
           end

@@ -1,5 +1,5 @@
 * ==============================================================================
-* tx_driver.spice          segmented push-pull current-mode driver
+* tx_driver.spice          segmented current-mode driver with tap shift chain
 * ==============================================================================
 
 * ==============================================================================
@@ -38,23 +38,36 @@ xn a g y vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*
 xp a gb y vdd sky130_fd_pr__pfet_01v8 w={3*w} l=0.15 ad={0.87*w} as={0.87*w} pd={2*(3*w+0.29)} ps={2*(3*w+0.29)}
 .ends tx_driver_tgate
 
-* 2:1 mux, a while s is high
-* NAND-NAND, so that a rising and a falling output each take one series
-* stack. A pass-gate mux was tried first and made txd rise up to 75 ps later
-* than it fell, relative to the pad current.
-.subckt tx_driver_mux a b y s sb vdd vss
-xna a s ya vdd vss tx_driver_nand2 wp=2 wn=2 $ drives one nand2 input
-xnb b sb yb vdd vss tx_driver_nand2 wp=2 wn=2
-xny ya yb y vdd vss tx_driver_nand2 wp=4 wn=8 $ series pull-down doubled, it sits in the same path as the series pull-up of xpa
+* 2:1 mux, inverting, y = not a while s is high
+* Two clocked inverters on one output. Each has its own stack nodes, so a
+* conducting path never passes a node left by the other input's data, and
+* the clock devices sit next to the output, so the edge follows the clock.
+.subckt tx_driver_mux a b y s sb vdd vss wp=4 wn=2
+xpa pa a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpsa y sb pa vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xnsa y s na vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xna na a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpb pb b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpsb y s pb vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xnsb y sb nb vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb nb b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends tx_driver_mux
 
 * latch, transparent while g is high
-.subckt tx_driver_latch d q qb g gb vdd vss
+.subckt tx_driver_stage d q g gb vdd vss
 xtin d x g gb vdd vss tx_driver_tgate w=0.5 $ half a UI to settle
 xi1 x xb vdd vss vdd vss tx_driver_inv wp=1 wn=0.5 $ drives only the feedback path
-xi2 xb q vdd vss vdd vss tx_driver_inv wp=4 wn=2 $ as strong as the data input buffers
-xi3 x qb vdd vss vdd vss tx_driver_inv wp=4 wn=2
+xi2 xb q vdd vss vdd vss tx_driver_inv wp=2 wn=1 $ next latch and a mux input, or an enable line
 xtfb q x gb g vdd vss tx_driver_tgate w=0.42 $ weak keeper
+.ends tx_driver_stage
+
+* same, with the complement, for en_main
+.subckt tx_driver_latch d q qb g gb vdd vss
+xtin d x g gb vdd vss tx_driver_tgate w=0.5
+xi1 x xb vdd vss vdd vss tx_driver_inv wp=1 wn=0.5
+xi2 xb q vdd vss vdd vss tx_driver_inv wp=4 wn=2 $ xna, the next latch and the replica
+xi3 x qb vdd vss vdd vss tx_driver_inv wp=4 wn=2 $ xpa
+xtfb q x gb g vdd vss tx_driver_tgate w=0.42
 .ends tx_driver_latch
 
 * ==============================================================================
@@ -78,7 +91,8 @@ xwp pad gp np vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m={k} ad=1.74 as=1.74 pd=12
 * Driver
 * ==============================================================================
 
-.subckt tx_driver vdd vss ib en clk clkb d_even d_odd seg0 seg1 seg2 pad txd txdb txd_late
+.subckt tx_driver vdd vss ib en clk clkb d_even d_odd seg0 seg1 seg2 pad txd_next txd txdb
++ txd_late1 txd_late2 txd_late3 txd_late4 en_next en_main en_late1 en_late2 en_late3 en_late4
 
 * bias
 * Each reference diode sits on a replica of the bank enable and under a
@@ -111,50 +125,84 @@ xpcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=3 ad=0.29 as=0.29 pd=2.
 xccp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * input buffers
-xide d_even deb vdd vss vdd vss tx_driver_inv wp=4 wn=2 $ drives a mux and a latch through pass gates
-xido d_odd dob vdd vss vdd vss tx_driver_inv wp=4 wn=2
-xite deb det vdd vss vdd vss tx_driver_inv wp=4 wn=2 $ same as xide, so mt and mc switch together
-xito dob dot vdd vss vdd vss tx_driver_inv wp=4 wn=2
-xien en enb vdd vss vdd vss tx_driver_inv wp=1 wn=0.5 $ static
+xide  d_even deb vdd vss vdd vss tx_driver_inv wp=2 wn=1
+xido  d_odd  dob vdd vss vdd vss tx_driver_inv wp=2 wn=1
+xite  deb    det vdd vss vdd vss tx_driver_inv wp=4 wn=2 $ a latch and the next-bit mux
+xito  dob    dot vdd vss vdd vss tx_driver_inv wp=4 wn=2
 
-* bit and previous bit
-xle det le leb clk clkb vdd vss tx_driver_latch
-xlo dot lo lob clkb clk vdd vss tx_driver_latch
-xmt det dot mt clk clkb vdd vss tx_driver_mux
-xmc deb dob mc clk clkb vdd vss tx_driver_mux
-xml lo le ml clk clkb vdd vss tx_driver_mux
-xmlc lob leb mlc clk clkb vdd vss tx_driver_mux
+* shift chain
+* Counting UI from the clk rising edge where even bit n enters the next-bit
+* mux, stage j of the even chain holds bit n from edge j-1 to edge j+1 and
+* its mux selects it from edge j to j+1. Every latch is transparent while its
+* mux selects the other stream, so each mux input is steady a UI before it
+* is selected and moves one latch delay after it is released.
+xle   det  le  clk  clkb vdd vss tx_driver_stage
+xlo   dot  lo  clkb clk  vdd vss tx_driver_stage
+xle2  le   e2  clkb clk  vdd vss tx_driver_stage
+xlo2  lo   o2  clk  clkb vdd vss tx_driver_stage
+xle3  e2   e3  clk  clkb vdd vss tx_driver_stage
+xlo3  o2   o3  clkb clk  vdd vss tx_driver_stage
+xle4  e3   e4  clkb clk  vdd vss tx_driver_stage
+xlo4  o3   o4  clk  clkb vdd vss tx_driver_stage
+xle5  e4   e5  clk  clkb vdd vss tx_driver_stage
+xlo5  o4   o5  clkb clk  vdd vss tx_driver_stage
+
+* line muxes, first input while clk is high
+* mc drives the switch-gate gates and the txd and txdb buffers, 29 um of
+* gates. The other muxes drive one buffer and are scaled to that load, so
+* they switch as mc.
+xmn   det  dot  mn  clk clkb vdd vss tx_driver_mux wp=3.1 wn=1.55 $ next bit
+xmc   lo   le   mc  clk clkb vdd vss tx_driver_mux wp=10  wn=5    $ bit at the pad, inverted
+xm1   e2   o2   m1  clk clkb vdd vss tx_driver_mux wp=3.1 wn=1.55
+xm2   o3   e3   m2  clk clkb vdd vss tx_driver_mux wp=3.1 wn=1.55
+xm3   e4   o4   m3  clk clkb vdd vss tx_driver_mux wp=3.1 wn=1.55
+xm4   o5   e5   m4  clk clkb vdd vss tx_driver_mux wp=3.1 wn=1.55
+
+* enable chain
+* en is taken on the rising edge of clk, with the even bit that enters the
+* next-bit mux at that edge. Each further latch passes it one UI later, so
+* en_main opens the switches with that even bit at the pad.
+xlcap en       encap    clkb clk  vdd vss tx_driver_stage
+xlnx  encap    en_next  clk  clkb vdd vss tx_driver_stage
+xlmn  en_next  en_main  enb  clkb clk  vdd vss tx_driver_latch
+xll1  en_main  en_late1 clk  clkb vdd vss tx_driver_stage
+xll2  en_late1 en_late2 clkb clk  vdd vss tx_driver_stage
+xll3  en_late2 en_late3 clk  clkb vdd vss tx_driver_stage
+xll4  en_late3 en_late4 clkb clk  vdd vss tx_driver_stage
 
 * switch drivers
 xpa mc enb pa vdd vss tx_driver_nor2 wp=4 wn=1 $ series pull-up doubled
 xgp pa gp vdd vcp vdd vss tx_driver_inv wp=4 wn=2 $ gp swings vdd to vcp, pull-down sets the 10-90% rise near 60 ps
-xna mc en na vdd vss tx_driver_nand2 wp=6 wn=6 $ drives the wide lvt pull-up of xgn
+xna mc en_main na vdd vss tx_driver_nand2 wp=6 wn=6 $ drives the wide lvt pull-up of xgn
 xgn na gn vcn vss vcn vss tx_driver_invlvt wp=16 wn=2 $ gn swings vss to vcn, lvt because vcn leaves little gate drive
 
-* replica outputs
-* Each output sees the same two gate stages as the switch gates, so its edge
-* lands with the switching. The nor2 with a grounded input matches the delay.
-xta mc vss ta vdd vss tx_driver_nor2 wp=8 wn=2 $ same stages as xpa and xgp
-xtdb ta txdb vdd vss vdd vss tx_driver_inv wp=6 wn=3 $ 10 fF and the replica's gates
-xtb mt vss tb vdd vss tx_driver_nor2 wp=8 wn=2
-xtd tb txd vdd vss vdd vss tx_driver_inv wp=6 wn=3
-xkab ta tb vdd vss vdd vss tx_driver_inv wp=1 wn=0.5 $ cross-coupled pair, aligns the crossings of ta and tb
-xkba tb ta vdd vss vdd vss tx_driver_inv wp=1 wn=0.5
-xtl ml vss tl vdd vss tx_driver_nor2 wp=8 wn=2
-xtdl tl txd_late vdd vss vdd vss tx_driver_inv wp=6 wn=3
-xtlc mlc vss tlc vdd vss tx_driver_nor2 wp=8 wn=2
-xtdlc tlc tlcb vdd vss vdd vss tx_driver_inv wp=6 wn=3 $ dummy, loads tlc as txd loads tb
-xklc tl tlc vdd vss vdd vss tx_driver_inv wp=1 wn=0.5 $ same cross-coupled pair as on ta and tb
-xkcl tlc tl vdd vss vdd vss tx_driver_inv wp=1 wn=0.5
-
-* load match
-* mt, ml and mlc carry the same gate load as mc.
-xdmt1 mt vss dmt1 vdd vss tx_driver_nor2 wp=4 wn=1
-xdmt2 mt en dmt2 vdd vss tx_driver_nand2 wp=6 wn=6
-xdml1 ml vss dml1 vdd vss tx_driver_nor2 wp=4 wn=1
-xdml2 ml en dml2 vdd vss tx_driver_nand2 wp=6 wn=6
-xdmc1 mlc vss dmc1 vdd vss tx_driver_nor2 wp=4 wn=1
-xdmc2 mlc en dmc2 vdd vss tx_driver_nand2 wp=6 wn=6
+* replica lines
+* Each line repeats the switch path behind mc: a nor2 in place of xpa, an
+* inverter in place of xgp and a last inverter in place of the switch, so
+* every stage moves in the same sense as its twin and the line follows the
+* pad current over the corners. txd hangs on mc itself. txdb takes the
+* shorter path of a nor2 and one inverter, which moves in the sense of the
+* pad current's opposite edge.
+xrd   mc   vss rd   vdd vss tx_driver_nor2 wp=6 wn=2 $ with xsd, sets the line delay against the pad current
+xsd   rd   sd   vdd vss vdd vss tx_driver_inv wp=5 wn=2
+xod   sd   txd       vdd vss vdd vss tx_driver_inv wp=6.5 wn=3.8 $ 8 fF of wire and the replica's gates
+xrb   mc   vss rb   vdd vss tx_driver_nor2 wp=3.2 wn=1.15 $ one stage short, so weaker
+xob   rb   txdb      vdd vss vdd vss tx_driver_inv wp=5.5 wn=2
+xrn   mn   vss rn   vdd vss tx_driver_nor2 wp=6 wn=2
+xsn   rn   sn   vdd vss vdd vss tx_driver_inv wp=5 wn=2
+xon   sn   txd_next  vdd vss vdd vss tx_driver_inv wp=6.5 wn=3.8
+xrl1  m1   vss rl1  vdd vss tx_driver_nor2 wp=6 wn=2
+xsl1  rl1  sl1  vdd vss vdd vss tx_driver_inv wp=5 wn=2
+xol1  sl1  txd_late1 vdd vss vdd vss tx_driver_inv wp=6.5 wn=3.8
+xrl2  m2   vss rl2  vdd vss tx_driver_nor2 wp=6 wn=2
+xsl2  rl2  sl2  vdd vss vdd vss tx_driver_inv wp=5 wn=2
+xol2  sl2  txd_late2 vdd vss vdd vss tx_driver_inv wp=6.5 wn=3.8
+xrl3  m3   vss rl3  vdd vss tx_driver_nor2 wp=6 wn=2
+xsl3  rl3  sl3  vdd vss vdd vss tx_driver_inv wp=5 wn=2
+xol3  sl3  txd_late3 vdd vss vdd vss tx_driver_inv wp=6.5 wn=3.8
+xrl4  m4   vss rl4  vdd vss tx_driver_nor2 wp=6 wn=2
+xsl4  rl4  sl4  vdd vss vdd vss tx_driver_inv wp=5 wn=2
+xol4  sl4  txd_late4 vdd vss vdd vss tx_driver_inv wp=6.5 wn=3.8
 
 * segments
 xb0 vdd vss pad gp gn vbp ib vdd tx_driver_bank k=1

@@ -1,20 +1,31 @@
 # ==============================================================================
-# test_lane.py             lane bench timing, training and model comparison
+# test_lane.py             lane and model bench sources, timing and training
 # ==============================================================================
 
 import importlib.util
 import json
 import pathlib
+import re
 
 import numpy as np
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("lane", ROOT / "benches" / "lane.py")
-lane = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(lane)
+from winbidi import bench, measure
 
-UI = lane.UNIT_INTERVAL
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+lane = load("lane")
+model_bench = load("model")
+
+UI = bench.UNIT_INTERVAL
 
 
 def points(wave):
@@ -23,18 +34,28 @@ def points(wave):
 
 
 # ------------------------------------------------------------------------------
+# Module split
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, other", [("lane", "model"), ("model", "lane")])
+def test_benches_do_not_import_each_other(name, other):
+    text = (ROOT / "benches" / f"{name}.py").read_text()
+    assert not re.search(rf"^\s*(import {other}\b|from {other} import)", text, re.M)
+
+
+# ------------------------------------------------------------------------------
 # Sources
 # ------------------------------------------------------------------------------
 
 def test_bit_wave_edges_start_at_bit_boundaries():
-    times, values = points(lane.bit_wave([0, 1, 1, 0], 1e-9, 0.5e-9, 1.8))
+    times, values = points(bench.bit_wave([0, 1, 1, 0], 1e-9, 0.5e-9, 1.8))
     assert values[0] == 0.0
     assert np.allclose(times[1:], [1.5e-9, 1.55e-9, 2.5e-9, 2.55e-9])
     assert np.allclose(values[1:], [0.0, 1.8, 1.8, 0.0])
 
 
 def test_bit_wave_high_first_bit():
-    times, values = points(lane.bit_wave([1, 0], 1e-9, 0.5e-9, 1.8))
+    times, values = points(bench.bit_wave([1, 0], 1e-9, 0.5e-9, 1.8))
     assert values[0] == 1.8
     assert np.allclose(times[1:], [1.5e-9, 1.55e-9])
 
@@ -46,7 +67,7 @@ def test_enable_wave_merges_touching_windows():
 
 
 def test_clock_rises_at_given_instant():
-    text = lane.clock_source("clk", "clk", 1.8, 3.3e-9)
+    text = bench.clock_source("clk", "clk", 1.8, 3.3e-9)
     fields = text.split("pulse(")[1].split(")")[0].split()
     delay, rise = float(fields[2]), float(fields[3])
     period = float(fields[6])
@@ -56,13 +77,85 @@ def test_clock_rises_at_given_instant():
 
 def test_data_sources_hold_each_half_around_its_launch():
     bits = np.array([1, 0, 0, 1, 1, 1])
-    text = lane.data_sources("a", bits, 5e-9, 1.8)
+    text = bench.data_sources("a", bits, 5e-9, 1.8)
     even = points(text.splitlines()[0].split(" 0 ", 1)[1])
     odd = points(text.splitlines()[2].split(" 0 ", 1)[1])
     # even bits 1, 0, 1 change half a UI before their launch
-    assert np.allclose(even[0][1:3], [5e-9 + 2 * UI - UI / 2, 5e-9 + 2 * UI - UI / 2 + lane.EDGE])
+    assert np.allclose(even[0][1:3], [5e-9 + 2 * UI - UI / 2, 5e-9 + 2 * UI - UI / 2 + bench.EDGE])
     # odd bits 0, 1, 1 change half a UI after the even launch
     assert np.allclose(odd[0][1], 5e-9 + 2 * UI + UI / 2)
+
+
+# ------------------------------------------------------------------------------
+# Codes and the lane_end instance
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("code, width, expected", [
+    (5, 5, [1, 0, 1, 0, 0]),
+    (-1, 5, [1, 1, 1, 1, 1]),
+    (-16, 5, [0, 0, 0, 0, 1]),
+    (15, 5, [1, 1, 1, 1, 0]),
+    (-32, 6, [0, 0, 0, 0, 0, 1]),
+    (-3, 6, [1, 0, 1, 1, 1, 1]),
+])
+def test_signed_code_bits_are_twos_complement(code, width, expected):
+    assert bench.code_bits(code, width, signed=True) == expected
+
+
+@pytest.mark.parametrize("tap, code", [("pre", 16), ("pre", -17), ("post1", 32),
+                                       ("main", -1), ("main", 64), ("post4", 2.5)])
+def test_tap_codes_outside_their_range_fail(tap, code):
+    with pytest.raises(bench.BenchError):
+        bench.tap_bits(tap, code)
+
+
+def test_main_code_splits_into_gain_and_coarse():
+    assert bench.tap_bits("main", 45) == [1, 0, 1, 1, 0, 1]
+    assert bench.tap_bits("main", 13) == [1, 0, 1, 1, 0, 0]
+
+
+def lane_end_ports():
+    text = (ROOT / "spice/lane_end.spice").read_text()
+    header = re.search(r"^\.subckt lane_end(.*?)\n(?!\+)", text, re.M | re.S)[1]
+    return header.replace("+", " ").split()
+
+
+def test_end_instance_follows_the_lane_end_ports():
+    codes = dict(pre=-3, main=40, post1=-20, post2=7, post3=0, post4=-16)
+    text = bench.end_instance("a", "vdd_a", "pwl(0 0)", codes, trims=(12, 19))
+    nodes = text.splitlines()[0].split()[1:-1]
+    ports = lane_end_ports()
+    assert [node.removesuffix("_a") for node in nodes[2:]] == ports[2:]
+
+    # every code pin tied to a rail, signed codes in two's complement
+    tied = dict(re.findall(r"^r(\w+)_a \w+_a (\S+) 1k$", text, re.M))
+    assert [tied[f"pre{bit}"] != "0" for bit in range(5)] == [True, False, True, True, True]
+    assert [tied[f"post1_{bit}"] != "0" for bit in range(6)] == [False, False, True, True,
+                                                                False, True]
+    assert [tied[f"post4_{bit}"] != "0" for bit in range(5)] == [False] * 4 + [True]
+    assert [tied[f"gain{bit}"] != "0" for bit in range(5)] + [tied["coarse"] != "0"] == \
+        [False, False, False, True, False, True]
+    assert [tied[f"trim_o{bit}"] != "0" for bit in range(5)] == [True, True, False, False, True]
+    pins = {port for port in ports if re.fullmatch(r"(seg|gain|coarse|pre|post|trim|thr)\w*", port)}
+    assert pins == set(tied)
+
+
+def test_end_instance_needs_every_tap():
+    with pytest.raises(bench.BenchError):
+        bench.end_instance("a", "vdd", "pwl(0 0)", dict(main=32, post1=0))
+
+
+def test_start_state_covers_transistor_blocks_only():
+    line = bench.start_state(("a", "c"), {"tx_driver"}, {"a": 1.8, "c": 1.7})
+    assert "v(xa.xtx.xle.xb)=1.8" in line and "v(xc.xtx.xlo.xb)=1.7" in line
+    assert "xslc" not in line
+    assert bench.start_state(("a",), set(), {"a": 1.8}) == ""
+
+
+def test_lane_end_wires_every_new_net_with_a_load():
+    text = (ROOT / "spice/lane_end.spice").read_text()
+    for net in ["txd_next", "txd_late1", "txd_late4", "en_next", "en_main", "en_late4"]:
+        assert re.search(rf"^cw_{net}\s+{net}\s+vss\s+\d+f\s+\$", text, re.M)
 
 
 # ------------------------------------------------------------------------------
@@ -73,29 +166,29 @@ def test_edge_delay_known_answer():
     time = np.linspace(0, 10e-9, 10001)
     launches = np.array([2e-9, 5e-9])
     value = np.where((time > 2e-9 + 80e-12) & (time < 5e-9 + 80e-12), 1.0, -1.0)
-    assert lane.edge_delay(time, value, launches, 0.0) == pytest.approx(80e-12, abs=2e-12)
+    assert bench.edge_delay(time, value, launches, 0.0) == pytest.approx(80e-12, abs=2e-12)
 
 
 def test_mid_level_known_answer_and_short_input():
     value = np.concatenate((np.full(40, 0.70), np.full(60, 0.80)))
-    assert lane.mid_level(value) == pytest.approx(0.75)
-    assert lane.mid_level(value[::-1]) == pytest.approx(0.75)
-    with pytest.raises(lane.BenchError):
-        lane.mid_level(value[:5])
+    assert bench.mid_level(value) == pytest.approx(0.75)
+    assert bench.mid_level(value[::-1]) == pytest.approx(0.75)
+    with pytest.raises(bench.BenchError):
+        bench.mid_level(value[:5])
 
 
 def test_edge_delay_without_crossing_fails():
     time = np.linspace(0, 10e-9, 1001)
-    with pytest.raises(lane.BenchError):
-        lane.edge_delay(time, np.ones_like(time), np.array([2e-9]), 0.0)
+    with pytest.raises(bench.BenchError):
+        bench.edge_delay(time, np.ones_like(time), np.array([2e-9]), 0.0)
 
 
 def test_pair_delay_known_answer_and_order():
     inputs = np.array([1e-9, 2.25e-9, 3.5e-9])
     outputs = inputs + 93e-12
-    assert lane.pair_delay(inputs, outputs) == pytest.approx(93e-12)
-    with pytest.raises(lane.BenchError):
-        lane.pair_delay(outputs + 10e-9, inputs)
+    assert bench.pair_delay(inputs, outputs) == pytest.approx(93e-12)
+    with pytest.raises(bench.BenchError):
+        bench.pair_delay(outputs + 10e-9, inputs)
 
 
 def test_lane_plan_puts_own_transitions_on_sampling_instants():
@@ -115,8 +208,29 @@ def test_lane_plan_moves_with_the_buffer_delay():
                      buffer_delay=60e-12)
     early = lane.lane_plan(character)
     late = lane.lane_plan(dict(character, buffer_delay=160e-12))
-    shift = (late["launch"]["b"] - early["launch"]["b"]) % lane.PERIOD
-    assert shift == pytest.approx(lane.PERIOD - 100e-12)
+    shift = (late["launch"]["b"] - early["launch"]["b"]) % bench.PERIOD
+    assert shift == pytest.approx(bench.PERIOD - 100e-12)
+
+
+def test_windows_hold_30_ui_alone_and_144_both_ways():
+    found = lane.windows({"a": 3e-9, "b": 3.2e-9})
+    assert found["echo_a"][1] - found["echo_a"][0] == pytest.approx(30 * UI)
+    assert found["echo_b"][0] == pytest.approx(found["echo_a"][1])
+    assert found["echo_b"][1] - found["echo_b"][0] == pytest.approx(30 * UI)
+    assert found["both"][1] - found["both"][0] == pytest.approx(144 * UI)
+
+
+def test_echo_window_keeps_16_samples_six_ui_clear_of_every_enable_edge():
+    """en_late4 follows en_main by 4 UI, and en_next leads it by one."""
+    start, stop = 10e-9, 10e-9 + lane.ECHO_BITS * UI
+    main = np.array([start, stop])
+    late = main + 4 * UI
+    instants = np.arange(0.0, 40e-9, UI) + 0.3 * UI
+    clear = measure.clear_of(instants, main, late, UI, settle_ui=lane.SETTLE_UI,
+                             chain_settle_ui=lane.CHAIN_SETTLE_UI)
+    inside = clear & (instants > start) & (instants < stop)
+    assert np.count_nonzero(inside) >= lane.RESIDUAL_SAMPLES
+    assert not np.any(inside & (instants < late[0] + 6 * UI))
 
 
 # ------------------------------------------------------------------------------
@@ -126,59 +240,88 @@ def test_lane_plan_moves_with_the_buffer_delay():
 def cursor_model(main, post):
     """A stand-in for the model: one far cursor and one far post-cursor, in volts."""
     def slicer_inputs(params, codes, local_bits, far_bits, phase_ui=0.0):
+        assert set(codes) == set(bench.TAP_NAMES)
         signed = 2 * np.asarray(far_bits, dtype=float) - 1
         previous = np.concatenate(([signed[0]], signed[:-1]))
         return main * signed + post * previous
     return slicer_inputs
 
 
-def test_model_eye_known_answer(monkeypatch):
+CODES = dict(bench.nominal_codes(), trims=(16, 16), state="run")
+
+
+def test_model_values_known_answer(monkeypatch):
     from winbidi import model
     monkeypatch.setattr(model, "slicer_inputs", cursor_model(0.1, 0.03))
     own = lane.prbs.prbs7(200, 0x7F)
     far = lane.prbs.prbs7(200, 0x2B)
     far_index = np.arange(60, 187)
-    found = lane.model_eye({}, dict(gain=10, post=2), own, far, far_index - 5, far_index, 0.0)
-    assert found == pytest.approx(2 * (0.1 - 0.03))
+    values = lane.model_values({}, CODES, own, far, far_index - 5, far_index, 0.0)
+    assert measure.eye_height(values, far[far_index]) == pytest.approx(2 * (0.1 - 0.03))
 
 
-def test_model_eye_takes_instants_in_any_order(monkeypatch):
+def test_model_values_keep_the_order_of_the_instants(monkeypatch):
     from winbidi import model
     monkeypatch.setattr(model, "slicer_inputs", cursor_model(0.1, -0.02))
     bits = lane.prbs.prbs7(200, 0x2B)
     far_index = np.arange(40, 167)
     order = np.argsort(far_index % 2, kind="stable")
-    found = lane.model_eye({}, dict(gain=0, post=0), bits, bits, far_index[order],
-                           far_index[order], 0.0)
-    assert found == pytest.approx(2 * (0.1 - 0.02))
+    shuffled = lane.model_values({}, CODES, bits, bits, far_index[order], far_index[order], 0.0)
+    straight = lane.model_values({}, CODES, bits, bits, far_index, far_index, 0.0)
+    assert np.allclose(shuffled, straight[order])
 
 
-def test_model_eye_needs_one_instant_per_bit(monkeypatch):
+def test_model_values_need_one_instant_per_bit(monkeypatch):
     from winbidi import model
     monkeypatch.setattr(model, "slicer_inputs", cursor_model(0.1, 0.0))
     bits = lane.prbs.prbs7(200, 0x2B)
     far_index = np.concatenate((np.arange(40, 100), np.arange(101, 168)))
-    with pytest.raises(lane.BenchError):
-        lane.model_eye({}, dict(gain=0, post=0), bits, bits, far_index, far_index, 0.0)
+    with pytest.raises(bench.BenchError):
+        lane.model_values({}, CODES, bits, bits, far_index, far_index, 0.0)
+
+
+def test_neighbour_crosstalk_superposes_each_bit():
+    pulse = (np.array([0.0, 1e-12, UI, UI + 1e-12]), np.array([0.0, 1e-3, 1e-3, 0.0]))
+    pulses = {("a", 0): pulse}
+    length = 40
+    launch = {"a": 1e-9, "b": 1.2e-9}
+    bits = lane.neighbour_bits("a", 0, length)
+    instants = launch["a"] + (np.arange(5, 30) + 0.5) * UI
+    found = lane.neighbour_crosstalk(pulses, launch, length, instants)
+    assert np.allclose(found, 1e-3 * (bits[5:30] - 0.5))
 
 
 def test_train_fails_without_codes(monkeypatch, tmp_path):
     monkeypatch.setattr(lane.subprocess, "run",
                         lambda *args, **kwargs: lane.subprocess.CompletedProcess(args, 0))
-    with pytest.raises(lane.BenchError):
+    with pytest.raises(bench.BenchError):
         lane.train(dict(folder=tmp_path), tmp_path / "parameters.json")
 
 
-def test_train_reads_both_ends(monkeypatch, tmp_path):
-    def bring_up(command, **kwargs):
-        codes = {end: dict(gain=gain, post=post, trim_even=15, trim_odd=17, state="run")
-                 for end, gain, post in (("a", 19, -2), ("b", 21, 3))}
-        pathlib.Path(command[command.index("--codes-out") + 1]).write_text(json.dumps(codes))
+def bring_up(found):
+    def run(command, **kwargs):
+        pathlib.Path(command[command.index("--codes-out") + 1]).write_text(json.dumps(found))
         return lane.subprocess.CompletedProcess(command, 0)
-    monkeypatch.setattr(lane.subprocess, "run", bring_up)
+    return run
+
+
+def test_train_reads_six_taps_and_trims(monkeypatch, tmp_path):
+    found = {end: dict(pre=pre, main=main, post1=-9, post2=2, post3=0, post4=-1, trim_even=15,
+                       trim_odd=17, state="run")
+             for end, pre, main in (("a", -2, 41), ("b", 3, 38))}
+    monkeypatch.setattr(lane.subprocess, "run", bring_up(found))
     codes = lane.train(dict(folder=tmp_path), tmp_path / "parameters.json")
-    assert codes["a"] == dict(gain=19, post=-2, trims=(15, 17), state="run")
-    assert codes["b"]["gain"] == 21 and codes["b"]["post"] == 3
+    assert codes["a"] == dict(pre=-2, main=41, post1=-9, post2=2, post3=0, post4=-1,
+                              trims=(15, 17), state="run")
+    assert codes["b"]["pre"] == 3 and codes["b"]["main"] == 38
+
+
+def test_train_rejects_a_code_outside_its_range(monkeypatch, tmp_path):
+    found = {end: dict(pre=0, main=32, post1=40, post2=0, post3=0, post4=0, trim_even=16,
+                       trim_odd=16, state="run") for end in ("a", "b")}
+    monkeypatch.setattr(lane.subprocess, "run", bring_up(found))
+    with pytest.raises(bench.BenchError, match="unreadable codes"):
+        lane.train(dict(folder=tmp_path), tmp_path / "parameters.json")
 
 
 def test_breakpoints_count_shared_corners_once():
@@ -186,7 +329,7 @@ def test_breakpoints_count_shared_corners_once():
             "v2 b 0 pwl(0 0 1e-9 0 1.05e-9 1)\n"
             "v3 c 0 pwl(0 0 2e-9 0 2.05e-9 1)\n")
     window = 4 * UI
-    assert lane.breakpoints_per_ui(body, 0.5e-9, 0.5e-9 + window) == pytest.approx(4 / 4)
+    assert bench.breakpoints_per_ui(body, 0.5e-9, 0.5e-9 + window) == pytest.approx(4 / 4)
 
 
 def square_clock(period, cycles, jitter, seed):
@@ -213,12 +356,253 @@ def test_line_rate_sees_a_slower_clock():
 
 def test_line_rate_needs_enough_crossings():
     time, clock = square_clock(2 * UI, 10, 0.0, seed=5)
-    with pytest.raises(lane.BenchError):
+    with pytest.raises(bench.BenchError):
         lane.line_rate(time, clock, 1.8)
 
 
 def test_setup_without_signoff_or_corner_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    with pytest.raises(lane.BenchError):
+    with pytest.raises(bench.BenchError):
         lane.setup([])
+
+
+# ------------------------------------------------------------------------------
+# Rows of the main job
+# ------------------------------------------------------------------------------
+
+SIM_OUTPUT = """\
+lane typical: bit_errors=0, bits_each_way=131, eye_height_mv=143.2
+row prbs_errors_typical, met on the schematic: 0 (at most 0) at typical
+row residual_echo, missed on the schematic: 12.3 % (at most 10) at typical
+row energy_per_bit, missed on the schematic: 8.1 pJ/b (at most 3) at typical
+Not a sign-off. Schematic of pad_esd, bias; runs in build/signoff/winbidi.sim.lane/spec
+"""
+
+
+def test_rows_met_and_missed(tmp_path):
+    met, missed, unmeasured, failed = lane.rows(SIM_OUTPUT)
+    assert [name for name, _ in met] == ["prbs_errors_typical"]
+    assert [name for name, _ in missed] == ["residual_echo", "energy_per_bit"]
+    assert not unmeasured and not failed
+    path = tmp_path / "sim.log"
+    path.write_text(SIM_OUTPUT)
+    assert lane.report_rows(path) == lane.MISSED
+    path.write_text(SIM_OUTPUT.replace("missed on", "met on"))
+    assert lane.report_rows(path) == lane.MET
+
+
+def test_rows_of_a_failed_run(tmp_path):
+    path = tmp_path / "sim.log"
+    path.write_text("lane typical: the command of bench lane exited with 1: lane: ngspice "
+                    "failed; see build/signoff/x/command.log\n"
+                    "row prbs_errors, not measured: the bench printed no figure\n")
+    assert lane.report_rows(path) == lane.FAILED
+    assert lane.report_rows(tmp_path / "absent.log") == lane.FAILED
+
+
+# ------------------------------------------------------------------------------
+# Model bench passes
+# ------------------------------------------------------------------------------
+
+def test_moved_codes_move_one_tap_inside_its_range():
+    for tap in bench.TAP_NAMES:
+        moved = model_bench.moved_codes(tap)
+        changed = [name for name in bench.TAP_NAMES if moved[name] != model_bench.NOMINAL[name]]
+        assert changed == [tap]
+        assert abs(moved[tap] - model_bench.NOMINAL[tap]) == model_bench.TAP_MOVE
+        bench.tap_bits(tap, moved[tap])
+
+
+def test_code_moves_is_the_largest_change():
+    before = bench.nominal_codes()
+    after = dict(before, pre=-2, post3=1)
+    assert model_bench.code_moves(before, after) == 2
+
+
+def test_step_span_keeps_the_falling_edge_out_of_the_rising_step():
+    # the post4 tap moves five UI after the launch
+    assert model_bench.SPAN >= 8 * UI
+    # a UI clear of the falling edge, which the pre-cursor tap answers first
+    assert model_bench.RISE + model_bench.SPAN <= model_bench.FALL - UI + 1e-15
+    assert model_bench.FALL + model_bench.SPAN <= model_bench.STOP + 1e-15
+
+
+def test_model_bench_runs_one_step_circuit_a_process():
+    setup_ = dict(vdd=1.8, transistors=set(bench.BLOCKS), header=pathlib.Path("h.spice"),
+                  cells=[pathlib.Path("c.spice")])
+    for tap, (near, far) in model_bench.MOVED_ENDS.items():
+        text, vectors = model_bench.tap_deck(setup_, tap, (48.0, 0.7))
+        assert text.count(" lane_end\n") == 1
+        assert f"x{near} vdd 0 " in text and f"xpad_{far} pad_{far} vdd_{far} 0 pad_esd" in text
+        assert f"rterm_{far} pad_{far} term_{far} 48" in text
+        assert f"v(x{near}.sum)" in vectors and f"v(x{far}.sum)" not in vectors
+    blocks, _ = model_bench.blocks_deck(setup_)
+    assert blocks.count(" lane_end\n") == 2 and blocks.count(" slicer\n") == len(model_bench.SLICERS)
+
+
+FAKE_SIGNOFF = """\
+import pathlib, sys
+folder = pathlib.Path("build/signoff/winbidi.sim.lane/spec/lane") / sys.argv[-1]
+folder.mkdir(parents=True, exist_ok=True)
+(folder / "command.log").write_text("lane: corner typical\\nmodel: pass A\\nbit_errors = 0\\n"
+                                     "lane: two-end deck\\n")
+print(open(sys.argv[1]).read(), end="")
+sys.exit(1)
+"""
+
+
+def test_main_job_follows_the_stages_and_lists_the_rows(tmp_path, capsys):
+    script = tmp_path / "fake_signoff.py"
+    script.write_text(FAKE_SIGNOFF)
+    (tmp_path / "sim.txt").write_text(SIM_OUTPUT)
+    status = lane.main_job("typical", f"{lane.sys.executable} {script} {tmp_path / 'sim.txt'}",
+                           root=tmp_path)
+    captured = capsys.readouterr()
+    assert status == lane.MISSED
+    assert "lane: corner typical\nmodel: pass A\nlane: two-end deck\n" in captured.err
+    assert "bit_errors" not in captured.err
+    assert "no eye.npz" in captured.err
+    assert "rows missed: 2" in captured.out
+    assert captured.out.rstrip().endswith("a row missed (signoff sim exited 1)")
+
+
+def fake_passes(monkeypatch, fits):
+    """Stand-ins for the runs and the fit; returns the list of decks run."""
+    runs, fits = [], list(fits)
+
+    def simulate(setup_, decks):
+        runs.append(sorted(decks))
+        return ({name: name for name in decks},
+                {name: dict(cpu=1.0, iterations=3.0, accepted=1.0) for name in decks})
+
+    monkeypatch.setattr(model_bench, "simulate", simulate)
+    monkeypatch.setattr(model_bench, "tap_deck", lambda setup_, tap, termination: ("", []))
+    monkeypatch.setattr(model_bench, "blocks_deck", lambda setup_: ("", []))
+    monkeypatch.setattr(model_bench, "echo_deck", lambda setup_, codes: ("", []))
+    monkeypatch.setattr(model_bench, "blocks", lambda setup_, wave: dict(
+        nominal="nominal", input_resistance=48.0, far_pad_idle=0.7))
+    monkeypatch.setattr(model_bench, "one_end", lambda wave, near, far: wave)
+    monkeypatch.setattr(model_bench, "near_end", lambda wave, near: wave)
+    monkeypatch.setattr(model_bench, "tap_responses", lambda nominal, moved: {})
+    monkeypatch.setattr(model_bench, "parameters",
+                        lambda setup_, measured, taps, echo, base: dict(base=dict(base), echo=echo))
+    monkeypatch.setattr(model_bench, "fitted", lambda values: dict(fits.pop(0)))
+    return runs
+
+
+PASS_A = [["blocks"], sorted(f"tap_{tap}" for tap in model_bench.MOVED_ENDS)]
+
+
+def codes_with(**moves):
+    return dict(bench.nominal_codes(), **moves)
+
+
+def test_pass_b_accepted_when_no_code_moves_by_more_than_one(monkeypatch):
+    first = codes_with(main=40, post1=9)
+    runs = fake_passes(monkeypatch, [first, codes_with(main=41, post1=9, pre=-1)])
+    values, counts, passes = model_bench.measure_corner(dict(processes=2))
+    assert runs == [*PASS_A, ["echo1"]]
+    assert values == dict(base=first, echo="echo1")
+    assert passes["moves"] == 1 and passes["pass_b_runs"] == 1
+    assert sorted(counts) == sorted(PASS_A[0] + PASS_A[1] + ["echo1"])
+
+
+def test_pass_b_repeats_at_most_twice_more(monkeypatch):
+    fits = [codes_with(main=40), codes_with(main=43), codes_with(main=46), codes_with(main=49)]
+    runs = fake_passes(monkeypatch, fits)
+    values, _, passes = model_bench.measure_corner(dict(processes=2))
+    assert runs == [*PASS_A, ["echo1"], ["echo2"], ["echo3"]]
+    assert values["base"] == codes_with(main=46) and values["echo"] == "echo3"
+    assert passes["moves"] == 3 and passes["pass_b_runs"] == 3
+
+
+def test_pass_b_reuses_the_nominal_run_at_nominal_codes(monkeypatch):
+    runs = fake_passes(monkeypatch, [bench.nominal_codes(), bench.nominal_codes()])
+    values, _, passes = model_bench.measure_corner(dict(processes=2))
+    assert runs == PASS_A
+    assert values["echo"] == "nominal" and passes["moves"] == 0
+
+
+# ------------------------------------------------------------------------------
+# Lane figures on a synthetic run
+# ------------------------------------------------------------------------------
+
+CHARACTER = dict(driver_delay=0.9e-9, echo_delay=1.0e-9, wire_delay=1.1e-9, buffer_delay=0.15e-9)
+SWING, SHIFT, RESIDUAL = 0.15, -0.02, 0.004
+
+
+def square(time, rises, vdd=1.8):
+    """Clock that rises at each instant of rises and falls half a period later."""
+    phase = np.zeros_like(time)
+    for rise in rises:
+        phase += (time >= rise) & (time < rise + UI)
+    return vdd * phase
+
+
+def held(time, instants, values):
+    """Each value from its instant to the next."""
+    index = np.searchsorted(instants, time, side="right") - 1
+    return np.where(index >= 0, np.asarray(values)[np.clip(index, 0, None)], 0.0)
+
+
+def synthetic_run():
+    plan = lane.lane_plan(CHARACTER)
+    window = lane.windows(plan["launch"])
+    length = int(round(window["stop"] / UI)) + 8
+    bits = {end: lane.prbs.prbs7(length, lane.SEED[end]) for end in ("a", "b")}
+    time = np.arange(0, window["stop"], 5e-12)
+    wave = {"time": time}
+    both = (window["both"][0], window["stop"] + bench.PERIOD)
+    spans = {"a": [window["echo_a"], both], "b": [window["echo_b"], both]}
+    for end in ("a", "b"):
+        on = np.zeros_like(time, dtype=bool)
+        late = np.zeros_like(time, dtype=bool)
+        for start, stop in spans[end]:
+            on |= (time >= start) & (time < stop)
+            late |= (time >= start + 4 * UI) & (time < stop + 4 * UI)
+        wave[f"v(x{end}.en_main)"] = 1.8 * on
+        wave[f"v(x{end}.en_late4)"] = 1.8 * late
+    for end, far in (("a", "b"), ("b", "a")):
+        first = plan["forward"][end] + plan["buffer_delay"]
+        first -= np.floor(first / bench.PERIOD) * bench.PERIOD
+        instants = first + np.arange(int((time[-1] - first) / UI)) * UI
+        wave[f"v(x{end}.clk)"] = square(time, instants[0::2])
+        wave[f"v(x{end}.clkb)"] = square(time, instants[1::2])
+        index = np.round((instants - plan["forward"][end] - plan["buffer_delay"]) / UI).astype(int)
+        index = np.clip(index, 0, None)
+        far_on = wave[f"v(x{far}.en_main)"][np.searchsorted(time, instants)] > 0.9
+        own_on = wave[f"v(x{end}.en_main)"][np.searchsorted(time, instants)] > 0.9
+        signed = 2.0 * bits[far][index] - 1
+        own_bits = 2.0 * bits[end][np.clip(index + 3, 0, length - 1)] - 1
+        level = far_on * SWING * signed + own_on * (SHIFT + RESIDUAL * own_bits)
+        wave[f"v(x{end}.sum)"] = np.interp(time, instants, level)
+        wave[f"v(x{end}.ref)"] = np.zeros_like(time)
+        decisions = np.where(far_on, bits[far][index], 0)
+        for parity, slicer in ((0, "q_even"), (1, "q_odd")):
+            wave[f"v({slicer}_{end})"] = 1.8 * held(time, instants[parity::2] + 50e-12,
+                                                    decisions[parity::2])
+        for trace in ("nb1", "nb2"):
+            wave[f"v({trace}_{end})"] = 0.8 + 0.05 * np.sign(np.sin(time * 3e9))
+        for number in range(1, lane.OTHER_LANES + 1):
+            wave[f"@ilane{number}_{end}[current]"] = np.full_like(time, lane.LANE_CURRENT)
+        wave[f"i(vmeas_{end})"] = np.full_like(time, 5e-3)
+        wave[f"v(vdd_lane_{end})"] = np.full_like(time, 1.8)
+    return wave, plan, bits, window
+
+
+def test_lane_figures_on_a_synthetic_run():
+    wave, plan, bits, window = synthetic_run()
+    setup_ = dict(supplies={"a": 1.8, "b": 1.8})
+    figures, samples, edges = lane.lane_figures(wave, setup_, plan, bits, window)
+    assert figures["bit_errors"] == 0
+    assert figures["bits_each_way"] >= 127
+    for end in ("a", "b"):
+        assert 16 <= figures[f"residual_samples_{end}"] <= lane.ECHO_BITS - 4 - lane.SETTLE_UI - 1
+        assert figures[f"sum_shift_{end}_mv"] == pytest.approx(1e3 * SHIFT, abs=1e3 * RESIDUAL)
+        assert figures[f"enable_chain_{end}_ui"] == pytest.approx(4, abs=0.02)
+        assert figures[f"swing_{end}_mv"] == pytest.approx(2e3 * SWING, rel=0.05)
+        assert np.all(np.diff(samples[end]["far_index"][np.argsort(samples[end]["instants"])]) == 1)
+    expected = 100 * (abs(SHIFT) + RESIDUAL) / (2 * SWING)
+    assert figures["residual_echo_pct"] == pytest.approx(expected, rel=0.05)
+    assert figures["aggressors"] == 2 and figures["supply_lanes"] == 16

@@ -182,6 +182,20 @@ def test_residual_echo():
         measure.residual_echo_pct([1.0], 1.0, -0.3)
 
 
+def test_residual_echo_needs_its_samples():
+    values = 1.0 + 0.003 * np.sin(np.arange(16))
+    assert measure.residual_echo_pct(values, 1.0, 0.3, min_samples=16) == pytest.approx(
+        100 * np.max(np.abs(values - 1.0)) / 0.3)
+    with pytest.raises(ValueError, match="15 samples in the echo window, at least 16"):
+        measure.residual_echo_pct(values[:15], 1.0, 0.3, min_samples=16)
+
+
+def test_level_shift():
+    assert measure.level_shift([0.91, 0.93, 0.92], 0.95) == pytest.approx(-0.03)
+    with pytest.raises(ValueError, match="no samples"):
+        measure.level_shift([], 0.95)
+
+
 @pytest.mark.parametrize("figures", [{"slow": 0.06, "fast": 0.09},
                                      {"fast": 0.09, "slow": 0.06}])
 def test_worst_both_orders(figures):
@@ -192,6 +206,73 @@ def test_worst_both_orders(figures):
 def test_worst_rejects_nan():
     with pytest.raises(ValueError, match="'slow' is nan"):
         measure.worst({"typical": 0.07, "slow": float("nan")}, "min")
+
+
+# ==============================================================================
+# Enable edges and reading windows
+# ==============================================================================
+
+UI = 625 * PS
+
+
+def enable_trace(spans, stop, vdd=1.8, edge=50 * PS):
+    """CMOS enable high over each (start, stop) span, 50% crossings at the span's ends."""
+    time = np.arange(0, stop, 5 * PS)
+    value = np.zeros_like(time)
+    for start, end in spans:
+        value += np.clip((time - start) / edge + 0.5, 0, 1) - np.clip((time - end) / edge + 0.5, 0, 1)
+    return time, vdd * value
+
+
+def test_enable_edges_known_answer():
+    time, value = enable_trace([(3e-9, 18e-9), (33e-9, 120e-9)], 125e-9)
+    edges = measure.enable_edges(time, value, 1.8)
+    np.testing.assert_allclose(edges["rise"], [3e-9, 33e-9], atol=0.1 * PS)
+    np.testing.assert_allclose(edges["fall"], [18e-9, 120e-9], atol=0.1 * PS)
+    assert not edges["initial"]
+    high = measure.level_at(edges, [1e-9, 4e-9, 20e-9, 40e-9, 121e-9])
+    assert high.tolist() == [False, True, False, True, False]
+
+
+def test_enable_starting_high():
+    time, value = enable_trace([(-1e-9, 10e-9)], 20e-9)
+    edges = measure.enable_edges(time, value, 1.8)
+    assert edges["initial"] and edges["rise"].size == 0
+    assert measure.level_at(edges, [5e-9, 15e-9]).tolist() == [True, False]
+
+
+def test_readings_clear_of_enable_edges():
+    # en_main rises at 10 UI and falls at 34 UI, en_late4 four UI later each time
+    main = np.array([10, 34]) * UI
+    late = main + 4 * UI
+    instants = (np.arange(0, 60) + 0.5) * UI
+    clear = measure.clear_of(instants, main, late, UI, settle_ui=6, chain_settle_ui=2)
+    kept = np.floor(instants[clear] / UI).astype(int).tolist()
+    assert kept == list(range(0, 9)) + list(range(16, 33)) + list(range(40, 60))
+    # the span of one own window, 24 UI long, keeps 17 samples
+    assert len(range(16, 33)) == 17
+
+
+def test_readings_wait_for_a_slow_chain():
+    main = np.array([10]) * UI
+    late = main + 7 * UI
+    instants = (np.arange(0, 30) + 0.5) * UI
+    clear = measure.clear_of(instants, main, late, UI, settle_ui=6, chain_settle_ui=2)
+    kept = np.floor(instants[clear] / UI).astype(int).tolist()
+    assert kept == list(range(0, 9)) + list(range(19, 30))
+
+
+def test_chain_delay_from_enable_edges():
+    main = np.array([10, 34, 58]) * UI
+    assert measure.chain_delay(main, main + 4 * UI) == pytest.approx(4 * UI)
+    with pytest.raises(ValueError, match="never follows"):
+        measure.chain_delay(main, np.array([]))
+
+
+def test_single_pole_step():
+    step = 1 * PS
+    out = measure.single_pole(np.r_[0.0, np.ones(999)], step, 100 * PS)
+    assert out[100] == pytest.approx(1 - np.exp(-1), rel=1e-2)
 
 
 # ==============================================================================

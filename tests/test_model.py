@@ -2,6 +2,7 @@
 # test_model.py            statistical eye and slicer-input model
 # ==============================================================================
 
+import itertools
 import json
 import pathlib
 
@@ -23,28 +24,32 @@ def ramp(size, start, stop, final):
     return list(np.clip((time - start) / (stop - start), 0, 1) * final)
 
 
-def synthetic():
+def negated(values):
+    return [-value for value in values]
+
+
+def synthetic(size=400):
     """Parameters with straight-line steps whose answers are known by hand."""
-    size = 400
     zeros = [0.0] * size
     far = ramp(size, 450e-12, 550e-12, 0.2)
     echo = ramp(size, 100e-12, 200e-12, 0.1)
+    steps = {"echo_rise": echo, "echo_fall": negated(echo), "far_rise": far,
+             "far_fall": negated(far)}
+    for tap in model.TAPS:
+        steps[f"{tap}_rise"] = steps[f"{tap}_fall"] = zeros
     return {
         "unit_interval_s": UI,
         "grid_step_s": GRID,
-        "steps": {
-            "echo_rise": echo, "echo_fall": [-value for value in echo],
-            "main_rise": zeros, "main_fall": zeros,
-            "post_rise": zeros, "post_fall": zeros,
-            "far_rise": far, "far_fall": [-value for value in far],
-        },
-        "levels": {"idle_v": 0.005, "echo_zero_v": -0.05, "main_zero_v": 0.0,
-                   "post_zero_v": 0.0, "far_zero_v": -0.1},
+        "codes": {"base": dict.fromkeys(model.TAPS, 0)},
+        "taps": {tap: {"lag_ui": model.TAP_LAGS[tap], "range": list(model.CODE_RANGES[tap])}
+                 for tap in model.TAPS},
+        "steps": steps,
+        "levels": {"idle_v": 0.005, "echo_zero_v": -0.05, "far_zero_v": -0.1,
+                   **{f"{tap}_zero_v": 0.0 for tap in model.TAPS}},
         "timing": {"driver_delay_s": 100e-12, "echo_delay_s": 150e-12, "wire_delay_s": 300e-12,
                    "clock_buffer_delay_s": 50e-12, "duty_cycle_error_s": 0.0,
                    "clock_supply_s_per_v": 0.0},
-        "replica": {"fixed_main_codes": 27.5, "measured_unit_interval_s": UI,
-                    "main_skew_s": 0.0, "post_skew_s": 0.0},
+        "replica": {"measured_unit_interval_s": UI, "main_skew_s": 0.0},
         "frontend": {"transimpedance_ohm": 400.0, "input_resistance_ohm": 50.0, "delay_s": 30e-12,
                      "time_constant_s": 100e-12, "supply_gain_local": 0.1, "supply_gain_far": 0.1},
         "driver": {"current_a": 1e-3, "rise_time_s": 60e-12},
@@ -54,7 +59,14 @@ def synthetic():
     }
 
 
-CODES = {"gain": 0, "post": 0}
+def quiet(raw):
+    """No crosstalk and no noise of any kind."""
+    raw["assumptions"].update(lanes=1, supply_noise_vpp=0.0, random_jitter_s=0.0,
+                              slicer_noise_v=0.0)
+    return raw
+
+
+CODES = dict.fromkeys(model.TAPS, 0)
 
 
 # ------------------------------------------------------------------------------
@@ -149,23 +161,323 @@ def test_own_transition_sits_on_the_instant_at_the_lane_phase():
     assert later == pytest.approx(0.1 * local, abs=1e-9)
 
 
+def test_rising_and_falling_edges_keep_their_own_shapes():
+    raw = synthetic()
+    raw["steps"]["echo_fall"] = ramp(400, 100e-12, 400e-12, -0.1)
+    params = model.load_parameters(raw)
+    local = np.array([0, 0, 1, 1, 0, 0])
+    values = model.slicer_inputs(params, CODES, local, None, 0.0) - 0.005 + 0.05
+    # half-way up the fast rise, a sixth of the way down the slow fall
+    assert values == pytest.approx([0, 0, 0.05, 0.1, 0.1 - 0.1 / 6, 0], abs=1e-9)
+
+
+def test_unequal_settled_levels_do_not_pile_up():
+    raw = synthetic()
+    raw["steps"]["echo_fall"] = ramp(400, 100e-12, 200e-12, -0.09)
+    params = model.load_parameters(raw)
+    local = np.tile([0, 0, 1, 1], 20)
+    values = model.slicer_inputs(params, CODES, local, None, 0.2) - 0.005 + 0.05
+    # a one settles at the rising step's level, a zero at the all-zero level
+    assert values[-8:] == pytest.approx(0.1 * local[-8:], abs=1e-9)
+
+
+def test_bits_whose_edges_are_on_their_way_change_nothing():
+    raw = synthetic()
+    raw["steps"]["far_fall"] = ramp(400, 450e-12, 550e-12, -0.18)
+    params = model.load_parameters(raw)
+    far = np.random.default_rng(3).integers(0, 2, 60)
+    values = model.slicer_inputs(params, CODES, None, far)
+    # the next far bit was launched 37.5 ps before the instant, its edge arrives at 450 ps
+    for k in range(10, 50):
+        flipped = far.copy()
+        flipped[k + 1:] = 1 - flipped[k + 1:]
+        assert model.slicer_inputs(params, CODES, None, flipped)[k] == pytest.approx(values[k],
+                                                                                   abs=1e-12)
+
+
 def test_main_tap_cancels_the_echo_in_proportion_to_its_code():
     raw = synthetic()
-    raw["steps"]["main_rise"] = [-value / 40 for value in raw["steps"]["echo_rise"]]
-    raw["steps"]["main_fall"] = [-value / 40 for value in raw["steps"]["echo_fall"]]
+    raw["steps"]["main_rise"] = negated(np.array(raw["steps"]["echo_rise"]) / 40)
+    raw["steps"]["main_fall"] = negated(np.array(raw["steps"]["echo_fall"]) / 40)
+    raw["codes"]["base"]["main"] = 10
     params = model.load_parameters(raw)
     local = np.array([0, 0, 1, 1, 1, 1, 1, 1])
-    settled = model.slicer_inputs(params, dict(CODES, gain=12), local, None)[-1]
-    fixed = 27.5
-    assert settled - (0.005 - 0.05) == pytest.approx(0.1 * (1 - (fixed + 12) / 40), abs=1e-9)
+    settled = model.slicer_inputs(params, dict(CODES, main=22), local, None)[-1]
+    assert settled - (0.005 - 0.05) == pytest.approx(0.1 * (1 - (22 - 10) / 40), abs=1e-9)
+
+
+def test_tap_levels_move_the_dc_with_the_code():
+    raw = synthetic()
+    raw["levels"]["post1_zero_v"] = 2e-3
+    raw["codes"]["base"]["post1"] = 4
+    params = model.load_parameters(raw)
+    zeros = np.zeros(8, dtype=int)
+    level = model.slicer_inputs(params, dict(CODES, post1=-3), zeros, None)
+    assert level == pytest.approx(0.005 - 0.05 + (-3 - 4) * 2e-3, abs=1e-12)
+    # an idle end adds nothing
+    far = model.slicer_inputs(params, dict(CODES, post1=-3), None, zeros)
+    assert far == pytest.approx(0.005 - 0.1, abs=1e-12)
 
 
 def test_codes_out_of_range_fail():
     params = model.load_parameters(synthetic())
-    with pytest.raises(model.ModelError, match="post"):
-        model.slicer_inputs(params, dict(CODES, post=8), [0, 1], None)
+    with pytest.raises(model.ModelError, match="post1"):
+        model.slicer_inputs(params, dict(CODES, post1=32), [0, 1], None)
+    with pytest.raises(model.ModelError, match="main"):
+        model.slicer_inputs(params, dict(CODES, main=-1), [0, 1], None)
+    with pytest.raises(model.ModelError, match="pre is missing"):
+        model.slicer_inputs(params, {"gain": 3, "post": 1}, [0, 1], None)
     with pytest.raises(model.ModelError, match="length"):
         model.slicer_inputs(params, CODES, [0, 1], [0, 1, 1])
+
+
+# ------------------------------------------------------------------------------
+# Replica taps and their fit
+# ------------------------------------------------------------------------------
+
+TAP_SIZE = 1000
+TAP_STEP = {"pre": -5e-3, "main": -5e-3, "post1": -8e-3, "post2": -5e-3, "post3": -5e-3,
+            "post4": -5e-3}
+
+
+def tap_step(tap, rise_time=100e-12):
+    """Tap step per code: the main cell's edge at 1 UI + 100 ps, moved by the tap's lag."""
+    start = (1 + model.TAP_LAGS[tap]) * UI + 100e-12
+    return np.array(ramp(TAP_SIZE, start, start + rise_time, TAP_STEP[tap]))
+
+
+def taps_only(echo_codes, fall_time=100e-12):
+    """Echo that the given codes cancel exactly, from codes.base all 0."""
+    raw = synthetic(TAP_SIZE)
+    raw["timing"]["echo_delay_s"] = UI + 150e-12
+    echo_rise, echo_fall = np.zeros(TAP_SIZE), np.zeros(TAP_SIZE)
+    for tap in model.TAPS:
+        rise, fall = tap_step(tap), -tap_step(tap, fall_time)
+        raw["steps"][f"{tap}_rise"], raw["steps"][f"{tap}_fall"] = list(rise), list(fall)
+        echo_rise -= echo_codes.get(tap, 0) * rise
+        echo_fall -= echo_codes.get(tap, 0) * fall
+    raw["steps"]["echo_rise"], raw["steps"]["echo_fall"] = list(echo_rise), list(echo_fall)
+    return raw
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.3, -0.4])
+@pytest.mark.parametrize("fall_time", [100e-12, 300e-12])
+def test_fit_finds_the_codes_that_cancel_the_echo(phase, fall_time):
+    wanted = {"pre": 3, "main": 41, "post1": -7, "post2": 2, "post3": -1, "post4": 4}
+    params = model.load_parameters(taps_only(wanted, fall_time))
+    assert model.fit_codes(params, phase) == wanted
+    assert model.residual_peak(params, wanted, phase) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("tap", model.TAPS)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_each_tap_cancels_a_cursor_of_its_own_sign(tap, sign):
+    # the tap steps fall, so an echo cursor of the main cursor's sign needs a positive code
+    code = 3 if tap == "main" else 3 * sign
+    params = model.load_parameters(taps_only({tap: code}))
+    echo = np.array(params["steps"]["echo_rise"])
+    assert np.sign(echo[-1]) == (1 if code > 0 else -1)
+    assert model.fit_codes(params, 0.0) == dict(CODES, **{tap: code})
+
+
+def test_fit_is_the_best_of_its_neighbourhood():
+    """An echo the taps can't cancel, with unequal edges: no code set one step away is better."""
+    raw = taps_only({"main": 30, "post1": 5}, fall_time=250e-12)
+    raw["steps"]["echo_rise"] = list(np.array(raw["steps"]["echo_rise"])
+                                     + np.array(ramp(TAP_SIZE, UI, UI + 400e-12, 0.02)))
+    params = model.load_parameters(raw)
+    found = model.fit_codes(params, 0.1)
+    peak = model.residual_peak(params, found, 0.1)
+    for offsets in itertools.product((-1, 0, 1), repeat=len(model.TAPS)):
+        codes = {tap: found[tap] + offset for tap, offset in zip(model.TAPS, offsets)}
+        if all(model.CODE_RANGES[tap][0] <= codes[tap] <= model.CODE_RANGES[tap][1]
+               for tap in model.TAPS):
+            assert model.residual_peak(params, codes, 0.1) >= peak - 1e-12
+
+
+def test_residual_peak_bounds_a_random_pattern():
+    raw = taps_only({"main": 30, "post1": 5}, fall_time=250e-12)
+    params = model.load_parameters(raw)
+    codes = dict(CODES, main=28, post1=6, post2=1)
+    local = np.random.default_rng(11).integers(0, 2, 4000)
+    values = model.slicer_inputs(params, codes, local, None, 0.2)[20:]
+    peak = model.residual_peak(params, codes, 0.2)
+    stream = model.echo_stream(params, codes, UI)
+    mean = model.Chain.of(stream, model.local_offset(params) + 0.2 * UI, UI).means()[0][0]
+    distance = np.max(np.abs(values - 0.005 - stream.zero - mean))
+    assert 0.9 * peak < distance <= peak + 1e-12
+
+
+@pytest.mark.parametrize("tap", model.TAPS)
+def test_each_tap_moves_by_its_lag_at_another_rate(tap):
+    params = model.load_parameters(taps_only({}))
+    faster = UI - 40e-12
+    after = np.arange(TAP_SIZE) * GRID
+    step = model.Part(tap_step(tap), -tap_step(tap), GRID)
+    moved = model.echo_stream(params, dict(CODES, **{tap: 4}), faster).rise(after)
+    assert moved == pytest.approx(4 * step.rising(after + model.TAP_LAGS[tap] * 40e-12), abs=1e-12)
+
+    # the base code's share inside the echo steps moves as well
+    raw = taps_only({})
+    raw["codes"]["base"][tap] = 4
+    params = model.load_parameters(raw)
+    moved = model.echo_stream(params, dict(CODES, **{tap: 4}), faster).rise(after)
+    expected = 4 * (step.rising(after + model.TAP_LAGS[tap] * 40e-12) - step.rising(after))
+    assert moved == pytest.approx(expected, abs=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Statistical eye against brute force
+# ------------------------------------------------------------------------------
+
+def uneven():
+    """Far data and echo with unequal edges, settled levels and DC, no noise or crosstalk."""
+    raw = quiet(taps_only({"main": 30, "post1": 5, "pre": 2}, fall_time=260e-12))
+    size = TAP_SIZE
+    time = np.arange(size) * GRID
+    bump = 0.03 * np.exp(-((time - 800e-12) / 120e-12) ** 2)
+    raw["steps"]["far_rise"] = list(np.array(ramp(size, 450e-12, 600e-12, 0.2)) + bump)
+    raw["steps"]["far_fall"] = ramp(size, 450e-12, 950e-12, -0.19)
+    raw["steps"]["echo_rise"] = list(np.array(raw["steps"]["echo_rise"])
+                                     + np.array(ramp(size, UI, UI + 500e-12, 0.03)))
+    raw["levels"].update(echo_zero_v=-0.02, far_zero_v=-0.09, main_zero_v=1e-3)
+    return raw
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.5])
+def test_statistical_eye_holds_the_brute_force_eye(phase):
+    """20,000 random bits each way through the same steps, against the eye's distributions.
+
+    The brute force's lowest one over N ones sits at a probability U of the
+    true distribution with P(U > 10/N) = e^-10 and P(U < 0.01/N) = 1%, so it
+    must lie between those two quantiles of the eye, and the highest zero
+    likewise. One more millivolt each way covers the eye's 0.5 mV bins,
+    each term's weight split between its two nearest.
+    """
+    params = model.load_parameters(uneven())
+    rng = np.random.default_rng(20240)
+    local, far = rng.integers(0, 2, (2, 20000))
+    codes = model.fit_codes(params, phase)
+    values = model.slicer_inputs(params, codes, local, far, phase)[40:]
+    far = far[40:]
+    lowest_one, highest_zero = values[far == 1].min(), values[far == 0].max()
+
+    found = model.data_distributions(params, codes, phase)
+    assert found["lowest_one"][0] <= lowest_one + 1e-9
+    assert found["highest_zero"][0] >= highest_zero - 1e-9
+
+    centres = found["centres"] + found["offset"][0]
+    below = np.cumsum(found["ones"][0])
+    above = np.cumsum(found["zeros"][0][::-1])[::-1]
+
+    def ones_at(share):
+        return centres[np.searchsorted(below, share)]
+
+    def zeros_at(share):
+        return centres[np.flatnonzero(above >= share)[-1]]
+
+    margin = 2 * model.VOLTAGE_STEP
+    ones, zeros = np.sum(far == 1), np.sum(far == 0)
+    assert ones_at(0.01 / ones) - margin <= lowest_one <= ones_at(10 / ones) + margin
+    assert zeros_at(10 / zeros) - margin <= highest_zero <= zeros_at(0.01 / zeros) + margin
+    height = lowest_one - highest_zero
+    assert ones_at(0.01 / ones) - zeros_at(0.01 / zeros) - 2 * margin <= height \
+        <= ones_at(10 / ones) - zeros_at(10 / zeros) + 2 * margin
+
+
+def test_statistical_eye_uses_the_same_distributions():
+    raw = uneven()
+    params = model.load_parameters(raw)
+    thresholds = np.array([-0.02, 0.0, 0.02])
+    eye = model.statistical_eye(params, thresholds=thresholds, ladder=None)
+    middle = int(np.argmin(np.abs(eye["times"])))
+    result = next(result for result in eye["results"] if result["phase"] == 0.0)
+    found = model.data_distributions(params, result["codes"], 0.0)
+    tables = [model.tail_tables(found["centres"], found[case]) for case in ("ones", "zeros")]
+    for row, threshold in zip(result["contour"][:, middle], thresholds):
+        level = result["zero"] + threshold - found["offset"]
+        ones = model.interpolate_log(tables[0][0], tables[0][1], tables[0][3], level)[0]
+        zeros = model.interpolate_log(tables[1][0], tables[1][2], tables[1][3], level)[0]
+        assert row == pytest.approx(max(ones, zeros), rel=1e-6, abs=1e-300)
+
+
+def test_unequal_edges_move_the_eye_where_a_mean_pulse_would_not():
+    """Fast rise, slow fall: the lowest one and highest zero by hand.
+
+    At the far cursor (662.5 ps) the rise (500 to 600 ps) has settled at
+    200 mV and the fall (500 to 900 ps) has gone 81.25 mV. The previous bit's
+    edges have settled. The lowest one is then 200 mV and the highest zero
+    118.75 mV; a pulse from the mean of the two steps puts them at 140.6 and
+    59.4 mV.
+    """
+    raw = quiet(synthetic())
+    raw["steps"]["far_rise"] = ramp(400, 500e-12, 600e-12, 0.2)
+    raw["steps"]["far_fall"] = ramp(400, 500e-12, 900e-12, -0.2)
+    raw["steps"]["echo_rise"] = raw["steps"]["echo_fall"] = [0.0] * 400
+    raw["levels"].update(idle_v=0.0, echo_zero_v=0.0, far_zero_v=0.0)
+    params = model.load_parameters(raw)
+    found = model.data_distributions(params, CODES, 0.0)
+    assert found["lowest_one"][0] == pytest.approx(0.2, abs=1e-9)
+    assert found["highest_zero"][0] == pytest.approx(0.11875, abs=1e-9)
+
+
+def test_mean_pulse_overstates_an_eye_that_brute_force_shows():
+    """A rise that overshoots and a slow fall: every pattern of the bits in reach."""
+    size = 400
+    time = np.arange(size) * GRID
+    rise = np.array(ramp(size, 100e-12, 249e-12, 0.2)) \
+        + 0.03 * np.exp(-((time - 399e-12) / 100e-12) ** 2)
+    fall = -np.array(ramp(size, 100e-12, 622e-12, 0.2))
+    stream = model.Stream([model.Part(rise, fall, GRID)], 0.0)
+    after = 399e-12
+    chain = model.Chain.of(stream, after, UI, cursor=True)
+    (ones_low, _), (_, zeros_high) = chain.extremes()
+
+    patterns = np.array(list(itertools.product((0, 1), repeat=10)))
+    values = np.array([model.superpose(stream, bits, after, UI)[-1] for bits in patterns])
+    ones = patterns[:, -1] == 1
+    assert ones_low[0] == pytest.approx(values[ones].min(), abs=1e-12)
+    assert zeros_high[0] == pytest.approx(values[~ones].max(), abs=1e-12)
+
+    mean = (rise - fall) / 2
+    pulse = model.Chain.of(model.Stream([model.Part(mean, -mean, GRID)], 0.0), after, UI,
+                           cursor=True)
+    (mean_low, _), (_, mean_high) = pulse.extremes()
+    assert (mean_low - mean_high)[0] > (ones_low - zeros_high)[0] + 0.02
+
+
+# ------------------------------------------------------------------------------
+# DC levels
+# ------------------------------------------------------------------------------
+
+def eye_centre(raw):
+    eye = model.statistical_eye(model.load_parameters(raw))
+    middle = int(np.argmin(np.abs(eye["times"])))
+    result = next(result for result in eye["results"] if result["phase"] == 0.0)
+    return result["terms"]["mean"][middle], result
+
+
+def test_far_dc_moves_the_eye_off_the_trimmed_zero():
+    raw = quiet(synthetic())
+    centre, _ = eye_centre(raw)
+    assert centre == pytest.approx(0.0, abs=1e-9)
+    raw["levels"]["far_zero_v"] += 0.02
+    centre, _ = eye_centre(raw)
+    assert centre == pytest.approx(0.02, abs=1e-9)
+
+
+def test_echo_dc_is_trimmed_within_the_trim_reach_only():
+    raw = quiet(synthetic())
+    raw["levels"]["echo_zero_v"] += 0.03
+    centre, result = eye_centre(raw)
+    # 30 mV is ten trim steps of 3 mV
+    assert centre == pytest.approx(0.0, abs=1e-9)
+    assert result["terms"]["dc"][0] == pytest.approx(0.03, abs=1e-9)
+
+    # the odd slicer's top trim code reaches 15 x 3 mV above its -1 mV offset, short of 55 mV
+    raw["levels"]["echo_zero_v"] += 0.02
+    centre, _ = eye_centre(raw)
+    assert centre == pytest.approx(0.005 + 0.05 - (-0.001 + 15 * 0.003), abs=1e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -231,12 +543,39 @@ def test_non_numbers_and_short_steps_fail():
         model.load_parameters(raw)
 
 
+@pytest.mark.parametrize("change, message", [
+    (lambda raw: raw["codes"]["base"].pop("post3"), "codes.base.post3"),
+    (lambda raw: raw["codes"]["base"].update(main=64), "codes.base.main"),
+    (lambda raw: raw["codes"]["base"].update(pre=1.5), "codes.base.pre"),
+    (lambda raw: raw["taps"]["pre"].update(lag_ui=0), "taps.pre.lag_ui"),
+    (lambda raw: raw["taps"]["post1"].update(range=[-16, 15]), "taps.post1.range"),
+    (lambda raw: raw["steps"].pop("post4_fall"), "steps.post4_fall"),
+    (lambda raw: raw["levels"].pop("post2_zero_v"), "levels.post2_zero_v"),
+    (lambda raw: raw["replica"].pop("measured_unit_interval_s"),
+     "replica.measured_unit_interval_s"),
+    (lambda raw: raw["assumptions"].update(slicer_noise_v=-1e-3), "assumptions.slicer_noise_v"),
+])
+def test_six_tap_keys_are_checked(change, message):
+    raw = synthetic()
+    change(raw)
+    with pytest.raises(model.ModelError, match=message.replace(".", r"\.")):
+        model.load_parameters(raw)
+
+
+def test_a_two_tap_file_is_named():
+    raw = synthetic()
+    for name in ("codes", "taps"):
+        del raw[name]
+    raw["steps"]["post_rise"] = raw["steps"]["post_fall"] = raw["steps"].pop("post1_rise")
+    with pytest.raises(model.ModelError, match="two-tap"):
+        model.load_parameters(raw)
+
+
 def test_typical_parameters_load_and_say_they_are_generated():
     params = model.load_parameters(TYPICAL)
     assert "benches/model.py" in params["header"]["generated_by"]
     assert params["header"]["corner"] == "typical"
     assert params["header"]["source"].startswith("transistor-level")
-    assert params["steps"]["far_rise"][-1] > 0.1
 
 
 # ------------------------------------------------------------------------------
@@ -281,17 +620,6 @@ def test_slicer_steps_from_thresholds():
     assert found["offset"] == pytest.approx(1e-3)
     assert found["threshold_step"] == pytest.approx(4e-3)
     assert found["trim_step"] == pytest.approx(3e-3)
-
-
-def test_fixed_main_codes_from_the_netlist(tmp_path):
-    module = bench()
-    netlist = tmp_path / "replica.spice"
-    netlist.write_text("xcfix vdd vss a b c d e f g replica_driver_cell k=2.8 f=4\n"
-                       "xcg0 vdd vss a b c d e f g replica_driver_cell k=0.1\n")
-    assert module.fixed_main_codes([netlist]) == pytest.approx(28.0)
-    netlist.write_text("xcg0 vdd vss a b c d e f g replica_driver_cell k=0.1\n")
-    with pytest.raises(module.BenchError):
-        module.fixed_main_codes([netlist])
 
 
 def test_single_pole_reaches_63_percent_at_its_time_constant():

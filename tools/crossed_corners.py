@@ -132,7 +132,8 @@ def slicer_figures(text, corner, frontend_delay_ps):
 
 
 def replica_figures(text, corner, frontend_delay_ps):
-    return [("replica-to-echo skew", "ps", value(text, "skew_ps"), "abs<=", 8)]
+    return [("main tap to echo skew, rising", "ps", value(text, "skew_main_rise_ps"), "abs<=", 8),
+            ("main tap to echo skew, falling", "ps", value(text, "skew_main_fall_ps"), "abs<=", 8)]
 
 
 def tx_driver_figures(text, corner, frontend_delay_ps):

@@ -45,8 +45,10 @@ def main(argv=None):
                       linewidth=1.6 if worst else 0.7)
         axis.axhline(np.log10(params["assumptions"]["ber"]), color="black", linewidth=0.8,
                      linestyle="--")
+        codes = eye["worst"]["codes"]
         axis.set_title(f"{rate / 1e9:.1f} Gb/s, eye {eye['worst']['width']:.3f} UI "
-                       f"(phase {eye['worst']['phase']:+.3f} UI)", fontsize=9)
+                       f"(phase {eye['worst']['phase']:+.3f} UI)\ncodes "
+                       + " ".join(f"{tap} {codes[tap]}" for tap in model.TAPS), fontsize=8)
         axis.set_xlabel("sampling time from the far cursor (UI)")
         axis.set_ylim(-30, 0)
         axis.grid(alpha=0.3)

@@ -188,14 +188,23 @@ def _classes(values, bits):
     return values[bits == 1], values[bits == 0]
 
 
-def residual_echo_pct(values, baseline, swing):
+def residual_echo_pct(values, baseline, swing, min_samples=1):
     """Largest deviation from baseline in percent of the received swing."""
     values = np.asarray(values, dtype=float)
     if not swing > 0:
         raise ValueError(f"received swing must be positive, got {swing}")
-    if values.size == 0:
-        raise ValueError("no idle-window samples")
+    if values.size < max(min_samples, 1):
+        raise ValueError(f"{values.size} samples in the echo window, at least "
+                         f"{max(min_samples, 1)} needed")
     return float(100.0 * np.max(np.abs(values - baseline)) / swing)
+
+
+def level_shift(values, baseline):
+    """Mean of the values less the baseline, as sum - ref moves once an end transmits."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise ValueError("no samples to take a level from")
+    return float(np.mean(values) - baseline)
 
 
 def worst(figures, sense):
@@ -210,6 +219,54 @@ def worst(figures, sense):
 
     pick = min if sense == "min" else max
     return pick(figures.items(), key=lambda item: item[1])
+
+
+# ==============================================================================
+# Enable edges and reading windows
+# ==============================================================================
+
+def enable_edges(time, value, vdd):
+    """Rising and falling crossings of a CMOS enable at half supply, and its level at the start."""
+    time, value = _trace(time, value)
+    rise = crossings(time, value, vdd / 2, "rise")
+    fall = crossings(time, value, vdd / 2, "fall")
+    return dict(rise=rise, fall=fall, all=np.sort(np.concatenate((rise, fall))),
+                initial=bool(value[0] >= vdd / 2))
+
+
+def level_at(edges, instants):
+    """Whether the enable of enable_edges is high at each instant."""
+    instants = np.asarray(instants, dtype=float)
+    rises = np.searchsorted(edges["rise"], instants, side="right")
+    falls = np.searchsorted(edges["fall"], instants, side="right")
+    return (rises - falls + int(edges["initial"])) > 0
+
+
+def clear_of(instants, main, late, unit_interval, settle_ui=6, chain_settle_ui=2):
+    """Instants clear of every enable change.
+
+    A change spans from one UI ahead of its en_main edge (en_next leads it)
+    to settle_ui UI after that edge, and to chain_settle_ui UI after the
+    en_late4 edge that ends it, whichever is later.
+    """
+    instants = np.asarray(instants, dtype=float)
+    clear = np.ones(instants.shape, dtype=bool)
+    for edge in np.asarray(main, dtype=float):
+        clear &= ~((instants >= edge - unit_interval)
+                   & (instants < edge + settle_ui * unit_interval))
+    for edge in np.asarray(late, dtype=float):
+        clear &= ~((instants >= edge - unit_interval)
+                   & (instants < edge + chain_settle_ui * unit_interval))
+    return clear
+
+
+def chain_delay(main, late):
+    """Median time from each en_main edge to the next en_late4 edge."""
+    main, late = np.asarray(main, dtype=float), np.asarray(late, dtype=float)
+    delays = [late[late > edge][0] - edge for edge in main if np.any(late > edge)]
+    if not delays:
+        raise ValueError("en_late4 never follows en_main")
+    return float(np.median(delays))
 
 
 # ==============================================================================
@@ -240,3 +297,21 @@ def energy_pj_per_bit(time, supply_currents, supply_voltages, start, stop,
     window = np.interp(grid, time, power)
     energy = np.sum(np.diff(grid) * (window[1:] + window[:-1]) / 2)
     return float(energy / (stop - start) / bits_per_second * 1e12)
+
+
+# ==============================================================================
+# Filters
+# ==============================================================================
+
+def single_pole(values, step, constant):
+    """values through a single pole of time constant constant, sampled every step."""
+    values = np.asarray(values, dtype=float)
+    if not constant > 0 or not step > 0:
+        raise ValueError(f"time constant and step must be positive, got {constant} and {step}")
+    alpha = 1 - np.exp(-step / constant)
+    out = np.empty_like(values)
+    state = values[0] if values.size else 0.0
+    for index, value in enumerate(values):
+        state += alpha * (value - state)
+        out[index] = state
+    return out

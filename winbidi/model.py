@@ -5,15 +5,17 @@
 
 The slicer input (sum - ref) is the idle level plus three parts that add:
 the far end's data, the residual of the end's own echo after the replica,
-and the crosstalk of the two neighbours, each transmitting both ways. Every
-part is a sum of pulse responses p(t) = s(t) - s(t - T) of its bits. The
-eye at a sampling time is the distribution of that sum over random bits,
-widened by the supply droop of both dies (bounded) and by slicer noise
-(Gaussian), and its bathtub is widened in time by random jitter, the duty
-cycle error and the supply's pull on the clock buffer.
+and the crosstalk of the two neighbours, each transmitting both ways. The
+far data and the echo are each a chain over their own bits, in which every
+transition adds what its own rising or falling step has reached, so the two
+edges keep their shapes and settled levels apart. The eye at a sampling
+time is the distribution of that sum over random bits, widened by the
+supply droop of both dies (bounded) and by slicer noise (Gaussian), and its
+bathtub is widened in time by random jitter, the duty cycle error and the
+supply's pull on the clock buffer.
 """
 
-import copy
+import itertools
 import json
 import math
 import pathlib
@@ -31,7 +33,16 @@ ASSUMPTIONS = {
     "ber":              1e-12,
 }
 
-CODE_RANGES     = {"gain": (0, 31), "post": (-8, 7)}
+TAPS        = ("pre", "main", "post1", "post2", "post3", "post4")
+TAP_LAGS    = {"pre": -1, "main": 0, "post1": 1, "post2": 2, "post3": 3, "post4": 4}
+CODE_RANGES = {
+    "pre":   (-16, 15),
+    "main":  (0, 63),
+    "post1": (-32, 31),
+    "post2": (-16, 15),
+    "post3": (-16, 15),
+    "post4": (-16, 15),
+}
 TRIM_RANGE      = (0, 31)
 THRESHOLD_RANGE = (0, 63)
 TRIM_ZERO       = 16
@@ -44,6 +55,9 @@ TIME_POINTS_PER_UI = 128
 PHASES_PER_UI      = 32
 SAMPLING_SPAN_UI   = 0.75
 
+# integer search of the replica codes
+SEARCH_ROUNDS = 100
+
 
 class ModelError(Exception):
     pass
@@ -53,15 +67,15 @@ class ModelError(Exception):
 # Parameter file
 # ==============================================================================
 
-STEP_NAMES = ("echo_rise", "echo_fall", "main_rise", "main_fall", "post_rise", "post_fall",
+STEP_NAMES = ("echo_rise", "echo_fall",
+              *(f"{tap}_{edge}" for tap in TAPS for edge in ("rise", "fall")),
               "far_rise", "far_fall")
 NUMBERS = {
     "unit_interval_s":             "positive",
     "grid_step_s":                 "positive",
     "levels.idle_v":               "any",
     "levels.echo_zero_v":          "any",
-    "levels.main_zero_v":          "any",
-    "levels.post_zero_v":          "any",
+    **{f"levels.{tap}_zero_v":     "any" for tap in TAPS},
     "levels.far_zero_v":           "any",
     "timing.driver_delay_s":       "positive",
     "timing.echo_delay_s":         "positive",
@@ -69,7 +83,6 @@ NUMBERS = {
     "timing.clock_buffer_delay_s": "positive",
     "timing.duty_cycle_error_s":   "any",
     "timing.clock_supply_s_per_v": "any",
-    "replica.fixed_main_codes":    "positive",
     "replica.measured_unit_interval_s": "positive",
     "frontend.transimpedance_ohm": "positive",
     "frontend.input_resistance_ohm": "positive",
@@ -84,9 +97,9 @@ NUMBERS = {
     "slicer.offset_v.even":        "any",
     "slicer.offset_v.odd":         "any",
     "assumptions.lanes":           "positive",
-    "assumptions.supply_noise_vpp": "positive",
-    "assumptions.random_jitter_s": "positive",
-    "assumptions.slicer_noise_v":  "positive",
+    "assumptions.supply_noise_vpp": "non-negative",
+    "assumptions.random_jitter_s": "non-negative",
+    "assumptions.slicer_noise_v":  "non-negative",
     "assumptions.ber":             "positive",
 }
 
@@ -105,20 +118,37 @@ def load_parameters(path):
             raise ModelError(f"{where}: not valid JSON ({error})") from None
     if not isinstance(table, dict):
         raise ModelError(f"{where}: the top level must be an object")
+    if isinstance(table.get("steps"), dict) and "post_rise" in table["steps"] \
+            and "codes" not in table:
+        raise ModelError(f"{where}: a two-tap file (gain and post), while the model reads six "
+                         f"taps with codes.base and taps")
 
     for key, kind in NUMBERS.items():
         value = lookup(table, key, where)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                or not math.isfinite(value) or (kind == "positive" and not value > 0):
-            raise ModelError(f"{where}: {key} must be a {'positive ' if kind == 'positive' else ''}"
+        if not is_number(value) or (kind == "positive" and not value > 0) \
+                or (kind == "non-negative" and not value >= 0):
+            raise ModelError(f"{where}: {key} must be a {'' if kind == 'any' else kind + ' '}"
                              f"finite number, not {value!r}")
+
+    # taps and the codes of the echo steps
+    for tap in TAPS:
+        low, high = CODE_RANGES[tap]
+        base = lookup(table, f"codes.base.{tap}", where)
+        if not is_whole(base) or not low <= base <= high:
+            raise ModelError(f"{where}: codes.base.{tap} must be a whole number from {low} to "
+                             f"{high}, not {base!r}")
+        lag = lookup(table, f"taps.{tap}.lag_ui", where)
+        if not is_whole(lag) or lag != TAP_LAGS[tap]:
+            raise ModelError(f"{where}: taps.{tap}.lag_ui must be {TAP_LAGS[tap]}, not {lag!r}")
+        span = lookup(table, f"taps.{tap}.range", where)
+        if not isinstance(span, list) or len(span) != 2 or not all(map(is_whole, span)) \
+                or tuple(span) != (low, high):
+            raise ModelError(f"{where}: taps.{tap}.range must be [{low}, {high}], not {span!r}")
 
     steps = {}
     for name in STEP_NAMES:
         values = lookup(table, f"steps.{name}", where)
-        if not isinstance(values, list) or len(values) < 2 or not all(
-                isinstance(value, (int, float)) and not isinstance(value, bool)
-                and math.isfinite(value) for value in values):
+        if not isinstance(values, list) or len(values) < 2 or not all(map(is_number, values)):
             raise ModelError(f"{where}: steps.{name} must be a list of at least two finite numbers")
         steps[name] = np.asarray(values, dtype=float)
     if len({values.size for values in steps.values()}) != 1:
@@ -136,86 +166,152 @@ def lookup(table, key, where):
     return value
 
 
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def is_whole(value):
+    return isinstance(value, (int, np.integer)) and not isinstance(value, bool)
+
+
 # ==============================================================================
-# Step and pulse responses
+# Step responses and bit streams
 # ==============================================================================
 
-class Step:
-    """Step response against the time since its transition, 0 before and held after its grid."""
+class Part:
+    """One measured pair of rising and falling steps, scaled and delayed.
 
-    def __init__(self, values, grid_step, delay=0.0, scale=1.0):
-        self.values = np.asarray(values, dtype=float) * scale
-        self.grid = np.arange(self.values.size) * grid_step
-        self.delay = delay
+    Each step is 0 before its grid and held at its last value beyond it.
+    edge is the time on the grid at which the edge arrives, by default where
+    the rising step first reaches half its settled value.
+    """
 
-    def __call__(self, after):
-        return np.interp(np.asarray(after, dtype=float) - self.delay, self.grid, self.values,
-                         left=0.0, right=self.values[-1])
+    def __init__(self, rise, fall, grid_step, delay=0.0, scale=1.0, edge=None):
+        self.rise = np.asarray(rise, dtype=float)
+        self.fall = np.asarray(fall, dtype=float)
+        self.grid = np.arange(self.rise.size) * grid_step
+        self.delay, self.scale = delay, scale
+        self.edge = half_way(self.grid, self.rise) if edge is None else edge
+
+    def rising(self, after):
+        return self.scale * np.interp(np.asarray(after, dtype=float) - self.delay, self.grid,
+                                      self.rise, left=0.0, right=self.rise[-1])
+
+    def falling(self, after):
+        return self.scale * np.interp(np.asarray(after, dtype=float) - self.delay, self.grid,
+                                      self.fall, left=0.0, right=self.fall[-1])
+
+    def shifts(self, after):
+        """What a rising and what a falling transition add, the given times after their launch.
+
+        A fall also takes the difference of the two settled levels away once
+        its edge has arrived. The level of a one is then the rising step's
+        whatever came before, unequal settled levels don't pile up over the
+        bits, and a bit whose edge is still on its way changes nothing.
+        """
+        after = np.asarray(after, dtype=float)
+        mismatch = self.scale * (self.fall[-1] + self.rise[-1])
+        return (self.rising(after),
+                self.falling(after) - np.where(after >= self.delay + self.edge, mismatch, 0.0))
 
     @property
-    def tail(self):
-        return float(self.values[-1])
+    def level(self):
+        return self.scale * float(self.rise[-1])
 
     @property
     def span(self):
         return float(self.grid[-1] + self.delay)
 
-    def __add__(self, other):
-        return Sum(self, other)
 
-
-class Sum:
-    def __init__(self, *parts):
-        self.parts = parts
-
-    def __call__(self, after):
-        return sum(part(after) for part in self.parts)
-
-    @property
-    def tail(self):
-        return sum(part.tail for part in self.parts)
-
-    @property
-    def span(self):
-        return max(part.span for part in self.parts)
-
-    def __add__(self, other):
-        return Sum(self, other)
+def half_way(grid, values):
+    """First time on the grid at which a step reaches half its settled value (0 for none)."""
+    tail = values[-1]
+    if tail == 0:
+        return 0.0
+    reached = np.flatnonzero(values * np.sign(tail) >= abs(tail) / 2)
+    k = int(reached[0])
+    if k == 0:
+        return float(grid[0])
+    fraction = (tail / 2 - values[k - 1]) / (values[k] - values[k - 1])
+    return float(grid[k - 1] + fraction * (grid[k] - grid[k - 1]))
 
 
 class Stream:
-    """One bit stream's contribution: rising and falling steps and its all-zero level."""
+    """One bit stream at the slicer input: its parts and its level while it sends zeros."""
 
-    def __init__(self, rise, fall, zero):
-        self.rise, self.fall, self.zero = rise, fall, zero
+    def __init__(self, parts, zero):
+        self.parts, self.zero = list(parts), zero
+
+    def shifts(self, after):
+        pairs = [part.shifts(after) for part in self.parts]
+        return sum(pair[0] for pair in pairs), sum(pair[1] for pair in pairs)
+
+    def rise(self, after):
+        return sum(part.rising(after) for part in self.parts)
+
+    def fall(self, after):
+        return sum(part.falling(after) for part in self.parts)
 
     def pulse(self, after, unit_interval):
         """Pulse of one bit from the mean of the rising and the negated falling step."""
         def step(time):
             return (self.rise(time) - self.fall(time)) / 2
-        return step(after) - step(after - unit_interval)
+        return step(after) - step(np.asarray(after) - unit_interval)
+
+    @property
+    def level(self):
+        return sum(part.level for part in self.parts)
+
+    @property
+    def start(self):
+        return min(min(part.delay for part in self.parts), 0.0)
+
+    @property
+    def span(self):
+        return max(part.span for part in self.parts)
 
 
-def echo_stream(params, gain, post, unit_interval):
-    """Echo less the replica at the given codes."""
-    steps, grid = params["steps"], params["grid_step_s"]
-    replica = params["replica"]
-    # the post tap follows the previous bit, one UI of the measured rate late
-    post_shift = unit_interval - replica["measured_unit_interval_s"]
-    main_codes = replica["fixed_main_codes"] + gain
-    parts = {}
-    for edge in ("rise", "fall"):
-        parts[edge] = (Step(steps[f"echo_{edge}"], grid)
-                       + Step(steps[f"main_{edge}"], grid, 0.0, main_codes)
-                       + Step(steps[f"post_{edge}"], grid, post_shift, post))
-    levels = params["levels"]
-    zero = levels["echo_zero_v"] + main_codes * levels["main_zero_v"] + post * levels["post_zero_v"]
-    return Stream(parts["rise"], parts["fall"], zero)
+def echo_stream(params, codes, unit_interval):
+    """Echo less the replica at the given codes.
+
+    The echo steps hold the replica at codes.base, and each tap's steps its
+    change per code about them. At a rate other than the measured one every
+    tap moves by its lag times the change of the unit interval, the share of
+    it inside the echo steps as well.
+    """
+    check_codes(codes)
+    steps, grid, levels = params["steps"], params["grid_step_s"], params["levels"]
+    base = params["codes"]["base"]
+    shift = unit_interval - params["replica"]["measured_unit_interval_s"]
+    # the residual's own shape has no reliable half-way point, the echo's crossing serves
+    parts = [Part(steps["echo_rise"], steps["echo_fall"], grid,
+                  edge=params["timing"]["echo_delay_s"])]
+    zero = levels["echo_zero_v"]
+    for tap in TAPS:
+        rise, fall = steps[f"{tap}_rise"], steps[f"{tap}_fall"]
+        delay = params["taps"][tap]["lag_ui"] * shift
+        if abs(delay) < 1e-18:
+            if codes[tap] != base[tap]:
+                parts.append(Part(rise, fall, grid, 0.0, codes[tap] - base[tap]))
+        else:
+            parts.append(Part(rise, fall, grid, delay, codes[tap]))
+            parts.append(Part(rise, fall, grid, 0.0, -base[tap]))
+        zero += (codes[tap] - base[tap]) * levels[f"{tap}_zero_v"]
+    return Stream(parts, zero)
+
+
+def tap_stream(params, tap, unit_interval):
+    """Change of the echo less the replica per code of one tap, at the given rate."""
+    steps = params["steps"]
+    delay = params["taps"][tap]["lag_ui"] * (unit_interval
+                                             - params["replica"]["measured_unit_interval_s"])
+    return Stream([Part(steps[f"{tap}_rise"], steps[f"{tap}_fall"], params["grid_step_s"],
+                        delay)], params["levels"][f"{tap}_zero_v"])
 
 
 def far_stream(params):
-    steps, grid = params["steps"], params["grid_step_s"]
-    return Stream(Step(steps["far_rise"], grid), Step(steps["far_fall"], grid),
+    steps = params["steps"]
+    return Stream([Part(steps["far_rise"], steps["far_fall"], params["grid_step_s"])],
                   params["levels"]["far_zero_v"])
 
 
@@ -234,6 +330,23 @@ def far_offset(params, unit_interval):
     return timing["wire_delay_s"] + unit_interval / 2 + timing["clock_buffer_delay_s"]
 
 
+def window(streams, first_after, unit_interval, cursor=False):
+    """Bits back from an instant's own bit that reach it, oldest first.
+
+    The newest is the last whose transition has begun at the latest of the
+    given times, the oldest one before the first whose steps have settled at
+    the earliest. With cursor, the instant's own bit is always in.
+    """
+    first_after = np.atleast_1d(np.asarray(first_after, dtype=float))
+    newest = -math.floor((first_after.max() - min(stream.start for stream in streams))
+                         / unit_interval)
+    oldest = math.ceil((max(stream.span for stream in streams) - first_after.min())
+                       / unit_interval) + 1
+    if cursor:
+        newest, oldest = min(newest, 0), max(oldest, 0)
+    return np.arange(max(oldest, newest), newest - 1, -1)
+
+
 # ==============================================================================
 # Slicer inputs in time
 # ==============================================================================
@@ -241,32 +354,29 @@ def far_offset(params, unit_interval):
 def superpose(stream, bits, first_after, unit_interval):
     """Stream's value at instants k, with bit j seen at first_after + (k - j) UI.
 
-    Each value is the settled level of the newest bit less what each recent
-    transition has still to travel, so that unequal rising and falling
-    levels do not accumulate. Bits before the first hold the first.
+    The value is the level of the oldest bit in reach plus what each later
+    transition adds by its own step. Bits before the first hold the first.
     """
     bits = np.asarray(bits, dtype=int)
     count = bits.size
-    ahead = max(0, int(math.floor(first_after / unit_interval)) + 1)
-    memory = int(math.ceil(stream.rise.span / unit_interval)) + 2
-    backs = np.arange(-ahead, memory + 1)
+    backs = window([stream], first_after, unit_interval)
+    rising, falling = stream.shifts(first_after + backs * unit_interval)
     index = np.arange(count)[:, None] - backs[None, :]
     held = bits[np.clip(index, 0, count - 1)]
     previous = bits[np.clip(index - 1, 0, count - 1)]
-    after = first_after + backs[None, :] * unit_interval
     change = held - previous
-    remaining = np.where(change > 0, stream.rise.tail - stream.rise(after), 0.0) \
-        + np.where(change < 0, stream.fall.tail - stream.fall(after), 0.0)
-    newest = held[:, 0]
-    settled = stream.zero + np.where(newest == 1, stream.rise.tail, 0.0)
-    return settled - remaining.sum(axis=1)
+    added = np.where(change > 0, rising, 0.0) + np.where(change < 0, falling, 0.0)
+    return stream.zero + stream.level * previous[:, 0] + added.sum(axis=1)
 
 
 def check_codes(codes):
+    if not isinstance(codes, dict):
+        raise ModelError(f"codes must be a dict of {', '.join(TAPS)}, not {codes!r}")
     for name, (low, high) in CODE_RANGES.items():
-        value = codes.get(name) if isinstance(codes, dict) else None
-        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) \
-                or not low <= value <= high:
+        if name not in codes:
+            raise ModelError(f"code {name} is missing (the codes are {', '.join(TAPS)})")
+        value = codes[name]
+        if not is_whole(value) or not low <= value <= high:
             raise ModelError(f"code {name} must be a whole number from {low} to {high}, "
                              f"not {value!r}")
 
@@ -301,8 +411,7 @@ def slicer_inputs(params, codes, local_bits, far_bits, phase_ui=0.0):
     unit_interval = params["unit_interval_s"]
     values = np.full(lengths.pop(), params["levels"]["idle_v"])
     if "local_bits" in given:
-        stream = echo_stream(params, codes["gain"], codes["post"], unit_interval)
-        values += superpose(stream, given["local_bits"],
+        values += superpose(echo_stream(params, codes, unit_interval), given["local_bits"],
                             local_offset(params) + phase_ui * unit_interval, unit_interval)
     if "far_bits" in given:
         values += superpose(far_stream(params), given["far_bits"],
@@ -315,8 +424,7 @@ def decision_level(params, slicer, trim, threshold):
         raise ModelError(f"slicer must be 'even' or 'odd', not {slicer!r}")
     for name, value, (low, high) in (("trim", trim, TRIM_RANGE),
                                      ("threshold", threshold, THRESHOLD_RANGE)):
-        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) \
-                or not low <= value <= high:
+        if not is_whole(value) or not low <= value <= high:
             raise ModelError(f"{name} must be a whole number from {low} to {high}, not {value!r}")
     slicer_params = params["slicer"]
     return ((threshold - THRESHOLD_ZERO) * slicer_params["threshold_step_v"]
@@ -331,6 +439,176 @@ def decide(params, values, slicer, trim, threshold, rng=None):
     if rng is not None:
         values = values + rng.normal(0.0, params["assumptions"]["slicer_noise_v"], values.shape)
     return (values > level).astype(np.uint8)
+
+
+def trimmed_zero(params, target):
+    """Decision level nearest target that the slicer trim reaches at the mid threshold code.
+
+    Of the two slicers the one left further from target is taken.
+    """
+    slicer = params["slicer"]
+    step = slicer["trim_step_v"]
+    worst = None
+    for offset in (slicer["offset_v"]["even"], slicer["offset_v"]["odd"]):
+        trim = np.clip(np.round((np.asarray(target) - offset) / step) + TRIM_ZERO, *TRIM_RANGE)
+        level = offset + (trim - TRIM_ZERO) * step
+        if worst is None or np.any(np.abs(level - target) > np.abs(worst - target)):
+            worst = level
+    return worst
+
+
+# ==============================================================================
+# Chains over the bits
+# ==============================================================================
+
+class Chain:
+    """A stream's value at a set of sampling times, as a chain over its bits, oldest first.
+
+    rising and falling (times x bits) hold what each bit adds on a 0 to 1 and
+    on a 1 to 0 transition, level what the oldest bit sets when it is a one.
+    Every bit is a one or a zero with equal probability, and the state is
+    the newest bit so far. With a cursor column the chain also splits, after
+    that bit, into the case that it is a one and the case that it is a zero.
+    """
+
+    def __init__(self, rising, falling, level, zero=0.0, cursor=None):
+        self.rising, self.falling = np.atleast_2d(rising), np.atleast_2d(falling)
+        self.level = np.broadcast_to(np.asarray(level, dtype=float),
+                                     self.rising.shape[:1]).copy()
+        self.zero, self.cursor = zero, cursor
+
+    @classmethod
+    def of(cls, stream, first_after, unit_interval, cursor=False):
+        """Chain of a stream at instants first_after (array) after the launch of their own bit."""
+        first_after = np.atleast_1d(np.asarray(first_after, dtype=float))
+        backs = window([stream], first_after, unit_interval, cursor)
+        rising, falling = stream.shifts(first_after[:, None] + backs[None, :] * unit_interval)
+        return cls(rising, falling, stream.level, stream.zero,
+                   int(np.flatnonzero(backs == 0)[0]) if cursor else None)
+
+    def forward(self, start, update, drop):
+        states = [start]
+        for column in range(self.rising.shape[1]):
+            rise, fall = self.rising[:, column], self.falling[:, column]
+            states = [update(zero, one, rise, fall) for zero, one in states]
+            if column == self.cursor:
+                (zero, one), = states
+                states = [(drop(zero), one), (zero, drop(one))]
+        return states
+
+    def extremes(self):
+        """Lowest and highest value at each time, for each case (the ones first)."""
+        start = (np.zeros_like(self.level), self.level)
+        highs = self.forward(start, lambda zero, one, rise, fall: (
+            np.maximum(zero, one + fall), np.maximum(zero + rise, one)),
+            lambda state: np.full_like(state, -np.inf))
+        lows = self.forward(start, lambda zero, one, rise, fall: (
+            np.minimum(zero, one + fall), np.minimum(zero + rise, one)),
+            lambda state: np.full_like(state, np.inf))
+        return [(np.minimum(*low), np.maximum(*high)) for low, high in zip(lows, highs)]
+
+    def means(self):
+        """Mean value at each time, for each case."""
+        half = np.full_like(self.level, 0.5)
+
+        def update(zero, one, rise, fall):
+            (p0, m0), (p1, m1) = zero, one
+            share = (p0 + p1) / 2
+            return (share, (m0 + m1 + p1 * fall) / 2), (share, (m0 + p0 * rise + m1) / 2)
+
+        states = self.forward(((half, 0 * half), (half, half * self.level)), update,
+                              lambda state: (0 * state[0], 0 * state[1]))
+        return [(m0 + m1) / (p0 + p1) for (p0, m0), (p1, m1) in states]
+
+    def peak(self):
+        """Largest distance of the value from its mean, of the whole chain."""
+        (low, high), = self.extremes()
+        mean, = self.means()
+        return np.maximum(high - mean, mean - low)
+
+    def spectra(self, centre, size, step):
+        """DFT over bins of step of the value less centre at each time, for each case."""
+        kernel = Shifts(size, step)
+        start = (kernel(-centre) / 2, kernel(self.level - centre) / 2)
+
+        def update(zero, one, rise, fall):
+            return (zero + one * kernel(fall)) / 2, (zero * kernel(rise) + one) / 2
+
+        return [zero + one for zero, one in self.forward(start, update, np.zeros_like)]
+
+
+class Shifts:
+    """DFT of a point at each of some values, its weight split between the two nearest bins."""
+
+    def __init__(self, size, step):
+        self.size, self.step = size, step
+        self.roots = np.exp(-2j * np.pi * np.arange(size) / size)
+        self.frequency = np.arange(size // 2 + 1)
+
+    def __call__(self, values):
+        bins = np.broadcast_to(np.asarray(values, dtype=float), (np.size(values),)) / self.step
+        whole = np.floor(bins)
+        share = (bins - whole)[:, None]
+        index = (whole.astype(np.int64)[:, None] * self.frequency[None, :]) & (self.size - 1)
+        return self.roots[index] * ((1 - share) + share * self.roots[self.frequency])
+
+
+def fit_codes(params, phase, unit_interval=None):
+    """Replica codes with the smallest peak data-dependent echo at the sampling instant.
+
+    Least squares on the cursors of the mean pulses gives continuous codes.
+    From them rounded, an integer search on the exact peak (rising and
+    falling steps apart) moves to the best code set of the box one code each
+    way, then of the box two codes each way, until neither holds a better
+    one. The peak is convex in the codes. Like the logic's correlation
+    search, the rule ignores the DC level, which no replica code can tell
+    from the far data.
+    """
+    unit_interval = unit_interval or params["unit_interval_s"]
+    after = local_offset(params) + phase * unit_interval
+    streams = [echo_stream(params, dict.fromkeys(TAPS, 0), unit_interval)] \
+        + [tap_stream(params, tap, unit_interval) for tap in TAPS]
+    backs = window(streams, after, unit_interval)
+    times = after + backs * unit_interval
+    shifts = [stream.shifts(times) for stream in streams]
+    rising = np.array([pair[0] for pair in shifts])
+    falling = np.array([pair[1] for pair in shifts])
+    levels = np.array([stream.level for stream in streams])
+
+    def peaks(candidates):
+        return Chain(rising[0] + candidates @ rising[1:], falling[0] + candidates @ falling[1:],
+                     levels[0] + candidates @ levels[1:]).peak()
+
+    # continuous start
+    pulses = np.array([stream.pulse(times, unit_interval) for stream in streams])
+    continuous = np.linalg.lstsq(pulses[1:].T, -pulses[0], rcond=None)[0]
+    low = np.array([CODE_RANGES[tap][0] for tap in TAPS])
+    high = np.array([CODE_RANGES[tap][1] for tap in TAPS])
+    best = np.clip(np.round(continuous), low, high).astype(int)
+    peak = peaks(best[None, :])[0]
+
+    # integer search on the peak
+    boxes = [np.array(list(itertools.product(range(-reach, reach + 1), repeat=len(TAPS))))
+             for reach in (1, 2)]
+    for _ in range(SEARCH_ROUNDS):
+        for box in boxes:
+            candidates = np.unique(np.clip(best + box, low, high), axis=0)
+            found = peaks(candidates)
+            k = int(np.argmin(found))
+            if found[k] < peak - 1e-9:
+                best, peak = candidates[k], found[k]
+                break
+        else:
+            return {tap: int(code) for tap, code in zip(TAPS, best)}
+    raise ModelError(f"the code search did not settle in {SEARCH_ROUNDS} rounds")
+
+
+def residual_peak(params, codes, phase, unit_interval=None):
+    """Peak data-dependent echo at the sampling instant of a lane phase, with the given codes."""
+    unit_interval = unit_interval or params["unit_interval_s"]
+    chain = Chain.of(echo_stream(params, codes, unit_interval),
+                     local_offset(params) + phase * unit_interval, unit_interval)
+    return float(chain.peak()[0])
 
 
 # ==============================================================================
@@ -633,55 +911,77 @@ def neighbours(lanes):
     return min(2, max(0, int(lanes) - 1))
 
 
-def fit_codes(params, phase, unit_interval):
-    """Gain and post codes with the smallest data-dependent echo at the sampling instant.
+def sampling_times(unit_interval):
+    time_step = unit_interval / TIME_POINTS_PER_UI
+    return np.arange(-SAMPLING_SPAN_UI * TIME_POINTS_PER_UI,
+                     SAMPLING_SPAN_UI * TIME_POINTS_PER_UI) * time_step
 
-    Like the logic's correlation search, the rule ignores the DC level,
-    which no replica code can tell from the far data.
+
+def data_distributions(params, codes, phase_ui, times=(0.0,), unit_interval=None):
+    """Slicer input of the far data and the echo alone, noise and crosstalk off.
+
+    For each sampling time (from the far cursor) returns the probabilities
+    of the ones and of the zeros of the far bit over bins at centres plus
+    offset (one offset a time, volts of sum - ref), with the exact lowest one
+    and highest zero of the chains.
     """
-    offset = local_offset(params) + phase * unit_interval
-    count = int(math.ceil(len(params["steps"]["echo_rise"]) * params["grid_step_s"]
-                          / unit_interval)) + 4
-    parts = []
-    for gain, post in ((0, 0), (1, 0), (0, 1)):
-        stream = echo_stream(params, gain, post, unit_interval)
-        parts.append(cursors(lambda after: stream.pulse(after, unit_interval), offset,
-                             unit_interval, count))
-    base, per_gain, per_post = parts[0], parts[1] - parts[0], parts[2] - parts[0]
-    gains = np.arange(32)[:, None, None]
-    posts = np.arange(-8, 8)[None, :, None]
-    spread = np.abs(base + gains * per_gain + posts * per_post).sum(axis=2)
-    gain, post = np.unravel_index(np.argmin(spread), spread.shape)
-    return {"gain": int(gain), "post": int(post) - 8}
+    unit_interval = unit_interval or params["unit_interval_s"]
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    far = Chain.of(far_stream(params), far_offset(params, unit_interval) + times, unit_interval,
+                   cursor=True)
+    echo = Chain.of(echo_stream(params, codes, unit_interval),
+                    local_offset(params) + phase_ui * unit_interval + times, unit_interval)
+    (ones_low, ones_high), (zeros_low, zeros_high) = far.extremes()
+    (echo_low, echo_high), = echo.extremes()
+    far_centre = (np.minimum(ones_low, zeros_low) + np.maximum(ones_high, zeros_high)) / 2
+    echo_centre = (echo_low + echo_high) / 2
+    reach = np.max(np.maximum(ones_high, zeros_high) - np.minimum(ones_low, zeros_low)) / 2 \
+        + np.max(echo_high - echo_low) / 2
+    size = grid_size(reach, VOLTAGE_STEP)
+    echo_spectrum, = echo.spectra(echo_centre, size, VOLTAGE_STEP)
+    offset = params["levels"]["idle_v"] + far.zero + far_centre + echo.zero + echo_centre
+    found = dict(times=times, offset=offset)
+    for case, spectrum in zip(("ones", "zeros"), far.spectra(far_centre, size, VOLTAGE_STEP)):
+        centres, found[case] = probabilities(spectrum * echo_spectrum, size, VOLTAGE_STEP)
+    found["centres"] = centres
+    base = params["levels"]["idle_v"] + far.zero + echo.zero
+    found["lowest_one"] = base + ones_low + echo_low
+    found["highest_zero"] = base + zeros_high + echo_high
+    return found
 
 
-def statistical_eye(params, unit_interval=None, ladder=None, thresholds=None):
+def statistical_eye(params, unit_interval=None, ladder=None, thresholds=None,
+                    supply_scales=(1.0,)):
     """Bathtub of every lane phase and the eye width of the worst.
 
     The sampling time runs over +/-0.75 UI about the far cursor. At each
     lane phase the replica codes are fitted at the sampling instant, and
     the end's own bits and its neighbours' bits at the same end share that
-    phase. The threshold is the idle level, where the offset calibration
-    leaves the slicer. With thresholds (volts from the idle level), each
-    phase also gets its BER contour over thresholds and sampling times.
+    phase. The decision level is where the echo calibration's DC trim
+    leaves the slicer: the trim step nearest the mean of sum - ref at the
+    sampling instant with the end transmitting and the far end idle. With
+    thresholds (volts from that level), each phase also gets its BER contour
+    over thresholds and sampling times. With more than one supply scale,
+    the supply noise is scaled by each and one eye is returned for each.
     """
     unit_interval = unit_interval or params["unit_interval_s"]
     assumptions = params["assumptions"]
     frontend = params["frontend"]
     timing = params["timing"]
+    idle = params["levels"]["idle_v"]
     count = int(math.ceil(len(params["steps"]["far_rise"]) * params["grid_step_s"]
                           / unit_interval)) + 4
     time_step = unit_interval / TIME_POINTS_PER_UI
-    times = np.arange(-SAMPLING_SPAN_UI * TIME_POINTS_PER_UI,
-                      SAMPLING_SPAN_UI * TIME_POINTS_PER_UI) * time_step
+    times = sampling_times(unit_interval)
+    middle = int(np.argmin(np.abs(times)))
 
-    # far data: main cursor, its other cursors and its mean
-    far = far_stream(params)
-    far_cursors = cursors(lambda after: far.pulse(after, unit_interval),
-                          far_offset(params, unit_interval) + times, unit_interval, count)
-    main = far_cursors[:, 2] / 2
-    far_mean = far.zero + far_cursors.sum(axis=1) / 2
-    far_isi = np.delete(far_cursors, 2, axis=1) / 2
+    # far data, split on the bit whose main cursor the instant is
+    far = Chain.of(far_stream(params), far_offset(params, unit_interval) + times, unit_interval,
+                   cursor=True)
+    (ones_low, ones_high), (zeros_low, zeros_high) = far.extremes()
+    far_ones_mean, far_zeros_mean = far.means()
+    far_low, far_high = np.minimum(ones_low, zeros_low), np.maximum(ones_high, zeros_high)
+    far_centre = (far_low + far_high) / 2
 
     # crosstalk of the neighbours, each both ways
     waves = crosstalk(params, unit_interval, ladder)
@@ -696,23 +996,23 @@ def statistical_eye(params, unit_interval=None, ladder=None, thresholds=None):
                    count)
 
     supply = assumptions["supply_noise_vpp"] / 2
-    bounds = (supply * abs(frontend["supply_gain_local"]),
-              supply * abs(frontend["supply_gain_far"]))
+    gains = (abs(frontend["supply_gain_local"]), abs(frontend["supply_gain_far"]))
     sigma = assumptions["slicer_noise_v"]
     ber = assumptions["ber"]
-    threshold = 0.0
 
     # the end's own echo at each lane phase, codes fitted at the sampling instant
     phases = np.arange(PHASES_PER_UI) / PHASES_PER_UI - 0.5
     results = []
     for phase in phases:
         codes = fit_codes(params, phase, unit_interval)
-        echo = echo_stream(params, codes["gain"], codes["post"], unit_interval)
-        offset = local_offset(params) + phase * unit_interval + times
-        echo_cursors = cursors(lambda after: echo.pulse(after, unit_interval), offset,
-                               unit_interval, count) / 2
-        results.append(dict(phase=phase, codes=codes, echo=echo_cursors,
-                            mean=far_mean + echo.zero + echo_cursors.sum(axis=1)))
+        echo = Chain.of(echo_stream(params, codes, unit_interval),
+                        local_offset(params) + phase * unit_interval + times, unit_interval)
+        (low, high), = echo.extremes()
+        mean, = echo.means()
+        target = idle + echo.zero + mean[middle]
+        results.append(dict(phase=phase, codes=codes, chain=echo, low=low, high=high,
+                            centre=(low + high) / 2, echo_mean=echo.zero + mean,
+                            target=target, zero=float(trimmed_zero(params, target))))
 
     # NEXT shares the lane phase, so one table over all phases and times serves
     stride = TIME_POINTS_PER_UI // PHASES_PER_UI
@@ -721,50 +1021,72 @@ def statistical_eye(params, unit_interval=None, ladder=None, thresholds=None):
     near = cursors(next_function, local_offset(params) + wide, unit_interval, count)
 
     # grid and the spectra that no phase changes
-    reach = (np.abs(far_isi).sum(axis=1).max() + shared * np.abs(fext).sum(axis=1).max()
+    largest = max(supply_scales)
+    reach = (np.max(far_high - far_low) / 2 + shared * np.abs(fext).sum(axis=1).max()
              + shared * np.abs(near).sum(axis=1).max()
-             + max(np.abs(result["echo"]).sum(axis=1).max() for result in results)
-             + sum(bounds) + 10 * sigma)
+             + max(np.max(result["high"] - result["low"]) / 2 for result in results)
+             + largest * supply * sum(gains) + 10 * sigma)
     size = grid_size(reach, VOLTAGE_STEP)
-    fixed = two_point_spectrum(far_isi, size, VOLTAGE_STEP) \
-        * two_point_spectrum(fext, size, VOLTAGE_STEP) ** shared \
-        * noise_spectrum(size, VOLTAGE_STEP, sigma, bounds)
+    far_spectra = far.spectra(far_centre, size, VOLTAGE_STEP)
+    crossing = two_point_spectrum(fext, size, VOLTAGE_STEP) ** shared
+    noises = [noise_spectrum(size, VOLTAGE_STEP, sigma, tuple(scale * supply * gain
+                                                              for gain in gains))
+              for scale in supply_scales]
     near_spectrum = two_point_spectrum(near, size, VOLTAGE_STEP) ** shared
+    eyes = [[dict(result) for result in results] for _ in supply_scales]
 
     for index, result in enumerate(results):
         rows = slice(index * stride, index * stride + times.size)
-        spectrum = fixed * near_spectrum[rows] * two_point_spectrum(result["echo"], size,
-                                                                    VOLTAGE_STEP)
-        tables = tail_tables(*probabilities(spectrum, size, VOLTAGE_STEP))
-        result["ones"], result["zeros"] = tails_of(tables, threshold - result["mean"] - main,
-                                                   threshold - result["mean"] + main)
-        if thresholds is not None:
-            result["levels"] = [tails_of(tables, level - result["mean"] - main,
-                                         level - result["mean"] + main) for level in thresholds]
-        result["terms"] = dict(swing=2 * main, isi=2 * np.abs(far_isi).sum(axis=1),
-                               echo=2 * np.abs(result["echo"]).sum(axis=1),
-                               next=2 * shared * np.abs(near[rows]).sum(axis=1),
-                               fext=2 * shared * np.abs(fext).sum(axis=1),
-                               mean=result["mean"])
+        common = crossing * near_spectrum[rows] \
+            * result["chain"].spectra(result["centre"], size, VOLTAGE_STEP)[0]
+        offset = idle + far.zero + far_centre + result["chain"].zero + result["centre"]
+        terms = dict(swing=far_ones_mean - far_zeros_mean,
+                     isi=np.maximum(ones_high - ones_low, zeros_high - zeros_low),
+                     echo=result["high"] - result["low"],
+                     next=2 * shared * np.abs(near[rows]).sum(axis=1),
+                     fext=2 * shared * np.abs(fext).sum(axis=1),
+                     mean=idle + far.zero + (far_ones_mean + far_zeros_mean) / 2
+                     + result["echo_mean"] - result["zero"],
+                     dc=result["echo_mean"],
+                     trim=np.full(times.size, result["zero"] - result["target"]))
+        for eye, noise in zip(eyes, noises):
+            tables = [tail_tables(*probabilities(spectrum * common * noise, size, VOLTAGE_STEP))
+                      for spectrum in far_spectra]
+
+            def errors(level):
+                below = interpolate_log(tables[0][0], tables[0][1], tables[0][3], level - offset)
+                above = interpolate_log(tables[1][0], tables[1][2], tables[1][3], level - offset)
+                return below, above
+
+            entry = eye[index]
+            entry.pop("chain")
+            entry["ones"], entry["zeros"] = errors(result["zero"])
+            if thresholds is not None and eye is eyes[0]:
+                entry["levels"] = [errors(result["zero"] + level) for level in thresholds]
+            entry["terms"] = terms
 
     # sampling-time spread
     clock_bound = supply * abs(timing["clock_supply_s_per_v"])
-    spread = dict(sigma=assumptions["random_jitter_s"], bounds=(clock_bound,),
-                  pairs=(timing["duty_cycle_error_s"] / 2,))
-    for result in results:
-        ones = jittered(result["ones"], time_step, **spread)[0]
-        zeros = jittered(result["zeros"], time_step, **spread)[0]
-        result["bathtub"] = np.maximum(ones, zeros)
-        result["width"] = eye_width(times, result["bathtub"], ber) / unit_interval
-        if thresholds is not None:
-            levels = result.pop("levels")
-            ones = jittered(np.array([pair[0] for pair in levels]), time_step, **spread)
-            zeros = jittered(np.array([pair[1] for pair in levels]), time_step, **spread)
-            result["contour"] = np.maximum(ones, zeros)
-            result["height"] = vertical_opening(result["contour"], thresholds, ber)
-    worst = min(results, key=lambda result: result["width"])
-    return dict(times=times, unit_interval=unit_interval, results=results, worst=worst,
-                bounds=bounds, clock_bound=clock_bound, waves=waves)
+    found = []
+    for scale, eye in zip(supply_scales, eyes):
+        spread = dict(sigma=assumptions["random_jitter_s"], bounds=(scale * clock_bound,),
+                      pairs=(timing["duty_cycle_error_s"] / 2,))
+        for result in eye:
+            ones = jittered(result["ones"], time_step, **spread)[0]
+            zeros = jittered(result["zeros"], time_step, **spread)[0]
+            result["bathtub"] = np.maximum(ones, zeros)
+            result["width"] = eye_width(times, result["bathtub"], ber) / unit_interval
+            if "levels" in result:
+                levels = result.pop("levels")
+                ones = jittered(np.array([pair[0] for pair in levels]), time_step, **spread)
+                zeros = jittered(np.array([pair[1] for pair in levels]), time_step, **spread)
+                result["contour"] = np.maximum(ones, zeros)
+                result["height"] = vertical_opening(result["contour"], thresholds, ber)
+        worst = min(eye, key=lambda result: result["width"])
+        found.append(dict(times=times, unit_interval=unit_interval, results=eye, worst=worst,
+                          bounds=tuple(scale * supply * gain for gain in gains),
+                          clock_bound=scale * clock_bound, waves=waves))
+    return found[0] if len(found) == 1 else found
 
 
 # ==============================================================================
@@ -777,18 +1099,16 @@ def report(params, ladder=None):
     assumptions = params["assumptions"]
     unit_interval = params["unit_interval_s"]
     thresholds = np.arange(-250, 251) * 1e-3
-    eye = statistical_eye(params, unit_interval, ladder=ladder, thresholds=thresholds)
+    eye, without_supply = statistical_eye(params, unit_interval, ladder=ladder,
+                                          thresholds=thresholds, supply_scales=(1.0, 0.0))
     fast = statistical_eye(params, 0.8 * unit_interval, ladder=ladder)
-    quiet = copy.deepcopy(params)
-    quiet["assumptions"]["supply_noise_vpp"] = 0.0
-    without_supply = statistical_eye(quiet, unit_interval, ladder=ladder)
     worst = eye["worst"]
     centre = int(np.argmin(worst["bathtub"]))
     terms = {name: float(values[centre]) for name, values in worst["terms"].items()}
 
     # model through path against the far step measured on transistors
     far = far_stream(params)
-    measured = far.pulse(far_offset(params, unit_interval), unit_interval)
+    measured = float(far.pulse(far_offset(params, unit_interval), unit_interval))
     time, through = eye["waves"]["through"]
     modelled = float(np.interp(far_offset(params, unit_interval), time, through)) * 2
 
@@ -813,8 +1133,7 @@ def report(params, ladder=None):
         "eye_height_lane_phase_mv":  1e3 * next(result["height"] for result in eye["results"]
                                                 if result["phase"] == 0.0),
         "worst_phase_ui":            worst["phase"],
-        "gain_code":                 worst["codes"]["gain"],
-        "post_code":                 worst["codes"]["post"],
+        **{f"{tap}_code":            worst["codes"][tap] for tap in TAPS},
         "swing_mv":                  1e3 * terms["swing"],
         "isi_mv":                    1e3 * terms["isi"],
         "echo_residual_mv":          1e3 * terms["echo"],
@@ -822,17 +1141,20 @@ def report(params, ladder=None):
         "fext_mv":                   1e3 * terms["fext"],
         "supply_mv":                 2e3 * sum(eye["bounds"]),
         "eye_mean_mv":               1e3 * terms["mean"],
+        "echo_dc_mv":                1e3 * terms["dc"],
+        "trim_error_mv":             1e3 * terms["trim"],
         "clock_supply_jitter_ps":    2e12 * eye["clock_bound"],
         "driver_delay_ps":           1e12 * timing["driver_delay_s"],
         "wire_delay_ps":             1e12 * timing["wire_delay_s"],
         "clock_buffer_delay_ps":     1e12 * timing["clock_buffer_delay_s"],
         "duty_cycle_error_ps":       1e12 * timing["duty_cycle_error_s"],
         "clock_supply_ps_per_mv":    1e9 * timing["clock_supply_s_per_v"],
-        "replica_main_skew_ps":      1e12 * params["replica"]["main_skew_s"],
-        "replica_post_skew_ps":      1e12 * params["replica"]["post_skew_s"],
+        **{f"replica_{name[:-len('_skew_s')]}_skew_ps": 1e12 * value
+           for name, value in params["replica"].items()
+           if name.endswith("_skew_s") and is_number(value)},
+        **{f"base_{tap}_code":       params["codes"]["base"][tap] for tap in TAPS},
         "echo_step_mv":              1e3 * float(steps["echo_rise"][-1]),
-        "main_tap_step_mv":          1e3 * float(steps["main_rise"][-1]),
-        "post_tap_step_mv":          1e3 * float(steps["post_rise"][-1]),
+        **{f"{tap}_tap_step_mv":     1e3 * float(steps[f"{tap}_rise"][-1]) for tap in TAPS},
         "far_step_mv":               1e3 * float(steps["far_rise"][-1]),
         "far_cursor_mv":             1e3 * measured,
         "far_cursor_ladder_mv":      1e3 * modelled,
@@ -847,6 +1169,7 @@ def report(params, ladder=None):
         "slicer_threshold_step_mv":  1e3 * slicer["threshold_step_v"],
         "slicer_trim_step_mv":       1e3 * slicer["trim_step_v"],
         "slicer_offset_mv":          1e3 * slicer["offset_v"]["even"],
+        "slicer_offset_odd_mv":      1e3 * slicer["offset_v"]["odd"],
         "idle_level_mv":             1e3 * params["levels"]["idle_v"],
     }
     return figures

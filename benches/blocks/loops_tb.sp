@@ -22,7 +22,7 @@ ibrx   0     ibrx  dc 50u
 ibrep  0     ibrep dc 50u
 ibgm   0     ibgm  dc 50u
 
-* enabled, swing code 5, gain 16, post 0, data idle low
+* enabled, swing code 5, main 32, other taps 0, data idle low
 ven    en    0    dc {vdd}
 vseg0  seg0  0    dc {vdd}
 vseg1  seg1  0    dc 0
@@ -31,11 +31,10 @@ vgain0 gain0 0    dc 0
 vgain1 gain1 0    dc 0
 vgain2 gain2 0    dc 0
 vgain3 gain3 0    dc 0
-vgain4 gain4 0    dc {vdd}
-vpost0 post0 0    dc 0
-vpost1 post1 0    dc 0
-vpost2 post2 0    dc 0
-vpost3 post3 0    dc 0
+vgain4 gain4 0    dc 0
+vcoar  coarse 0   dc {vdd}
+vpost  post  0    dc 0
+vtxn   txnext 0   dc 0
 vtxd   txd   0    dc 0
 vtxdb  txdb  0    dc {vdd}
 vlate  late  0    dc 0
@@ -51,8 +50,12 @@ rline  pad   far  50
 cfar   far   0    1u
 
 xrx    vdd   0    ibrx pad  sum  ref  rx_frontend
-xrep   vdd   0    ibrep ibgm en seg0 seg1 seg2 txd txdb late
-+ gain0 gain1 gain2 gain3 gain4 post0 post1 post2 post3 sum replica_driver
+* Every signed tap's bits share the grounded post net, so those taps sit at code 0.
+xrep   vdd   0    ibrep ibgm seg0 seg1 seg2 txnext txd txdb late late late late
++ en en en en en en gain0 gain1 gain2 gain3 gain4 coarse
++ post post post post post post post post post post post
++ post post post post post post post post post post post
++ post post post post sum replica_driver
 
 * two slicers and wire
 csum   sum   0    30f

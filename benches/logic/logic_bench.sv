@@ -35,7 +35,7 @@ module logic_bench (
     .tx_enable            (),
     .replica_enable       (),
     .clock_forward_enable (clock_forward_a),
-    .gain (), .post (), .trim_even (), .trim_odd (),
+    .pre (), .main (), .post1 (), .post2 (), .post3 (), .post4 (), .trim_even (), .trim_odd (),
     .threshold_even (), .threshold_odd (), .state (), .error (), .echo_update ()
   );
 
@@ -51,7 +51,7 @@ module logic_bench (
     .tx_enable            (),
     .replica_enable       (),
     .clock_forward_enable (clock_forward_b),
-    .gain (), .post (), .trim_even (), .trim_odd (),
+    .pre (), .main (), .post1 (), .post2 (), .post3 (), .post4 (), .trim_even (), .trim_odd (),
     .threshold_even (), .threshold_odd (), .state (), .error (), .echo_update ()
   );
 

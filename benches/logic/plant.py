@@ -22,11 +22,27 @@ STATES = {0: "reset", 1: "wait_clock", 2: "bias", 3: "offset", 4: "echo_leader",
 RUN, ERROR = 10, 15
 
 FAULTS = ("no_far_clock", "no_bias", "offset_even", "offset_odd", "offset_timeout", "echo_lag",
-          "echo_gain", "echo_post", "echo_timeout", "lock_timeout", "margin_timeout")
+          "echo_timeout", "lock_timeout", "margin_timeout", "echo_trim", "echo_pre", "echo_main",
+          "echo_post1", "echo_post2", "echo_post3", "echo_post4")
 
 # register addresses
-START_CODES, CODES, TRIMS, STATUS, FAULT_BITS = 0x0, 0x1, 0x2, 0x3, 0x4
-ERRORS_EVEN, ERRORS_ODD, MARGIN_EVEN, MARGIN_ODD, UPDATES, CONTROL = 0x5, 0x6, 0x7, 0x8, 0x9, 0xa
+START_LOW, START_HIGH, CODES_LOW, CODES_HIGH, TRIMS, STATUS = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5
+FAULT_BITS, ERRORS_EVEN, ERRORS_ODD, MARGIN_EVEN, MARGIN_ODD = 0x6, 0x7, 0x8, 0x9, 0xa
+UPDATES, CONTROL = 0xb, 0xc
+
+# tap: (width, signed, lowest, highest)
+TAPS = {"pre":   (5, True, -16, 15),
+        "main":  (6, False, 0, 63),
+        "post1": (6, True, -32, 31),
+        "post2": (5, True, -16, 15),
+        "post3": (5, True, -16, 15),
+        "post4": (5, True, -16, 15)}
+
+# fields of the code registers, (tap, lowest bit)
+LOW_FIELDS = (("pre", 0), ("main", 5), ("post2", 11))
+HIGH_FIELDS = (("post1", 0), ("post3", 6), ("post4", 11))
+
+DEFAULT_START = {"pre": 0, "main": 32, "post1": 0, "post2": 0, "post3": 0, "post4": 0}
 
 
 class BenchError(Exception):
@@ -39,14 +55,31 @@ class Case:
     phase_ui: float = 0.0
     skew_words: int = 0              # positive: end b leaves reset later
     alignment: tuple = (0, 0)        # bit latency of each end's receive path
-    start_codes: tuple = ((16, 0), (16, 0))
+    start_codes: tuple = (DEFAULT_START, DEFAULT_START)
+    dc_error_v: float = 0.0          # added to sum whenever the end transmits
+    dc_error_sign: int = 0           # sign of a DC error sized by the test
     seed: int = 1
     run_words: int = 160
-    limit_words: int = 6000
+    limit_words: int = 9000
 
 
-def signed4(value):
-    return value - 16 if value & 8 else value
+def decode(tap, field):
+    width, signed, _, _ = TAPS[tap]
+    field &= (1 << width) - 1
+    return field - (1 << width) if signed and field >> (width - 1) else field
+
+
+def encode(tap, code):
+    width = TAPS[tap][0]
+    return code & ((1 << width) - 1)
+
+
+def pack(codes, fields):
+    return sum(encode(tap, codes[tap]) << shift for tap, shift in fields)
+
+
+def unpack(word, fields):
+    return {tap: decode(tap, word >> shift) for tap, shift in fields}
 
 
 def resolve(signal, name):
@@ -88,7 +121,10 @@ class End:
         self.active.extend([bool(enabled)] * WORD)
 
     def codes(self):
-        return dict(gain=self.read("gain"), post=signed4(self.read("post")))
+        return {tap: decode(tap, self.read(tap)) for tap in TAPS}
+
+    def trims(self):
+        return dict(trim_even=self.read("trim_even"), trim_odd=self.read("trim_odd"))
 
 
 def window(stream, active, stop, length):
@@ -101,7 +137,7 @@ def window(stream, active, stop, length):
                            np.asarray(stream[max(0, start):stop], dtype=np.uint8)))
 
 
-def receive(params, near, far, phase_ui):
+def receive(params, near, far, phase_ui, dc_error_v=0.0):
     """Decisions of one end for the word it sent this cycle, and its next rx word."""
     length = HISTORY_WORDS * WORD
     stop = len(near.bits)
@@ -115,6 +151,8 @@ def receive(params, near, far, phase_ui):
             raise BenchError("local and far windows differ in length")
         values = model.slicer_inputs(params, near.codes(), local, remote, phase_ui=phase_ui)
         values = np.asarray(values, dtype=float)[-WORD:]
+        if local is not None:
+            values = values + dc_error_v
     if values.shape != (WORD,) or not np.all(np.isfinite(values)):
         raise BenchError(f"{near.name}: model returned {values!r}")
 
@@ -167,8 +205,8 @@ class Lane:
         released = dict(a=int(self.dut.rst_n_a.value), b=int(self.dut.rst_n_b.value))
         a.transmit()
         b.transmit()
-        self.dut.rx_word_a.value = receive(self.params, a, b, self.case.phase_ui)
-        self.dut.rx_word_b.value = receive(self.params, b, a, self.case.phase_ui)
+        self.dut.rx_word_a.value = receive(self.params, a, b, self.case.phase_ui, self.case.dc_error_v)
+        self.dut.rx_word_b.value = receive(self.params, b, a, self.case.phase_ui, self.case.dc_error_v)
         row = dict(cycle=self.cycle)
         for key, end in self.ends.items():
             row[key] = dict(state=end.read("state"), tx=end.read("tx_enable"),
@@ -177,7 +215,7 @@ class Lane:
                             echo_busy=resolve(end.handle.echo_busy, "echo_busy"),
                             released=released[key], **end.codes())
             if end.read("echo_update"):
-                self.updates[key].append(end.codes())
+                self.updates[key].append({**end.codes(), **end.trims()})
         self.trace.append(row)
         self.cycle += 1
 
@@ -215,22 +253,26 @@ class Lane:
             await self.step()
 
     async def start_codes(self, key):
-        gain, post = self.case.start_codes[0 if key == "a" else 1]
-        await self.write(key, START_CODES, gain | (post & 0xF) << 5)
+        codes = self.case.start_codes[0 if key == "a" else 1]
+        await self.write(key, START_LOW, pack(codes, LOW_FIELDS))
+        await self.write(key, START_HIGH, pack(codes, HIGH_FIELDS))
 
     async def report(self, key):
         """Everything a caller needs from one end, read through the register block."""
-        codes = await self.read(key, CODES)
+        start = {**unpack(await self.read(key, START_LOW), LOW_FIELDS),
+                 **unpack(await self.read(key, START_HIGH), HIGH_FIELDS)}
+        codes = {**unpack(await self.read(key, CODES_LOW), LOW_FIELDS),
+                 **unpack(await self.read(key, CODES_HIGH), HIGH_FIELDS)}
         trims = await self.read(key, TRIMS)
         status = await self.read(key, STATUS)
         faults = await self.read(key, FAULT_BITS)
         margin = [await self.read(key, address) for address in (MARGIN_EVEN, MARGIN_ODD)]
         return dict(
-            gain=codes & 0x1F, post=signed4(codes >> 5 & 0xF),
+            **{tap: codes[tap] for tap in TAPS}, start={tap: start[tap] for tap in TAPS},
             trim_even=trims & 0x1F, trim_odd=trims >> 5 & 0x1F,
             state=STATES.get(status & 0xF, f"unknown_{status & 0xF}"),
             role="follower" if status >> 4 & 1 else "leader",
-            locked=bool(status >> 5 & 1), lag=status >> 6 & 0x3F,
+            locked=bool(status >> 5 & 1), lag=status >> 6 & 0x3F, retried=bool(status >> 12 & 1), restored=bool(status >> 13 & 1),
             faults=[name for bit, name in enumerate(FAULTS) if faults >> bit & 1],
             errors_even=await self.read(key, ERRORS_EVEN), errors_odd=await self.read(key, ERRORS_ODD),
             margin_even=dict(low=margin[0] & 0x3F, high=margin[0] >> 6 & 0x3F, found=bool(margin[0] >> 12 & 1)),

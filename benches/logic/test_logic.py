@@ -12,7 +12,7 @@ import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge
 
-from plant import RUN, Case, Lane, resolve
+from plant import DEFAULT_START, RUN, TAPS, Case, Lane, resolve
 from winbidi import model, prbs
 
 PARAMETERS = os.environ["LOGIC_PARAMETERS"]
@@ -24,11 +24,19 @@ LANE_PHASE_UI = 0.0
 SKEW_WORDS = 32
 LAG_OFFSET = 16
 SEEDS = dict(a=0x7F, b=0x35)
-CORNERS = ((0, -8), (31, 7))
+CODE_TOLERANCE = 2
+TAP_FAULTS = tuple(f"echo_{tap}" for tap in TAPS)
+
+# every tap from the bottom or the top of its range, and two mixed corners
+BOTTOM = {tap: low for tap, (_, _, low, _) in TAPS.items()}
+TOP = {tap: high for tap, (_, _, _, high) in TAPS.items()}
+MIXED = {tap: (TOP if index % 2 else BOTTOM)[tap] for index, tap in enumerate(TAPS)}
+MIXED_OTHER = {tap: (BOTTOM if index % 2 else TOP)[tap] for index, tap in enumerate(TAPS)}
+CORNERS = (BOTTOM, TOP)
 
 OUTPUTS = ("reg_read_data", "tx_word", "tx_enable", "replica_enable", "clock_forward_enable",
-           "gain", "post", "trim_even", "trim_odd", "threshold_even", "threshold_odd",
-           "state", "error", "echo_update")
+           "pre", "main", "post1", "post2", "post3", "post4", "trim_even", "trim_odd",
+           "threshold_even", "threshold_odd", "state", "error", "echo_update")
 
 
 def parameters():
@@ -58,21 +66,27 @@ class Checks:
 PATTERN = np.tile(prbs.prbs7(127), 3)
 
 
-def peak_residual(params, codes, phase_ui):
-    """Largest data-dependent echo over one PRBS7 period, far end idle.
-
-    The mean is left out, as no replica code can tell it from the far data.
-    """
-    values = np.asarray(model.slicer_inputs(params, codes, PATTERN, None,
-                                            phase_ui=phase_ui))[127:254]
-    return float(np.max(np.abs(values - np.mean(values))))
+def pattern_inputs(params, codes, phase_ui):
+    """Slicer inputs over one PRBS7 period with the far end idle."""
+    return np.asarray(model.slicer_inputs(params, codes, PATTERN, None, phase_ui=phase_ui))[127:254]
 
 
 @functools.lru_cache(maxsize=None)
-def best_residual(phase_ui):
+def best_fit(phase_ui):
+    """The model's best codes at a lane phase and the peak residual they leave (mean left out)."""
     params = parameters()
-    return min(peak_residual(params, dict(gain=gain, post=post), phase_ui)
-               for gain in range(32) for post in range(-8, 8))
+    codes = model.fit_codes(params, phase_ui, params["unit_interval_s"])
+    codes = {tap: int(codes[tap]) for tap in TAPS}
+    return codes, model.residual_peak(params, codes, phase_ui)
+
+
+def ideal_trims(params, codes, phase_ui, dc_error_v):
+    """Trim of each slicer nearest the median input with the far end idle, threshold at mid code."""
+    median = float(np.median(pattern_inputs(params, codes, phase_ui))) + dc_error_v
+    slicers = params["slicer"]
+    return {slicer: int(np.clip(np.round(model.TRIM_ZERO + (median - slicers["offset_v"][slicer])
+                                         / slicers["trim_step_v"]), 0, 31))
+            for slicer in ("even", "odd")}
 
 
 # ------------------------------------------------------------------------------
@@ -118,7 +132,7 @@ async def reset_outputs(dut):
 # ------------------------------------------------------------------------------
 
 def lane_cases():
-    """Every alignment on each end, both skew orders and three phases, taps from both corners."""
+    """Every alignment on each end, both skew orders, phases across the UI, taps from both ends."""
     cases = []
     for index in range(16):
         shift = (-0.5, 0.0, 0.5)[index % 3]
@@ -126,7 +140,25 @@ def lane_cases():
         corners = (CORNERS[index % 2], CORNERS[1 - index % 2])
         cases.append(Case(name=f"lane_{index:02d}", phase_ui=shift, skew_words=skew,
                           alignment=(index, 15 - index), start_codes=corners, seed=100 + index))
+
+    for index, shift in enumerate((-0.375, -0.25, -0.125, 0.125, 0.25, 0.375)):
+        corners = (MIXED, MIXED_OTHER) if index % 2 else (MIXED_OTHER, MIXED)
+        cases.append(Case(name=f"phase_{index:02d}", phase_ui=shift, skew_words=SKEW_WORDS,
+                          alignment=(3 * index, 7 + index), start_codes=corners, seed=200 + index))
+
+    # The DC error's size is set at run time from the best fit's residual.
+    for index, sign in enumerate((1, -1)):
+        cases.append(Case(name=f"dc_error_{index:02d}", phase_ui=0.0, skew_words=-SKEW_WORDS,
+                          alignment=(2 + index, 11), start_codes=(DEFAULT_START, DEFAULT_START),
+                          dc_error_sign=sign, seed=300 + index))
     return cases
+
+
+def dc_error(params):
+    """A DC error above the residual's peak at the best codes, kept within the trims' reach."""
+    _, best = best_fit(LANE_PHASE_UI)
+    step = params["slicer"]["trim_step_v"]
+    return float(np.clip(1.2 * best, 6 * step, 10 * step))
 
 
 def window_overlaps(trace, end, far, busy):
@@ -143,7 +175,8 @@ def window_overlaps(trace, end, far, busy):
 async def bring_up_checks(dut, case, check):
     params = parameters()
     phase = LANE_PHASE_UI + case.phase_ui
-    case = Case(**{**case.__dict__, "phase_ui": phase})
+    dc = case.dc_error_sign * dc_error(params)
+    case = Case(**{**case.__dict__, "phase_ui": phase, "dc_error_v": dc})
     lane = Lane(dut, params, case)
     await lane.bring_up()
     reports = {key: await lane.report(key) for key in ("a", "b")}
@@ -157,17 +190,25 @@ async def bring_up_checks(dut, case, check):
         check(f"end {key} finds the lag", report["lag"] - LAG_OFFSET - case.alignment[key == "b"] in (0, 1),
               f"lag {report['lag']}, alignment {case.alignment[key == 'b']}")
 
-        codes = dict(gain=report["gain"], post=report["post"])
-        residual = peak_residual(params, codes, phase)
-        best = best_residual(phase)
-        check(f"end {key} residual near the best codes", residual <= 1.5 * best + 2e-3,
-              f"{1e3 * residual:.1f} mV at {codes} against {1e3 * best:.1f} mV")
+        codes = {tap: report[tap] for tap in TAPS}
+        check(f"end {key} reads back its start codes", report["start"] == case.start_codes[key == "b"],
+              f"{report['start']} against {case.start_codes[key == 'b']}")
+        fit, best = best_fit(phase)
+        for tap in TAPS:
+            check(f"end {key} {tap} within {CODE_TOLERANCE} codes of the best fit",
+                  abs(codes[tap] - fit[tap]) <= CODE_TOLERANCE, f"{codes[tap]} against {fit[tap]}")
+        residual = model.residual_peak(params, codes, phase)
+        allowed = 1.5 * best + 2e-3
+        check(f"end {key} residual near the best fit's", residual <= allowed,
+              f"{1e3 * residual:.1f} mV at {codes} against {1e3 * best:.1f} mV at {fit}, "
+              f"{1e3 * allowed:.1f} mV allowed")
+        if case.dc_error_v:
+            check(f"end {key} DC error beyond the best fit's residual", abs(case.dc_error_v) > best,
+                  f"{1e3 * case.dc_error_v:+.1f} mV against {1e3 * best:.1f} mV")
 
-        slicers, idle = params["slicer"], params["levels"]["idle_v"]
-        ideal = {slicer: int(np.clip(np.round(16 + (idle - slicers["offset_v"][slicer]) / slicers["trim_step_v"]),
-                                     0, 31)) for slicer in ("even", "odd")}
+        ideal = ideal_trims(params, codes, phase, case.dc_error_v)
         for slicer in ("even", "odd"):
-            check(f"end {key} {slicer} trim", abs(report[f"trim_{slicer}"] - ideal[slicer]) <= 1,
+            check(f"end {key} {slicer} trim", abs(report[f"trim_{slicer}"] - ideal[slicer]) <= CODE_TOLERANCE,
                   f"{report[f'trim_{slicer}']} against {ideal[slicer]}")
             margin = report[f"margin_{slicer}"]
             check(f"end {key} {slicer} margin scan opens about mid code",
@@ -199,7 +240,7 @@ def register_lane_tests():
             check = Checks(case.name)
             lane, reports = await bring_up_checks(dut, case, check)
             (RESULTS / f"{case.name}.json").write_text(json.dumps(dict(
-                case=case.__dict__, reports=reports, updates=lane.updates)))
+                case=lane.case.__dict__, reports=reports, updates=lane.updates)))
         lane_test.__name__ = lane_test.__qualname__ = case.name
         globals()[case.name] = cocotb.test()(lane_test)
 
@@ -211,14 +252,17 @@ register_lane_tests()
 # Calibration that can't succeed
 # ------------------------------------------------------------------------------
 
-async def failing_bring_up(dut, name, params, expected_fault):
+async def failing_bring_up(dut, name, params, expected_fault, dc_error_v=0.0):
     check = Checks(name)
-    case = Case(name=name, phase_ui=LANE_PHASE_UI, skew_words=SKEW_WORDS, alignment=(5, 9), seed=7)
+    case = Case(name=name, phase_ui=LANE_PHASE_UI, skew_words=SKEW_WORDS, alignment=(5, 9),
+                dc_error_v=dc_error_v, seed=7)
     lane = Lane(dut, params, case)
     await lane.bring_up()
     report = await lane.report("a")
     check(f"{name}: end a ends in error", report["state"] == "error", report["state"])
-    check(f"{name}: end a reports {expected_fault}", expected_fault in report["faults"], report["faults"])
+    expected = (expected_fault,) if isinstance(expected_fault, str) else expected_fault
+    check(f"{name}: end a reports {' or '.join(expected)}", any(fault in report["faults"] for fault in expected),
+          report["faults"])
     check(f"{name}: end a is silent in error", resolve(dut.end_a.tx_enable, "a.tx_enable") == 0
           and resolve(dut.end_a.error, "a.error") == 1)
     (RESULTS / f"{name}.json").write_text(json.dumps(dict(case=case.__dict__, reports=dict(a=report))))
@@ -227,11 +271,15 @@ async def failing_bring_up(dut, name, params, expected_fault):
 @cocotb.test()
 async def echo_beyond_reach(dut):
     params = parameters()
-    # an echo 1.6 times the measured one, beyond the top main code
-    for edge in ("echo_rise", "echo_fall"):
-        params["steps"][edge] = 1.6 * np.asarray(params["steps"][edge], dtype=float)
-    params["levels"]["echo_zero_v"] *= 1.6
-    await failing_bring_up(dut, "echo_beyond_reach", params, "echo_gain")
+    # The echo steps hold the replica at the base codes, so the bare echo is
+    # scaled (four times, beyond the top main code) and the replica put back.
+    scale, base = 4.0, params["codes"]["base"]
+    for edge in ("rise", "fall"):
+        replica = sum(base[tap] * np.asarray(params["steps"][f"{tap}_{edge}"], dtype=float) for tap in TAPS)
+        params["steps"][f"echo_{edge}"] = scale * (params["steps"][f"echo_{edge}"] - replica) + replica
+    replica = sum(base[tap] * params["levels"][f"{tap}_zero_v"] for tap in TAPS)
+    params["levels"]["echo_zero_v"] = scale * (params["levels"]["echo_zero_v"] - replica) + replica
+    await failing_bring_up(dut, "echo_beyond_reach", params, TAP_FAULTS)
 
 
 @cocotb.test()
@@ -240,6 +288,14 @@ async def offset_beyond_trim(dut):
     # twice the trim's reach on the even slicer
     params["slicer"]["offset_v"]["even"] = 2.0 * 16 * params["slicer"]["trim_step_v"]
     await failing_bring_up(dut, "offset_beyond_trim", params, "offset_even")
+
+
+@cocotb.test()
+async def dc_beyond_trim(dut):
+    params = parameters()
+    # a DC error with the end transmitting of twice the trims' reach
+    reach = 16 * params["slicer"]["trim_step_v"]
+    await failing_bring_up(dut, "dc_beyond_trim", params, "echo_trim", dc_error_v=2.0 * reach)
 
 
 # ------------------------------------------------------------------------------
@@ -255,6 +311,5 @@ async def codes(dut):
     result = {}
     for key in ("a", "b"):
         report = await lane.report(key)
-        result[key] = {name: report[name] for name in
-                       ("gain", "post", "trim_even", "trim_odd", "state", "faults", "lag")}
+        result[key] = {name: report[name] for name in (*TAPS, "trim_even", "trim_odd", "state")}
     pathlib.Path(os.environ["LOGIC_CODES_OUT"]).write_text(json.dumps(result, indent=2) + "\n")

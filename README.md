@@ -4,8 +4,9 @@ winbidi is a die-to-die lane for chiplets on an organic package, built on
 SKY130 at 1.8 V. One single-ended wire carries 1.6 Gb/s NRZ in each direction
 at once. Each end drives the wire with a segmented current-mode driver and
 terminates it with a regulated-cascode (RGC) receiver of 50 ohm input
-resistance. A replica driver subtracts the local transmit current at the
-receiver's summing node, and two half-rate StrongARM slicers sample the far
+resistance. A six-tap replica driver (a pre-cursor, a main and four
+post-cursor taps) subtracts the local transmit current at the receiver's
+summing node, and two half-rate StrongARM slicers sample the far
 end's data on a forwarded 800 MHz clock. Every block is a hand-written SPICE
 subcircuit on the kit's devices. SystemVerilog logic calibrates the replica
 and the slicers on a statistical model of the lane, and the lane bench runs
@@ -16,10 +17,13 @@ ngspice, on the codes that the logic found.
                      clk_tx, clk_txb (local half-rate clock)
                           |
  d_even, d_odd --> [ tx_driver ] ---------------+-- [ pad_esd ] == 25 mm trace == far end
- en_tx, seg[2:0]        | txd, txdb, txd_late   |                 (two driven neighbours)
+ en, seg[2:0]           | txd_next, txd, txdb,  |                 (two driven neighbours)
+                        | txd_late1-4, and one  |
+                        | enable for each line  |
                         v                       v
- en_rep, gain[4:0] -> [ replica_driver ] -> [ rx_frontend ]  RGC, dual shunt feedback,
- post[3:0], seg[2:0]   (dummy input stage)      |   ref       inverter auxiliary amplifier
+ gain[4:0], coarse -> [ replica_driver ] -> [ rx_frontend ]  RGC, dual shunt feedback,
+ pre, post1 to post4   (six-tap FIR through     |   ref       inverter auxiliary amplifier
+ seg[2:0]               a dummy input stage)    |
                                       sum ------+
  trim_e[4:0], thr_e[5:0] --> [ slicer (even) ] <-- clk  --> q_even
  trim_o[4:0], thr_o[5:0] --> [ slicer (odd)  ] <-- clkb --> q_odd
@@ -27,7 +31,7 @@ ngspice, on the codes that the logic found.
  iref ---------------------> [ bias ] --> constant-gm and mirrored currents
 
  rtl/ (per end): PRBS7 generator and checker, sequencer, registers,
- echo and offset calibration, margin scan
+ echo calibration of six taps and both trims, offset calibration, margin scan
 ```
 
 The block interfaces and conventions are in doc/architecture.rst, the
@@ -116,13 +120,20 @@ that run's logic bench, on those same committed parameters.
 
 ## Set-up
 
-The main job runs the lane at the typical corner from a clean clone: it
-measures one end in two step runs, builds the model, runs both ends' logic on
-it in Icarus, runs the two-end lane on the codes found, prints the bits
-compared and the errors in each direction, and writes the eye plot
-doc/plots/eye_typical.png. It takes about 20 CPU minutes:
+The main job runs the lane at the typical corner from a clean clone. It
+measures one end in the model bench's step runs (a nominal run with the
+supply step and slicer ramps, seven one-end runs with each tap moved, and one
+to three runs at the fitted codes), builds the model, runs both ends' logic on
+it in Icarus, runs the two-end lane on the codes found, and writes the eye
+plot doc/plots/eye_typical.png. It prints each stage on the terminal as it
+starts and ends with the rows met and missed. It takes about 45 CPU minutes
+and about 40 minutes of wall time on an idle machine:
 
     make lane
+
+The job exits 0 when every row is met, 1 when a row is missed (the figures
+and the plot are still written) and 2 when the run itself failed. make
+reports a non-zero exit as "Error 1" or "Error 2".
 
 The tests (pytest, then `signoff run` on every configuration in signoff/,
 then the pending list) are run by:
