@@ -17,18 +17,25 @@
 // transition samples, which near the lane's phase pull the small post taps
 // into an alternating pattern that the peak residual does not want.
 //
-// The echo's correlation peaks on one bit over most of the UI, so it can't
-// place the replica's pulses. The search starts with b0 one bit newer than
-// the echo's peak, as the replica leads the echo. Where that bit is wrong the
-// taps run onto their rails or keep wandering, so a first pass that ends with
-// a code on a rail, or with a code that moved by more than MOVE_LIMIT over its
-// last MOVE_UPDATES updates, is run again at the echo's peak. Near the lane's
-// phase the small post taps can wander in the right frame too. Where the
-// second pass looks no better, the first one's codes and lag are taken back,
-// unless the first pass ended on a rail.
+// The lag search runs with every tap at zero, which moves the slicer input by
+// the replica's whole DC level. The trims therefore follow the decisions'
+// balance over LAG_TRIM candidates before the sweep that counts. A slicer
+// left at the idle level decides on the OR of two bits, which in PRBS7
+// correlates as well with a bit six places newer as with the echo's own.
 //
-// The trims move with the taps from the first block. A DC error larger than
-// the residual would otherwise fix every decision's sign and stall the taps.
+// The echo's correlation peaks on one bit over most of the UI, so it can't
+// place the replica's pulses. The search starts with b0 one bit older than
+// the echo's peak, as the replica lags the echo in the measured circuits.
+// Where that bit is wrong the taps run onto their rails or keep wandering, so
+// a first pass that ends with a code on a rail, or with a code that moved by
+// more than MOVE_LIMIT over its last MOVE_UPDATES updates, is run again at
+// the echo's peak. Near the lane's phase the small post taps can wander in
+// the right frame too. Where the second pass looks no better, the first one's
+// codes and lag are taken back, unless the first pass ended on a rail.
+//
+// The trims keep moving with the taps from the first block. A DC error larger
+// than the residual would otherwise fix every decision's sign and stall the
+// taps.
 // The final pass ends on the mean of each tap's codes over its last
 // 2^FINAL_SHIFT updates, which takes out the search's dither. Rail time-outs
 // end the search in the final pass only, as taps lean on their rails while
@@ -41,6 +48,7 @@ module winbidi_echo_cal #(
   parameter int LAG_DWELL     = 6,
   parameter int LAG_FIRST     = 8,
   parameter int LAG_COUNT     = 40,
+  parameter int LAG_TRIM      = 12,
   parameter int LAG_MIN_PEAK  = 40,
   parameter int FIRST_UPDATES = 96,
   parameter int MOVE_UPDATES  = 32,
@@ -178,6 +186,8 @@ module winbidi_echo_cal #(
   logic signed [6:0]  snapshot [TAPS];
   logic signed [6:0]  saved [TAPS];
   logic               saved_rail;
+  logic               sweep;
+  logic               unsettled;
   logic [5:0]         lag_saved;
   logic signed [7:0]  move [TAPS];
   logic signed [9:0]  level_even;
@@ -196,6 +206,7 @@ module winbidi_echo_cal #(
   assign block_words = (phase == FINAL) ? 5'(FINAL_WORDS) : 5'(FIRST_WORDS);
   assign measuring   = busy && settle == '0 && words != block_words;
   assign failed      = fail_trim || fail_tap != '0;
+  assign unsettled   = on_rail != '0 || moved != '0;
 
   assign pre   = code[0][4:0];
   assign main  = code[1][5:0];
@@ -260,6 +271,7 @@ module winbidi_echo_cal #(
       lag_other      <= '0;
       lag_saved      <= '0;
       saved_rail     <= 1'b0;
+      sweep          <= 1'b0;
       rail_trim_even <= '0;
       rail_trim_odd  <= '0;
       for (int t = 0; t < TAPS; t++) begin
@@ -300,6 +312,7 @@ module winbidi_echo_cal #(
         lag_other      <= '0;
         lag_saved      <= '0;
         saved_rail     <= 1'b0;
+        sweep          <= 1'b0;
         rail_trim_even <= '0;
         rail_trim_odd  <= '0;
         for (int t = 0; t < TAPS; t++) begin
@@ -321,19 +334,30 @@ module winbidi_echo_cal #(
         settle <= settle - 5'd1;
       end else if (busy && phase == LAG) begin
         if (words != 5'(LAG_DWELL)) begin
-          total[1] <= total[1] + 10'(score(agree[1], 16'hffff));
-          words    <= words + 5'd1;
+          total[1]   <= total[1] + 10'(score(agree[1], 16'hffff));
+          level_even <= level_even + 10'(score(rx_word, EVEN_BITS));
+          level_odd  <= level_odd + 10'(score(rx_word, ODD_BITS));
+          words      <= words + 5'd1;
         end else begin
           // candidate finished
-          if (candidate_peak > best_peak) begin
+          if (sweep && candidate_peak > best_peak) begin
             best_peak <= candidate_peak;
             best_lag  <= candidate;
           end
-          total[1]  <= '0;
-          words     <= '0;
-          candidate <= candidate + 6'd1;
-          if (candidate == 6'(LAG_FIRST + LAG_COUNT - 1)) begin
-            lag       <= (final_lag != 6'(LAG_FIRST)) ? final_lag - 6'd1 : final_lag;
+          total[1]      <= '0;
+          words         <= '0;
+          level_even    <= '0;
+          level_odd     <= '0;
+          trim_raise[0] <= level_even > 0 && trim_even != 5'd31;
+          trim_lower[0] <= level_even < 0 && trim_even != 5'd0;
+          trim_raise[1] <= level_odd > 0 && trim_odd != 5'd31;
+          trim_lower[1] <= level_odd < 0 && trim_odd != 5'd0;
+          candidate     <= candidate + 6'd1;
+          if (candidate == 6'(LAG_FIRST + LAG_TRIM - 1) && !sweep) begin
+            sweep     <= 1'b1;
+            candidate <= 6'(LAG_FIRST);
+          end else if (candidate == 6'(LAG_FIRST + LAG_COUNT - 1)) begin
+            lag       <= final_lag + 6'd1;
             lag_other <= final_lag;
             code[0]   <= $signed({{2{pre_start[4]}}, pre_start});
             code[1]   <= $signed({1'b0, main_start});
@@ -415,7 +439,7 @@ module winbidi_echo_cal #(
           // next pass
           if (phase == FIRST && updates == 8'(FIRST_UPDATES - 1)) begin
             updates <= '0;
-            if ((on_rail != '0 || moved != '0) && !retried && lag != lag_other) begin
+            if (unsettled && !retried && lag != lag_other) begin
               lag        <= lag_other;
               lag_saved  <= lag;
               retried    <= 1'b1;
@@ -430,7 +454,7 @@ module winbidi_echo_cal #(
               code[5] <= $signed({{2{post4_start[4]}}, post4_start});
             end else begin
               phase <= FINAL;
-              if ((on_rail != '0 || moved != '0) && retried && !saved_rail) begin
+              if (unsettled && retried && !saved_rail) begin
                 lag      <= lag_saved;
                 restored <= 1'b1;
                 for (int t = 0; t < TAPS; t++)
