@@ -262,20 +262,20 @@ K1     A main and one post tap leave 62 to 105    serious   six-tap FIR: a pre-c
        mV at the worst lane phase even with                 main tap on txd, four post taps on              (make blocks): each tap's step per code and the
        continuous codes; residual_echo 18 to 48%            txd_late1 to txd_late4, each tap switched by    pre and main skews against the echo; model bench:
        on transistors                                       its own enable line                             echo residual at the worst of 32 phases; lane:
-                                                                                                            residual_echo at every corner ({CI})
+                                                                                                            residual_echo at every corner (CI run at 829c0c6)
 K3     The model overstates the eye (81 to 528%)  serious   rising and falling steps kept apart in the      tests/test_model.py: statistical eye against a
        by taking each pulse as the mean of its              eye (a forward recursion over the previous      brute-force superposition of the same steps over
        rising and falling steps, with taps                  bit), taps measured about the fitted codes,     20,000 random bits at phase 0 and 0.5 UI; lane:
-       measured at the ends of their range                  DC levels carried, neighbours' crosstalk in     model_agreement at every corner ({CI})
+       measured at the ends of their range                  DC levels carried, neighbours' crosstalk in     model_agreement at every corner (CI run at 829c0c6)
                                                             the lane comparison
 K4     The eye's centre sits about 60 mV below    serious   each slicer's trim adapted as a DC term         logic bench: two cases with a DC error larger than
        the trimmed zero at slow_cold                        inside the echo calibration, with the local     the best fit's residual, and one beyond the trim's
                                                             end transmitting                                reach; lane: lane.sum_shift_a_mv and
                                                                                                             lane.sum_shift_b_mv, and prbs_errors and
-                                                                                                            eye_height at slow_cold ({CI})
+                                                                                                            eye_height at slow_cold (CI run at 829c0c6)
 K7     The residual was read on six samples an    moderate  30 UI windows with each end alone; readings     tests/test_lane.py (windows, 16 samples clear of
        end                                                  at least six UI after any enable change (en_    every enable edge); lane: lane.residual_samples_a
-                                                            main and en_late4 read from the waveforms)      and _b ({CI})
+                                                            main and en_late4 read from the waveforms)      and _b (CI run at 829c0c6)
 K8     The lane and model benches imported each   minor     deck writing and bench sources in               tests/test_lane.py checks that neither bench
        other                                                winbidi/bench.py, which both import             imports the other
 =====  =========================================  ========  ==============================================  ==================================================
@@ -295,19 +295,19 @@ Case   Failing case                               Severity  Fix or state        
 P1     A FIR switched in one step cancels bits    serious   the enable travels down the driver's shift      benches/blocks/tx_driver_tb.sp at every corner:
        never sent (post1 alone up to 330 mV at              chain, retimed to clk_tx, as six lines          en_next 1 UI before en_main, en_late_j j UI after
        slow_cold) and leaves the echo's tail                (en_next, en_main, en_late1 to en_late4)        (make blocks); lane: readings six UI clear of
-       uncancelled for four UI                                                                              every enable edge ({CI})
+       uncancelled for four UI                                                                              every enable edge (CI run at 829c0c6)
 P3     The main tap's top code was the fit's      serious   main code 0 to 63 (gain and a coarse bit),      model bench: the fitted codes at every corner;
        need                                                 0.233 to 0.758 of I_tx, centred on the 0.45     logic bench from both ends of every range; lane:
-                                                            to 0.55 that the measured steps ask             the logic's codes at every corner ({CI})
+                                                            to 0.55 that the measured steps ask             the logic's codes at every corner (CI run at 829c0c6)
 P4     The width budget kept its first 160 ps     serious   width judged per corner from the model's        model bench prints every term at the worst phase
-                                                            printed terms                                   ({CI})
+                                                            printed terms                                   (CI run at 829c0c6)
 P5     A DC error larger than the residual's      serious   DC trim inside the echo calibration; the        logic bench: dc_error cases at the lane's phase;
        peak stalls the sign-sign search                     model carries the DC levels idle and            tests/test_model.py: DC moves the eye's centre
                                                             transmitting
 P7     The equal-bit rule can't train the pre     moderate  the pre-cursor and main taps are told apart on  logic bench: lane phases of -0.5 to +0.5 UI, every
        and main taps apart                                  samples at local transitions                    tap from opposite ends of its range
 P8     Taps measured at the logic's codes need    moderate  pass A at nominal codes with each tap moved,    model bench prints model.refit_code_moves and
-       the model first                                      fit, pass B at the fitted codes, accepted       model.pass_b_runs ({CI})
+       the model first                                      fit, pass B at the fitted codes, accepted       model.pass_b_runs (CI run at 829c0c6)
                                                             when no code moves by more than one, at most
                                                             three pass B runs
 =====  =========================================  ========  ==============================================  ==================================================
@@ -326,11 +326,11 @@ the review ended, so several fixes stand as recorded rather than built.
 Case   Failing case                               Severity  Fix or state                                    Test or run that covers it
 =====  =========================================  ========  ==============================================  ==================================================
 F1     Rounding all six codes leaves up to 10.9   serious   not built: one more bit on every signed tap     logic bench: residual at the logic's codes against
-       mV at typical and 13 mV at slow, and a               and codes frozen at the mean of their dither.   the model's best fit; lane: residual_echo ({CI})
+       mV at typical and 13 mV at slow, and a               and codes frozen at the mean of their dither.   the model's best fit; lane: residual_echo (CI run at 829c0c6)
        one-code dither about 26 mV at slow                  The logic freezes each code at the rounded
                                                             mean of its last 32 codes
 F2     The 5-bit taps reach +0.125 of I_tx and    moderate  not built (see F1); post1 reaches -0.400 to     model bench: fitted codes at every corner, none on
-       post1 +0.3875, against +0.13 and +0.40               +0.3875 of I_tx                                 a rail ({CI})
+       post1 +0.3875, against +0.13 and +0.40               +0.3875 of I_tx                                 a rail (CI run at 829c0c6)
 F3     Two's complement switches every cell at    moderate  not built: the sign cell on the inverted bit    benches/blocks/replica_tb.sp: per-code steps at +8
        code -1, so a tap's DC jumps at the 0/-1             stays; each tap's DC per code is in the         and -8; model bench: DC level per code of each tap
        boundary                                             model's levels
@@ -338,14 +338,14 @@ F4     The pre and post lines are single-ended    moderate  each signed tap make
                                                             inverter and a pass gate of matched delay       and fall skews at every corner
 F5     The slicer trim must hold the slicer       moderate  the plan's DC trim stays on the slicer's trim;  logic bench: DC error beyond the trim's reach ends
        offset and the echo's mean together                  a DC beyond its reach ends in the error state   in the error state with echo_trim
-F6     At the lane's phase the taps trade         moderate  pass B's acceptance stays on code moves, and    model bench: model.refit_code_moves ({CI})
+F6     At the lane's phase the taps trade         moderate  pass B's acceptance stays on code moves, and    model bench: model.refit_code_moves (CI run at 829c0c6)
        against each other, so codes move while              the refit's residual is printed beside it
        the residual does not
 F7     The passes are costly and unbounded        moderate  at most three pass B runs; tap runs end the     model bench prints its CPU seconds per run
-                                                            wire in the far receiver's Thevenin             ({CI})
+                                                            wire in the far receiver's Thevenin             (CI run at 829c0c6)
                                                             equivalent, one circuit a process
 F8     24 UI windows leave 13 samples clear of    moderate  windows of 30 UI, 19 samples an end             tests/test_lane.py; lane.residual_samples_a and
-       the enable edges                                                                                     _b ({CI})
+       the enable edges                                                                                     _b (CI run at 829c0c6)
 F9     Rail-code starts would clip on             moderate  not built: the logic bench starts from the      Not run on transistors
        transistors                                          rails on the model only; the lane uses the
                                                             logic's codes

@@ -46,3 +46,8 @@ first pass back.
 The rule rests on the replica leading the echo. A replica that lags the
 echo would at some phases need b0 older than the echo's peak, which the
 search does not try.
+
+The parameters measured on the transistor circuits later showed exactly
+that case, and the first pass now takes b0 one bit older than the echo's
+peak (failure note "Echo calibration failed on the measured typical
+parameters").

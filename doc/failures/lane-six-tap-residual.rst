@@ -1,0 +1,50 @@
+Residual echo of the six-tap canceller at the lane's phase
+==========================================================
+
+The lane places each end's own transitions on its sampling instants, where
+the echo at sum slews several millivolts a picosecond. There the residual
+follows the replica's timing against the echo more than its tap weights.
+Three attempts were made on the six-tap canceller, each run at the typical
+corner on the schematic, before the clean-clone CI run named in the README.
+
+First attempt. The first six-tap replica's rising edges lagged the echo by 47
+to 77 ps and its falling edges by -31 to +22 ps (benches/blocks/replica_tb.sp),
+and the main range was 0.44 to 0.97 of I_tx. The model bench's fit at the
+lane's phase put the pre-cursor tap on its top code and the main tap on its
+bottom code (pre 15, main 0) with 84.0 mV of peak residual, and both ends'
+logic ended in the error state. The lane (benches/lane.py --corner typical,
+standalone) ran on the codes the logic held: residual_echo 131% and 290% of
+the swing at ends A and B, 72 errors in 133 bits each way, and 5.56 CPU
+seconds a UI for the two-end deck.
+
+Second attempt. The tap gates were rebalanced so that the main tap's rise and
+fall lag the echo alike (+43/+39 ps at typical, failure note "Replica tap
+edges still lag the echo after the gate rework"), and the fixed main cell was cut from 106 to 56 fingers, because
+the measured steps ask 0.45 to 0.55 of I_tx at typical, near the bottom of
+the old range. The model bench (benches/model.py --corner typical) then fits
+main 20 and the pre-cursor tap on its top code (+15 of I_tx/120) with 41.7 mV
+of peak residual at the lane's phase, against a received swing of 314 mV.
+
+Third attempt. The pre-cursor tap's step was raised from I_tx/120 to I_tx/80
+(the first post tap's cells), since the fit used it to move the replica's
+crossing earlier. The fit at the lane's phase is then pre 13, main 22, post1
+3, post2 2, post3 2, post4 1 with 24.9 mV of peak residual (8% of the swing),
+and 25.6 to 46.0 mV at the other phases. The logic ends within one code of
+it (failure note "Echo calibration failed on the measured typical parameters").
+
+What remains is the replica's common lag of 23 to 77 ps over the corners. The
+driver's lines follow the pad current, and the replica adds an inverter, a
+gate and a switch before its dummy pad. Lines that lead the pad current by
+40 to 60 ps would remove it, which changes the driver's line timing.
+
+The clean-clone CI run at 829c0c6 (schematic) carried the third attempt to
+every corner. End A's residual is 11.4%, 17.4% and 9.0% of the swing at
+typical, slow_cold and fast, and end B's 41.1%, 13.2% and 48.3%. End B's
+codes come from the logic's bring-up at the lane's phase, which places end
+A's own transitions on end A's sampling instants, while end B samples 0.09
+UI before its own transitions at typical and fast (lane.model_phase_b_ui).
+The logic bench's plant runs both ends at one phase, so training each end at
+its own phase is the next change. At slow the fit puts the pre-cursor tap on
+its top code with 60.4 mV of peak residual, both ends' logic rests on a rail
+and ends in the error state, and the lane makes 48 errors in 133 bits each
+way with a residual of 136%.

@@ -44,30 +44,29 @@ doc/failures/.
 
 The table below gives every locked row of signoff/winbidi.limits.toml with
 its limit and its figure at each corner it is locked for, from one `.ci/run`
-on a clean clone at commit 26505c3, beside a copy of the shared lock, on this
-machine (8 cores). An earlier run at b809b41, whose circuits, benches and
-model were the same, gave identical figures. A figure marked schematic comes from a transistor-level
-simulation of the hand-written netlists with estimated wire loads. No block
-is drawn yet, so no figure comes from an extracted layout. A figure marked
-model comes from the statistical model, whose parameters that same run
-measured on the schematic at the corner, and a figure marked RTL from the
-logic bench in Icarus. Rows not met or not built are listed in
-signoff/pending with their reasons. Corners are given in the order typical,
-slow, slow_cold, fast.
+on a clean clone at commit 829c0c6 with an empty HOME, beside a copy of the
+shared lock, on this machine (8 cores). A figure marked schematic comes from
+a transistor-level simulation of the hand-written netlists with estimated
+wire loads. No block is drawn yet, so no figure comes from an extracted
+layout. A figure marked model comes from the statistical model, whose
+parameters that same run measured on the schematic at the corner, and a
+figure marked RTL from the logic bench in Icarus. Rows not met or not built
+are listed in signoff/pending with their reasons. Corners are given in the
+order typical, slow, slow_cold, fast.
 
 | Row | What | Limit | Figure | Source |
 |---|---|---|---|---|
 | prbs_errors_typical | PRBS7 bit errors both ways, typical | = 0 | 0 (met) | schematic |
-| prbs_bits_typical | PRBS7 bits compared each way, typical | >= 127 | 134 (met) | schematic |
-| prbs_errors | PRBS7 bit errors both ways | = 0 | 0, 0, 18, 0 (not met at slow_cold) | schematic |
-| prbs_bits | PRBS7 bits compared each way | >= 127 | 134 at every corner (met) | schematic |
+| prbs_bits_typical | PRBS7 bits compared each way, typical | >= 127 | 133 (met) | schematic |
+| prbs_errors | PRBS7 bit errors both ways | = 0 | 0, 48, 0, 3 (not met at slow and fast) | schematic |
+| prbs_bits | PRBS7 bits compared each way | >= 127 | 133 at every corner (met) | schematic |
 | lane_rate | line rate each way | >= 1.6 Gb/s | 1.6 at every corner (met) | schematic |
 | lane_aggressors | neighbour traces driven | >= 2 | 2 at every corner (met) | schematic |
 | lane_supply_lanes | lanes on the shared package supply | >= 16 | 16 at every corner (met) | schematic |
-| eye_height | eye height at the slicer input, slow corners | >= 50 mV | slow 116.1, slow_cold 36.4 mV (not met at slow_cold); typical 81.7 and fast 70.3 mV, where the row does not apply | schematic |
-| residual_echo | residual echo, share of received swing | <= 10 % | 29.2, 18.1, 45.0, 48.0 % (not met) | schematic |
-| model_agreement | model against transistors on eye height | <= 20 % | 111.7, 92.8, 527.8, 81.2 % (not met) | model against schematic |
-| energy_per_bit | energy per bit, stretch | <= 3 pJ/b | 8.00, 7.52, 6.12, 8.56 pJ/b (not met, stretch) | schematic |
+| eye_height | eye height at the slicer input, slow corners | >= 50 mV | slow -417.3, slow_cold 65.6 mV (not met at slow); typical 66.9 and fast 29.3 mV, where the row does not apply | schematic |
+| residual_echo | residual echo, share of received swing | <= 10 % | 41.1, 136.1, 17.4, 48.3 % (not met) | schematic |
+| model_agreement | model against transistors on eye height | <= 20 % | 16.9, 40.7, 227.6, 8.9 % (not met at slow and slow_cold) | model against schematic |
+| energy_per_bit | energy per bit, stretch | <= 3 pJ/b | 9.54, 9.57, 7.40, 10.23 pJ/b (not met, stretch) | schematic |
 | rx_input_resistance | receiver input resistance | 38 to 62 ohm | 48.2, 57.9, 54.4, 40.9 ohm (met) | schematic |
 | pad_return_loss | pad return loss to 1.6 GHz | <= -12 dB | -25.8, -17.0, -16.5, -20.0 dB (met) | schematic |
 | pad_capacitance | pad and ESD capacitance | >= 200 fF | 267.9, 308.4, 287.7, 225.1 fF (met) | schematic |
@@ -79,7 +78,7 @@ slow, slow_cold, fast.
 | slicer_threshold_monotonic | smallest threshold step | >= 0 mV | 3.3, 3.7, 3.4, 2.9 mV (met) | schematic |
 | channel_loss | channel loss at 800 MHz | >= 4 dB | 4.22, 4.25, 4.24, 4.20 dB (met) | schematic (pad_esd) and ideal ladder |
 | channel_next | NEXT from one neighbour at 800 MHz | >= -28 dB | -27.36, -27.43, -27.40, -27.30 dB (met) | schematic (pad_esd) and ideal ladder |
-| model_eye_width | model eye width at 1e-12, 16 lanes | >= 0.45 UI | 0.110, 0.212, 0, 0 UI (not met) | model |
+| model_eye_width | model eye width at 1e-12, 16 lanes | >= 0.45 UI | 0 at every corner (not met) | model |
 | model_eye_width_2g | model eye width at 2 Gb/s, stretch | >= 0.3 UI | 0 at every corner (not met, stretch) | model |
 | model_rate | model line rate | >= 1.6 Gb/s | 1.6 at every corner (met) | model |
 | model_lanes | lanes in the model | >= 16 | 16 at every corner (met) | model |
@@ -87,31 +86,39 @@ slow, slow_cold, fast.
 | model_supply_noise | supply noise that the model assumes | >= 60 mV pp | 60 at every corner (met) | model |
 | model_random_jitter | random jitter that the model assumes | >= 4 ps rms | 4 at every corner (met) | model |
 | model_slicer_noise | slicer noise that the model assumes | >= 2 mV rms | 2 at every corner (met) | model |
-| logic_failures | logic bench failures | = 0 | 18 of 408 checks (not met) | RTL on the typical model |
-| logic_checks | logic bench checks | >= 50 | 408 (met) | RTL on the typical model |
+| logic_failures | logic bench failures | = 0 | 21 of 951 checks (not met) | RTL on the typical model |
+| logic_checks | logic bench checks | >= 50 | 951 (met) | RTL on the typical model |
 | logic_unknown_outputs | unknown outputs after reset | = 0 | 0 (met) | RTL |
 | flow_route_violations | route violations | = 0 | not built (flow) | layout of the logic |
 | flow_antenna_violations | antenna violations | = 0 | not built (flow) | layout of the logic |
 | flow_setup_slack | setup slack, slow and fast | >= 0 ns | not built (flow) | layout of the logic |
 | flow_hold_slack | hold slack, slow and fast | >= 0 ns | not built (flow) | layout of the logic |
 
-A short lane run proves no low error rate: each direction compares 134 bits
+A short lane run proves no low error rate: each direction compares 133 bits
 at each corner. The model's BER is an estimate at 60 mV pp of supply noise on
 each die, 4 ps rms of random jitter and 2 mV rms of slicer noise.
 
-The model's eye is closed mostly by two terms. The supply term (60 mV pp on
-both dies times the front end's supply gains) is 102 to 149 mV, and the
-echo residual at the worst lane phase is 53 to 75 mV, against a received
-swing of 269 to 394 mV (model bench, same run). The model adds its step
-responses linearly, while the transistors compress the sum of echo and far
-signal, so it overstates the lane's eye (model_agreement).
+The replica is a six-tap FIR trained by the logic on the model. In that run
+both ends' logic reached the run state at typical, slow_cold and fast within
+one code of the model's best fit at the lane's phase (typical: pre 14, main
+21, post1 3, post2 2, post3 1, post4 1). At slow the fit rests the
+pre-cursor tap on its top code, both ends ended in the error state, and the
+lane ran on the codes they held, which gives the errors and the eye at slow.
+The replica's taps lag the echo by 23 to 77 ps over the corners, and end B
+is trained at end A's phase while it samples 0.09 UI before its own
+transitions at typical and fast, which gives end B's residual of 41 and 48%
+(failure note lane-six-tap-residual). With both ends on, sum - ref moved by
+7.9 and 26.8 mV (typical), -8.5 and 31.3 (slow), 3.1 and -8.4 (slow_cold)
+and 3.0 and 10.7 mV (fast) at ends A and B against its idle level.
 
-The lane's replica and slicer codes come from both ends' logic, run in
-Icarus on the model measured at the corner. In that run the logic put the
-post tap on its top code (7) at every corner, and at slow both ends ended
-their bring-up in the error state with echo_post set; the lane then ran on
-the codes they held. The typical eye is doc/plots/eye_typical.png, drawn
-by tools/plot_eye.py from that run's eye.npz. The model's bathtub at typical
+The model's eye is closed by two terms at its worst lane phase (-0.5 to
+-0.375 UI): the supply term (60 mV pp on both dies times the front end's
+supply gains) of 91 to 140 mV and the echo residual of 79 to 99 mV, against
+a received swing of 238 to 363 mV (model bench, same run).
+
+The typical eye is doc/plots/eye_typical.png, drawn by tools/plot_eye.py
+from that run's eye.npz, with the transistors' and the model's values at the
+sampling instants side by side. The model's bathtub at typical
 (doc/plots/bathtub_typical.png, tools/plot_bathtub.py) comes from the
 committed parameters in tests/cases/model_typical.json, which a standalone
 model bench run wrote on the same netlists, and the logic's training trace
@@ -126,7 +133,7 @@ supply step and slicer ramps, seven one-end runs with each tap moved, and one
 to three runs at the fitted codes), builds the model, runs both ends' logic on
 it in Icarus, runs the two-end lane on the codes found, and writes the eye
 plot doc/plots/eye_typical.png. It prints each stage on the terminal as it
-starts and ends with the rows met and missed. It takes about 45 CPU minutes
+starts and ends with the rows met and missed. It takes about 36 CPU minutes
 and about 40 minutes of wall time on an idle machine:
 
     make lane
@@ -155,39 +162,48 @@ PASS is signed off; SIGNOFF OPEN means that every failure is listed in
 signoff/pending. Python 3.11 with NumPy, SciPy, scikit-rf, Matplotlib,
 pytest and cocotb serves the measurement code, the model, the logic bench
 and the plots. Yosys (with its built-in read_slang) was used by hand to
-check that the logic synthesises without latches (3,453 cells for one end).
+check that the logic synthesises without latches (7,917 cells for one end).
 
 ## Run time
 
-The lane bench is the longest job. At each corner it runs the model bench's
-two one-end step runs (side by side), the logic's bring-up in Icarus, and
-then the two-end lane of 121 ns, every ngspice run on one thread. signoff
-runs the benches side by side, and the lane bench's limit is 40 minutes.
-The decks run on KLU with the trapezoidal rule at default tolerances, a
-10 ps maximum step and no device bypass, with every latch started on one
-side by a nodeset.
+The lane bench is the longest job. At each corner it runs the model bench
+(a nominal step run with the supply step and slicer ramps, seven one-end
+step runs with the far receiver as its Thevenin equivalent, and one to three
+step runs at the fitted codes, two ngspice runs at a time), the logic's
+bring-up in Icarus, and then the two-end lane of 209 UI after 2 ns of
+start-up, every ngspice run on one thread. signoff runs the benches side by
+side, and the lane bench's limit is 100 minutes. The decks run on KLU with
+the trapezoidal rule at default tolerances, a 10 ps maximum step and no
+device bypass, with every latch started on one side by a nodeset. Each
+ngspice run of a two-end circuit holds about 2 GB.
 
 The table below gives the lane bench's cost in the `.ci/run` named under
-Results. The whole `.ci/run` took 36.9 minutes of wall time (13:42:32 to
-14:19:26), of which the sign-off's spec check took 1677 s and its three
-faults 442 s.
+Results. The whole `.ci/run` took 51.4 minutes of wall time (19:30:36 to 20:21:57),
+of which the sign-off's spec check took 2339 s and its three faults 683 s,
+against an aim of 30 minutes.
 
 | Corner | Step runs, CPU s | Two-end lane, CPU s | Lane CPU s a UI | Newton iterations a point | Bench CPU s | Model bench CPU s |
 |---|---|---|---|---|---|---|
-| typical | 387 | 803 | 4.99 | 3.46 | 1,202 | 478 |
-| slow | 377 | 756 | 4.69 | 3.39 | 1,140 | 472 |
-| slow_cold | 401 | 774 | 4.81 | 3.52 | 1,188 | 484 |
-| fast | 470 | 803 | 4.99 | 3.58 | 1,286 | 543 |
+| typical | 924 | 1,197 | 5.73 | 3.51 | 2,150 | 987 |
+| slow | 907 | 1,208 | 5.78 | 3.41 | 2,134 | 946 |
+| slow_cold | 924 | 1,218 | 5.83 | 3.43 | 2,171 | 978 |
+| fast | 981 | 1,238 | 5.92 | 3.53 | 2,241 | 1,014 |
 
-The two-end lane stays within the aim of 5 CPU seconds a UI at every corner
-(4.69 to 4.99). The whole lane bench takes 19.0 to 21.4 CPU minutes a
-corner, step runs and model loading included, so it misses the 20-minute
-aim at fast by 7%. The slicer bench takes about a CPU minute a
-mismatch sample, 124 runs in all. `make
-lane-accuracy` compares the bench's options with reltol 1e-4 over 10 ns of
-the both-way window; its run at typical before this landing's circuit
-changes (standalone, schematic) put them 0.91 mV apart at the sampling
-instants, within the 2 mV bar. `make lane-op` compares the lane deck's
-operating point at the bench's options with a plain op; at fast before this
-landing's circuit changes (standalone, schematic) each end drew 5.21 mA in
-both, 0.0% apart.
+The two-end lane stays within the aim of 6 CPU seconds a UI at every corner
+(5.73 to 5.92), with the six-tap replica and the driver's shift chain. The
+whole lane bench takes 35.6 to 37.4 CPU minutes a corner, model loading
+included, against an aim of 20. The kit's subcircuit and parameter
+expansion, which grows with the device count, costs about 110 CPU seconds
+for each step circuit of two ends before its first time point (failure note
+model-bench-packed-runs). The slicer bench takes about a CPU minute a mismatch
+sample, 124 runs in all.
+
+`make lane-accuracy` compares the bench's options with reltol 1e-4 over 10 ns
+of the both-way window. Its last finished run, at typical on the circuits
+before the six-tap replica (standalone, schematic), put them 0.91 mV apart at
+the sampling instants, within the 2 mV bar; on the six-tap circuits it has
+not finished yet (signoff/pending, lane_accuracy_six_tap). `make lane-op`
+compares the lane deck's operating point at the bench's options with a plain
+op; at fast on the circuits before the six-tap replica (standalone,
+schematic) each end drew 5.21 mA in both, 0.0% apart, and it has not been
+run on the six-tap circuits.
