@@ -13,6 +13,7 @@ import argparse
 import concurrent.futures
 import json
 import pathlib
+import re
 import resource
 import sys
 
@@ -683,12 +684,31 @@ def setup(argv=None):
                         help="measure and write the parameters, without the statistical eye")
     parser.add_argument("--processes", type=int, default=DEFAULT_PROCESSES,
                         help=f"ngspice runs at once, 1 to {PROCESSES} (default {DEFAULT_PROCESSES})")
+    parser.add_argument("--swing-code", type=int,
+                        help=f"standalone: swing code of the ends (default {bench.SWING_CODE})")
+    parser.add_argument("--temperature", type=float,
+                        help="standalone: the corner's process and supply at this temperature (C)")
     args = parser.parse_args(argv)
     if not 1 <= args.processes <= PROCESSES:
         raise BenchError(f"--processes takes 1 to {PROCESSES}, not {args.processes}")
+    if (args.swing_code is not None or args.temperature is not None) and args.corner is None:
+        raise BenchError("--swing-code and --temperature are standalone options and need --corner")
+    if args.swing_code is not None:
+        if not 0 <= args.swing_code <= 7:
+            raise BenchError(f"--swing-code takes 0 to 7, not {args.swing_code}")
+        bench.SWING_CODE = args.swing_code
     setup_ = bench.setup(args.corner, args.behavioural, args.transistors, args.dir, kind="model")
     if args.dir:
         setup_["folder"] = pathlib.Path(args.dir)
+    if args.temperature is not None:
+        # a header of its own, so that runs on the corner's shared header are left alone
+        text = setup_["header"].read_text()
+        if len(re.findall(r"^\.temp\s", text, re.M)) != 1:
+            raise BenchError(f"{setup_['header']}: no single .temp line to move")
+        setup_["folder"].mkdir(parents=True, exist_ok=True)
+        header = (setup_["folder"] / "header.spice").resolve()
+        header.write_text(re.sub(r"^\.temp\s.*$", f".temp {args.temperature:g}", text, flags=re.M))
+        setup_["header"] = header
     setup_["parameters"] = args.write_parameters
     setup_["parameters_only"] = args.parameters_only
     setup_["processes"] = args.processes
