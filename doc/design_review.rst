@@ -77,8 +77,9 @@ against the design as it stands.
 =====  =========================================  ========  ==============================================  ==================================================
 Case   Failing case                               Severity  Fix or state                                    Test or run that covers it
 =====  =========================================  ========  ==============================================  ==================================================
-S1     Replica taps on the constant-gm current    serious   replica_driver has two bias pins: ib (an iref   Not yet run: a lane run that holds the codes while
-       drift 17% of I_tx between 27 and 60 °C               mirror, for the taps) and ib_gm (for the dummy  the temperature changes. Listed in signoff/pending
+S1     Replica taps on the constant-gm current    serious   replica_driver has two bias pins: ib (an iref   doc/model_cases.rst (model, schematic): codes held
+       drift 17% of I_tx between 27 and 60 °C               mirror, for the taps) and ib_gm (for the dummy  from 27 to 105 °C leave 44.6 to 64.1 mV against 27.9
+                                                                                                            to 52.0 mV for a refit. Listed in signoff/pending
        while the driver follows iref                        input stage)
 S2     A DC-offset loop with a 1 MHz corner       serious   not built: the receiver has no DC-offset loop   Listed in signoff/pending. The loop, when built,
        removes the data in a long run of equal              yet. When built, it settles while both ends     gets a front-end run with a long constant input
@@ -89,8 +90,10 @@ S3     Equal-bit updates fix only the sum of the  serious   the echo calibration
                                                                                                             typical model
 S4     Echo correlation can't tell which local    serious   the echo calibration searches the bit lag       logic bench over all 16 word alignments: the lag
        bit each decision belongs to                         before it adapts the taps                       is found in every case (typical model)
-S5     The replica ignored the swing code         serious   replica_driver takes seg0 to seg2 and builds    Not yet run at the lowest and highest swing codes.
-                                                            both taps from seg+1 unit cells                 Listed in signoff/pending
+S5     The replica ignored the swing code         serious   replica_driver takes seg0 to seg2 and builds    doc/model_cases.rst (model, schematic): swing code 7
+                                                            every tap from seg+1 unit cells                 leaves 17.4 to 34.4 mV after a refit; at code 0 no
+                                                                                                            code set leaves less than 62.9 mV. Listed in
+                                                                                                            signoff/pending
 =====  =========================================  ========  ==============================================  ==================================================
 
 3. Review of the changed plan

@@ -36,6 +36,7 @@ ngspice, on the codes that the logic found.
 
 The block interfaces and conventions are in doc/architecture.rst, the
 channel in doc/channel.rst, the crossed corners in doc/crossed_corners.rst,
+the swing-code and temperature cases of the replica in doc/model_cases.rst,
 and the faults found in the plan, with the runs that cover them, in
 doc/design_review.rst. Design failures met on the way are kept in
 doc/failures/.
