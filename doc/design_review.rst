@@ -166,11 +166,11 @@ L2     Gear chatters, and no local loop is        serious   plain trapezoidal ru
                                                                                                              (receiver) and 52.2 to 57.7 (replica); the
                                                                                                              ring-down settles with no ringing at every
                                                                                                              corner
-L3     Solver options decide the figures          serious   no bypass; trapezoidal rule at default          make lane-accuracy at typical: 0.91 mV from
+L3     Solver options decide the figures          serious   no bypass; trapezoidal rule at default          make lane-accuracy at typical: 1.56 mV from
                                                             tolerances with a 10 ps maximum step, checked   reltol 1e-4 at the sampling instants, within the
                                                             against reltol 1e-4; the operating point        2 mV bar (failure note lane-accuracy, second
                                                             checked against a plain op                      attempt). make lane-op at fast (standalone,
-                                                                                                             schematic): 5.21 mA per end at the bench's
+                                                                                                             schematic): 5.975 mA per end at the bench's
                                                                                                              options and in a plain op, 0.0% apart
 L4     Latches start at their metastable points,  moderate  a nodeset starts every driver latch and slicer  The static two-end deck settles at 3.7 iterations
        and stack nodes float                                on one side. The floating stack nodes no        a point from its start (failure note

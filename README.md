@@ -199,12 +199,11 @@ for each step circuit of two ends before its first time point (failure note
 model-bench-packed-runs). The slicer bench takes about a CPU minute a mismatch
 sample, 124 runs in all.
 
-`make lane-accuracy` compares the bench's options with reltol 1e-4 over 10 ns
-of the both-way window. Its last finished run, at typical on the circuits
-before the six-tap replica (standalone, schematic), put them 0.91 mV apart at
-the sampling instants, within the 2 mV bar; on the six-tap circuits it has
-not finished yet (signoff/pending, lane_accuracy_six_tap). `make lane-op`
-compares the lane deck's operating point at the bench's options with a plain
-op; at fast on the circuits before the six-tap replica (standalone,
-schematic) each end drew 5.21 mA in both, 0.0% apart, and it has not been
-run on the six-tap circuits.
+`make lane-accuracy` compares the bench's options with reltol 1e-4 from the
+lane's start to 10 ns into the both-way window. Its run at typical on these
+circuits (standalone, schematic, on the codes that the logic found) put
+them 1.56 mV apart at end A's sampling instants and 0.82 mV at end B's,
+within the 2 mV bar, at 492 CPU seconds for the bench's options and 704 for
+reltol 1e-4. `make lane-op` compares the lane deck's operating point at the
+bench's options with a plain op. Its run at fast on these circuits
+(standalone, schematic) gave 5.975 mA for each end in both, 0.0% apart.
