@@ -233,6 +233,7 @@ def train(setup_, parameters):
             codes[end] = {tap: int(found[end][tap]) for tap in TAP_NAMES}
             codes[end]["trims"] = (int(found[end]["trim_even"]), int(found[end]["trim_odd"]))
             codes[end]["state"] = str(found[end]["state"])
+            codes[end]["phase_ui"] = float(found[end]["phase_ui"])
             bench.check_codes(codes[end])
             for tap in TAP_NAMES:
                 bench.tap_bits(tap, codes[end][tap])
@@ -793,7 +794,7 @@ def main(argv=None):
     for end in ("a", "b"):
         progress(f"codes of end {end}: " + " ".join(f"{tap} {codes[end][tap]}" for tap in TAP_NAMES)
                  + f" trims {codes[end]['trims'][0]} {codes[end]['trims'][1]}, "
-                 f"state {codes[end]['state']}")
+                 f"state {codes[end]['state']}, trained at {codes[end]['phase_ui']:+.3f} UI")
 
     if setup_["accuracy"]:
         progress("accuracy, bench options against reltol 1e-4 (2 ngspice runs)")
@@ -822,6 +823,7 @@ def main(argv=None):
         for tap in TAP_NAMES:
             figures[f"{tap}_code_{end}"] = codes[end][tap]
         figures[f"trim_even_{end}"], figures[f"trim_odd_{end}"] = codes[end]["trims"]
+        figures[f"trained_phase_{end}_ui"] = codes[end]["phase_ui"]
 
     comparison, predicted = compare_model(params, setup_, plan, codes, bits, window, samples)
     figures.update(comparison)

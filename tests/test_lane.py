@@ -10,7 +10,7 @@ import re
 import numpy as np
 import pytest
 
-from winbidi import bench, measure
+from winbidi import bench, measure, model
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -307,21 +307,35 @@ def bring_up(found):
 
 def test_train_reads_six_taps_and_trims(monkeypatch, tmp_path):
     found = {end: dict(pre=pre, main=main, post1=-9, post2=2, post3=0, post4=-1, trim_even=15,
-                       trim_odd=17, state="run")
-             for end, pre, main in (("a", -2, 41), ("b", 3, 38))}
+                       trim_odd=17, state="run", phase_ui=phase)
+             for end, pre, main, phase in (("a", -2, 41, 0.0), ("b", 3, 38, -0.09))}
     monkeypatch.setattr(lane.subprocess, "run", bring_up(found))
     codes = lane.train(dict(folder=tmp_path), tmp_path / "parameters.json")
     assert codes["a"] == dict(pre=-2, main=41, post1=-9, post2=2, post3=0, post4=-1,
-                              trims=(15, 17), state="run")
-    assert codes["b"]["pre"] == 3 and codes["b"]["main"] == 38
+                              trims=(15, 17), state="run", phase_ui=0.0)
+    assert codes["b"]["pre"] == 3 and codes["b"]["main"] == 38 and codes["b"]["phase_ui"] == -0.09
 
 
 def test_train_rejects_a_code_outside_its_range(monkeypatch, tmp_path):
     found = {end: dict(pre=0, main=32, post1=40, post2=0, post3=0, post4=0, trim_even=16,
-                       trim_odd=16, state="run") for end in ("a", "b")}
+                       trim_odd=16, state="run", phase_ui=0.0) for end in ("a", "b")}
     monkeypatch.setattr(lane.subprocess, "run", bring_up(found))
     with pytest.raises(bench.BenchError, match="unreadable codes"):
         lane.train(dict(folder=tmp_path), tmp_path / "parameters.json")
+
+
+@pytest.mark.parametrize("echo", [400e-12, 949e-12, 1300e-12])
+def test_far_end_phase_matches_the_lane_plan(echo):
+    character = dict(echo_delay=echo, wire_delay=1065e-12, buffer_delay=167e-12)
+    plan = lane.lane_plan(character)
+    params = dict(unit_interval_s=UI, timing=dict(echo_delay_s=echo, wire_delay_s=1065e-12,
+                                                  clock_buffer_delay_s=167e-12))
+    phases = {}
+    for end, far in (("a", "b"), ("b", "a")):
+        ahead = (plan["forward"][end] + plan["buffer_delay"] - plan["launch"][end] - echo) / UI
+        phases[end] = (ahead + 0.5) % 1.0 - 0.5
+    assert abs(phases["a"]) < 1e-9 or abs(abs(phases["a"]) - 0.5) < 1e-9
+    assert model.far_end_phase(params) == pytest.approx(phases["b"], abs=1e-9)
 
 
 def test_breakpoints_count_shared_corners_once():

@@ -330,6 +330,17 @@ def far_offset(params, unit_interval):
     return timing["wire_delay_s"] + unit_interval / 2 + timing["clock_buffer_delay_s"]
 
 
+def far_end_phase(params, unit_interval=None):
+    """Lane phase of end B when end A samples at phase 0.
+
+    Each end samples on the other's forwarded clock, so the two phases add up
+    to twice the far offset less the echo delay, whatever the launch offset.
+    """
+    unit_interval = unit_interval or params["unit_interval_s"]
+    both = 2 * (far_offset(params, unit_interval) - local_offset(params)) / unit_interval
+    return float((both + 0.5) % 1.0 - 0.5)
+
+
 def window(streams, first_after, unit_interval, cursor=False):
     """Bits back from an instant's own bit that reach it, oldest first.
 

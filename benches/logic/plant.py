@@ -53,6 +53,7 @@ class BenchError(Exception):
 class Case:
     name: str
     phase_ui: float = 0.0
+    phase_b_ui: float = None         # end b's own phase, when it differs from end a's
     skew_words: int = 0              # positive: end b leaves reset later
     alignment: tuple = (0, 0)        # bit latency of each end's receive path
     start_codes: tuple = (DEFAULT_START, DEFAULT_START)
@@ -61,6 +62,11 @@ class Case:
     seed: int = 1
     run_words: int = 160
     limit_words: int = 9000
+
+
+def phases(case):
+    """Each end's lane phase."""
+    return dict(a=case.phase_ui, b=case.phase_ui if case.phase_b_ui is None else case.phase_b_ui)
 
 
 def decode(tap, field):
@@ -182,6 +188,7 @@ class Lane:
         self.ends = dict(
             a=End(dut.end_a, "a", case.alignment[0], np.random.default_rng(case.seed)),
             b=End(dut.end_b, "b", case.alignment[1], np.random.default_rng(case.seed + 1000)))
+        self.phases = phases(case)
         self.cycle = 0
         self.trace = []
         self.updates = dict(a=[], b=[])
@@ -205,8 +212,8 @@ class Lane:
         released = dict(a=int(self.dut.rst_n_a.value), b=int(self.dut.rst_n_b.value))
         a.transmit()
         b.transmit()
-        self.dut.rx_word_a.value = receive(self.params, a, b, self.case.phase_ui, self.case.dc_error_v)
-        self.dut.rx_word_b.value = receive(self.params, b, a, self.case.phase_ui, self.case.dc_error_v)
+        self.dut.rx_word_a.value = receive(self.params, a, b, self.phases["a"], self.case.dc_error_v)
+        self.dut.rx_word_b.value = receive(self.params, b, a, self.phases["b"], self.case.dc_error_v)
         row = dict(cycle=self.cycle)
         for key, end in self.ends.items():
             row[key] = dict(state=end.read("state"), tx=end.read("tx_enable"),

@@ -19,7 +19,7 @@ PARAMETERS = os.environ["LOGIC_PARAMETERS"]
 RESULTS = pathlib.Path(os.environ["LOGIC_RESULTS"])
 
 # The model's phase 0 puts an end's own transitions on its sampling instants,
-# as the lane bench does.
+# as the lane bench does for end a. End b then samples at the far-end phase.
 LANE_PHASE_UI = 0.0
 SKEW_WORDS = 32
 LAG_OFFSET = 16
@@ -146,6 +146,14 @@ def lane_cases():
         cases.append(Case(name=f"phase_{index:02d}", phase_ui=shift, skew_words=SKEW_WORDS,
                           alignment=(3 * index, 7 + index), start_codes=corners, seed=200 + index))
 
+    # the lane's geometry, each end trained at its own phase
+    far_end = model.far_end_phase(parameters())
+    for index, skew in enumerate((SKEW_WORDS, -SKEW_WORDS)):
+        corners = (BOTTOM, TOP) if index % 2 else (TOP, BOTTOM)
+        cases.append(Case(name=f"geometry_{index:02d}", phase_ui=LANE_PHASE_UI, phase_b_ui=far_end,
+                          skew_words=skew, alignment=(4 + index, 6), start_codes=corners,
+                          seed=400 + index))
+
     # The DC error's size is set at run time from the best fit's residual.
     for index, sign in enumerate((1, -1)):
         cases.append(Case(name=f"dc_error_{index:02d}", phase_ui=0.0, skew_words=-SKEW_WORDS,
@@ -174,15 +182,15 @@ def window_overlaps(trace, end, far, busy):
 
 async def bring_up_checks(dut, case, check):
     params = parameters()
-    phase = LANE_PHASE_UI + case.phase_ui
     dc = case.dc_error_sign * dc_error(params)
-    case = Case(**{**case.__dict__, "phase_ui": phase, "dc_error_v": dc})
+    case = Case(**{**case.__dict__, "dc_error_v": dc})
     lane = Lane(dut, params, case)
     await lane.bring_up()
     reports = {key: await lane.report(key) for key in ("a", "b")}
 
     for key, far in (("a", "b"), ("b", "a")):
         report = reports[key]
+        phase = lane.phases[key]
         check(f"end {key} reaches run", report["state"] == "run", report["state"])
         check(f"end {key} has no fault", not report["faults"], report["faults"])
         check(f"end {key} locks", report["locked"])
@@ -305,11 +313,13 @@ async def dc_beyond_trim(dut):
 @cocotb.test(skip=not os.environ.get("LOGIC_CODES_OUT"))
 async def codes(dut):
     params = parameters()
-    case = Case(name="codes", phase_ui=LANE_PHASE_UI, alignment=(0, 0), seed=1)
+    case = Case(name="codes", phase_ui=LANE_PHASE_UI, phase_b_ui=model.far_end_phase(params),
+                alignment=(0, 0), seed=1)
     lane = Lane(dut, params, case)
     await lane.bring_up()
     result = {}
     for key in ("a", "b"):
         report = await lane.report(key)
         result[key] = {name: report[name] for name in (*TAPS, "trim_even", "trim_odd", "state")}
+        result[key]["phase_ui"] = lane.phases[key]
     pathlib.Path(os.environ["LOGIC_CODES_OUT"]).write_text(json.dumps(result, indent=2) + "\n")
