@@ -91,8 +91,14 @@ The conventions that every block keeps are listed below.
 - In the UI in which the pad launches bit k, txd carries bit k and txdb its
   complement, txd_next carries bit k+1 and txd_late1 to txd_late4 carry bits
   k-1 to k-4. Every line is CMOS and switches on the same clocked stages as
-  the pad's switch path. Bit k enters txd_next one UI before the pad
-  launches it, and the model's steps are timed from that instant.
+  the pad's switch path. The lines lead the pad current by about the
+  replica's own delay, so that the taps' currents reach sum with the echo's.
+  At typical txd crosses 44 ps before the pad current on rising bits and
+  25 ps before it on falling bits (17 to 56 ps over the corners), and the
+  other data lines cross within 7 ps of txd (benches/blocks/tx_driver_tb.sp,
+  schematic). Bit k enters txd_next one UI
+  before the pad launches it, and the model's steps are timed from that
+  instant.
 - A one on the wire (current into the pad) raises sum above ref at the far
   end, and the slicer then returns q = 1.
 - The replica is a six-tap FIR with the taps of the table below, each built

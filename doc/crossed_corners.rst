@@ -108,7 +108,11 @@ knob for the echo canceller must therefore reach both signs, from about
 -17 ps to +31 ps.
 
 The txd skew of tx_driver misses at every crossing, as it does at every
-locked corner.
+locked corner. These tx_driver and replica_driver rows were run before the
+driver's lines were moved ahead of the pad current (failure note "Replica
+taps lagged the echo by their own delay"). The tool now checks the worst line
+against txd in place of the txd-to-pad skew, and it has not been run again
+on the changed driver.
 
 5. Limits of this run
 =====================

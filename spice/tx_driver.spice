@@ -148,15 +148,15 @@ xle5  e4   e5  clk  clkb vdd vss tx_driver_stage
 xlo5  o4   o5  clkb clk  vdd vss tx_driver_stage
 
 * line muxes, first input while clk is high
-* mc drives the switch-gate gates and the txd and txdb buffers, 29 um of
-* gates. The other muxes drive one buffer and are scaled to that load, so
-* they switch as mc.
-xmn   det  dot  mn  clk clkb vdd vss tx_driver_mux wp=3.1 wn=1.55 $ next bit
-xmc   lo   le   mc  clk clkb vdd vss tx_driver_mux wp=10  wn=5    $ bit at the pad, inverted
-xm1   e2   o2   m1  clk clkb vdd vss tx_driver_mux wp=3.1 wn=1.55
-xm2   o3   e3   m2  clk clkb vdd vss tx_driver_mux wp=3.1 wn=1.55
-xm3   e4   o4   m3  clk clkb vdd vss tx_driver_mux wp=3.1 wn=1.55
-xm4   o5   e5   m4  clk clkb vdd vss tx_driver_mux wp=3.1 wn=1.55
+* mc drives the switch-gate gates and the txd and txdb buffers, 28 um of
+* gates. The other muxes drive one 7.5 um buffer and are scaled to that load,
+* so they switch as mc.
+xmn   det  dot  mn  clk clkb vdd vss tx_driver_mux wp=3.1 wn=1.6 $ next bit
+xmc   lo   le   mc  clk clkb vdd vss tx_driver_mux wp=10  wn=5   $ bit at the pad, inverted
+xm1   e2   o2   m1  clk clkb vdd vss tx_driver_mux wp=3.1 wn=1.6
+xm2   o3   e3   m2  clk clkb vdd vss tx_driver_mux wp=3.1 wn=1.6
+xm3   e4   o4   m3  clk clkb vdd vss tx_driver_mux wp=3.1 wn=1.6
+xm4   o5   e5   m4  clk clkb vdd vss tx_driver_mux wp=3.1 wn=1.6
 
 * enable chain
 * en is taken on the rising edge of clk, with the even bit that enters the
@@ -177,31 +177,33 @@ xna mc en_main na vdd vss tx_driver_nand2 wp=6 wn=6 $ drives the wide lvt pull-u
 xgn na gn vcn vss vcn vss tx_driver_invlvt wp=16 wn=2 $ gn swings vss to vcn, lvt because vcn leaves little gate drive
 
 * replica lines
-* Each line repeats the switch path behind mc: a nor2 in place of xpa, an
-* inverter in place of xgp and a last inverter in place of the switch, so
-* every stage moves in the same sense as its twin and the line follows the
-* pad current over the corners. txd hangs on mc itself. txdb takes the
-* shorter path of a nor2 and one inverter, which moves in the sense of the
-* pad current's opposite edge.
-xrd   mc   vss rd   vdd vss tx_driver_nor2 wp=6 wn=2 $ with xsd, sets the line delay against the pad current
-xsd   rd   sd   vdd vss vdd vss tx_driver_inv wp=5 wn=2
+* Each line is three plain inverters behind its mux, where the pad current
+* comes two gates and a switch behind mc. The lines therefore lead the pad
+* current by about the replica's own inverter, gate and data switch, and the
+* taps' currents reach sum with the echo's. The lead is about 44 ps on rising
+* and 25 ps on falling bits at typical. txdb takes a small two-stage path
+* from mc, because the replica leaves it unloaded.
+xrd   mc   rd   vdd vss vdd vss tx_driver_inv wp=5   wn=2.5 $ sets the lead, a smaller one lightens mc and speeds the pad as well
+xsd   rd   sd   vdd vss vdd vss tx_driver_inv wp=6   wn=3   $ fan-out near 1.2, short edges into the last stage
 xod   sd   txd       vdd vss vdd vss tx_driver_inv wp=6.5 wn=3.8 $ 8 fF of wire and the replica's gates
-xrb   mc   vss rb   vdd vss tx_driver_nor2 wp=3.2 wn=1.15 $ one stage short, so weaker
-xob   rb   txdb      vdd vss vdd vss tx_driver_inv wp=5.5 wn=2
-xrn   mn   vss rn   vdd vss tx_driver_nor2 wp=6 wn=2
-xsn   rn   sn   vdd vss vdd vss tx_driver_inv wp=5 wn=2
+xrb   mc   rb   vdd vss vdd vss tx_driver_inv wp=2.5 wn=1.25 $ light on mc
+xob   rb   txdb      vdd vss vdd vss tx_driver_inv wp=6   wn=2.5 $ crosses with txd
+
+* other lines, sized as txd's
+xrn   mn   rn   vdd vss vdd vss tx_driver_inv wp=5   wn=2.5
+xsn   rn   sn   vdd vss vdd vss tx_driver_inv wp=6   wn=3
 xon   sn   txd_next  vdd vss vdd vss tx_driver_inv wp=6.5 wn=3.8
-xrl1  m1   vss rl1  vdd vss tx_driver_nor2 wp=6 wn=2
-xsl1  rl1  sl1  vdd vss vdd vss tx_driver_inv wp=5 wn=2
+xrl1  m1   rl1  vdd vss vdd vss tx_driver_inv wp=5   wn=2.5
+xsl1  rl1  sl1  vdd vss vdd vss tx_driver_inv wp=6   wn=3
 xol1  sl1  txd_late1 vdd vss vdd vss tx_driver_inv wp=6.5 wn=3.8
-xrl2  m2   vss rl2  vdd vss tx_driver_nor2 wp=6 wn=2
-xsl2  rl2  sl2  vdd vss vdd vss tx_driver_inv wp=5 wn=2
+xrl2  m2   rl2  vdd vss vdd vss tx_driver_inv wp=5   wn=2.5
+xsl2  rl2  sl2  vdd vss vdd vss tx_driver_inv wp=6   wn=3
 xol2  sl2  txd_late2 vdd vss vdd vss tx_driver_inv wp=6.5 wn=3.8
-xrl3  m3   vss rl3  vdd vss tx_driver_nor2 wp=6 wn=2
-xsl3  rl3  sl3  vdd vss vdd vss tx_driver_inv wp=5 wn=2
+xrl3  m3   rl3  vdd vss vdd vss tx_driver_inv wp=5   wn=2.5
+xsl3  rl3  sl3  vdd vss vdd vss tx_driver_inv wp=6   wn=3
 xol3  sl3  txd_late3 vdd vss vdd vss tx_driver_inv wp=6.5 wn=3.8
-xrl4  m4   vss rl4  vdd vss tx_driver_nor2 wp=6 wn=2
-xsl4  rl4  sl4  vdd vss vdd vss tx_driver_inv wp=5 wn=2
+xrl4  m4   rl4  vdd vss vdd vss tx_driver_inv wp=5   wn=2.5
+xsl4  rl4  sl4  vdd vss vdd vss tx_driver_inv wp=6   wn=3
 xol4  sl4  txd_late4 vdd vss vdd vss tx_driver_inv wp=6.5 wn=3.8
 
 * segments

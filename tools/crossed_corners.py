@@ -137,11 +137,10 @@ def replica_figures(text, corner, frontend_delay_ps):
 
 
 def tx_driver_figures(text, corner, frontend_delay_ps):
-    skews = [value(text, name) for name in ("skewr", "skewf", "skewbr")]
-    skew = max(abs(x) for x in skews) * 1e12 if None not in skews else None
+    skew = value(text, "line_skew")
     leak = printed_vector(text, "ileak")
     return [
-        ("txd to pad current skew, worst edge", "ps", skew, "<=", 8),
+        ("worst line against txd", "ps", abs(skew) if skew is not None else None, "<=", 8),
         ("pad current with en low, worst", "uA", max(abs(x) for x in leak) * 1e6 if leak else None, "<=", 5),
     ]
 

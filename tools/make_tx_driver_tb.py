@@ -257,8 +257,9 @@ echo "tfall = $&tfall"
 echo "ipeak = $&ipeak"
 echo "imin = $&imin"
 
-* pad current against txd and txdb, edge by edge
-* Positive means the pad current crosses its mid level after the line.
+* lead of txd and txdb on the pad current, edge by edge
+* A positive lead means the line crosses its mid level before the pad
+* current.
 compose pair_counts values {pad_rise} {pad_fall} {pad_fall} {pad_rise}
 let pairing = 0
 foreach pairing_name txd_rise txd_fall txdb_rise txdb_fall
@@ -285,14 +286,14 @@ foreach pairing_name txd_rise txd_fall txdb_rise txdb_fall
       meas tran tline when v(txdb)=$&vh fall=$&k td=$&t0
       meas tran tpad when ipad=$&imid rise=$&k td=$&t0
     end
-    let delay = tpad - tline
+    let lead = tpad - tline
     let n = n + 1
-    let total = total + delay
-    if delay lt low
-      let low = delay
+    let total = total + lead
+    if lead lt low
+      let low = lead
     end
-    if delay gt high
-      let high = delay
+    if lead gt high
+      let high = lead
     end
     let k = k + 1
   end
@@ -301,30 +302,31 @@ foreach pairing_name txd_rise txd_fall txdb_rise txdb_fall
   let high_ps = high*1e12
   let mean_ps = mean*1e12
   if pairing eq 0
-    let skewr = mean
+    let leadr = mean
   end
   if pairing eq 1
-    let skewf = mean
+    let leadf = mean
   end
   if pairing eq 2
-    let skewbr = mean
+    let leadbr = mean
   end
   if pairing eq 3
-    let skewbf = mean
+    let leadbf = mean
   end
-  echo "pad_delay: $pairing_name, $&n edges, mean $&mean_ps ps, $&low_ps to $&high_ps ps"
+  echo "lead: $pairing_name, $&n edges, mean $&mean_ps ps, $&low_ps to $&high_ps ps"
   let pairing = pairing + 1
 end
-echo "skewr = $&skewr"
-echo "skewf = $&skewf"
-echo "skewbr = $&skewbr"
-echo "skewbf = $&skewbf"
+echo "leadr = $&leadr"
+echo "leadf = $&leadf"
+echo "leadbr = $&leadbr"
+echo "leadbf = $&leadbf"
 
 * edge position of every line in its UI, at even (clk rising) and odd UIs
 * Skews are against txd's edge of the same direction and UI parity.
 compose rise_counts values {" ".join(str(r) for r, f in line_counts)}
 compose fall_counts values {" ".join(str(f) for r, f in line_counts)}
 let line = 0
+let worst = 0
 foreach name txd txd_next txd_late1 txd_late2 txd_late3 txd_late4
   let direction = 0
   foreach sense rise fall
@@ -376,6 +378,12 @@ foreach name txd txd_next txd_late1 txd_late2 txd_late3 txd_late4
       let skew_even = (mean_even - fall_even)*1e12
       let skew_odd = (mean_odd - fall_odd)*1e12
     end
+    if abs(skew_even) gt worst
+      let worst = abs(skew_even)
+    end
+    if abs(skew_odd) gt worst
+      let worst = abs(skew_odd)
+    end
     let phase_even = mean_even*1e12
     let phase_odd = mean_odd*1e12
     let spread = (high - low)*1e12
@@ -384,6 +392,7 @@ foreach name txd txd_next txd_late1 txd_late2 txd_late3 txd_late4
   end
   let line = line + 1
 end
+echo "line_skew = $&worst ps, worst line against txd"
 """
 SAMPLE_FROM, SAMPLE_TO = 2, STOP_UI - 2
 lines_data = ["txd_next", "txd", "txd_late1", "txd_late2", "txd_late3", "txd_late4"]
@@ -412,7 +421,7 @@ deck += f"""
 * txd while en_main is high and stays within a tenth of a segment's current
 * otherwise.
 let offset = 0.25*(rise_even + rise_odd + fall_even + fall_odd) + 0.5*ui
-let padlag = 0.5*(skewr + skewf)
+let padlag = 0.5*(leadr + leadf)
 let errors_next = 0
 let errors_data = 0
 let errors_enable = 0
