@@ -48,3 +48,18 @@ its own phase is the next change. At slow the fit puts the pre-cursor tap on
 its top code with 60.4 mV of peak residual, both ends' logic rests on a rail
 and ends in the error state, and the lane makes 48 errors in 133 bits each
 way with a residual of 136%.
+
+Fourth attempt. The driver's lines now lead the pad current by about the
+replica's own delay, so the main tap's crossings at sum follow the echo's
+within 14 ps at every corner, and end B is trained at its own phase
+(-0.095, -0.258, +0.020 and -0.093 UI at typical, slow, slow_cold and fast).
+The lane at aa5f422 (signoff sim at each corner, schematic) makes no error
+at any corner, and its eye is 152.5, 157.7, 49.3 and 107.8 mV. The residual
+is 17.7, 25.3, 31.1 and 25.5% of the swing at end A and 16.8, 19.2, 29.6 and
+17.0% at end B. The model's best fit at end A's phase now leaves 45.4 mV at
+typical, against 24.9 mV with the lagging replica, because at that phase the
+sample sits on the end's own transitions. There the echo's rising and
+falling edges at sum part by about 40 ps and differ in shape, as the front
+end compresses the echo's swing of about 480 mV, while the replica's edges
+are alike. A linear front end (rx_echo_compression) is the remaining step,
+and it belongs to the quiet front end's work.

@@ -50,3 +50,22 @@ at +0.5 UI (lane_02), 43.1 mV of residual on end b of lane_07 and lane_10
 at the lane's phase against 39.3 mV allowed, taps 4 to 8 codes off at
 +0.125 UI (phase_03) and taps 3 to 6 codes off with 93.5 mV of residual on
 end a of dc_error_01.
+
+Parameters of the changed driver
+--------------------------------
+
+With the driver's lines leading the pad current (failure note "Replica taps
+lagged the echo by their own delay") the typical parameters were measured
+again (tests/cases/model_typical.json, schematic). At the lane's phase the
+model's best fit moved to pre 7, main 29, post1 3, post2 2, post3 1 and
+post4 1, and its peak residual rose from 24.9 to 45.4 mV, because the sample
+sits on the end's own transitions, where the echo's rising and falling
+edges differ in shape. The logic bench on those parameters gives 59
+failures in 1029 checks. The logic settles the main tap at 33 or 34 in
+most cases at the lane's phase, where the sign-sign search balances the
+decisions rather than the peak residual, and the trims three or four codes
+below the median's. The DC-error cases lose their premise, since ten trim
+steps (35.5 mV) no longer exceed the best fit's residual, and dc_error_01
+ends in the error state with echo_trim. The two geometry cases, which train
+end b at its own phase, reach the run state with every code but main
+within two codes of the fit. The logic was not changed for these parameters.
