@@ -44,7 +44,7 @@ R4     The echo share moves from 0.52 to 0.69 of  serious   post tap on the prev
 R5     The pad level follows vdd at 0.5 V/V, so   serious   input level held by a replica-bias loop (at     frontend bench at every corner: pad level against
        supply noise drives current into the                 most 0.04 V/V), a DC-offset loop, each end on   vdd 0.023 to 0.061 V/V (0.061 at slow, 0.053 at
        other die                                            its own supply                                  slow_cold, schematic), listed in signoff/pending.
-                                                                                                            The lane run at 1.71 V and 1.89 V is not yet run
+                                                                                                            The split-supply lane stopped before its figures
 R6     Rin of a high-gain RGC spreads from 32 to  serious   constant-gm bias from a kit poly resistor, Rin  frontend bench, rx_input_resistance at every
        76 ohm with temperature                              resting on a kit resistor                       corner: 40.9 to 57.9 ohm (schematic), inside the
                                                                                                             row and outside the +/-6 ohm design target at slow

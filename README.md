@@ -45,7 +45,7 @@ doc/failures/.
 
 The table below gives every locked row of signoff/winbidi.limits.toml with
 its limit and its figure at each corner it is locked for, from one `.ci/run`
-on a clean clone at commit 829c0c6 with an empty HOME, beside a copy of the
+on a clean clone at commit c17df1b with an empty HOME, beside a copy of the
 shared lock, on this machine (8 cores). A figure marked schematic comes from
 a transistor-level simulation of the hand-written netlists with estimated
 wire loads. No block is drawn yet, so no figure comes from an extracted
@@ -59,15 +59,15 @@ order typical, slow, slow_cold, fast.
 |---|---|---|---|---|
 | prbs_errors_typical | PRBS7 bit errors both ways, typical | = 0 | 0 (met) | schematic |
 | prbs_bits_typical | PRBS7 bits compared each way, typical | >= 127 | 133 (met) | schematic |
-| prbs_errors | PRBS7 bit errors both ways | = 0 | 0, 48, 0, 3 (not met at slow and fast) | schematic |
+| prbs_errors | PRBS7 bit errors both ways | = 0 | 0 at every corner (met) | schematic |
 | prbs_bits | PRBS7 bits compared each way | >= 127 | 133 at every corner (met) | schematic |
 | lane_rate | line rate each way | >= 1.6 Gb/s | 1.6 at every corner (met) | schematic |
 | lane_aggressors | neighbour traces driven | >= 2 | 2 at every corner (met) | schematic |
 | lane_supply_lanes | lanes on the shared package supply | >= 16 | 16 at every corner (met) | schematic |
-| eye_height | eye height at the slicer input, slow corners | >= 50 mV | slow -417.3, slow_cold 65.6 mV (not met at slow); typical 66.9 and fast 29.3 mV, where the row does not apply | schematic |
-| residual_echo | residual echo, share of received swing | <= 10 % | 41.1, 136.1, 17.4, 48.3 % (not met) | schematic |
-| model_agreement | model against transistors on eye height | <= 20 % | 16.9, 40.7, 227.6, 8.9 % (not met at slow and slow_cold) | model against schematic |
-| energy_per_bit | energy per bit, stretch | <= 3 pJ/b | 9.54, 9.57, 7.40, 10.23 pJ/b (not met, stretch) | schematic |
+| eye_height | eye height at the slicer input, slow corners | >= 50 mV | slow 157.7, slow_cold 49.3 mV (not met at slow_cold); typical 152.5 and fast 107.8 mV, where the row does not apply | schematic |
+| residual_echo | residual echo, share of received swing | <= 10 % | 17.7, 25.3, 31.1, 25.5 % (not met) | schematic |
+| model_agreement | model against transistors on eye height | <= 20 % | 20.6, 51.9, 280.2, 18.8 % (not met at typical, slow and slow_cold) | model against schematic |
+| energy_per_bit | energy per bit, stretch | <= 3 pJ/b | 9.51, 8.98, 7.41, 10.22 pJ/b (not met, stretch) | schematic |
 | rx_input_resistance | receiver input resistance | 38 to 62 ohm | 48.2, 57.9, 54.4, 40.9 ohm (met) | schematic |
 | pad_return_loss | pad return loss to 1.6 GHz | <= -12 dB | -25.8, -17.0, -16.5, -20.0 dB (met) | schematic |
 | pad_capacitance | pad and ESD capacitance | >= 200 fF | 267.9, 308.4, 287.7, 225.1 fF (met) | schematic |
@@ -87,8 +87,8 @@ order typical, slow, slow_cold, fast.
 | model_supply_noise | supply noise that the model assumes | >= 60 mV pp | 60 at every corner (met) | model |
 | model_random_jitter | random jitter that the model assumes | >= 4 ps rms | 4 at every corner (met) | model |
 | model_slicer_noise | slicer noise that the model assumes | >= 2 mV rms | 2 at every corner (met) | model |
-| logic_failures | logic bench failures | = 0 | 21 of 951 checks (not met) | RTL on the typical model |
-| logic_checks | logic bench checks | >= 50 | 951 (met) | RTL on the typical model |
+| logic_failures | logic bench failures | = 0 | 59 of 1029 checks (not met) | RTL on the typical model |
+| logic_checks | logic bench checks | >= 50 | 1029 (met) | RTL on the typical model |
 | logic_unknown_outputs | unknown outputs after reset | = 0 | 0 (met) | RTL |
 | flow_route_violations | route violations | = 0 | not built (flow) | layout of the logic |
 | flow_antenna_violations | antenna violations | = 0 | not built (flow) | layout of the logic |
@@ -99,23 +99,29 @@ A short lane run proves no low error rate: each direction compares 133 bits
 at each corner. The model's BER is an estimate at 60 mV pp of supply noise on
 each die, 4 ps rms of random jitter and 2 mV rms of slicer noise.
 
-The replica is a six-tap FIR trained by the logic on the model. In that run
-both ends' logic reached the run state at typical, slow_cold and fast within
-one code of the model's best fit at the lane's phase (typical: pre 14, main
-21, post1 3, post2 2, post3 1, post4 1). At slow the fit rests the
-pre-cursor tap on its top code, both ends ended in the error state, and the
-lane ran on the codes they held, which gives the errors and the eye at slow.
-The replica's taps lag the echo by 23 to 77 ps over the corners, and end B
-is trained at end A's phase while it samples 0.09 UI before its own
-transitions at typical and fast, which gives end B's residual of 41 and 48%
-(failure note lane-six-tap-residual). With both ends on, sum - ref moved by
-7.9 and 26.8 mV (typical), -8.5 and 31.3 (slow), 3.1 and -8.4 (slow_cold)
-and 3.0 and 10.7 mV (fast) at ends A and B against its idle level.
+The replica is a six-tap FIR trained by the logic on the model, each end at
+its own lane phase: end A at 0 (its own transitions on its sampling
+instants) and end B at the phase that the forwarded clocks then give it
+(-0.095, -0.258, +0.020 and -0.093 UI). The driver's lines lead the pad
+current by about the replica's own delay, so the main tap's crossings at
+sum follow the echo's within 14 ps at every corner (failure note
+replica-line-lead). In that run both ends reached the run state at typical,
+slow and fast (typical, end A: pre 7, main 34, post1 3, post2 4, post3 0,
+post4 2). At slow_cold both ends ended in the error state with echo_trim,
+because the slicers' trims can't hold the front end's idle offset together
+with the echo's mean, and the lane ran on the codes they held (failure note
+lane-slow-cold-eye). The residual is set by the end's own transitions on its
+sampling instants, where the echo's rising and falling edges at sum differ
+in shape and the replica's do not (failure note lane-six-tap-residual).
+With both ends on, sum - ref moved by -9.0 and 17.5 mV (typical), -10.1 and
+23.8 (slow), -23.3 and -41.3 (slow_cold) and -13.3 and 10.2 mV (fast) at
+ends A and B against its idle level.
 
 The model's eye is closed by two terms at its worst lane phase (-0.5 to
--0.375 UI): the supply term (60 mV pp on both dies times the front end's
-supply gains) of 91 to 140 mV and the echo residual of 79 to 99 mV, against
-a received swing of 238 to 363 mV (model bench, same run).
+-0.34 UI): the supply term (60 mV pp on both dies times the front end's
+supply gains) of 91 to 140 mV and the echo residual of 77 to 93 mV, against
+a received swing of 246 to 358 mV (model bench, same run). Without the
+supply term the model gives 0.05 to 0.15 UI.
 
 The typical eye is doc/plots/eye_typical.png, drawn by tools/plot_eye.py
 from that run's eye.npz, with the transistors' and the model's values at the
@@ -123,8 +129,9 @@ sampling instants side by side. The model's bathtub at typical
 (doc/plots/bathtub_typical.png, tools/plot_bathtub.py) comes from the
 committed parameters in tests/cases/model_typical.json, which a standalone
 model bench run wrote on the same netlists, and the logic's training trace
-(doc/plots/training_trace.png, tools/plot_training.py) from case lane_04 of
-that run's logic bench, on those same committed parameters.
+(doc/plots/training_trace.png, tools/plot_training.py) from case
+geometry_00 of that run's logic bench, on those same committed parameters,
+which trains each end at its own phase as the lane does.
 
 ## Set-up
 
@@ -134,8 +141,8 @@ supply step and slicer ramps, seven one-end runs with each tap moved, and one
 to three runs at the fitted codes), builds the model, runs both ends' logic on
 it in Icarus, runs the two-end lane on the codes found, and writes the eye
 plot doc/plots/eye_typical.png. It prints each stage on the terminal as it
-starts and ends with the rows met and missed. It takes about 36 CPU minutes
-and about 40 minutes of wall time on an idle machine:
+starts and ends with the rows met and missed. It takes about 25 CPU minutes
+and about 25 minutes of wall time on an idle machine:
 
     make lane
 
@@ -179,31 +186,35 @@ device bypass, with every latch started on one side by a nodeset. Each
 ngspice run of a two-end circuit holds about 2 GB.
 
 The table below gives the lane bench's cost in the `.ci/run` named under
-Results. The whole `.ci/run` took 51.4 minutes of wall time (19:30:36 to 20:21:57),
-of which the sign-off's spec check took 2339 s and its three faults 683 s,
-against an aim of 30 minutes.
+Results. The whole `.ci/run` took 43.8 minutes of wall time (22:44:27 to
+23:28:13), of which the sign-off's spec check took 2177 s and its three
+faults 405 s, against an aim of 30 minutes.
 
 | Corner | Step runs, CPU s | Two-end lane, CPU s | Lane CPU s a UI | Newton iterations a point | Bench CPU s | Model bench CPU s |
 |---|---|---|---|---|---|---|
-| typical | 924 | 1,197 | 5.73 | 3.51 | 2,150 | 987 |
-| slow | 907 | 1,208 | 5.78 | 3.41 | 2,134 | 946 |
-| slow_cold | 924 | 1,218 | 5.83 | 3.43 | 2,171 | 978 |
-| fast | 981 | 1,238 | 5.92 | 3.53 | 2,241 | 1,014 |
+| typical | 685 | 848 | 4.06 | 3.54 | 1,547 | 844 |
+| slow | 792 | 841 | 4.03 | 3.38 | 1,651 | 941 |
+| slow_cold | 599 | 889 | 4.25 | 3.49 | 1,501 | 713 |
+| fast | 625 | 897 | 4.29 | 3.53 | 1,539 | 792 |
 
 The two-end lane stays within the aim of 6 CPU seconds a UI at every corner
-(5.73 to 5.92), with the six-tap replica and the driver's shift chain. The
-whole lane bench takes 35.6 to 37.4 CPU minutes a corner, model loading
-included, against an aim of 20. The kit's subcircuit and parameter
-expansion, which grows with the device count, costs about 110 CPU seconds
-for each step circuit of two ends before its first time point (failure note
-model-bench-packed-runs). The slicer bench takes about a CPU minute a mismatch
-sample, 124 runs in all.
+(4.03 to 4.29). The whole lane bench takes 25.0 to 27.5 CPU minutes a
+corner, model loading included, against an aim of 20. The same benches run
+by `signoff sim` at each corner on a less loaded machine (commit aa5f422,
+the same netlists) took 3.43 to 3.80 CPU seconds a UI and 22.4 to 25.2 CPU
+minutes a corner, so part of the cost in CI is the load of the benches run
+side by side. The kit's subcircuit and parameter expansion, which grows
+with the device count, costs about 110 CPU seconds for each step circuit of
+two ends before its first time point (failure note
+model-bench-packed-runs). The slicer bench takes about a CPU minute a
+mismatch sample, 124 runs in all.
 
 `make lane-accuracy` compares the bench's options with reltol 1e-4 from the
 lane's start to 10 ns into the both-way window. Its run at typical on these
-circuits (standalone, schematic, on the codes that the logic found) put
-them 1.56 mV apart at end A's sampling instants and 0.82 mV at end B's,
-within the 2 mV bar, at 492 CPU seconds for the bench's options and 704 for
-reltol 1e-4. `make lane-op` compares the lane deck's operating point at the
-bench's options with a plain op. Its run at fast on these circuits
-(standalone, schematic) gave 5.975 mA for each end in both, 0.0% apart.
+circuits (standalone at commit aa5f422, schematic, on the codes that the
+logic found) put them 1.40 mV apart at end A's sampling instants and 0.84 mV
+at end B's, within the 2 mV bar, at 343 CPU seconds for the bench's options
+and 477 for reltol 1e-4. `make lane-op` compares the lane deck's operating
+point at the bench's options with a plain op. Its run at fast on these
+circuits (standalone at commit aa5f422, schematic) gave 5.975 mA for each
+end in both, 0.0% apart.
