@@ -13,7 +13,7 @@ frontend sign-off bench: rx_frontend input match, pad capacitance and pad level
 * Supply and reference current
 * ------------------------------------------------------------------------------
 
-vdd      vdd     0       {vdd}
+vdd      vdd     0       dc {vdd} ac 0
 iiref    0       iref    50u
 rrref    iref    0       1meg
 
@@ -21,10 +21,11 @@ rrref    iref    0       1meg
 * Front end as placed in lane_end
 * ------------------------------------------------------------------------------
 
-* ib_tx, ib_rep, ib_gm and ib_clk are left open and their mirrors carry no current
+* ib_tx, ib_rep, ib_gm and ib_clk are left open and their mirrors carry no
+* current. The DC-offset code is 0.
 xbias    vdd 0 iref ib_tx ib_rep ib_gm ib_rx ib_slc ib_clk bias
 xpad     pad vdd 0 pad_esd
-xrx      vdd 0 ib_rx pad sum ref rx_frontend
+xrx      vdd 0 ib_rx pad sum ref 0 0 0 0 0 0 0 0 rx_frontend
 
 * Both slicers are placed as cells rather than as capacitors. Their load on
 * ref is about 160 fF at 100 MHz and falls with frequency, since it sits
@@ -88,6 +89,24 @@ let slope = (v(pad)[2] - v(pad)[0]) / 0.05
 echo pad_level_per_vdd = $&slope
 
 * ------------------------------------------------------------------------------
+* Linearity at the full echo plus far current
+* ------------------------------------------------------------------------------
+
+* 0.9 mA into the pad is the full echo (half of 1.0 mA) and the far current
+* (0.375 mA) together. The chord transimpedance to each end of that range is
+* compared with the slope at zero; the worst part lost is the compression.
+dc iprobe -0.9m 0.9m 10u
+let swing = v(sum) - v(ref)
+let chord_low = (swing[90] - swing[0]) / 0.9m
+let chord_high = (swing[180] - swing[90]) / 0.9m
+let slope_zero = (swing[91] - swing[89]) / 20u
+let loss_low = 100 * (1 - chord_low / slope_zero)
+let loss_high = 100 * (1 - chord_high / slope_zero)
+echo zt_zero_ohm = $&slope_zero
+echo compression_low_pct = $&loss_low
+echo compression_high_pct = $&loss_high
+
+* ------------------------------------------------------------------------------
 * Input match and pad capacitance
 * ------------------------------------------------------------------------------
 
@@ -110,6 +129,18 @@ let cpadc = -imag(i(vpadc))/(2*pi*frequency)
 meas ac c_pad_800mhz find cpadc at=800e6
 let cpad_ff = c_pad_800mhz*1e15
 echo pad_cap_ff = $&cpad_ff
+
+* ------------------------------------------------------------------------------
+* Open-circuit pad level against vdd, DC to 1.6 GHz
+* ------------------------------------------------------------------------------
+
+alter iprobe acmag = 0
+alter vpadc acmag = 0
+alter vdd acmag = 1
+ac dec 20 100 1.6e9
+let pad_gain = mag(v(pad))
+meas ac pad_peak max pad_gain from=100 to=1.6e9
+echo pad_level_peak_per_vdd = $&pad_peak
 .endc
 
 .end

@@ -10,11 +10,11 @@ blocks from spice/ (or from benches/behavioural with --behavioural).
 
 The model bench's step runs give the corner's model parameters, both ends'
 logic runs its bring-up on that model in Icarus (benches/logic/run.py), and
-the transistor lane runs on exactly the codes it left: the six replica taps
-and both slicers' trims. Thresholds sit at mid scale (32) and the swing code
-at its nominal 5. With --main-job it runs itself under `signoff sim`, as
-make lane does, and with --rows it only lists the rows met and missed in the
-output of such a run.
+the transistor lane runs on exactly the codes it left: the six replica taps,
+both slicers' trims and the front end's DC-offset code. Thresholds sit at
+mid scale (32) and the swing code at its nominal 5. With --main-job it runs
+itself under `signoff sim`, as make lane does, and with --rows it only lists
+the rows met and missed in the output of such a run.
 """
 
 import argparse
@@ -232,6 +232,8 @@ def train(setup_, parameters):
         for end in ("a", "b"):
             codes[end] = {tap: int(found[end][tap]) for tap in TAP_NAMES}
             codes[end]["trims"] = (int(found[end]["trim_even"]), int(found[end]["trim_odd"]))
+            codes[end]["dc"] = int(found[end]["dc"])
+            bench.code_bits(codes[end]["dc"], len(bench.DC_PINS), signed=True)
             codes[end]["state"] = str(found[end]["state"])
             codes[end]["phase_ui"] = float(found[end]["phase_ui"])
             bench.check_codes(codes[end])
@@ -366,7 +368,7 @@ def lane_deck(setup_, plan, codes, stop=None, options=OPTIONS):
                              vdd)
         body += supply_network(end, vdd, launch[end], length)
         body += bench.end_instance(end, f"vdd_lane_{end}", enable, tap_codes(codes[end]),
-                                   codes[end]["trims"])
+                                   codes[end]["trims"], codes[end].get("dc", bench.DC_CODE))
         body += bench.clock_source(f"clk_tx_{end}", f"clk_tx_{end}", vdd, launch[end])
         body += bench.clock_source(f"clk_txb_{end}", f"clk_txb_{end}", vdd, launch[end],
                                    invert=True)
@@ -375,6 +377,10 @@ def lane_deck(setup_, plan, codes, stop=None, options=OPTIONS):
         body += neighbour_sources(end, launch[end], length)
     body += "xchannel pad_a nb1_a nb2_a pad_b nb1_b nb2_b channel_25mm\n"
     body += bench.start_state(("a", "b"), setup_["transistors"], setup_["supplies"])
+    if setup_["supplies"]["a"] != setup_["supplies"]["b"]:
+        # with the ends on different supplies the nodeset alone left end B's
+        # enable chain high, and its first en_main edge cut the idle window short
+        body += bench.enable_start(("a", "b"), setup_["transistors"])
 
     names = ["pad_a", "pad_b", "nb1_a", "nb2_a", "nb1_b", "nb2_b"]
     for end in ("a", "b"):
@@ -793,7 +799,7 @@ def main(argv=None):
     codes = train(setup_, parameters)
     for end in ("a", "b"):
         progress(f"codes of end {end}: " + " ".join(f"{tap} {codes[end][tap]}" for tap in TAP_NAMES)
-                 + f" trims {codes[end]['trims'][0]} {codes[end]['trims'][1]}, "
+                 + f" trims {codes[end]['trims'][0]} {codes[end]['trims'][1]} dc {codes[end]['dc']}, "
                  f"state {codes[end]['state']}, trained at {codes[end]['phase_ui']:+.3f} UI")
 
     if setup_["accuracy"]:
@@ -823,6 +829,7 @@ def main(argv=None):
         for tap in TAP_NAMES:
             figures[f"{tap}_code_{end}"] = codes[end][tap]
         figures[f"trim_even_{end}"], figures[f"trim_odd_{end}"] = codes[end]["trims"]
+        figures[f"dc_code_{end}"] = codes[end]["dc"]
         figures[f"trained_phase_{end}_ui"] = codes[end]["phase_ui"]
 
     comparison, predicted = compare_model(params, setup_, plan, codes, bits, window, samples)

@@ -262,6 +262,79 @@ def echo_deck(setup_, codes):
     return bench.deck(title, setup_, body, STOP, vectors, "wave.dat"), vectors
 
 
+SUPPLY_START_HZ = 100.0
+SUPPLY_STOP_HZ = 1.6e9
+SUPPLY_POINTS_PER_DECADE = 20
+
+
+def supply_deck(setup_):
+    """Both ends idle through the channel, an ac source on each die's supply in turn.
+
+    Each supply has its own source and 0.1 ohm, and the other lanes and the
+    package are left out, so the gains are the ends' own.
+    """
+    vdd = setup_["vdd"]
+    body = ""
+    for end, magnitude in (("a", 1), ("b", 0)):
+        body += (f"vsupply_{end} supply_{end} 0 dc {vdd} ac {magnitude}\n"
+                 f"rsupply_{end} supply_{end} vdd_{end} {SUPPLY_SOURCE_R}\n")
+        body += bench.end_instance(end, f"vdd_{end}", bench.pwl([0], [0]), NOMINAL)
+        body += bench.idle_pins(end)
+    body += bench.channel_probed("a", "b")
+    body += state(setup_, ("a", "b"))
+    includes = "".join(f".include {path}\n" for path in [setup_["header"], *setup_["cells"],
+                                                           ROOT / "spice/lane_end.spice",
+                                                           ROOT / "benches/channel_25mm.spice"])
+    columns = "sum_a sum_b pad_a pad_b"
+    sweep = (f"ac dec {SUPPLY_POINTS_PER_DECADE} {SUPPLY_START_HZ:g} {SUPPLY_STOP_HZ:g}\n"
+             "let sum_a = mag(v(xa.sum) - v(xa.ref))\n"
+             "let sum_b = mag(v(xb.sum) - v(xb.ref))\n"
+             "let pad_a = mag(v(pad_a))\n"
+             "let pad_b = mag(v(pad_b))\n")
+    text = (f"* winbidi model bench, supply rejection\n{includes}\n{body}\n"
+            ".control\n"
+            "set num_threads=1\n"
+            "set wr_singlescale\n"
+            "set wr_vecnames\n"
+            "set numdgt=8\n"
+            f"{bench.OPTIONS}\n"
+            f"{sweep}"
+            f"wrdata supply_a.dat {columns}\n"
+            "alter vsupply_a acmag=0\n"
+            "alter vsupply_b acmag=1\n"
+            f"{sweep}"
+            f"wrdata supply_b.dat {columns}\n"
+            ".endc\n.end\n")
+    return text
+
+
+def supply_rejection(folder):
+    """Peak gains of sum - ref against the end's own and the far die's supply.
+
+    a's supply moves first, then b's; each end's own gain comes from its own
+    supply's sweep and its far gain from the other's. Both ends are alike, so
+    the worse of the two is kept.
+    """
+    sweeps = {}
+    for end in ("a", "b"):
+        path = folder / f"supply_{end}.dat"
+        if not path.exists():
+            raise BenchError(f"{path} is missing")
+        sweeps[end] = measure.read_waveforms(path, ("sum_a", "sum_b", "pad_a", "pad_b"),
+                                             min_rows=20, scale="frequency")
+    frequency = sweeps["a"]["frequency"]
+    if frequency[0] > 2 * SUPPLY_START_HZ or frequency[-1] < 0.99 * SUPPLY_STOP_HZ:
+        raise BenchError(f"supply sweep covers {frequency[0]:g} to {frequency[-1]:g} Hz")
+    own = np.maximum(sweeps["a"]["sum_a"], sweeps["b"]["sum_b"])
+    far = np.maximum(sweeps["a"]["sum_b"], sweeps["b"]["sum_a"])
+    pad = np.maximum(sweeps["a"]["pad_a"], sweeps["b"]["pad_b"])
+    return dict(local_peak=float(np.max(own)), far_peak=float(np.max(far)),
+                local_low=float(own[0]), far_low=float(far[0]),
+                local_peak_hz=float(frequency[np.argmax(own)]),
+                far_peak_hz=float(frequency[np.argmax(far)]),
+                pad_peak=float(np.max(pad)), frequency=frequency, own=own, far=far, pad=pad)
+
+
 def simulate(setup_, decks):
     """Run the decks side by side; waves and ngspice counts by name."""
     folder = setup_["folder"]
@@ -269,8 +342,13 @@ def simulate(setup_, decks):
         jobs = {name: (pool.submit(bench.run, folder / name, name, text), vectors)
                 for name, (text, vectors) in decks.items()}
         waves = {name: measure.read_waveforms(job.result(), vectors, min_rows=500)
-                 for name, (job, vectors) in jobs.items()}
-    counts = {name: bench.statistics(folder / name, name) for name in jobs}
+                 for name, (job, vectors) in jobs.items() if vectors is not None}
+        for job, _ in jobs.values():
+            job.result()
+    # an ac sweep has no transient counts, only its CPU time
+    counts = {name: bench.statistics(folder / name, name) if vectors is not None
+              else {"cpu": float((folder / name / "cpu_seconds").read_text())}
+              for name, (_, vectors) in jobs.items()}
     return waves, counts
 
 
@@ -401,45 +479,17 @@ def echo_time(time, pad, frontend):
 # Supply and clock
 # ==============================================================================
 
-def supply_gains(wave, vdd):
-    """Change of sum - ref at the sampling instants per volt of a supply step on one end.
-
-    The far end (b) is idle and sees its own supply, the near end (a)
-    transmits zeros and sees the other die's supply through the wire. Both
-    are read at b's sampling instants, each against its mean over the three
-    cycles before the step. The peak over the three cycles after is the gain.
-    """
+def clock_supply(wave, vdd):
+    """Clock buffer delay per volt of a supply step on its own end (b)."""
     time = wave["time"]
-    figures = {}
-    # the odd slicer's clock rises where the even one's falls
-    instants = {edge: measure.crossings(time, wave["v(xb.clk)"], vdd / 2, edge)
-                for edge in ("rise", "fall")}
-    for name, end in (("local", "b"), ("far", "a")):
-        difference = wave[f"v(x{end}.sum)"] - wave[f"v(x{end}.ref)"]
-        peaks, settled = [], []
-        for found in instants.values():
-            before = found[(found > SUPPLY_AT - 3 * PERIOD) & (found < SUPPLY_AT)]
-            after = found[(found > SUPPLY_AT) & (found < SUPPLY_STOP - 0.05e-9)]
-            if before.size < 2 or after.size < 2:
-                raise BenchError(f"{before.size} sampling instants before and {after.size} "
-                                 "after the supply step")
-            base = float(np.mean(measure.sample(time, difference, before)))
-            change = measure.sample(time, difference, after) - base
-            peaks.append(float(np.max(np.abs(change))))
-            settled.append(float(change[-1]))
-        figures[f"{name}_peak"] = max(peaks) / SUPPLY_STEP
-        figures[f"{name}_settled"] = float(np.mean(settled)) / SUPPLY_STEP
-
-    # clock buffer delay against its own supply
     inputs = measure.crossings(time, wave["v(clk_fwd_b)"], vdd / 2, "rise")
     outputs = measure.crossings(time, wave["v(xb.clk)"], vdd / 2, "rise")
     before = inputs[(inputs > SUPPLY_AT - 2 * PERIOD) & (inputs < SUPPLY_AT - 0.3e-9)]
     after = inputs[(inputs > SUPPLY_AT + PERIOD) & (inputs < SUPPLY_STOP - 0.5e-9)]
     if before.size < 1 or after.size < 1:
         raise BenchError("no clock edges on one side of the supply step")
-    figures["clock_s_per_v"] = (bench.pair_delay(after, outputs)
-                                - bench.pair_delay(before, outputs)) / SUPPLY_STEP
-    return figures
+    return {"clock_s_per_v": (bench.pair_delay(after, outputs)
+                              - bench.pair_delay(before, outputs)) / SUPPLY_STEP}
 
 
 # ==============================================================================
@@ -513,7 +563,7 @@ def blocks(setup_, wave):
         transimpedance=settled_change(time, far_difference) / into_far,
         driver_current=(launched + settled_change(time, pad_a) / input_resistance) / 2,
         rise_time=edge_time(time, pad_a, driver_delay), frontend=frontend,
-        echo_time=echo_time(time, pad_a, frontend), supply=supply_gains(wave, vdd),
+        echo_time=echo_time(time, pad_a, frontend), clock=clock_supply(wave, vdd),
         slicer=slicer_parameters(slicer_thresholds(wave, vdd)))
 
 
@@ -521,6 +571,7 @@ def parameters(setup_, measured, taps, echo, base):
     """Parameter table with the echo measured at the codes base and the taps about nominal."""
     nominal, frontend = measured["nominal"], measured["frontend"]
     supply, slicer = measured["supply"], measured["slicer"]
+    clock = measured["clock"]
     echo_delay = measured["echo_time"]
     skews = {}
     for tap, response in taps.items():
@@ -560,7 +611,7 @@ def parameters(setup_, measured, taps, echo, base):
             "wire_delay_s": measured["wire_delay"],
             "clock_buffer_delay_s": measured["buffer_delay"],
             "duty_cycle_error_s": measured["duty_cycle_error"],
-            "clock_supply_s_per_v": supply["clock_s_per_v"],
+            "clock_supply_s_per_v": clock["clock_s_per_v"],
         },
         "replica": {"measured_unit_interval_s": UNIT_INTERVAL, **skews},
         "frontend": {
@@ -572,8 +623,10 @@ def parameters(setup_, measured, taps, echo, base):
             "fit_rms_v": frontend["fit_rms"],
             "supply_gain_local": supply["local_peak"],
             "supply_gain_far": supply["far_peak"],
-            "supply_gain_local_settled": supply["local_settled"],
-            "supply_gain_far_settled": supply["far_settled"],
+            "supply_gain_local_dc": supply["local_low"],
+            "supply_gain_far_dc": supply["far_low"],
+            "supply_gain_local_peak_hz": supply["local_peak_hz"],
+            "supply_gain_far_peak_hz": supply["far_peak_hz"],
         },
         "driver": {
             "current_a": measured["driver_current"],
@@ -633,9 +686,12 @@ def measure_corner(setup_):
     termination = (measured["input_resistance"], measured["far_pad_idle"])
 
     decks = {f"tap_{tap}": tap_deck(setup_, tap, termination) for tap in MOVED_ENDS}
+    decks["supply"] = (supply_deck(setup_), None)
     bench.progress("model", f"pass A: step runs of one end at nominal codes and with each tap "
-                   f"moved ({len(decks)} ngspice runs, {setup_['processes']} at once)")
+                   f"moved, and the supply sweep ({len(decks)} ngspice runs, "
+                   f"{setup_['processes']} at once)")
     waves, tap_counts = simulate(setup_, decks)
+    measured["supply"] = supply_rejection(setup_["folder"] / "supply")
     counts.update(tap_counts)
     moved = {tap: near_end(waves[f"tap_{tap}"], near) for tap, (near, far) in MOVED_ENDS.items()}
     taps = tap_responses(moved.pop("nominal"), moved)
@@ -743,7 +799,8 @@ def main(argv=None):
     figures["ngspice_runs"] = len(counts)
     for name, run_ in counts.items():
         figures[f"{name}_cpu_seconds"] = run_["cpu"]
-        figures[f"{name}_iterations_per_point"] = run_["iterations"] / run_["accepted"]
+        if "accepted" in run_:
+            figures[f"{name}_iterations_per_point"] = run_["iterations"] / run_["accepted"]
     figures["step_cpu_seconds"] = sum(run_["cpu"] for run_ in counts.values())
     own = resource.getrusage(resource.RUSAGE_SELF)
     figures["model_cpu_seconds"] = own.ru_utime + own.ru_stime

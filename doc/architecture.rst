@@ -59,7 +59,7 @@ replica_driver     vdd vss ib ib_gm seg0 seg1 seg2 txd_next txd txdb txd_late1 t
                    post1_1 post1_2 post1_3 post1_4 post1_5 post2_0 post2_1 post2_2 post2_3
                    post2_4 post3_0 post3_1 post3_2 post3_3 post3_4 post4_0 post4_1 post4_2
                    post4_3 post4_4 sum
-rx_frontend        vdd vss ib pad sum ref
+rx_frontend        vdd vss ib pad sum ref dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7
 slicer             vdd vss ib clk inp ref trim0 trim1 trim2 trim3 trim4 thr0 thr1 thr2 thr3 thr4
                    thr5 q
 clock_buffer       vdd vss ib clkin clk clkb
@@ -109,6 +109,11 @@ The conventions that every block keeps are listed below.
   gain + 32 coarse.
 - sum and ref rest between 0.9 and 1.45 V. ref is a matched dummy branch at
   the DC level of sum.
+- The front end's DC-offset code dc0 to dc7 is two's complement, from -128
+  to 127, in steps of half the front end's ib current. A higher code raises
+  sum against ref. A negative code sinks from sum and a positive code sinks
+  from the top of the reference string, so no source is needed. Code 0
+  leaves every DAC switch open and the front end as it is without the DAC.
 - The slicer's trim code 16 and threshold code 32 are zero. A higher trim or
   threshold code raises the input level at which q turns to one. The trim
   step is about 2.9 mV (at least +/-45 mV nominal reach). The threshold step
@@ -204,3 +209,91 @@ every corner. It now has two more current-starved stages in each path and
 aims at the centre of the far pulse. The lane bench places end B by the
 echo's half-way crossing at sum, not by the pad, so that end A's own
 transitions stay on its sampling instants whatever the buffer's delay.
+
+The plan's DC-offset loop is a DAC in rx_frontend and a binary search in
+the logic. The search runs after the bias wait and ahead of the slicers'
+offset calibration, with both ends idle and the trims at mid code, on the
+decisions of both slicers together. It ends within one step below the
+balance, reports failure when the code rests on a rail, and the code then
+holds until reset or a register write, so long runs of equal bits keep
+their level. Each end searches in a window of its own, the leader's first,
+because a trial code far from the balance drives sum to the bottom of its
+range, the common-gate device then pulls the input, and the far end's pad
+moves with it (208 mV at slow and 37 mV at typical at code -64, with the
+pad open). The DAC has 8 bits because the constant-gm core gives only
+31.9 uA at slow_cold, where 7 bits would reach 0.99 mA referred to the
+input. Its switches add about 10 fF at sum, which cost 5.6 to 6.7% of the
+front end's bandwidth and 2.3 to 4.3 ps of its delay (rx_frontend_tb,
+schematic).
+
+The DAC's figures from benches/blocks/rx_dc_offset_tb.sp (schematic,
+standalone runs) are listed below. The step and its worst deviation are
+taken over codes -16 to 15 with the pad open. The reach is the change of
+sum - ref from code 0 to either end code, divided by the transimpedance.
+The drift is the largest change of sum - ref over a run of 320 equal bits
+at the far end's swing on a held code, with 3 mV as its bound.
+
+==========  =========  ===========  ==========  ===================  ==========
+Corner      Step       Step at pad  Worst step  Reach at pad         Drift
+==========  =========  ===========  ==========  ===================  ==========
+typical     10.9 mV    24.7 uA      9.1%        -2.08 to +2.47 mA    0.17 mV
+slow        12.8 mV    24.5 uA      12.6%       -1.44 to +1.74 mA    1.92 mV
+slow_cold   7.7 mV     15.7 uA      9.9%        -1.72 to +1.89 mA    0.21 mV
+fast        8.8 mV     24.1 uA      8.7%        -2.48 to +2.92 mA    0.10 mV
+==========  =========  ===========  ==========  ===================  ==========
+
+The transfer is monotonic over all 256 codes at every corner. A DC current
+of 1 mA into the pad can't be balanced at slow_cold, where the input stage's
+sink carries only 0.77 mA and the common-gate device cuts off (failure note
+"Front end can't take 1 mA into the pad at slow_cold").
+
+7. Quiet rails
+==============
+
+rx_frontend and the replica's dummy input stage take their supply through
+RC filters of their own, made of kit high-resistance poly and nfet gate
+capacitance. Each filter is placed inside its block, so no port changes.
+The table below gives the sizes and the reason for each.
+
+===========  ======================  ========  =========  ===============================================================
+Rail         Feeds                   Resistor  Capacitor  Reason
+===========  ======================  ========  =========  ===============================================================
+rx vqa       xm5 and xmpd            58 ohm    250 pF     corner near 11 MHz, far below the amplifier's coupling corner
+rx vql       xr2 and the ref string  12 ohm    340 pF     one rail for both loads, so its ripple is common to sum and ref
+replica vqa  dummy xm5 and xmpd      116 ohm   125 pF     the front end's vqa at the dummy's current
+===========  ======================  ========  =========  ===============================================================
+
+Resistances and capacitances are approximate, at the typical corner.
+
+The auxiliary amplifier acts as an inverter only above the corner of xcc
+and xrbias, which moved from about 1 MHz to about 100 MHz. Below it the
+amplifier's pmos is a mirror of the pb diode, whose current does not follow
+the supply, and above it the amplifier's rail is already filtered, so its
+trip point does not follow vdd at any frequency. An RC filter alone could not
+do this with the old coupling corner: it would have needed a corner near
+100 kHz, that is tens of nanofarads at the amplifier's 0.7 mA.
+
+The filters cost headroom, which the input stage gave back: xm1 is now an
+lvt nfet 140 um wide and xm2 150 um of lvt nfet, which lowered the input
+level by 60 to 100 mV. At 1.71 V and 105 C (slow corner) vqa sits at
+1.64 V, g2 at 1.32 V and sum at 1.03 V, so xm5 keeps 0.32 V of drain
+headroom (0.26 V at slow_cold). The rails' gate capacitance takes about
+85,000 um2 per end (30,000 and 40,000 um2 in the front end and 15,000 um2 in
+the replica), which a layout can place under the MIM capacitors and the
+routing.
+
+vql carries the far end's signal current, so it moves with long runs of
+equal bits. In a run of 320 ones at typical with vql at 23 ohm, vql rose
+6.0 mV and sum 5.9 mV between the eighth UI and the last, while ref rose
+9.4 mV, so the front end's level moved 4.7 mV over the run
+(benches/blocks/rx_dc_offset_tb.sp, schematic), against 0.15 mV with vql
+held by an ideal source. The slicers load ref through their threshold DACs'
+13 kohm resistors, which is the likely path, but it was not isolated. At
+12 ohm and 340 pF the same run moves 2.6 mV, inside that bench's 3 mV
+bound.
+
+The model bench runs an ac sweep of both ends idle through the channel
+from 100 Hz to 1.6 GHz, with each die's supply moving in turn, and the
+model takes the peak of sum - ref against either supply. The figures with
+the rails are in the failure note "Receiver input level followed the
+supply", since they are still above the 0.15 V/V design target.

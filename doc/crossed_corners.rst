@@ -127,3 +127,45 @@ reads the slope over +/-25 mV about the corner's own vdd and gives 0.026 V/V
 there. clock_buffer_tb steps its own supply through 1.71, 1.80 and 1.89 V,
 and the runner reads the step at the crossing's vdd. replica_tb drives its
 enable and codes at 1.8 V at every corner.
+
+6. Run on the quiet front end
+=============================
+
+tools/crossed_corners.py was run again on the front end with its quiet
+rails and DC-offset DAC, on the replica with its quiet dummy stage and on
+the driver whose lines lead the pad current, with the frontend, rx_frontend_tb,
+replica_tb and tx_driver_tb benches (schematic, standalone, on the netlists
+of the commit that lands the quiet rails). The figures are listed below.
+
+==============  ===================  =========================================  ==================  ==============  ===
+Block           Crossing             Figure                                     Value               Design target   Met
+==============  ===================  =========================================  ==================  ==============  ===
+rx_frontend     ss_rescap_low        input resistance, frontend.sp              55.7 ohm            44 to 56 ohm    yes
+rx_frontend     ss_rescap_low        worst S11 to 1.6 GHz, frontend.sp          -17.2 dB            at most -12 dB  yes
+rx_frontend     ss_rescap_low        pad level against vdd, frontend.sp         0.134 V/V           at most 0.04    no
+rx_frontend     ss_high_supply_cold  input resistance, frontend.sp              54.5 ohm            44 to 56 ohm    yes
+rx_frontend     ss_high_supply_cold  pad level against vdd, frontend.sp         0.020 V/V           at most 0.04    yes
+rx_frontend     ff_low_supply_hot    input resistance, frontend.sp              49.0 ohm            44 to 56 ohm    yes
+rx_frontend     ff_low_supply_hot    pad level against vdd, frontend.sp         0.039 V/V           at most 0.04    yes
+rx_frontend     ff_rescap_high       input resistance, frontend.sp              60.9 ohm            44 to 56 ohm    no
+rx_frontend     ff_rescap_high       input resistance at 1 MHz, rx_frontend_tb  59.3 ohm            44 to 56 ohm    no
+replica_driver  ss_high_supply_cold  main tap to echo skew, falling             -31.7 ps            within +/-8 ps  no
+replica_driver  ff_rescap_high       main tap to echo skew, rising and falling  -14.0 and -55.2 ps  within +/-8 ps  no
+replica_driver  ss_rescap_low        main tap to echo skew, falling             29.7 ps             within +/-8 ps  no
+replica_driver  ff_low_supply_hot    main tap to echo skew, rising and falling  1.8 and -4.4 ps     within +/-8 ps  yes
+tx_driver       ff_low_supply_hot    worst line against txd                     12.7 ps             at most 8 ps    no
+tx_driver       the other three      worst line against txd                     2.1 to 5.6 ps       at most 8 ps    yes
+==============  ===================  =========================================  ==================  ==============  ===
+
+At ss_rescap_low the front end now keeps both locked rows (rx_input_resistance
+and pad_return_loss, 38 to 62 ohm and -12 dB) with the bias block's 92.6 uA,
+where it left saturation before. Its pad level there (0.134 V/V over
++/-25 mV about 1.71 V) still misses the design target: the larger current
+takes more drop across vqa's resistor and leaves the amplifier's pmos at the
+edge of saturation at 1.685 V. At ff_rescap_high the input resistance rises
+to 60.9 ohm, inside the row and above the +/-6 ohm design target.
+
+replica_tb stopped at every crossing, and at typical, on the falling step of
+the post3 tap at code -8 (the measure's crossing was never found). The same
+stop occurs on the netlists of the commit before this change, so it is not
+the quiet rails'; the replica rows above were read before the stop.

@@ -44,7 +44,8 @@ R4     The echo share moves from 0.52 to 0.69 of  serious   post tap on the prev
 R5     The pad level follows vdd at 0.5 V/V, so   serious   input level held by a replica-bias loop (at     frontend bench at every corner: pad level against
        supply noise drives current into the                 most 0.04 V/V), a DC-offset loop, each end on   vdd 0.023 to 0.061 V/V (0.061 at slow, 0.053 at
        other die                                            its own supply                                  slow_cold, schematic), listed in signoff/pending.
-                                                                                                            The split-supply lane stopped before its figures
+                                                                                                            make lane-supply-split: no error in 133 bits each
+                                                                                                            way (failure note lane-supply-split-start)
 R6     Rin of a high-gain RGC spreads from 32 to  serious   constant-gm bias from a kit poly resistor, Rin  frontend bench, rx_input_resistance at every
        76 ohm with temperature                              resting on a kit resistor                       corner: 40.9 to 57.9 ohm (schematic), inside the
                                                                                                             row and outside the +/-6 ohm design target at slow
@@ -81,9 +82,10 @@ S1     Replica taps on the constant-gm current    serious   replica_driver has t
        drift 17% of I_tx between 27 and 60 °C               mirror, for the taps) and ib_gm (for the dummy  from 27 to 105 °C leave 44.6 to 64.1 mV against 27.9
                                                                                                             to 52.0 mV for a refit. Listed in signoff/pending
        while the driver follows iref                        input stage)
-S2     A DC-offset loop with a 1 MHz corner       serious   not built: the receiver has no DC-offset loop   Listed in signoff/pending. The loop, when built,
-       removes the data in a long run of equal              yet. When built, it settles while both ends     gets a front-end run with a long constant input
-       bits                                                 idle and then holds its code
+S2     A DC-offset loop with a 1 MHz corner       serious   a DAC in rx_frontend and a binary search in     benches/blocks/rx_dc_offset_tb.sp (schematic):
+       removes the data in a long run of equal              the logic, each end in its own window while     320 equal bits on a held code move sum - ref
+       bits                                                 both ends idle, then held as a stored code      by at most 1.92 mV (slow); logic bench: code
+                                                                                                            within one step at every case, held after it
 S3     Equal-bit updates fix only the sum of the  serious   the echo calibration searches the taps' sum on  logic bench from opposite corners of the tap range
        main and post taps                                   samples with four equal local bits, then both   (gain 0 and post -8, gain 31 and post +7): both
                                                             taps with transition samples                    converge to the same codes within two codes on the
@@ -354,4 +356,36 @@ F9     Rail-code starts would clip on             moderate  not built: the logic
                                                             logic's codes
 F10    The plan's port table shows one en into    minor     doc/architecture.rst gives the six-tap ports    tests/test_lane.py: end_instance against the
        the replica                                                                                          lane_end ports
+=====  =========================================  ========  ==============================================  ==================================================
+
+9. Findings answered by the quiet front end
+===========================================
+
+The findings below, from sections 6 and 7, are answered by the quiet rails
+and the DC-offset loop, or stay open. The figures are schematic and
+name their run; those still short of their target stay in signoff/pending.
+
+=====  =========================================  ========  ==============================================  ==================================================
+Case   Failing case                               Severity  Fix or state                                    Test or run that covers it
+=====  =========================================  ========  ==============================================  ==================================================
+K2     sum - ref moved -0.70 to -0.93 V/V with    serious   quiet rails of kit poly and nfet gate           model bench: ac sweep of both ends through the
+       its own supply and +1.0 to +1.34 V/V                 capacitance for the auxiliary amplifier, the    channel, peak gains supply_gain_local and
+       with the far die's                                   loads and the replica's dummy stage; the        supply_gain_far at every corner (CI run named in
+                                                            amplifier's coupling corner moved to about      the README). Standalone runs gave 0.26 to 0.30
+                                                            100 MHz. Still above 0.15 V/V: own 0.26 to      and 0.11 to 0.17 V/V (failure note "Receiver
+                                                            0.30, far 0.11 to 0.17 V/V                      input level followed the supply")
+K5     The slicer's untrimmed offset spreads 18   serious   not fixed: pairs and DAC units sized by         slicer bench: slicer_offset_trimmed over the 30
+       to 19 mV rms against a trim reach of 40              mismatch met the row (3.3 mV worst) but erred   samples at every corner; lane: prbs_errors at slow
+       to 56 mV                                             in the lane at slow and were not kept (failure  (failure note slicer-regular-vt-lane)
+                                                            note slicer-regular-vt-lane)
+K6     At ss with low resistors and capacitors,   serious   the lower input level and the rails' headroom   make crossed (tools/crossed_corners.py, schematic):
+       1.71 V and 105 C the RGC left                        keep the RGC in saturation there                Rin 55.7 ohm and S11 -17.2 dB at that crossing
+       saturation: Rin 84.8 ohm, S11 -11.3 dB                                                               (doc/crossed_corners.rst)
+P2     A three-cycle supply step can't judge a    serious   the model takes the peak of an ac sweep from    model bench: the supply sweep's deck and
+       filtered rail                                        100 Hz to 1.6 GHz, not a step                   tests/test_lane.py (peaks, worse end in both
+                                                                                                            orders, missing and garbled sweeps)
+P6     A pad-level limit of 0.04 V/V is looser    moderate  open-circuit pad level held to 0.03 V/V as a    frontend bench: pad_level_per_vdd (DC) and
+       than the far gain allows                             design target, the far gain governing; DC       pad_level_peak_per_vdd (ac, to 1.6 GHz) at every
+                                                            0.023 to 0.038 V/V, ac peak 0.038 to 0.066      corner; the peak sits at 1.6 GHz, where the pad's
+                                                            V/V, both listed in signoff/pending             ESD diode couples vdd to the open pad
 =====  =========================================  ========  ==============================================  ==================================================

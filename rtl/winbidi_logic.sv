@@ -26,6 +26,7 @@ module winbidi_logic (
   output logic [4:0]  post2,
   output logic [4:0]  post3,
   output logic [4:0]  post4,
+  output logic [7:0]  dc_code,
   output logic [4:0]  trim_even,
   output logic [4:0]  trim_odd,
   output logic [5:0]  threshold_even,
@@ -44,6 +45,8 @@ module winbidi_logic (
   logic [15:0] generated;
 
   logic        generator_load;
+  logic        dc_start, dc_busy, dc_done, dc_fail, dc_load;
+  logic [7:0]  dc_load_code;
   logic        offset_start, offset_busy, offset_done, offset_fail_even, offset_fail_odd;
   logic        echo_start, echo_busy, echo_done, echo_fail_lag, echo_fail_trim, retried, restored;
   logic [5:0]  echo_fail_tap;
@@ -54,7 +57,7 @@ module winbidi_logic (
   logic        margin_start, margin_busy, margin_done;
   logic [5:0]  low_even, high_even, low_odd, high_odd;
   logic        found_even, found_odd;
-  logic [15:0] faults;
+  logic [17:0] faults;
   logic [4:0]  pre_start, post2_start, post3_start, post4_start;
   logic [5:0]  main_start, post1_start;
 
@@ -81,11 +84,12 @@ module winbidi_logic (
     .clk, .rst_n, .role,
     .far_clock            (far_clock_sync[1]),
     .bias_ready,
+    .dc_done, .dc_fail,
     .offset_done, .offset_fail_even, .offset_fail_odd,
     .echo_done, .echo_fail_lag, .echo_fail_tap, .echo_fail_trim,
     .locked, .margin_done,
     .state, .generator_load, .tx_enable, .clock_forward_enable,
-    .offset_start, .echo_start,
+    .dc_start, .offset_start, .echo_start,
     .checker_enable, .checker_hold, .checker_count,
     .margin_start, .faults
   );
@@ -106,6 +110,18 @@ module winbidi_logic (
     .clear  (clear_errors),
     .word   (rx_q),
     .locked, .error_bits, .errors_even, .errors_odd
+  );
+
+  winbidi_dc_cal #(.SETTLE_WORDS (3)) dc_cal (
+    .clk, .rst_n,
+    .start     (dc_start),
+    .word      (rx_q),
+    .load      (dc_load),
+    .load_code (dc_load_code),
+    .code      (dc_code),
+    .busy      (dc_busy),
+    .done      (dc_done),
+    .fail      (dc_fail)
   );
 
   winbidi_offset_cal offset_cal (
@@ -156,13 +172,14 @@ module winbidi_logic (
     .write_data (reg_write_data),
     .read_data  (reg_read_data),
     .pre, .main, .post1, .post2, .post3, .post4,
-    .trim_even, .trim_odd,
+    .trim_even, .trim_odd, .dc_code,
     .state, .role, .locked, .lag, .retried, .restored, .faults,
     .errors_even, .errors_odd,
     .low_even, .high_even, .found_even,
     .low_odd, .high_odd, .found_odd,
     .update     (echo_update),
     .pre_start, .main_start, .post1_start, .post2_start, .post3_start, .post4_start,
+    .dc_load, .dc_load_code,
     .clear_errors
   );
 

@@ -8,6 +8,10 @@
 // detector's latency. Calibration waits GUARD_WORDS into a window and must end
 // GUARD_WORDS before its close, which keeps every window clear of the far end.
 //
+// The DC-offset search gets a window for each end, although both ends are
+// idle in both, because a trial code far from the balance pulls the front
+// end's input and so moves the far end's pad.
+//
 // A state that waits on a block ends in ERROR when its count runs out. ERROR
 // holds until reset, with the cause in faults.
 
@@ -15,6 +19,7 @@ module winbidi_sequencer #(
   parameter int GUARD_WORDS    = 48,
   parameter int WAIT_WORDS     = 512,
   parameter int BIAS_WORDS     = 64,
+  parameter int DC_WORDS       = 224,
   parameter int OFFSET_WORDS   = 192,
   parameter int ECHO_WORDS     = 3008,
   parameter int PREAMBLE_WORDS = 96,
@@ -27,6 +32,8 @@ module winbidi_sequencer #(
   input  logic        role,
   input  logic        far_clock,
   input  logic        bias_ready,
+  input  logic        dc_done,
+  input  logic        dc_fail,
   input  logic        offset_done,
   input  logic        offset_fail_even,
   input  logic        offset_fail_odd,
@@ -40,13 +47,14 @@ module winbidi_sequencer #(
   output logic        generator_load,
   output logic        tx_enable,
   output logic        clock_forward_enable,
+  output logic        dc_start,
   output logic        offset_start,
   output logic        echo_start,
   output logic        checker_enable,
   output logic        checker_hold,
   output logic        checker_count,
   output logic        margin_start,
-  output logic [15:0] faults
+  output logic [17:0] faults
 );
 
   // ---------------------------------------------------------------------------
@@ -66,6 +74,8 @@ module winbidi_sequencer #(
   localparam logic [3:0] LOCK              = 4'd8;
   localparam logic [3:0] MARGIN            = 4'd9;
   localparam logic [3:0] RUN               = 4'd10;
+  localparam logic [3:0] DC_LEADER         = 4'd11;
+  localparam logic [3:0] DC_FOLLOWER       = 4'd12;
   localparam logic [3:0] ERROR             = 4'd15;
 
   localparam int NO_FAR_CLOCK   = 0;
@@ -79,14 +89,18 @@ module winbidi_sequencer #(
   localparam int MARGIN_TIMEOUT = 8;
   localparam int ECHO_TRIM      = 9;
   localparam int ECHO_TAP       = 10;   // pre, main, post1 to post4 in bits 10 to 15
+  localparam int DC_RANGE       = 16;
+  localparam int DC_TIMEOUT     = 17;
 
   logic [15:0] count;
   logic [3:0]  next_state;
-  logic [15:0] new_faults;
+  logic [17:0] new_faults;
   logic        own_window;
 
-  assign own_window = (state == ECHO_LEADER || state == PREAMBLE_LEADER) ? (role == LEADER)
-                    : (state == ECHO_FOLLOWER || state == PREAMBLE_FOLLOWER) ? (role != LEADER)
+  assign own_window = (state == ECHO_LEADER || state == PREAMBLE_LEADER || state == DC_LEADER)
+                      ? (role == LEADER)
+                    : (state == ECHO_FOLLOWER || state == PREAMBLE_FOLLOWER || state == DC_FOLLOWER)
+                      ? (role != LEADER)
                     : 1'b0;
 
   // ---------------------------------------------------------------------------
@@ -111,8 +125,19 @@ module winbidi_sequencer #(
         if (count == 16'(BIAS_WORDS - 1)) begin
           new_faults[NO_BIAS]      = !bias_ready;
           new_faults[NO_FAR_CLOCK] = !far_clock;
-          next_state = OFFSET;
+          next_state = DC_LEADER;
         end
+
+      DC_LEADER, DC_FOLLOWER: begin
+        if (own_window) begin
+          if (dc_done)
+            new_faults[DC_RANGE] = dc_fail;
+          else if (count == 16'(DC_WORDS - GUARD_WORDS - 1))
+            new_faults[DC_TIMEOUT] = 1'b1;
+        end
+        if (count == 16'(DC_WORDS - 1))
+          next_state = (state == DC_LEADER) ? DC_FOLLOWER : OFFSET;
+      end
 
       OFFSET: begin
         if (offset_done) begin
@@ -191,6 +216,7 @@ module winbidi_sequencer #(
       generator_load       <= 1'b0;
       tx_enable            <= 1'b0;
       clock_forward_enable <= 1'b0;
+      dc_start             <= 1'b0;
       offset_start         <= 1'b0;
       echo_start           <= 1'b0;
       checker_enable       <= 1'b0;
@@ -201,6 +227,8 @@ module winbidi_sequencer #(
       generator_load       <= next_state == WAIT_CLOCK && state == RESET;
       clock_forward_enable <= next_state != RESET && next_state != ERROR
                               && (role == LEADER || next_state != WAIT_CLOCK);
+      dc_start             <= own_window && (state == DC_LEADER || state == DC_FOLLOWER)
+                              && count == 16'(GUARD_WORDS - 1);
       offset_start         <= state == OFFSET && count == 16'(GUARD_WORDS - 1);
       echo_start           <= own_window && (state == ECHO_LEADER || state == ECHO_FOLLOWER)
                               && count == 16'(GUARD_WORDS - 1);

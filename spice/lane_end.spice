@@ -11,6 +11,7 @@
 + post4_0 post4_1 post4_2 post4_3 post4_4
 + trim_e0 trim_e1 trim_e2 trim_e3 trim_e4 thr_e0 thr_e1 thr_e2 thr_e3 thr_e4 thr_e5
 + trim_o0 trim_o1 trim_o2 trim_o3 trim_o4 thr_o0 thr_o1 thr_o2 thr_o3 thr_o4 thr_o5
++ dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7
 + q_even q_odd
 
 * bias
@@ -33,7 +34,7 @@ xrep vdd vss ib_rep ib_gm seg0 seg1 seg2
 + post4_0 post4_1 post4_2 post4_3 post4_4 sum replica_driver
 
 * receive
-xrx vdd vss ib_rx pad sum ref rx_frontend
+xrx vdd vss ib_rx pad sum ref dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 rx_frontend
 xclk vdd vss ib_clk clk_fwd clk clkb clock_buffer
 xslc_e vdd vss ib_slc clk sum ref trim_e0 trim_e1 trim_e2 trim_e3 trim_e4
 + thr_e0 thr_e1 thr_e2 thr_e3 thr_e4 thr_e5 q_even slicer

@@ -205,6 +205,10 @@ xdp    dpad vdd  sky130_fd_pr__diode_pd2nw_05v5_esd area=32.47 perim=20 $ 50 um2
 xrz    dpad zb   vss  sky130_fd_pr__res_high_po w=2.85 l=1.5
 xcz    zb   vss  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
+* quiet rail of the dummy stage, the front end's at its own current
+xrqa   vdd  vqa  vss  sky130_fd_pr__res_high_po w=5.73 l=1.9 $ about 116 ohm, 50 mV at 0.45 mA
+xcqa   vss  vqa  vss  vss  sky130_fd_pr__nfet_01v8     w=10   l=10   ad=2.9   as=2.9   pd=20.58  ps=20.58  m=150  $ about 125 pF of gate
+
 * dummy input stage
 * The common gate's DC comes from the tap reference, so it scales with seg.
 * It is 1.5 I_tx because the fits' codes source up to about 1.4 I_tx when
@@ -213,17 +217,17 @@ xrs1   dpad din  vss  sky130_fd_pr__res_high_po w=5.73 l=1.9
 xrs2   dpad din  vss  sky130_fd_pr__res_high_po w=5.73 l=1.9
 xrs3   dpad din  vss  sky130_fd_pr__res_high_po w=5.73 l=1.9
 xrs4   dpad din  vss  sky130_fd_pr__res_high_po w=5.73 l=1.9
-xm2    sum  g2   din  vss  sky130_fd_pr__nfet_01v8_lvt w=7.5  l=0.15 ad=2.175 as=2.175 pd=15.58  ps=15.58  m=18   $ the receiver's density at 1.5 I_tx
+xm2    sum  g2   din  vss  sky130_fd_pr__nfet_01v8_lvt w=7.5  l=0.15 ad=2.175 as=2.175 pd=15.58  ps=15.58  m=22   $ the receiver's density at 1.5 I_tx
 xmsk   din  vnl  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42   ps=1.42   m=360  $ 1.5 I_tx in the cells' finger
 
 * auxiliary amplifier on the constant-gm current
 xmg    ib_gm ib_gm vss vss sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 50 uA constant-gm unit
 xmgp   pb   ib_gm vss  vss  sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58   m=2
-xmpd   pb   pb   vdd  vdd  sky130_fd_pr__pfet_01v8     w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58  m=2    $ same reference as the receiver
-xm1    g2   din  vss  vss  sky130_fd_pr__nfet_01v8     w=10   l=0.15 ad=2.9   as=2.9   pd=20.58  ps=20.58  m=5    $ the receiver's density, same input level
-xm5    g2   pg   vdd  vdd  sky130_fd_pr__pfet_01v8     w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58  m=7    $ 350 uA
+xmpd   pb   pb   vqa  vqa  sky130_fd_pr__pfet_01v8     w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58  m=2    $ same reference as the receiver
+xm1    g2   din  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=10   l=0.15 ad=2.9   as=2.9   pd=20.58  ps=20.58  m=8    $ the receiver's density, same input level
+xm5    g2   pg   vqa  vqa  sky130_fd_pr__pfet_01v8     w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58  m=7    $ 350 uA
 xcc    pg   din  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrb    pb   pg   vss  sky130_fd_pr__res_xhigh_po w=0.35 l=40
+xrb    pb   pg   vss  sky130_fd_pr__res_high_po w=0.35 l=0.5
 xm3    vdd  g2   fb   vss  sky130_fd_pr__nfet_01v8_lvt w=7.5  l=0.15 ad=2.175 as=2.175 pd=15.58  ps=15.58  m=1
 xmsf   fb   ib_gm vss vss  sky130_fd_pr__nfet_01v8     w=6    l=1    ad=1.74  as=1.74  pd=12.58  ps=12.58  $ 75 uA follower bias
 xrf    fb   din  vss  sky130_fd_pr__res_high_po w=0.69 l=4

@@ -97,6 +97,9 @@ def test_data_sources_hold_each_half_around_its_launch():
     (15, 5, [1, 1, 1, 1, 0]),
     (-32, 6, [0, 0, 0, 0, 0, 1]),
     (-3, 6, [1, 0, 1, 1, 1, 1]),
+    (-128, 8, [0, 0, 0, 0, 0, 0, 0, 1]),
+    (-3, 8, [1, 0, 1, 1, 1, 1, 1, 1]),
+    (100, 8, [0, 0, 1, 0, 0, 1, 1, 0]),
 ])
 def test_signed_code_bits_are_twos_complement(code, width, expected):
     assert bench.code_bits(code, width, signed=True) == expected
@@ -122,7 +125,7 @@ def lane_end_ports():
 
 def test_end_instance_follows_the_lane_end_ports():
     codes = dict(pre=-3, main=40, post1=-20, post2=7, post3=0, post4=-16)
-    text = bench.end_instance("a", "vdd_a", "pwl(0 0)", codes, trims=(12, 19))
+    text = bench.end_instance("a", "vdd_a", "pwl(0 0)", codes, trims=(12, 19), dc=-6)
     nodes = text.splitlines()[0].split()[1:-1]
     ports = lane_end_ports()
     assert [node.removesuffix("_a") for node in nodes[2:]] == ports[2:]
@@ -136,7 +139,8 @@ def test_end_instance_follows_the_lane_end_ports():
     assert [tied[f"gain{bit}"] != "0" for bit in range(5)] + [tied["coarse"] != "0"] == \
         [False, False, False, True, False, True]
     assert [tied[f"trim_o{bit}"] != "0" for bit in range(5)] == [True, True, False, False, True]
-    pins = {port for port in ports if re.fullmatch(r"(seg|gain|coarse|pre|post|trim|thr)\w*", port)}
+    assert [tied[f"dc{bit}"] != "0" for bit in range(8)] == [False, True, False] + [True] * 5
+    pins = {port for port in ports if re.fullmatch(r"(seg|gain|coarse|pre|post|trim|thr|dc)\w*", port)}
     assert pins == set(tied)
 
 
@@ -150,6 +154,31 @@ def test_start_state_covers_transistor_blocks_only():
     assert "v(xa.xtx.xle.xb)=1.8" in line and "v(xc.xtx.xlo.xb)=1.7" in line
     assert "xslc" not in line
     assert bench.start_state(("a",), set(), {"a": 1.8}) == ""
+
+
+def test_enable_start_holds_every_enable_latch_at_zero():
+    line = bench.enable_start(("a", "b"), {"tx_driver"})
+    held = re.findall(r"v\((\S+?)\)=(\S+)", line)
+    assert line.startswith(".ic ") and len(held) == 2 * len(bench.ENABLE_LATCHES)
+    assert {value for _, value in held} == {"0"}
+    assert ("xb.xtx.xll4.x", "0") in held
+    assert bench.enable_start(("a",), {"slicer"}) == ""
+
+
+def lane_deck_text(supplies):
+    setup_ = dict(supplies=supplies, transistors=set(bench.BLOCKS), header=pathlib.Path("h.spice"),
+                  cells=[pathlib.Path("c.spice")])
+    codes = {end: dict(bench.nominal_codes(), trims=(bench.TRIM_CODE, bench.TRIM_CODE))
+             for end in ("a", "b")}
+    return lane.lane_deck(setup_, lane.lane_plan(lane.NOMINAL_CHARACTER), codes)[0]
+
+
+def test_only_the_supply_split_deck_holds_the_enable_chains():
+    assert not re.search(r"^\.ic ", lane_deck_text({"a": 1.8, "b": 1.8}), re.M)
+    text = lane_deck_text(dict(lane.SPLIT_SUPPLIES))
+    held = re.search(r"^\.ic (.*)$", text, re.M)[1].split()
+    nodeset = re.search(r"^\.nodeset (.*)$", text, re.M)[1].split()
+    assert len(held) == 14 and set(held) <= set(nodeset)
 
 
 def test_lane_end_wires_every_new_net_with_a_load():
@@ -306,19 +335,24 @@ def bring_up(found):
 
 
 def test_train_reads_six_taps_and_trims(monkeypatch, tmp_path):
-    found = {end: dict(pre=pre, main=main, post1=-9, post2=2, post3=0, post4=-1, trim_even=15,
-                       trim_odd=17, state="run", phase_ui=phase)
-             for end, pre, main, phase in (("a", -2, 41, 0.0), ("b", 3, 38, -0.09))}
+    found = {end: dict(pre=pre, main=main, post1=-9, post2=2, post3=0, post4=-1, dc=dc,
+                       trim_even=15, trim_odd=17, state="run", phase_ui=phase)
+             for end, pre, main, dc, phase in (("a", -2, 41, -4, 0.0), ("b", 3, 38, 1, -0.09))}
     monkeypatch.setattr(lane.subprocess, "run", bring_up(found))
     codes = lane.train(dict(folder=tmp_path), tmp_path / "parameters.json")
     assert codes["a"] == dict(pre=-2, main=41, post1=-9, post2=2, post3=0, post4=-1,
-                              trims=(15, 17), state="run", phase_ui=0.0)
+                              trims=(15, 17), dc=-4, state="run", phase_ui=0.0)
     assert codes["b"]["pre"] == 3 and codes["b"]["main"] == 38 and codes["b"]["phase_ui"] == -0.09
+    assert codes["b"]["dc"] == 1
 
 
-def test_train_rejects_a_code_outside_its_range(monkeypatch, tmp_path):
-    found = {end: dict(pre=0, main=32, post1=40, post2=0, post3=0, post4=0, trim_even=16,
-                       trim_odd=16, state="run", phase_ui=0.0) for end in ("a", "b")}
+@pytest.mark.parametrize("post1, dc", [(40, 0), (0, 128), (0, -129), (0, None)])
+def test_train_rejects_a_code_outside_its_range(monkeypatch, tmp_path, post1, dc):
+    found = {end: dict(pre=0, main=32, post1=post1, post2=0, post3=0, post4=0, dc=dc,
+                       trim_even=16, trim_odd=16, state="run", phase_ui=0.0) for end in ("a", "b")}
+    if dc is None:
+        for codes in found.values():
+            del codes["dc"]
     monkeypatch.setattr(lane.subprocess, "run", bring_up(found))
     with pytest.raises(bench.BenchError, match="unreadable codes"):
         lane.train(dict(folder=tmp_path), tmp_path / "parameters.json")
@@ -494,6 +528,8 @@ def fake_passes(monkeypatch, fits):
     monkeypatch.setattr(model_bench, "tap_deck", lambda setup_, tap, termination: ("", []))
     monkeypatch.setattr(model_bench, "blocks_deck", lambda setup_: ("", []))
     monkeypatch.setattr(model_bench, "echo_deck", lambda setup_, codes: ("", []))
+    monkeypatch.setattr(model_bench, "supply_deck", lambda setup_: "")
+    monkeypatch.setattr(model_bench, "supply_rejection", lambda folder: {})
     monkeypatch.setattr(model_bench, "blocks", lambda setup_, wave: dict(
         nominal="nominal", input_resistance=48.0, far_pad_idle=0.7))
     monkeypatch.setattr(model_bench, "one_end", lambda wave, near, far: wave)
@@ -505,7 +541,7 @@ def fake_passes(monkeypatch, fits):
     return runs
 
 
-PASS_A = [["blocks"], sorted(f"tap_{tap}" for tap in model_bench.MOVED_ENDS)]
+PASS_A = [["blocks"], sorted([f"tap_{tap}" for tap in model_bench.MOVED_ENDS] + ["supply"])]
 
 
 def codes_with(**moves):
@@ -515,7 +551,7 @@ def codes_with(**moves):
 def test_pass_b_accepted_when_no_code_moves_by_more_than_one(monkeypatch):
     first = codes_with(main=40, post1=9)
     runs = fake_passes(monkeypatch, [first, codes_with(main=41, post1=9, pre=-1)])
-    values, counts, passes = model_bench.measure_corner(dict(processes=2))
+    values, counts, passes = model_bench.measure_corner(dict(processes=2, folder=pathlib.Path("unused")))
     assert runs == [*PASS_A, ["echo1"]]
     assert values == dict(base=first, echo="echo1")
     assert passes["moves"] == 1 and passes["pass_b_runs"] == 1
@@ -525,7 +561,7 @@ def test_pass_b_accepted_when_no_code_moves_by_more_than_one(monkeypatch):
 def test_pass_b_repeats_at_most_twice_more(monkeypatch):
     fits = [codes_with(main=40), codes_with(main=43), codes_with(main=46), codes_with(main=49)]
     runs = fake_passes(monkeypatch, fits)
-    values, _, passes = model_bench.measure_corner(dict(processes=2))
+    values, _, passes = model_bench.measure_corner(dict(processes=2, folder=pathlib.Path("unused")))
     assert runs == [*PASS_A, ["echo1"], ["echo2"], ["echo3"]]
     assert values["base"] == codes_with(main=46) and values["echo"] == "echo3"
     assert passes["moves"] == 3 and passes["pass_b_runs"] == 3
@@ -533,7 +569,7 @@ def test_pass_b_repeats_at_most_twice_more(monkeypatch):
 
 def test_pass_b_reuses_the_nominal_run_at_nominal_codes(monkeypatch):
     runs = fake_passes(monkeypatch, [bench.nominal_codes(), bench.nominal_codes()])
-    values, _, passes = model_bench.measure_corner(dict(processes=2))
+    values, _, passes = model_bench.measure_corner(dict(processes=2, folder=pathlib.Path("unused")))
     assert runs == PASS_A
     assert values["echo"] == "nominal" and passes["moves"] == 0
 
@@ -620,3 +656,72 @@ def test_lane_figures_on_a_synthetic_run():
     expected = 100 * (abs(SHIFT) + RESIDUAL) / (2 * SWING)
     assert figures["residual_echo_pct"] == pytest.approx(expected, rel=0.05)
     assert figures["aggressors"] == 2 and figures["supply_lanes"] == 16
+
+
+# ==============================================================================
+# Supply rejection sweep
+# ==============================================================================
+
+def write_sweep(folder, end, columns, frequency=None):
+    frequency = np.logspace(2, np.log10(1.6e9), 40) if frequency is None else frequency
+    names = ("sum_a", "sum_b", "pad_a", "pad_b")
+    lines = [" frequency " + " ".join(names)]
+    for index, value in enumerate(frequency):
+        lines.append(f" {value:.8e} " + " ".join(f"{columns[name][index]:.8e}" for name in names))
+    (folder / f"supply_{end}.dat").write_text("\n".join(lines) + "\n")
+    return frequency
+
+
+def peaked(peak, at, base=0.01, points=40):
+    values = np.full(points, base)
+    values[at] = peak
+    return values
+
+
+def test_supply_rejection_reads_own_and_far_peaks_of_both_ends(tmp_path):
+    # a's supply moves a's sum by 0.3 at point 30 and b's sum by 0.12 at point 5;
+    # b's supply moves b's sum by 0.2 and a's sum by 0.25, so own is 0.3 and far 0.25
+    frequency = write_sweep(tmp_path, "a", dict(sum_a=peaked(0.3, 30), sum_b=peaked(0.12, 5),
+                                                pad_a=peaked(0.02, 3), pad_b=peaked(0.01, 3)))
+    write_sweep(tmp_path, "b", dict(sum_a=peaked(0.25, 10), sum_b=peaked(0.2, 20),
+                                    pad_a=peaked(0.01, 3), pad_b=peaked(0.04, 7)))
+    found = model_bench.supply_rejection(tmp_path)
+    assert found["local_peak"] == pytest.approx(0.3)
+    assert found["far_peak"] == pytest.approx(0.25)
+    assert found["local_peak_hz"] == pytest.approx(frequency[30], rel=1e-6)
+    assert found["far_peak_hz"] == pytest.approx(frequency[10], rel=1e-6)
+    assert found["pad_peak"] == pytest.approx(0.04)
+    assert found["local_low"] == pytest.approx(0.01)
+
+
+def test_supply_rejection_takes_the_worse_end_in_either_order(tmp_path):
+    write_sweep(tmp_path, "a", dict(sum_a=peaked(0.1, 30), sum_b=peaked(0.05, 5),
+                                    pad_a=peaked(0.02, 3), pad_b=peaked(0.01, 3)))
+    write_sweep(tmp_path, "b", dict(sum_a=peaked(0.07, 10), sum_b=peaked(0.2, 20),
+                                    pad_a=peaked(0.01, 3), pad_b=peaked(0.01, 7)))
+    found = model_bench.supply_rejection(tmp_path)
+    assert found["local_peak"] == pytest.approx(0.2)
+    assert found["far_peak"] == pytest.approx(0.07)
+
+
+def test_supply_rejection_fails_on_a_missing_or_short_sweep(tmp_path):
+    columns = dict(sum_a=peaked(0.1, 3), sum_b=peaked(0.1, 3), pad_a=peaked(0.1, 3),
+                   pad_b=peaked(0.1, 3))
+    write_sweep(tmp_path, "a", columns)
+    with pytest.raises(bench.BenchError, match="missing"):
+        model_bench.supply_rejection(tmp_path)
+    write_sweep(tmp_path, "b", columns, frequency=np.logspace(2, 8, 40))
+    write_sweep(tmp_path, "a", columns, frequency=np.logspace(2, 8, 40))
+    with pytest.raises(bench.BenchError, match="supply sweep covers"):
+        model_bench.supply_rejection(tmp_path)
+
+
+def test_supply_rejection_fails_on_a_garbled_sweep(tmp_path):
+    columns = dict(sum_a=peaked(0.1, 3), sum_b=peaked(0.1, 3), pad_a=peaked(0.1, 3),
+                   pad_b=peaked(0.1, 3))
+    write_sweep(tmp_path, "a", columns)
+    write_sweep(tmp_path, "b", columns)
+    text = (tmp_path / "supply_b.dat").read_text().replace("sum_a", "time", 1)
+    (tmp_path / "supply_b.dat").write_text(text)
+    with pytest.raises(measure.WaveformError, match="sum_a"):
+        model_bench.supply_rejection(tmp_path)

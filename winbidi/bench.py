@@ -34,6 +34,10 @@ SWING_CODE     = 5
 TRIM_CODE      = 16
 THRESHOLD_CODE = 32
 
+# front end's DC-offset code, two's complement
+DC_PINS = [f"dc{bit}" for bit in range(8)]
+DC_CODE = 0
+
 BLOCKS = ("pad_esd", "bias", "tx_driver", "replica_driver", "rx_frontend", "slicer",
           "clock_buffer")
 
@@ -221,12 +225,12 @@ def end_pins(end):
         names += TAPS[tap]["pins"]
     for half in ("e", "o"):
         names += [f"trim_{half}{bit}" for bit in range(5)] + [f"thr_{half}{bit}" for bit in range(6)]
-    names += ["q_even", "q_odd"]
+    names += DC_PINS + ["q_even", "q_odd"]
     return [f"{name}_{end}" for name in names]
 
 
-def end_instance(end, supply, enable, codes, trims=(TRIM_CODE, TRIM_CODE)):
-    """One lane_end with its replica codes, trims (even, odd), enable source and iref."""
+def end_instance(end, supply, enable, codes, trims=(TRIM_CODE, TRIM_CODE), dc=DC_CODE):
+    """One lane_end with its replica codes, trims (even, odd), DC-offset code, enable and iref."""
     codes = check_codes(codes)
     text = f"x{end} {supply} 0 {' '.join(end_pins(end))} lane_end\n"
     text += f"iiref_{end} 0 iref_{end} 50u\nrrref_{end} iref_{end} 0 1meg\n"
@@ -240,6 +244,7 @@ def end_instance(end, supply, enable, codes, trims=(TRIM_CODE, TRIM_CODE)):
                               code_bits(trim, 5), supply, 0)
         text += pin_resistors(end, [f"thr_{half}{bit}" for bit in range(6)],
                               code_bits(THRESHOLD_CODE, 6), supply, 0)
+    text += pin_resistors(end, DC_PINS, code_bits(dc, len(DC_PINS), signed=True), supply, 0)
     text += f"cq_even_{end} q_even_{end} 0 5f\ncq_odd_{end} q_odd_{end} 0 5f\n"
     return text
 
@@ -267,6 +272,8 @@ def channel_probed(near, far):
 # Start state
 # ==============================================================================
 
+ENABLE_LATCHES = ("xlcap", "xlnx", "xlmn", "xll1", "xll2", "xll3", "xll4")
+
 # Latch nodes inside one lane_end and the level each starts at, as a share of
 # vdd. Without them the operating point leaves the driver's holding latches
 # and the slicers at their metastable points, and the first nanosecond of
@@ -274,8 +281,7 @@ def channel_probed(near, far):
 LATCHES = {
     "tx_driver": {f"xtx.{latch}.{node}": share
                   for latch in ("xle", "xle2", "xle3", "xle4", "xle5", "xlo", "xlo2", "xlo3",
-                                "xlo4", "xlo5", "xlcap", "xlnx", "xlmn", "xll1", "xll2", "xll3",
-                                "xll4")
+                                "xlo4", "xlo5") + ENABLE_LATCHES
                   for node, share in (("x", 0.0), ("xb", 1.0))},
     "slicer":    {"xslc_e.outp": 1.0, "xslc_e.outn": 0.0, "xslc_e.qb": 1.0,
                   "xslc_o.outp": 1.0, "xslc_o.outn": 0.0, "xslc_o.qb": 1.0},
@@ -297,6 +303,20 @@ def start_state(ends, transistors, supplies, extra=None):
     if not nodes:
         return ""
     return ".nodeset " + " ".join(f"v({node})={value:g}" for node, value in nodes.items()) + "\n"
+
+
+def enable_start(ends, transistors):
+    """.ic line that starts the enable chain of every end idle.
+
+    A nodeset steers only the first iterations of the operating point, and
+    the dynamic gmin stepping that follows can still leave a latch on either
+    side or at its trip point. An .ic holds the node through the whole
+    operating point and is released at the first time step.
+    """
+    if "tx_driver" not in transistors:
+        return ""
+    nodes = [f"x{end}.xtx.{latch}.x" for end in ends for latch in ENABLE_LATCHES]
+    return ".ic " + " ".join(f"v({node})=0" for node in nodes) + "\n"
 
 
 # ==============================================================================

@@ -13,10 +13,11 @@ class WaveformError(ValueError):
 # Waveform file
 # ==============================================================================
 
-def read_waveforms(path, names, min_rows=2):
+def read_waveforms(path, names, min_rows=2, scale="time"):
     """Read an ngspice wrdata table (wr_singlescale, wr_vecnames) into arrays.
 
-    Returns a dict of time and the named vectors.
+    Returns a dict of the scale (time, or frequency for an ac sweep of real
+    vectors) and the named vectors.
     """
     try:
         with open(path) as handle:
@@ -28,9 +29,9 @@ def read_waveforms(path, names, min_rows=2):
         raise WaveformError(f"{path}: empty waveform file")
 
     header, numbers = lines[numbers[0] - 1].split(), numbers[1:]
-    if header[0] != "time":
-        raise WaveformError(f"{path}: first vector is {header[0]!r}, not 'time'")
-    wanted = ["time"] + [name for name in names if name != "time"]
+    if header[0] != scale:
+        raise WaveformError(f"{path}: first vector is {header[0]!r}, not {scale!r}")
+    wanted = [scale] + [name for name in names if name != scale]
     for name in wanted:
         if header.count(name) != 1:
             found = "missing from" if name not in header else "repeated in"
@@ -46,10 +47,10 @@ def read_waveforms(path, names, min_rows=2):
         if bad.size:
             number = numbers[bad[0]]
             raise WaveformError(f"{path}:{number}: vector {name!r} is {column[bad[0]]}")
-    step = np.diff(columns["time"])
+    step = np.diff(columns[scale])
     if np.any(step <= 0):
         number = numbers[np.flatnonzero(step <= 0)[0] + 1]
-        raise WaveformError(f"{path}:{number}: time is not strictly increasing")
+        raise WaveformError(f"{path}:{number}: {scale} is not strictly increasing")
     return columns
 
 

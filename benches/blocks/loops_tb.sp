@@ -49,7 +49,7 @@ cwpad  pad   0    12f
 rline  pad   far  50
 cfar   far   0    1u
 
-xrx    vdd   0    ibrx pad  sum  ref  rx_frontend
+xrx    vdd   0    ibrx pad  sum  ref  0 0 0 0 0 0 0 0 rx_frontend
 * Every signed tap's bits share the grounded post net, so those taps sit at code 0.
 xrep   vdd   0    ibrep ibgm seg0 seg1 seg2 txnext txd txdb late late late late
 + en en en en en en gain0 gain1 gain2 gain3 gain4 coarse

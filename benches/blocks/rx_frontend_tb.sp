@@ -11,9 +11,9 @@ rx_frontend block testbench
 vdd    vdd  0    dc {vdd}
 ibias  0    ib   dc 50u
 
-* device under test
+* device under test, DC-offset code 0
 xesd   pad  vdd  0    pad_esd
-xdut   vdd  0    ib   pad  sum  ref  rx_frontend
+xdut   vdd  0    ib   pad  sum  ref  0 0 0 0 0 0 0 0 rx_frontend
 
 * slicer inputs and wire
 csum   sum  0    30f

@@ -35,7 +35,8 @@ module logic_bench (
     .tx_enable            (),
     .replica_enable       (),
     .clock_forward_enable (clock_forward_a),
-    .pre (), .main (), .post1 (), .post2 (), .post3 (), .post4 (), .trim_even (), .trim_odd (),
+    .pre (), .main (), .post1 (), .post2 (), .post3 (), .post4 (), .dc_code (),
+    .trim_even (), .trim_odd (),
     .threshold_even (), .threshold_odd (), .state (), .error (), .echo_update ()
   );
 
@@ -51,7 +52,8 @@ module logic_bench (
     .tx_enable            (),
     .replica_enable       (),
     .clock_forward_enable (clock_forward_b),
-    .pre (), .main (), .post1 (), .post2 (), .post3 (), .post4 (), .trim_even (), .trim_odd (),
+    .pre (), .main (), .post1 (), .post2 (), .post3 (), .post4 (), .dc_code (),
+    .trim_even (), .trim_odd (),
     .threshold_even (), .threshold_odd (), .state (), .error (), .echo_update ()
   );
 

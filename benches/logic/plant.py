@@ -18,17 +18,19 @@ CLOCK_NS = 10
 
 STATES = {0: "reset", 1: "wait_clock", 2: "bias", 3: "offset", 4: "echo_leader",
           5: "echo_follower", 6: "preamble_leader", 7: "preamble_follower", 8: "lock",
-          9: "margin", 10: "run", 15: "error"}
+          9: "margin", 10: "run", 11: "dc_leader", 12: "dc_follower", 15: "error"}
 RUN, ERROR = 10, 15
 
 FAULTS = ("no_far_clock", "no_bias", "offset_even", "offset_odd", "offset_timeout", "echo_lag",
           "echo_timeout", "lock_timeout", "margin_timeout", "echo_trim", "echo_pre", "echo_main",
           "echo_post1", "echo_post2", "echo_post3", "echo_post4")
+# sequencer fault bits 16 and 17, read from DC_OFFSET
+DC_FAULTS = ("dc_range", "dc_timeout")
 
 # register addresses
 START_LOW, START_HIGH, CODES_LOW, CODES_HIGH, TRIMS, STATUS = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5
 FAULT_BITS, ERRORS_EVEN, ERRORS_ODD, MARGIN_EVEN, MARGIN_ODD = 0x6, 0x7, 0x8, 0x9, 0xa
-UPDATES, CONTROL = 0xb, 0xc
+UPDATES, CONTROL, DC_OFFSET = 0xb, 0xc, 0xd
 
 # tap: (width, signed, lowest, highest)
 TAPS = {"pre":   (5, True, -16, 15),
@@ -43,6 +45,13 @@ LOW_FIELDS = (("pre", 0), ("main", 5), ("post2", 11))
 HIGH_FIELDS = (("post1", 0), ("post3", 6), ("post4", 11))
 
 DEFAULT_START = {"pre": 0, "main": 32, "post1": 0, "post2": 0, "post3": 0, "post4": 0}
+
+# front end's DC-offset DAC: two's complement code and its step at sum - ref
+# (benches/blocks/rx_dc_offset_tb.sp at typical, schematic), unless the
+# parameter file carries frontend.dc_step_v
+DC_BITS = 8
+DC_LOW, DC_HIGH = -128, 127
+DC_STEP_V = 10.9e-3
 
 
 class BenchError(Exception):
@@ -59,6 +68,7 @@ class Case:
     start_codes: tuple = (DEFAULT_START, DEFAULT_START)
     dc_error_v: float = 0.0          # added to sum whenever the end transmits
     dc_error_sign: int = 0           # sign of a DC error sized by the test
+    front_offset_v: float = 0.0      # front end's own offset at sum - ref, idle or not
     seed: int = 1
     run_words: int = 160
     limit_words: int = 9000
@@ -67,6 +77,15 @@ class Case:
 def phases(case):
     """Each end's lane phase."""
     return dict(a=case.phase_ui, b=case.phase_ui if case.phase_b_ui is None else case.phase_b_ui)
+
+
+def dc_step(params):
+    return float(params.get("frontend", {}).get("dc_step_v", DC_STEP_V))
+
+
+def dc_decode(field):
+    field &= (1 << DC_BITS) - 1
+    return field - (1 << DC_BITS) if field >> (DC_BITS - 1) else field
 
 
 def decode(tap, field):
@@ -132,6 +151,9 @@ class End:
     def trims(self):
         return dict(trim_even=self.read("trim_even"), trim_odd=self.read("trim_odd"))
 
+    def dc_code(self):
+        return dc_decode(self.read("dc_code"))
+
 
 def window(stream, active, stop, length):
     """Bits [stop - length, stop) with zeros before the start, or None when idle."""
@@ -143,8 +165,12 @@ def window(stream, active, stop, length):
                            np.asarray(stream[max(0, start):stop], dtype=np.uint8)))
 
 
-def receive(params, near, far, phase_ui, dc_error_v=0.0):
-    """Decisions of one end for the word it sent this cycle, and its next rx word."""
+def receive(params, near, far, phase_ui, dc_error_v=0.0, front_offset_v=0.0):
+    """Decisions of one end for the word it sent this cycle, and its next rx word.
+
+    The front end's offset and its DAC's correction hold whether the ends
+    transmit or not. dc_error_v is added only while the end transmits.
+    """
     length = HISTORY_WORDS * WORD
     stop = len(near.bits)
     local = window(near.bits, near.active, stop, length)
@@ -159,6 +185,7 @@ def receive(params, near, far, phase_ui, dc_error_v=0.0):
         values = np.asarray(values, dtype=float)[-WORD:]
         if local is not None:
             values = values + dc_error_v
+    values = values + front_offset_v + near.dc_code() * dc_step(params)
     if values.shape != (WORD,) or not np.all(np.isfinite(values)):
         raise BenchError(f"{near.name}: model returned {values!r}")
 
@@ -212,12 +239,15 @@ class Lane:
         released = dict(a=int(self.dut.rst_n_a.value), b=int(self.dut.rst_n_b.value))
         a.transmit()
         b.transmit()
-        self.dut.rx_word_a.value = receive(self.params, a, b, self.phases["a"], self.case.dc_error_v)
-        self.dut.rx_word_b.value = receive(self.params, b, a, self.phases["b"], self.case.dc_error_v)
+        self.dut.rx_word_a.value = receive(self.params, a, b, self.phases["a"], self.case.dc_error_v,
+                                           self.case.front_offset_v)
+        self.dut.rx_word_b.value = receive(self.params, b, a, self.phases["b"], self.case.dc_error_v,
+                                           self.case.front_offset_v)
         row = dict(cycle=self.cycle)
         for key, end in self.ends.items():
             row[key] = dict(state=end.read("state"), tx=end.read("tx_enable"),
                             locked=resolve(end.handle.locked, "locked"),
+                            dc_busy=resolve(end.handle.dc_busy, "dc_busy"), dc=end.dc_code(),
                             offset_busy=resolve(end.handle.offset_busy, "offset_busy"),
                             echo_busy=resolve(end.handle.echo_busy, "echo_busy"),
                             released=released[key], **end.codes())
@@ -273,6 +303,7 @@ class Lane:
         trims = await self.read(key, TRIMS)
         status = await self.read(key, STATUS)
         faults = await self.read(key, FAULT_BITS)
+        dc = await self.read(key, DC_OFFSET)
         margin = [await self.read(key, address) for address in (MARGIN_EVEN, MARGIN_ODD)]
         return dict(
             **{tap: codes[tap] for tap in TAPS}, start={tap: start[tap] for tap in TAPS},
@@ -280,7 +311,9 @@ class Lane:
             state=STATES.get(status & 0xF, f"unknown_{status & 0xF}"),
             role="follower" if status >> 4 & 1 else "leader",
             locked=bool(status >> 5 & 1), lag=status >> 6 & 0x3F, retried=bool(status >> 12 & 1), restored=bool(status >> 13 & 1),
-            faults=[name for bit, name in enumerate(FAULTS) if faults >> bit & 1],
+            faults=[name for bit, name in enumerate(FAULTS) if faults >> bit & 1]
+            + [name for bit, name in enumerate(DC_FAULTS) if dc >> (8 + bit) & 1],
+            dc=dc_decode(dc),
             errors_even=await self.read(key, ERRORS_EVEN), errors_odd=await self.read(key, ERRORS_ODD),
             margin_even=dict(low=margin[0] & 0x3F, high=margin[0] >> 6 & 0x3F, found=bool(margin[0] >> 12 & 1)),
             margin_odd=dict(low=margin[1] & 0x3F, high=margin[1] >> 6 & 0x3F, found=bool(margin[1] >> 12 & 1)),

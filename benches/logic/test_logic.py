@@ -12,7 +12,8 @@ import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge
 
-from plant import DEFAULT_START, RUN, TAPS, Case, Lane, resolve
+from plant import (DC_HIGH, DC_LOW, DC_OFFSET, DEFAULT_START, RUN, STATES, TAPS, Case, Lane,
+                   dc_decode, dc_step, resolve)
 from winbidi import model, prbs
 
 PARAMETERS = os.environ["LOGIC_PARAMETERS"]
@@ -25,6 +26,10 @@ SKEW_WORDS = 32
 LAG_OFFSET = 16
 SEEDS = dict(a=0x7F, b=0x35)
 CODE_TOLERANCE = 2
+# front-end offset of the range cases, in DAC steps, and of the case beyond it
+DC_RANGE_STEPS = 120.4
+DC_BEYOND_STEPS = 1.5 * 128
+IDLE_STATES = ("reset", "wait_clock", "bias", "dc_leader", "dc_follower")
 TAP_FAULTS = tuple(f"echo_{tap}" for tap in TAPS)
 
 # every tap from the bottom or the top of its range, and two mixed corners
@@ -35,7 +40,7 @@ MIXED_OTHER = {tap: (BOTTOM if index % 2 else TOP)[tap] for index, tap in enumer
 CORNERS = (BOTTOM, TOP)
 
 OUTPUTS = ("reg_read_data", "tx_word", "tx_enable", "replica_enable", "clock_forward_enable",
-           "pre", "main", "post1", "post2", "post3", "post4", "trim_even", "trim_odd",
+           "pre", "main", "post1", "post2", "post3", "post4", "dc_code", "trim_even", "trim_odd",
            "threshold_even", "threshold_odd", "state", "error", "echo_update")
 
 
@@ -80,9 +85,12 @@ def best_fit(phase_ui):
     return codes, model.residual_peak(params, codes, phase_ui)
 
 
-def ideal_trims(params, codes, phase_ui, dc_error_v):
-    """Trim of each slicer nearest the median input with the far end idle, threshold at mid code."""
-    median = float(np.median(pattern_inputs(params, codes, phase_ui))) + dc_error_v
+def ideal_trims(params, codes, phase_ui, dc_error_v, front_v=0.0):
+    """Trim of each slicer nearest the median input with the far end idle, threshold at mid code.
+
+    front_v is the front end's own offset with its DAC's correction.
+    """
+    median = float(np.median(pattern_inputs(params, codes, phase_ui))) + dc_error_v + front_v
     slicers = params["slicer"]
     return {slicer: int(np.clip(np.round(model.TRIM_ZERO + (median - slicers["offset_v"][slicer])
                                          / slicers["trim_step_v"]), 0, 31))
@@ -128,6 +136,35 @@ async def reset_outputs(dut):
 
 
 # ------------------------------------------------------------------------------
+# DC-offset register
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def dc_register(dut):
+    """A written DC-offset code reaches the front end and reads back, and the search replaces it."""
+    check = Checks("dc_register")
+    params = parameters()
+    lane = Lane(dut, params, Case(name="dc_register", seed=11))
+    await lane.reset()
+    dut.rst_n_a.value = 1
+    dut.rst_n_b.value = 1
+    written = -37
+    await lane.write("a", DC_OFFSET, written & 0xFF)
+    await lane.step()
+    read = dc_decode(await lane.read("a", DC_OFFSET))
+    check("end a reads back a written DC code", read == written and lane.ends["a"].dc_code() == written,
+          f"read {read}, front end {lane.ends['a'].dc_code()}")
+
+    while STATES.get(lane.ends["a"].read("state")) != "offset" and lane.cycle < 2000:
+        await lane.step()
+    found = dc_decode(await lane.read("a", DC_OFFSET))
+    residual = params["levels"]["idle_v"] + found * dc_step(params) \
+        - float(np.mean(list(params["slicer"]["offset_v"].values())))
+    check("the DC-offset search replaces a written code", found != written
+          and abs(residual) <= dc_step(params), f"code {found}, {1e3 * residual:+.1f} mV left")
+
+
+# ------------------------------------------------------------------------------
 # Bring-up around the model
 # ------------------------------------------------------------------------------
 
@@ -159,6 +196,14 @@ def lane_cases():
         cases.append(Case(name=f"dc_error_{index:02d}", phase_ui=0.0, skew_words=-SKEW_WORDS,
                           alignment=(2 + index, 11), start_codes=(DEFAULT_START, DEFAULT_START),
                           dc_error_sign=sign, seed=300 + index))
+
+    # front-end offsets that need codes near either end of the DAC's range
+    step = dc_step(parameters())
+    for index, steps in enumerate((DC_RANGE_STEPS, -DC_RANGE_STEPS)):
+        cases.append(Case(name=f"dc_range_{index:02d}", phase_ui=0.0,
+                          skew_words=SKEW_WORDS if index % 2 else -SKEW_WORDS,
+                          alignment=(6 + index, 1 + index), start_codes=(DEFAULT_START, DEFAULT_START),
+                          front_offset_v=steps * step, seed=500 + index))
     return cases
 
 
@@ -214,7 +259,19 @@ async def bring_up_checks(dut, case, check):
             check(f"end {key} DC error beyond the best fit's residual", abs(case.dc_error_v) > best,
                   f"{1e3 * case.dc_error_v:+.1f} mV against {1e3 * best:.1f} mV")
 
-        ideal = ideal_trims(params, codes, phase, case.dc_error_v)
+        step = dc_step(params)
+        front = case.front_offset_v + report["dc"] * step
+        balance = float(np.mean(list(params["slicer"]["offset_v"].values())))
+        residual = params["levels"]["idle_v"] + front - balance
+        check(f"end {key} DC code within one step of the balance", abs(residual) <= step
+              and DC_LOW <= report["dc"] <= DC_HIGH,
+              f"code {report['dc']}, {1e3 * residual:+.1f} mV left against a step of {1e3 * step:.1f} mV")
+        held = {row[key]["dc"] for row in lane.trace
+                if STATES.get(row[key]["state"]) not in IDLE_STATES}
+        check(f"end {key} holds its DC code after the search", held == {report["dc"]},
+              f"codes {sorted(held)} against {report['dc']}")
+
+        ideal = ideal_trims(params, codes, phase, case.dc_error_v, front)
         for slicer in ("even", "odd"):
             check(f"end {key} {slicer} trim", abs(report[f"trim_{slicer}"] - ideal[slicer]) <= CODE_TOLERANCE,
                   f"{report[f'trim_{slicer}']} against {ideal[slicer]}")
@@ -236,6 +293,11 @@ async def bring_up_checks(dut, case, check):
         expected = prbs.prbs7(sent.size, SEEDS[key])
         check(f"end {key} sends PRBS7 from its own seed", sent.size >= 127 and np.array_equal(sent, expected),
               f"{sent.size} bits, first mismatch at {int(np.argmax(sent != expected)) if sent.size else None}")
+
+    searching = {key: np.array([row[key]["dc_busy"] for row in lane.trace], dtype=bool) for key in ("a", "b")}
+    check("the two ends' DC searches do not overlap", not np.any(searching["a"] & searching["b"])
+          and searching["a"].any() and searching["b"].any(),
+          f"{int(np.sum(searching['a'] & searching['b']))} words together")
 
     first = {key: next(row["cycle"] for row in lane.trace if row[key]["tx"]) for key in ("a", "b")}
     check("leader transmits first", first["a"] < first["b"], first)
@@ -260,10 +322,10 @@ register_lane_tests()
 # Calibration that can't succeed
 # ------------------------------------------------------------------------------
 
-async def failing_bring_up(dut, name, params, expected_fault, dc_error_v=0.0):
+async def failing_bring_up(dut, name, params, expected_fault, dc_error_v=0.0, front_offset_v=0.0):
     check = Checks(name)
     case = Case(name=name, phase_ui=LANE_PHASE_UI, skew_words=SKEW_WORDS, alignment=(5, 9),
-                dc_error_v=dc_error_v, seed=7)
+                dc_error_v=dc_error_v, front_offset_v=front_offset_v, seed=7)
     lane = Lane(dut, params, case)
     await lane.bring_up()
     report = await lane.report("a")
@@ -306,6 +368,14 @@ async def dc_beyond_trim(dut):
     await failing_bring_up(dut, "dc_beyond_trim", params, "echo_trim", dc_error_v=2.0 * reach)
 
 
+@cocotb.test()
+async def dc_beyond_range(dut):
+    params = parameters()
+    # a front-end offset of one and a half times the DAC's reach
+    await failing_bring_up(dut, "dc_beyond_range", params, "dc_range",
+                           front_offset_v=DC_BEYOND_STEPS * dc_step(params))
+
+
 # ------------------------------------------------------------------------------
 # Codes for the lane bench
 # ------------------------------------------------------------------------------
@@ -320,6 +390,6 @@ async def codes(dut):
     result = {}
     for key in ("a", "b"):
         report = await lane.report(key)
-        result[key] = {name: report[name] for name in (*TAPS, "trim_even", "trim_odd", "state")}
+        result[key] = {name: report[name] for name in (*TAPS, "dc", "trim_even", "trim_odd", "state")}
         result[key]["phase_ui"] = lane.phases[key]
     pathlib.Path(os.environ["LOGIC_CODES_OUT"]).write_text(json.dumps(result, indent=2) + "\n")

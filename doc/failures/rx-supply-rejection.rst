@@ -118,3 +118,65 @@ above the 0.17 V/V budget, at every corner. Two terms remain:
 
 Both need a change beyond this attempt, such as a replica-bias loop for the
 input level and a ref network that matches the sum node's supply response.
+
+Quiet rails
+-----------
+
+The next attempt keeps the inverter and moves the front end onto quiet rails
+(architecture plan section 7). An ac sweep of two idle ends through the
+channel (the model bench's supply run, standalone at typical before the
+change) showed where the gain came from, each case with one group of devices
+on an ideal quiet supply:
+
+.. table:: Peak supply gain of sum - ref, V/V, typical, schematic, ideal rails
+
+   ===================================================  ==========  ==========
+   Case                                                 Own peak    Far peak
+   ===================================================  ==========  ==========
+   as built                                             0.95        0.99
+   whole rx_frontend on an ideal rail                   0.45        0.07
+   auxiliary amplifier alone on an ideal rail           0.45        0.08
+   rx_frontend and the whole replica on an ideal rail   0.07        0.06
+   ===================================================  ==========  ==========
+
+The far gain is the amplifier's trip point, as found above. The own gain
+has two parts. From 10 to 300 MHz sum and ref followed vdd with different
+time constants through their loads. Above 1 GHz the replica's tap cells and
+its DC return, whose pmos drains sit on sum and on the dummy pad, pull sum
+towards vdd. Holding only the replica's cell wells, its gate drivers or its
+reference diodes on an ideal rail did not remove the second part (own peak
+0.45 to 1.4 V/V), so xcref stays from ref to vdd to balance it.
+
+The built rails are RC filters of kit resistors and nfet gate capacitance.
+The amplifier's coupling corner moved from about 1 MHz to about 100 MHz
+(xrbias from 230 kohm to about 0.6 kohm), so that the amplifier's rail is
+already filtered wherever the amplifier acts as an inverter. The input
+stage took the lvt nfet for xm1 and a wider xm2, which lowered the input
+level by 60 to 100 mV and gave the rail's drop back to xm5. With these
+sizes the sweep gave the following (standalone runs of the model bench's
+supply deck, schematic, at the commit that lands the rails):
+
+.. table:: Peak supply gain of sum - ref with the quiet rails, V/V, schematic
+
+   ===========  ==========  ==========  ==========  ==========
+   Corner       Own peak    Own at DC   Far peak    Far at DC
+   ===========  ==========  ==========  ==========  ==========
+   typical      0.22        0.02        0.14        0.08
+   slow         0.27        0.06        0.17        0.13
+   slow_cold    0.26        0.02        0.16        0.09
+   fast         0.27        0.02        0.11        0.07
+   ===========  ==========  ==========  ==========  ==========
+
+Both peaks are three to seven times lower than before, and still above the
+0.15 V/V design target of the own gain at every corner and of the far gain
+at three corners. The own peak sits at 30 to 40 MHz at typical and fast,
+where the amplifier's rail and its coupling corner overlap, and at 1.6 GHz at
+the slow corners, where xcref's balance of the replica's drains drifts with
+the junction capacitances. Larger capacitors on the amplifier's rail (450
+instead of 300 units) took the far peak to 0.10 and 0.14 V/V at typical and
+slow and left the own peak as it was. The far gain's DC part (0.07 to 0.13
+V/V) follows the open-circuit pad level, which the bias block's currents
+move with vdd (the bias block on an ideal rail took the far gain at DC from
+0.024 to 0.002 V/V at typical). A regulator referenced to the bias level,
+for the replica's cells as well as for the front end, is the next step; it
+was not tried.

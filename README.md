@@ -31,7 +31,8 @@ ngspice, on the codes that the logic found.
  iref ---------------------> [ bias ] --> constant-gm and mirrored currents
 
  rtl/ (per end): PRBS7 generator and checker, sequencer, registers,
- echo calibration of six taps and both trims, offset calibration, margin scan
+ DC-offset search, echo calibration of six taps and both trims, offset
+ calibration, margin scan
 ```
 
 The block interfaces and conventions are in doc/architecture.rst, the
