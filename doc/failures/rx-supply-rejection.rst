@@ -154,22 +154,22 @@ already filtered wherever the amplifier acts as an inverter. The input
 stage took the lvt nfet for xm1 and a wider xm2, which lowered the input
 level by 60 to 100 mV and gave the rail's drop back to xm5. With these
 sizes the sweep gave the following (standalone runs of the model bench's
-supply deck, schematic, at the commit that lands the rails):
+supply deck, schematic, on the netlists of the commit that lands the rails):
 
 .. table:: Peak supply gain of sum - ref with the quiet rails, V/V, schematic
 
    ===========  ==========  ==========  ==========  ==========
    Corner       Own peak    Own at DC   Far peak    Far at DC
    ===========  ==========  ==========  ==========  ==========
-   typical      0.22        0.02        0.14        0.08
-   slow         0.27        0.06        0.17        0.13
-   slow_cold    0.26        0.02        0.16        0.09
-   fast         0.27        0.02        0.11        0.07
+   typical      0.26        0.02        0.13        0.08
+   slow         0.30        0.06        0.17        0.13
+   slow_cold    0.29        0.02        0.16        0.09
+   fast         0.30        0.02        0.11        0.06
    ===========  ==========  ==========  ==========  ==========
 
 Both peaks are three to seven times lower than before, and still above the
 0.15 V/V design target of the own gain at every corner and of the far gain
-at three corners. The own peak sits at 30 to 40 MHz at typical and fast,
+at three corners. The own peak sits at 35 to 45 MHz at typical and fast,
 where the amplifier's rail and its coupling corner overlap, and at 1.6 GHz at
 the slow corners, where xcref's balance of the replica's drains drifts with
 the junction capacitances. Larger capacitors on the amplifier's rail (450
