@@ -46,9 +46,14 @@ doc/failures/.
 
 The table below gives every locked row of signoff/winbidi.limits.toml with
 its limit and its figure at each corner it is locked for, from one `.ci/run`
-on a clean clone at commit c17df1b with an empty HOME, beside a copy of the
-shared lock, on this machine (8 cores). A figure marked schematic comes from
-a transistor-level simulation of the hand-written netlists with estimated
+on a clean clone at commit c8235d4 with an empty HOME, on this machine (8
+cores), which ended in SIGNOFF OPEN (41.6 minutes of wall time). No copy of
+the shared lock stood beside that clone, so its lock check was not
+applicable; `signoff lock` passed in the working checkout. The run before it,
+at def721b, gave the same figures and ended in SIGNOFF FAIL only because
+eye_height was met at slow_cold (50.5 mV) while signoff/pending still listed
+it. A figure marked schematic comes from a
+transistor-level simulation of the hand-written netlists with estimated
 wire loads. No block is drawn yet, so no figure comes from an extracted
 layout. A figure marked model comes from the statistical model, whose
 parameters that same run measured on the schematic at the corner, and a
@@ -65,13 +70,13 @@ order typical, slow, slow_cold, fast.
 | lane_rate | line rate each way | >= 1.6 Gb/s | 1.6 at every corner (met) | schematic |
 | lane_aggressors | neighbour traces driven | >= 2 | 2 at every corner (met) | schematic |
 | lane_supply_lanes | lanes on the shared package supply | >= 16 | 16 at every corner (met) | schematic |
-| eye_height | eye height at the slicer input, slow corners | >= 50 mV | slow 157.7, slow_cold 49.3 mV (not met at slow_cold); typical 152.5 and fast 107.8 mV, where the row does not apply | schematic |
-| residual_echo | residual echo, share of received swing | <= 10 % | 17.7, 25.3, 31.1, 25.5 % (not met) | schematic |
-| model_agreement | model against transistors on eye height | <= 20 % | 20.6, 51.9, 280.2, 18.8 % (not met at typical, slow and slow_cold) | model against schematic |
-| energy_per_bit | energy per bit, stretch | <= 3 pJ/b | 9.51, 8.98, 7.41, 10.22 pJ/b (not met, stretch) | schematic |
-| rx_input_resistance | receiver input resistance | 38 to 62 ohm | 48.2, 57.9, 54.4, 40.9 ohm (met) | schematic |
-| pad_return_loss | pad return loss to 1.6 GHz | <= -12 dB | -25.8, -17.0, -16.5, -20.0 dB (met) | schematic |
-| pad_capacitance | pad and ESD capacitance | >= 200 fF | 267.9, 308.4, 287.7, 225.1 fF (met) | schematic |
+| eye_height | eye height at the slicer input, slow corners | >= 50 mV | slow 152.9, slow_cold 50.5 mV (met); typical 145.6 and fast 126.2 mV, where the row does not apply | schematic |
+| residual_echo | residual echo, share of received swing | <= 10 % | 17.5, 27.1, 19.1, 17.0 % (not met) | schematic |
+| model_agreement | model against transistors on eye height | <= 20 % | 25.6, 49.1, 280.2, 24.5 % (not met) | model against schematic |
+| energy_per_bit | energy per bit, stretch | <= 3 pJ/b | 9.50, 8.95, 7.38, 10.18 pJ/b (not met, stretch) | schematic |
+| rx_input_resistance | receiver input resistance | 38 to 62 ohm | 50.6, 58.4, 55.0, 45.8 ohm (met) | schematic |
+| pad_return_loss | pad return loss to 1.6 GHz | <= -12 dB | -25.0, -17.1, -17.7, -24.8 dB (met) | schematic |
+| pad_capacitance | pad and ESD capacitance | >= 200 fF | 272.1, 312.7, 291.0, 229.8 fF (met) | schematic |
 | slicer_offset_trimmed | slicer offset after trim, worst of 30 samples | <= 10 mV | 11.3, 3.9, 6.3, 18.5 mV (not met in 3 of 120 samples) | schematic |
 | slicer_trim_range | trim reach, smaller side | >= 35 mV | 45.2, 51.9, 45.7, 39.4 mV (met) | schematic |
 | slicer_threshold_high | highest threshold | >= 90 mV | 108.4, 123.5, 110.5, 94.0 mV (met) | schematic |
@@ -80,7 +85,7 @@ order typical, slow, slow_cold, fast.
 | slicer_threshold_monotonic | smallest threshold step | >= 0 mV | 3.3, 3.7, 3.4, 2.9 mV (met) | schematic |
 | channel_loss | channel loss at 800 MHz | >= 4 dB | 4.22, 4.25, 4.24, 4.20 dB (met) | schematic (pad_esd) and ideal ladder |
 | channel_next | NEXT from one neighbour at 800 MHz | >= -28 dB | -27.36, -27.43, -27.40, -27.30 dB (met) | schematic (pad_esd) and ideal ladder |
-| model_eye_width | model eye width at 1e-12, 16 lanes | >= 0.45 UI | 0 at every corner (not met) | model |
+| model_eye_width | model eye width at 1e-12, 16 lanes | >= 0.45 UI | 0.100, 0.077, 0.117, 0 UI (not met) | model |
 | model_eye_width_2g | model eye width at 2 Gb/s, stretch | >= 0.3 UI | 0 at every corner (not met, stretch) | model |
 | model_rate | model line rate | >= 1.6 Gb/s | 1.6 at every corner (met) | model |
 | model_lanes | lanes in the model | >= 16 | 16 at every corner (met) | model |
@@ -88,8 +93,8 @@ order typical, slow, slow_cold, fast.
 | model_supply_noise | supply noise that the model assumes | >= 60 mV pp | 60 at every corner (met) | model |
 | model_random_jitter | random jitter that the model assumes | >= 4 ps rms | 4 at every corner (met) | model |
 | model_slicer_noise | slicer noise that the model assumes | >= 2 mV rms | 2 at every corner (met) | model |
-| logic_failures | logic bench failures | = 0 | 59 of 1029 checks (not met) | RTL on the typical model |
-| logic_checks | logic bench checks | >= 50 | 1029 (met) | RTL on the typical model |
+| logic_failures | logic bench failures | = 0 | 56 of 1252 checks (not met) | RTL on the typical model |
+| logic_checks | logic bench checks | >= 50 | 1252 (met) | RTL on the typical model |
 | logic_unknown_outputs | unknown outputs after reset | = 0 | 0 (met) | RTL |
 | flow_route_violations | route violations | = 0 | not built (flow) | layout of the logic |
 | flow_antenna_violations | antenna violations | = 0 | not built (flow) | layout of the logic |
@@ -103,35 +108,37 @@ each die, 4 ps rms of random jitter and 2 mV rms of slicer noise.
 The replica is a six-tap FIR trained by the logic on the model, each end at
 its own lane phase: end A at 0 (its own transitions on its sampling
 instants) and end B at the phase that the forwarded clocks then give it
-(-0.095, -0.258, +0.020 and -0.093 UI). The driver's lines lead the pad
-current by about the replica's own delay, so the main tap's crossings at
-sum follow the echo's within 14 ps at every corner (failure note
-replica-line-lead). In that run both ends reached the run state at typical,
-slow and fast (typical, end A: pre 7, main 34, post1 3, post2 4, post3 0,
-post4 2). At slow_cold both ends ended in the error state with echo_trim,
-because the slicers' trims can't hold the front end's idle offset together
-with the echo's mean, and the lane ran on the codes they held (failure note
-lane-slow-cold-eye). The residual is set by the end's own transitions on its
-sampling instants, where the echo's rising and falling edges at sum differ
-in shape and the replica's do not (failure note lane-six-tap-residual).
-With both ends on, sum - ref moved by -9.0 and 17.5 mV (typical), -10.1 and
-23.8 (slow), -23.3 and -41.3 (slow_cold) and -13.3 and 10.2 mV (fast) at
-ends A and B against its idle level.
+(-0.111, -0.246, -0.013 and -0.075 UI). In that run both ends reached the
+run state at every corner, slow_cold included (typical, end A: pre 6, main
+33, post1 3, post2 4, post3 1, post4 2, DC-offset code -2). The residual is
+set by the end's own transitions on its sampling instants, where the echo's
+rising and falling edges at sum differ in shape and the replica's do not
+(failure note lane-six-tap-residual). With both ends on, sum - ref moved by
+1.2 and 24.7 mV (typical), 11.2 and 34.5 (slow), -15.1 and -24.0
+(slow_cold) and -5.1 and 12.4 mV (fast) at ends A and B against its idle
+level.
 
-The model's eye is closed by two terms at its worst lane phase (-0.5 to
--0.34 UI): the supply term (60 mV pp on both dies times the front end's
-supply gains) of 91 to 140 mV and the echo residual of 77 to 93 mV, against
-a received swing of 246 to 358 mV (model bench, same run). Without the
-supply term the model gives 0.05 to 0.15 UI.
+The front end and the replica's dummy stage run from quiet RC rails
+(doc/architecture.rst section 7), and the model takes the peak of an ac
+sweep of both ends against either die's supply: 0.26, 0.33, 0.32 and 0.30
+V/V against the end's own supply and 0.13, 0.17, 0.16 and 0.11 V/V against
+the far die's (model bench, same run), against 0.95 and 0.99 V/V at typical
+in the same sweep before the rails (standalone, schematic). The supply term of the model's eye fell to 23 to 30 mV.
+The eye at its worst lane phase is now held by the intersymbol interference
+(68 to 125 mV), the echo residual (44 to 87 mV) and the crosstalk against a
+received swing of 225 to 352 mV (failure note model-eye-width). The DC-offset
+loop found codes of -2 to 0 at both ends.
 
 The typical eye is doc/plots/eye_typical.png, drawn by tools/plot_eye.py
-from that run's eye.npz, with the transistors' and the model's values at the
+from the eye.npz of the CI run at c17df1b, before the quiet rails, and not
+redrawn since, with the transistors' and the model's values at the
 sampling instants side by side. The model's bathtub at typical
 (doc/plots/bathtub_typical.png, tools/plot_bathtub.py) comes from the
 committed parameters in tests/cases/model_typical.json, which a standalone
-model bench run wrote on the same netlists, and the logic's training trace
-(doc/plots/training_trace.png, tools/plot_training.py) from case
-geometry_00 of that run's logic bench, on those same committed parameters,
+model bench run wrote on the netlists of aa5f422, before the quiet rails,
+and the logic's training trace (doc/plots/training_trace.png,
+tools/plot_training.py) from case geometry_00 of the logic bench in the CI
+run at c17df1b, on those same committed parameters,
 which trains each end at its own phase as the lane does.
 
 ## Set-up
@@ -176,8 +183,8 @@ check that the logic synthesises without latches (7,917 cells for one end).
 ## Run time
 
 The lane bench is the longest job. At each corner it runs the model bench
-(a nominal step run with the supply step and slicer ramps, seven one-end
-step runs with the far receiver as its Thevenin equivalent, and one to three
+(a nominal step run with the supply step and slicer ramps, an ac sweep of
+both ends against each supply, seven one-end step runs with the far receiver as its Thevenin equivalent, and one to three
 step runs at the fitted codes, two ngspice runs at a time), the logic's
 bring-up in Icarus, and then the two-end lane of 209 UI after 2 ns of
 start-up, every ngspice run on one thread. signoff runs the benches side by
@@ -186,17 +193,19 @@ the trapezoidal rule at default tolerances, a 10 ps maximum step and no
 device bypass, with every latch started on one side by a nodeset. Each
 ngspice run of a two-end circuit holds about 2 GB.
 
-The table below gives the lane bench's cost in the `.ci/run` named under
-Results. The whole `.ci/run` took 43.8 minutes of wall time (22:44:27 to
-23:28:13), of which the sign-off's spec check took 2177 s and its three
-faults 405 s, against an aim of 30 minutes.
+The table below gives the lane bench's cost in the `.ci/run` at def721b
+named under Results. That run took 54.0 minutes of wall time, of which the
+sign-off's spec check took 2646 s and its three faults 534 s, while two other
+ngspice runs of a slicer study shared the machine. The run at c8235d4 took
+41.6 minutes (spec 1968 s, faults 480 s) against an aim of 30 minutes. The lane of 209 UI stays at 4.8 to 5.1 CPU seconds a UI
+with the quiet rails' capacitors, against 4.0 to 4.3 before.
 
 | Corner | Step runs, CPU s | Two-end lane, CPU s | Lane CPU s a UI | Newton iterations a point | Bench CPU s | Model bench CPU s |
 |---|---|---|---|---|---|---|
-| typical | 685 | 848 | 4.06 | 3.54 | 1,547 | 844 |
-| slow | 792 | 841 | 4.03 | 3.38 | 1,651 | 941 |
-| slow_cold | 599 | 889 | 4.25 | 3.49 | 1,501 | 713 |
-| fast | 625 | 897 | 4.29 | 3.53 | 1,539 | 792 |
+| typical | 824 | 1,053 | 5.04 | 3.55 | 1,896 | 1,020 |
+| slow | 968 | 997 | 4.77 | 3.46 | 1,989 | 1,110 |
+| slow_cold | 815 | 1,068 | 5.11 | 3.40 | 1,905 | 982 |
+| fast | 914 | 1,020 | 4.88 | 3.56 | 1,957 | 1,080 |
 
 The two-end lane stays within the aim of 6 CPU seconds a UI at every corner
 (4.03 to 4.29). The whole lane bench takes 25.0 to 27.5 CPU minutes a
