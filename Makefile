@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export TMPDIR       ?= /tmp
 
-.PHONY: all venv corners netlists lane lane-accuracy lane-op lane-supply-split behavioural channel tables blocks crossed test pytest signoff pending clean
+.PHONY: all venv corners netlists lane eye-plot lane-accuracy lane-op lane-supply-split behavioural channel tables blocks crossed test pytest signoff pending clean
 
 all: venv corners netlists
 
@@ -38,11 +38,17 @@ tables: venv corners
 # ------------------------------------------------------------------------------
 
 # The main job: signoff sim of the lane bench, its stages on stderr as they
-# start, the eye plot, and the rows met and missed. The job exits 0 when every
-# row is met, 1 when a row is missed and 2 when the run failed; make shows
-# that status as "Error 1" or "Error 2".
+# start, the eye plot under build/, and the rows met and missed. The job exits
+# 0 when every row is met, 1 when a row is missed and 2 when the run failed;
+# make shows that status as "Error 1" or "Error 2".
 lane: all
 	$(PYTHON) benches/lane.py --main-job $(CORNER) --signoff "$(SIGNOFF)"
+
+# The committed eye plot, redrawn from the eye.npz of the run named in RUN
+eye-plot: venv
+	@test -n "$(EYE)" && test -n "$(RUN)" || \
+	  { echo "make eye-plot needs EYE=path/to/eye.npz and RUN='the run it comes from'"; exit 2; }
+	$(PYTHON) tools/plot_eye.py "$(EYE)" doc/plots/eye_typical.png --run "$(RUN)"
 
 # Outside CI: the bench's solver options against reltol 1e-4 over 10 ns of
 # the both-way window, at most 2 mV apart at the sampling instants.

@@ -95,11 +95,19 @@ echo pad_level_per_vdd = $&slope
 * 0.9 mA into the pad is the full echo (half of 1.0 mA) and the far current
 * (0.375 mA) together. The chord transimpedance to each end of that range is
 * compared with the slope at zero; the worst part lost is the compression.
-dc iprobe -0.9m 0.9m 10u
+* Two short sweeps give the five points. A 10 uA sweep across the whole range
+* gave the same figures, but under signoff's simulator settings each of its
+* 181 points took the operating point's iterations, 64 of 69 CPU seconds at
+* fast.
+dc iprobe -10u 10u 10u
 let swing = v(sum) - v(ref)
-let chord_low = (swing[90] - swing[0]) / 0.9m
-let chord_high = (swing[180] - swing[90]) / 0.9m
-let slope_zero = (swing[91] - swing[89]) / 20u
+let slope_zero = (swing[2] - swing[0]) / 20u
+set slopezero = "$&slope_zero"
+dc iprobe -0.9m 0.9m 0.9m
+let swing = v(sum) - v(ref)
+let chord_low = (swing[1] - swing[0]) / 0.9m
+let chord_high = (swing[2] - swing[1]) / 0.9m
+let slope_zero = $slopezero
 let loss_low = 100 * (1 - chord_low / slope_zero)
 let loss_high = 100 * (1 - chord_high / slope_zero)
 echo zt_zero_ohm = $&slope_zero

@@ -71,6 +71,9 @@ DIE_ESR = 0.5
 # model history ahead of the compared bits
 MODEL_LEAD_BITS = 24
 
+# largest time step of the two-end deck
+LANE_MAX_STEP = bench.MAX_STEP
+
 # exit codes of --rows
 MET, MISSED, FAILED = 0, 1, 2
 
@@ -354,7 +357,7 @@ def windows(launch):
                 stop=both[1] + (TAIL_BITS + bench.DRIVER_LATENCY_UI) * UNIT_INTERVAL)
 
 
-def lane_deck(setup_, plan, codes, stop=None, options=OPTIONS):
+def lane_deck(setup_, plan, codes, stop=None, options=OPTIONS, max_step=LANE_MAX_STEP):
     launch, forward = plan["launch"], plan["forward"]
     window = windows(launch)
     length = int(round(window["stop"] / UNIT_INTERVAL)) + 8
@@ -392,8 +395,9 @@ def lane_deck(setup_, plan, codes, stop=None, options=OPTIONS):
                 for lane in range(1, OTHER_LANES + 1)]
     window["breakpoints_per_ui"] = bench.breakpoints_per_ui(body, START, window["stop"])
     window["length"] = length
-    return bench.deck("winbidi lane, both ends on transistors", setup_, body,
-                      stop or window["stop"], vectors, "wave.dat", options), vectors, bits, window
+    text = bench.deck("winbidi lane, both ends on transistors", setup_, body,
+                      stop or window["stop"], vectors, "wave.dat", options, max_step)
+    return text, vectors, bits, window
 
 
 # ==============================================================================
@@ -583,11 +587,12 @@ def accuracy(setup_, plan, codes):
     _, _, _, window = lane_deck(setup_, plan, codes)
     start = window["both"][0]
     stop = start + ACCURACY_WINDOW
-    runs = {"bench": OPTIONS, "accurate": bench.ACCURATE}
+    runs = {"bench": (OPTIONS, LANE_MAX_STEP), "accurate": (bench.ACCURATE, bench.ACCURATE_MAX_STEP)}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {}
-        for name, options in runs.items():
-            text, vectors, _, _ = lane_deck(setup_, plan, codes, stop=stop, options=options)
+        for name, (options, max_step) in runs.items():
+            text, vectors, _, _ = lane_deck(setup_, plan, codes, stop=stop, options=options,
+                                            max_step=max_step)
             jobs[name] = (pool.submit(bench.run, setup_["folder"] / "accuracy" / name, name,
                                       text), vectors)
         waves = {name: measure.read_waveforms(job.result(), vectors, min_rows=1000)
@@ -750,8 +755,9 @@ def main_job(corner, signoff, root=ROOT):
             except subprocess.TimeoutExpired:
                 pass
 
+    # the committed plot is redrawn only by make eye-plot, which names its run
     eye = folder / "eye.npz"
-    plot = root / "doc/plots" / f"eye_{corner}.png"
+    plot = root / "build" / f"eye_{corner}.png"
     if eye.exists():
         drawn = subprocess.run([sys.executable, str(ROOT / "tools/plot_eye.py"), str(eye),
                                 str(plot)], cwd=root)

@@ -10,7 +10,6 @@ blocks from spice/ (or from benches/behavioural with --behavioural).
 """
 
 import argparse
-import concurrent.futures
 import json
 import pathlib
 import re
@@ -53,6 +52,7 @@ LEVEL_WINDOW = (-0.3e-9, -0.05e-9)
 # ==============================================================================
 
 NOMINAL = bench.nominal_codes(32)
+FAR_CODES = bench.nominal_codes(0)
 TAP_MOVE = 4
 PASS_B_RUNS = 3
 ACCEPTED_MOVE = 1
@@ -83,20 +83,8 @@ SLICERS = (
 EXPECTED_THRESHOLD_STEP = 4.0e-3
 EXPECTED_TRIM_STEP = 3.45e-3
 
-# Each step circuit runs in an ngspice process of its own. ngspice's subcircuit
-# and parameter expansion of the kit's devices costs about 110 CPU seconds for
-# one circuit and grows faster than the circuit count, so packing six
-# circuits into one process cost more than running them apart.
-PROCESSES = 4
-
-# Each run holds about 2 GB, and signoff runs the lane and model benches of
-# every corner side by side, so two at once is the default.
-DEFAULT_PROCESSES = 2
-
-# ends of the moved-tap circuits, near and far
-MOVED_ENDS = {"nominal": ("o", "p"), "pre": ("c", "d"), "main": ("e", "f"), "post1": ("g", "h"),
-              "post2": ("i", "j"), "post3": ("k", "l"), "post4": ("m", "n")}
-
+# The moved-tap runs, each with one tap off the nominal codes; nominal first
+MOVED = ("nominal", *TAP_NAMES)
 
 def step_bits():
     return np.array([0] * STEP_LEAD + [1] * STEP_BITS + [0] * STEP_TAIL, dtype=np.uint8)
@@ -115,41 +103,51 @@ def moved_codes(tap):
 # Circuits
 # ==============================================================================
 
-def step_circuit(near, far, codes, vdd, supply_step=False, termination=None):
-    """One end driving a rising and a falling step into the idle far end.
+def step_circuit(codes, vdd, termination=None):
+    """End a driving a rising and a falling step into the idle end b.
 
-    The wire's current is read at both pads and the far end has a supply of
-    its own. With supply_step, the far end's clock starts once the pattern
-    has settled and its supply then steps by 30 mV. With termination
-    (resistance, level), the far end is its pad cell and that Thevenin
-    equivalent of its idle receiver.
+    The wire's current is read at both pads and each end has a supply of its
+    own behind 0.1 ohm. With both ends on transistors, b's clock starts once
+    the pattern has settled and its supply then steps by 30 mV, and each
+    supply carries an ac source for the supply sweep. With termination
+    (resistance, level), b is its pad cell and that Thevenin equivalent of
+    its idle receiver, and a sits on the ideal supply vdd. The replica codes
+    hang on sources that a session moves between runs.
     """
+    near, far = "a", "b"
     bits = step_bits()
     on = bench.pwl([0, START - 0.2e-9, START], [0, 0, vdd])
-    level = [vdd, vdd, vdd + SUPPLY_STEP] if supply_step else [vdd] * 3
-    supply = bench.pwl([0, SUPPLY_AT, SUPPLY_AT + SUPPLY_EDGE], level)
-    text = bench.end_instance(near, "vdd", on, codes)
     if termination is None:
-        text += bench.end_instance(far, f"vdd_{far}", bench.pwl([0], [0]), bench.nominal_codes(0))
+        step = bench.pwl([0, SUPPLY_AT, SUPPLY_AT + SUPPLY_EDGE], [vdd, vdd, vdd + SUPPLY_STEP])
+        text = (f"vsupply_{near} supply_{near} 0 dc {vdd:g} ac 0\n"
+                f"rsupply_{near} supply_{near} vdd_{near} {SUPPLY_SOURCE_R}\n"
+                f"vsupply_{far} supply_{far} 0 dc {vdd:g} {step} ac 0\n"
+                f"rsupply_{far} supply_{far} vdd_{far} {SUPPLY_SOURCE_R}\n")
+        text += bench.end_instance(near, f"vdd_{near}", on, codes, alterable=True)
+        text += bench.end_instance(far, f"vdd_{far}", bench.pwl([0], [0]), FAR_CODES,
+                                   alterable=True)
     else:
         resistance, pad_level = termination
+        text = (f"vsupply vdd 0 {vdd:g}\n"
+                f"vsupply_{far} supply_{far} 0 {vdd:g}\n"
+                f"rsupply_{far} supply_{far} vdd_{far} {SUPPLY_SOURCE_R}\n")
+        text += bench.end_instance(near, "vdd", on, codes, alterable=True)
         text += (f"xpad_{far} pad_{far} vdd_{far} 0 pad_esd\n"
                  f"rterm_{far} pad_{far} term_{far} {resistance:.4g}\n"
                  f"vterm_{far} term_{far} 0 {pad_level:.6g}\n")
-    text += (f"vsupply_{far} supply_{far} 0 {supply}\n"
-             f"rsupply_{far} supply_{far} vdd_{far} {SUPPLY_SOURCE_R}\n")
+
+    # clk_txb's dc level is its first level, and the supply sweep moves it low
     text += bench.clock_source(f"clk_tx_{near}", f"clk_tx_{near}", vdd, LAUNCH)
-    text += bench.clock_source(f"clk_txb_{near}", f"clk_txb_{near}", vdd, LAUNCH, invert=True)
+    text += bench.clock_source(f"clk_txb_{near}", f"clk_txb_{near}", vdd, LAUNCH, invert=True,
+                               dc=vdd)
     text += bench.clock_burst(f"clk_fwd_{near}", f"clk_fwd_{near}", vdd, FORWARD, BURST_CYCLES)
     text += bench.data_sources(near, bits, LAUNCH, vdd)
-    if supply_step:
+    if termination is None:
         cycles = int((SUPPLY_STOP - SUPPLY_CLOCK_AT) / PERIOD)
         text += bench.clock_burst(f"clk_fwd_{far}", f"clk_fwd_{far}", vdd, SUPPLY_CLOCK_AT,
                                   cycles)
         text += "".join(f"r{name}_{far} {name}_{far} 0 1k\n"
                         for name in ("clk_tx", "clk_txb", "d_even", "d_odd"))
-    elif termination is None:
-        text += bench.idle_pins(far)
     text += bench.channel_probed(near, far)
     return text
 
@@ -202,64 +200,57 @@ def slicer_nodes(setup_, vdd):
     return nodes
 
 
-def near_vectors(near, far):
-    names = [f"pad_{near}", f"pad_{far}", f"x{near}.sum", f"x{near}.ref"]
-    return [bench.vector(name) for name in names]
+def near_vectors():
+    return [bench.vector(name) for name in ("pad_a", "pad_b", "xa.sum", "xa.ref")]
 
 
-def step_vectors(near, far):
-    names = [f"pad_{near}", f"pad_{far}", f"x{near}.sum", f"x{near}.ref", f"x{far}.sum",
-             f"x{far}.ref", f"clk_fwd_{near}", f"x{near}.clk", f"x{near}.clkb"]
-    return [bench.vector(name) for name in names] + [f"i(vprobe_{near})", f"i(vprobe_{far})"]
+def step_vectors():
+    names = ["pad_a", "pad_b", "xa.sum", "xa.ref", "xb.sum", "xb.ref", "clk_fwd_a", "xa.clk",
+             "xa.clkb", "xb.clk", "clk_fwd_b", "vdd_b"]
+    return [bench.vector(name) for name in names] + ["i(vprobe_a)", "i(vprobe_b)"]
 
 
-def state(setup_, ends, extra=None):
-    return bench.start_state(ends, setup_["transistors"], {end: setup_["vdd"] for end in ends},
-                             extra)
+def slicer_vectors():
+    vectors = [bench.vector("clk_slc")]
+    for name, *_ in SLICERS:
+        vectors += [bench.vector(f"inp_{name}"), bench.vector(f"ref_{name}"),
+                    bench.vector(f"q_{name}")]
+    return vectors
 
 
-def tap_deck(setup_, tap, termination):
-    """Pass A: the step circuit with one tap moved off the nominal codes (or none).
+def slicer_deck(setup_):
+    """Slicer ramps, a circuit of their own that shares only the ideal supply."""
+    vdd = setup_["vdd"]
+    body = f"vsupply vdd 0 {vdd}\n" + slicer_circuit(vdd)
+    body += bench.start_state((), setup_["transistors"], {}, slicer_nodes(setup_, vdd))
+    vectors = slicer_vectors()
+    return bench.deck("winbidi model bench, slicer ramps", setup_, body, SUPPLY_STOP, vectors,
+                      "wave.dat"), vectors
+
+
+def two_end_session(setup_):
+    """Both ends at nominal codes: the supply sweep, then the nominal steps."""
+    vdd = setup_["vdd"]
+    body = step_circuit(NOMINAL, vdd) + bench.start_state(("a", "b"), setup_["transistors"],
+                                                          {"a": vdd, "b": vdd})
+    return bench.Session(setup_["folder"] / "two_end", "two_end",
+                         bench.circuit("winbidi model bench, both ends, steps and supply sweep",
+                                       setup_, body) + ".end\n")
+
+
+def one_end_session(setup_, termination):
+    """End a against b's Thevenin equivalent, for the moved taps and the fitted codes.
 
     A tap's change reaches sum through the replica's own dummy stage, never
     the wire, so these runs end the wire in the far receiver's Thevenin
     equivalent, which halves their devices.
     """
     vdd = setup_["vdd"]
-    near, far = MOVED_ENDS[tap]
-    codes = NOMINAL if tap == "nominal" else moved_codes(tap)
-    body = f"vsupply vdd 0 {vdd}\n" + step_circuit(near, far, codes, vdd,
-                                                    termination=termination)
-    body += state(setup_, (near,))
-    vectors = near_vectors(near, far)
-    return bench.deck(f"winbidi model bench, steps with {tap} moved", setup_, body, STOP,
-                      vectors, "wave.dat"), vectors
-
-
-def blocks_deck(setup_):
-    """Pass A, second process: nominal codes, then the far supply step; slicer ramps."""
-    vdd = setup_["vdd"]
-    body = f"vsupply vdd 0 {vdd}\n"
-    body += step_circuit("a", "b", NOMINAL, vdd, supply_step=True)
-    body += slicer_circuit(vdd)
-    body += state(setup_, ("a", "b"), slicer_nodes(setup_, vdd))
-    vectors = step_vectors("a", "b")
-    vectors += [bench.vector(name) for name in ("xb.clk", "clk_fwd_b", "vdd_b", "clk_slc")]
-    for name, *_ in SLICERS:
-        vectors += [bench.vector(f"inp_{name}"), bench.vector(f"ref_{name}"),
-                    bench.vector(f"q_{name}")]
-    return bench.deck("winbidi model bench, nominal steps, supply step and slicer ramps",
-                      setup_, body, SUPPLY_STOP, vectors, "wave.dat"), vectors
-
-
-def echo_deck(setup_, codes):
-    """Pass B: the step circuit at the fitted codes."""
-    vdd = setup_["vdd"]
-    body = f"vsupply vdd 0 {vdd}\n" + step_circuit("a", "b", codes, vdd)
-    body += state(setup_, ("a", "b"))
-    vectors = step_vectors("a", "b")
-    title = "winbidi model bench, steps at " + " ".join(f"{tap} {codes[tap]}" for tap in TAP_NAMES)
-    return bench.deck(title, setup_, body, STOP, vectors, "wave.dat"), vectors
+    body = step_circuit(NOMINAL, vdd, termination=termination)
+    body += bench.start_state(("a",), setup_["transistors"], {"a": vdd})
+    return bench.Session(setup_["folder"] / "one_end", "one_end",
+                         bench.circuit("winbidi model bench, end a against b's equivalent",
+                                       setup_, body) + ".end\n")
 
 
 SUPPLY_START_HZ = 100.0
@@ -267,45 +258,24 @@ SUPPLY_STOP_HZ = 1.6e9
 SUPPLY_POINTS_PER_DECADE = 20
 
 
-def supply_deck(setup_):
-    """Both ends idle through the channel, an ac source on each die's supply in turn.
+def supply_commands(vdd):
+    """Both ends idle at nominal codes, an ac source on each die's supply in turn.
 
-    Each supply has its own source and 0.1 ohm, and the other lanes and the
-    package are left out, so the gains are the ends' own.
+    The other lanes and the package are left out, so the gains are the ends'
+    own. Every clock and data pin rests low, as an idle end's pins do, and b
+    and clk_txb go back to their step-run levels at the end.
     """
-    vdd = setup_["vdd"]
-    body = ""
-    for end, magnitude in (("a", 1), ("b", 0)):
-        body += (f"vsupply_{end} supply_{end} 0 dc {vdd} ac {magnitude}\n"
-                 f"rsupply_{end} supply_{end} vdd_{end} {SUPPLY_SOURCE_R}\n")
-        body += bench.end_instance(end, f"vdd_{end}", bench.pwl([0], [0]), NOMINAL)
-        body += bench.idle_pins(end)
-    body += bench.channel_probed("a", "b")
-    body += state(setup_, ("a", "b"))
-    includes = "".join(f".include {path}\n" for path in [setup_["header"], *setup_["cells"],
-                                                           ROOT / "spice/lane_end.spice",
-                                                           ROOT / "benches/channel_25mm.spice"])
+    sweep = [f"ac dec {SUPPLY_POINTS_PER_DECADE} {SUPPLY_START_HZ:g} {SUPPLY_STOP_HZ:g}",
+             "let sum_a = mag(v(xa.sum) - v(xa.ref))",
+             "let sum_b = mag(v(xb.sum) - v(xb.ref))",
+             "let pad_a = mag(v(pad_a))",
+             "let pad_b = mag(v(pad_b))"]
     columns = "sum_a sum_b pad_a pad_b"
-    sweep = (f"ac dec {SUPPLY_POINTS_PER_DECADE} {SUPPLY_START_HZ:g} {SUPPLY_STOP_HZ:g}\n"
-             "let sum_a = mag(v(xa.sum) - v(xa.ref))\n"
-             "let sum_b = mag(v(xb.sum) - v(xb.ref))\n"
-             "let pad_a = mag(v(pad_a))\n"
-             "let pad_b = mag(v(pad_b))\n")
-    text = (f"* winbidi model bench, supply rejection\n{includes}\n{body}\n"
-            ".control\n"
-            "set num_threads=1\n"
-            "set wr_singlescale\n"
-            "set wr_vecnames\n"
-            "set numdgt=8\n"
-            f"{bench.OPTIONS}\n"
-            f"{sweep}"
-            f"wrdata supply_a.dat {columns}\n"
-            "alter vsupply_a acmag=0\n"
-            "alter vsupply_b acmag=1\n"
-            f"{sweep}"
-            f"wrdata supply_b.dat {columns}\n"
-            ".endc\n.end\n")
-    return text
+    return [*bench.code_alters("b", NOMINAL), "alter vclk_txb_a dc = 0",
+            "alter vsupply_a acmag = 1", *sweep, f"wrdata supply_a.dat {columns}",
+            "alter vsupply_a acmag = 0", "alter vsupply_b acmag = 1", *sweep,
+            f"wrdata supply_b.dat {columns}", "alter vsupply_b acmag = 0",
+            *bench.code_alters("b", FAR_CODES), f"alter vclk_txb_a dc = {vdd:g}"]
 
 
 def supply_rejection(folder):
@@ -335,21 +305,18 @@ def supply_rejection(folder):
                 pad_peak=float(np.max(pad)), frequency=frequency, own=own, far=far, pad=pad)
 
 
-def simulate(setup_, decks):
-    """Run the decks side by side; waves and ngspice counts by name."""
-    folder = setup_["folder"]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=setup_["processes"]) as pool:
-        jobs = {name: (pool.submit(bench.run, folder / name, name, text), vectors)
-                for name, (text, vectors) in decks.items()}
-        waves = {name: measure.read_waveforms(job.result(), vectors, min_rows=500)
-                 for name, (job, vectors) in jobs.items() if vectors is not None}
-        for job, _ in jobs.values():
-            job.result()
-    # an ac sweep has no transient counts, only its CPU time
-    counts = {name: bench.statistics(folder / name, name) if vectors is not None
-              else {"cpu": float((folder / name / "cpu_seconds").read_text())}
-              for name, (_, vectors) in jobs.items()}
-    return waves, counts
+def simulate(setup_, name, deck):
+    """One batch run of a deck; its waves and ngspice counts."""
+    text, vectors = deck
+    data = bench.run(setup_["folder"] / name, name, text)
+    return (measure.read_waveforms(data, vectors, min_rows=500),
+            bench.statistics(setup_["folder"] / name, name))
+
+
+def session_run(session, run, mark, vectors):
+    """Waves of a transient queued in a session."""
+    data, _ = session.result(run, mark)
+    return measure.read_waveforms(data, vectors, min_rows=500)
 
 
 # ==============================================================================
@@ -397,6 +364,24 @@ def one_end(wave, near, far):
     far_idle, far_shift = end_levels(time, difference[far])
     return dict(echo=step_pair(time, difference[near]), far=step_pair(time, difference[far]),
                 idle=idle, shift=shift, far_idle=far_idle, far_shift=far_shift)
+
+
+def far_end_correction(both, one):
+    """What the far receiver adds to end a's steps against its Thevenin equivalent.
+
+    both and one are the nominal runs of the two-end and the one-end circuit.
+    The replica's codes reach sum through its own dummy stage and never the
+    wire, so the difference holds at any codes, and a one-end run at fitted
+    codes plus it stands for the two-end run (0.16 mV apart at typical).
+    """
+    return dict(echo=[two - single for two, single in zip(both["echo"], one["echo"])],
+                idle=both["idle"] - one["idle"], shift=both["shift"] - one["shift"])
+
+
+def corrected(run, correction):
+    """A one-end run of end a with the far receiver's difference put back."""
+    return dict(echo=[step + extra for step, extra in zip(run["echo"], correction["echo"])],
+                idle=run["idle"] + correction["idle"], shift=run["shift"] + correction["shift"])
 
 
 def tap_responses(nominal, moved):
@@ -563,8 +548,7 @@ def blocks(setup_, wave):
         transimpedance=settled_change(time, far_difference) / into_far,
         driver_current=(launched + settled_change(time, pad_a) / input_resistance) / 2,
         rise_time=edge_time(time, pad_a, driver_delay), frontend=frontend,
-        echo_time=echo_time(time, pad_a, frontend), clock=clock_supply(wave, vdd),
-        slicer=slicer_parameters(slicer_thresholds(wave, vdd)))
+        echo_time=echo_time(time, pad_a, frontend), clock=clock_supply(wave, vdd))
 
 
 def parameters(setup_, measured, taps, echo, base):
@@ -675,48 +659,67 @@ def code_moves(before, after):
 
 
 def measure_corner(setup_):
-    """Both passes: (parameter table, ngspice counts by run, figures of the passes)."""
-    # The blocks run goes first and alone: it gives the far receiver's
-    # equivalent for the tap runs, and a slicer that can't be read stops the
-    # bench before the costly runs.
-    bench.progress("model", "pass A: nominal step run with the supply step and slicer ramps")
-    waves, counts = simulate(setup_, {"blocks": blocks_deck(setup_)})
-    measured = blocks(setup_, waves["blocks"])
+    """Both passes: (parameter table, ngspice counts by process and run, figures of the passes)."""
+    vdd = setup_["vdd"]
+
+    # The slicer ramps go first and alone: they are cheap, and a slicer that
+    # can't be read stops the bench before the costly runs.
+    bench.progress("model", "slicer ramps (one ngspice run)")
+    wave, counts = simulate(setup_, "slicers", slicer_deck(setup_))
+    slicer = slicer_parameters(slicer_thresholds(wave, vdd))
+    counts = {"slicers": counts}
+
+    # Each circuit is expanded once, in a session of its own: both ends for the
+    # supply sweep and the nominal steps, then end a alone, against the far
+    # receiver's Thevenin equivalent from the nominal run, for the moved taps
+    # and the fitted codes. The two never run at once, which keeps a bench's
+    # memory at one two-end circuit.
+    with two_end_session(setup_) as both:
+        bench.progress("model", "pass A: supply sweep and nominal step run of both ends with "
+                       "the far supply step (two-end session)")
+        both.wait(both.sweep(supply_commands(vdd)))
+        measured = dict(supply=supply_rejection(setup_["folder"] / "two_end"))
+        wave = session_run(both, "blocks", both.transient("blocks", SUPPLY_STOP, step_vectors()),
+                           step_vectors())
+    measured.update(blocks(setup_, wave), slicer=slicer)
     nominal = measured["nominal"]
     termination = (measured["input_resistance"], measured["far_pad_idle"])
 
-    decks = {f"tap_{tap}": tap_deck(setup_, tap, termination) for tap in MOVED_ENDS}
-    decks["supply"] = (supply_deck(setup_), None)
-    bench.progress("model", f"pass A: step runs of one end at nominal codes and with each tap "
-                   f"moved, and the supply sweep ({len(decks)} ngspice runs, "
-                   f"{setup_['processes']} at once)")
-    waves, tap_counts = simulate(setup_, decks)
-    measured["supply"] = supply_rejection(setup_["folder"] / "supply")
-    counts.update(tap_counts)
-    moved = {tap: near_end(waves[f"tap_{tap}"], near) for tap, (near, far) in MOVED_ENDS.items()}
-    taps = tap_responses(moved.pop("nominal"), moved)
+    with one_end_session(setup_, termination) as one:
+        bench.progress("model", f"pass A: {len(MOVED)} step runs of end a, nominal and with "
+                       "each tap moved (one-end session)")
+        queued = {tap: one.transient(f"tap_{tap}", STOP, near_vectors(), bench.code_alters(
+            "a", NOMINAL if tap == "nominal" else moved_codes(tap))) for tap in MOVED}
+        moved = {tap: near_end(session_run(one, f"tap_{tap}", queued[tap], near_vectors()), "a")
+                 for tap in MOVED}
+        correction = far_end_correction(nominal, moved["nominal"])
+        taps = tap_responses(moved.pop("nominal"), moved)
 
-    bench.progress("model", "fit at the lane's phase on pass A")
-    codes = fitted(parameters(setup_, measured, taps, nominal, NOMINAL))
-    passes = dict(first_fit=dict(codes))
-    for attempt in range(1, PASS_B_RUNS + 1):
-        if codes == NOMINAL:
-            echo = nominal
-        else:
-            name = f"echo{attempt}"
-            bench.progress("model", f"pass B{attempt}: step run at "
-                           + " ".join(f"{tap} {codes[tap]}" for tap in TAP_NAMES))
-            wave, count = simulate(setup_, {name: echo_deck(setup_, codes)})
-            counts.update(count)
-            echo = one_end(wave[name], "a", "b")
-        values = parameters(setup_, measured, taps, echo, codes)
-        refit = fitted(values)
-        moves = code_moves(codes, refit)
-        bench.progress("model", f"refit after pass B{attempt}: largest code move {moves}")
-        if moves <= ACCEPTED_MOVE:
-            break
-        if attempt < PASS_B_RUNS:
-            codes = refit
+        bench.progress("model", "fit at the lane's phase on pass A")
+        codes = fitted(parameters(setup_, measured, taps, nominal, NOMINAL))
+        passes = dict(first_fit=dict(codes))
+        for attempt in range(1, PASS_B_RUNS + 1):
+            if codes == NOMINAL:
+                echo = nominal
+            else:
+                run = f"echo{attempt}"
+                bench.progress("model", f"pass B{attempt}: step run at "
+                               + " ".join(f"{tap} {codes[tap]}" for tap in TAP_NAMES)
+                               + " (one-end session)")
+                mark = one.transient(run, STOP, near_vectors(), bench.code_alters("a", codes))
+                echo = corrected(near_end(session_run(one, run, mark, near_vectors()), "a"),
+                                 correction)
+            values = parameters(setup_, measured, taps, echo, codes)
+            refit = fitted(values)
+            moves = code_moves(codes, refit)
+            bench.progress("model", f"refit after pass B{attempt}: largest code move {moves}")
+            if moves <= ACCEPTED_MOVE:
+                break
+            if attempt < PASS_B_RUNS:
+                codes = refit
+    for session in (both, one):
+        counts[session.name] = dict(cpu=session.cpu)
+        counts.update(session.runs)
     passes.update(base=codes, refit=refit, moves=moves, pass_b_runs=attempt)
     return values, counts, passes
 
@@ -738,15 +741,11 @@ def setup(argv=None):
                         help="write the corner's model parameters to this JSON file")
     parser.add_argument("--parameters-only", action="store_true",
                         help="measure and write the parameters, without the statistical eye")
-    parser.add_argument("--processes", type=int, default=DEFAULT_PROCESSES,
-                        help=f"ngspice runs at once, 1 to {PROCESSES} (default {DEFAULT_PROCESSES})")
     parser.add_argument("--swing-code", type=int,
                         help=f"standalone: swing code of the ends (default {bench.SWING_CODE})")
     parser.add_argument("--temperature", type=float,
                         help="standalone: the corner's process and supply at this temperature (C)")
     args = parser.parse_args(argv)
-    if not 1 <= args.processes <= PROCESSES:
-        raise BenchError(f"--processes takes 1 to {PROCESSES}, not {args.processes}")
     if (args.swing_code is not None or args.temperature is not None) and args.corner is None:
         raise BenchError("--swing-code and --temperature are standalone options and need --corner")
     if args.swing_code is not None:
@@ -767,7 +766,6 @@ def setup(argv=None):
         setup_["header"] = header
     setup_["parameters"] = args.write_parameters
     setup_["parameters_only"] = args.parameters_only
-    setup_["processes"] = args.processes
     setup_["command"] = " ".join(["build/venv/bin/python benches/model.py", *(argv or sys.argv[1:])]) \
         if args.corner is not None else "benches/model.py under signoff"
     return setup_
@@ -796,12 +794,16 @@ def main(argv=None):
         figures[f"base_{tap}_code"] = passes["base"][tap]
         figures[f"first_fit_{tap}_code"] = passes["first_fit"][tap]
         figures[f"refit_{tap}_code"] = passes["refit"][tap]
-    figures["ngspice_runs"] = len(counts)
-    for name, run_ in counts.items():
+    processes = {name: run_ for name, run_ in counts.items() if "cpu" in run_}
+    runs = {name: run_ for name, run_ in counts.items() if "accepted" in run_}
+    figures["ngspice_processes"] = len(processes)
+    figures["transient_runs"] = len(runs)
+    for name, run_ in processes.items():
         figures[f"{name}_cpu_seconds"] = run_["cpu"]
-        if "accepted" in run_:
-            figures[f"{name}_iterations_per_point"] = run_["iterations"] / run_["accepted"]
-    figures["step_cpu_seconds"] = sum(run_["cpu"] for run_ in counts.values())
+    for name, run_ in runs.items():
+        figures[f"{name}_iterations_per_point"] = run_["iterations"] / run_["accepted"]
+        figures[f"{name}_transient_seconds"] = run_["seconds"]
+    figures["step_cpu_seconds"] = sum(run_["cpu"] for run_ in processes.values())
     own = resource.getrusage(resource.RUSAGE_SELF)
     figures["model_cpu_seconds"] = own.ru_utime + own.ru_stime
     figures["cpu_seconds"] = figures["step_cpu_seconds"] + figures["model_cpu_seconds"]

@@ -77,6 +77,10 @@ cq       q      0      5f
 * The operating point has clk low, where the SR latch holds either state.
 .nodeset v(q)=0 v(xdut.qb)=1.8
 
+* the kit's mismatch switch, 1 in a mismatch sample
+vsample  sample 0      {MC_MM_SWITCH}
+rsample  sample 0      1k
+
 .control
 set num_threads=1
 option noinit
@@ -90,6 +94,8 @@ let supply = v(vdd)
 set vs = "$&supply"
 let half = supply / 2
 set vh = "$&half"
+let mismatch = v(sample)
+set sample = "$&mismatch"
 destroy all
 
 * Idle level of sum and ref in rx_frontend_tb at each corner (1.06 to 1.43 V).
@@ -120,6 +126,11 @@ alter vinp dc = $vcm
 * Jobs 0 to 4 are the trim search (MSB first, majority of 3), job 5 the
 * residual offset at the trim found, job 6 its single-decision zero, jobs 7 to
 * 9 trim 16, 0 and 31, and jobs 10 to 73 threshold codes 0 to 63.
+*
+* A mismatch sample stops after job 5. Its only row is the trimmed offset, and
+* the trim reach and threshold scan, judged at the nominal point alone, took
+* three quarters of each sample's CPU time.
+let jobs = 74 - 68 * $sample
 let trimfound = 0
 let trimcode = 0
 let thrcode = 32
@@ -156,7 +167,7 @@ let seen = vector(6) * 0
 let retry = 0
 let edges = 0
 let job = 0
-while job < 74
+while job < jobs
 
   * job setup
   let thrcode = 32
@@ -406,10 +417,12 @@ while job < 74
   end
 end
 
-let report = stepmax * 1000
-echo threshold_step_max_mv = $&report
-let report = stepmin * 1000
-echo threshold_step_min_mv = $&report
+if $sample < 0.5
+  let report = stepmax * 1000
+  echo threshold_step_max_mv = $&report
+  let report = stepmin * 1000
+  echo threshold_step_min_mv = $&report
+end
 echo trim_code = $&trimfound
 echo search_window_edges = $&edges
 

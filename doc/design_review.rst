@@ -389,3 +389,23 @@ P6     A pad-level limit of 0.04 V/V is looser    moderate  open-circuit pad lev
                                                             0.023 to 0.038 V/V, ac peak 0.038 to 0.066      corner; the peak sits at 1.6 GHz, where the pad's
                                                             V/V, both listed in signoff/pending             ESD diode couples vdd to the open pad
 =====  =========================================  ========  ==============================================  ==================================================
+
+10. Findings answered by the run-time work
+==========================================
+
+The findings below, from sections 6 and 7 of the design review of the plan,
+are answered by how the benches run, with every row, corner and mismatch
+sample kept. doc/run_time.rst gives each change and what it gave.
+
+=====  =========================================  ========  ==============================================  ==================================================
+Case   Failing case                               Severity  Fix or state                                    Test or run that covers it
+=====  =========================================  ========  ==============================================  ==================================================
+Q6     A whole CI run took 222 to 257 CPU         moderate  step circuits in one ngspice session each,      .ci/run prints the CPU table of tools/run_cost.py
+       minutes, past a two-core machine's 120               slicer samples stop after their one row,        at its end; the README's run-time table names the
+       minutes                                              short front-end sweeps, the slicer fault        run; tests/test_run_cost.py
+                                                            stopped by the slicer ramps alone
+T5     The lane and model benches each ran 10     serious   two sessions a corner and bench (both ends,     tests/test_session.py (runs after a transient
+       to 12 ngspice processes a corner, each               then end a alone), runs moved by alter; echo    start from the true operating point);
+       paying the kit's expansion                           runs on end a alone with the far end's          tests/test_lane.py (far-end correction, pass
+                                                            difference put back (0.16 mV at typical)        order); model bench prints each process's CPU
+=====  =========================================  ========  ==============================================  ==================================================

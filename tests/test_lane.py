@@ -476,17 +476,41 @@ def test_step_span_keeps_the_falling_edge_out_of_the_rising_step():
     assert model_bench.FALL + model_bench.SPAN <= model_bench.STOP + 1e-15
 
 
-def test_model_bench_runs_one_step_circuit_a_process():
+def test_model_bench_circuits():
     setup_ = dict(vdd=1.8, transistors=set(bench.BLOCKS), header=pathlib.Path("h.spice"),
                   cells=[pathlib.Path("c.spice")])
-    for tap, (near, far) in model_bench.MOVED_ENDS.items():
-        text, vectors = model_bench.tap_deck(setup_, tap, (48.0, 0.7))
-        assert text.count(" lane_end\n") == 1
-        assert f"x{near} vdd 0 " in text and f"xpad_{far} pad_{far} vdd_{far} 0 pad_esd" in text
-        assert f"rterm_{far} pad_{far} term_{far} 48" in text
-        assert f"v(x{near}.sum)" in vectors and f"v(x{far}.sum)" not in vectors
-    blocks, _ = model_bench.blocks_deck(setup_)
-    assert blocks.count(" lane_end\n") == 2 and blocks.count(" slicer\n") == len(model_bench.SLICERS)
+    one = model_bench.step_circuit(model_bench.NOMINAL, 1.8, termination=(48.0, 0.7))
+    assert one.count(" lane_end\n") == 1 and "xa vdd 0 " in one
+    assert "xpad_b pad_b vdd_b 0 pad_esd" in one and "rterm_b pad_b term_b 48" in one
+    both = model_bench.step_circuit(model_bench.NOMINAL, 1.8)
+    assert both.count(" lane_end\n") == 2 and " slicer\n" not in both
+    assert "rsupply_a supply_a vdd_a 0.1" in both and "rsupply_b supply_b vdd_b 0.1" in both
+    text, vectors = model_bench.slicer_deck(setup_)
+    assert text.count(" slicer\n") == len(model_bench.SLICERS) and " lane_end\n" not in text
+    assert "v(q_offset)" in vectors
+
+
+def test_code_pins_follow_the_supply_and_alter_to_any_code():
+    codes = dict(bench.nominal_codes(), pre=-3, post1=5)
+    text = bench.code_pins("a", "vdd_a", codes)
+    # main 32: gain bits low, coarse high, each through 1k to its rail
+    assert "rgain0_a_high gain0_a vdd_a 1e+12\nrgain0_a_low gain0_a 0 1000\n" in text
+    assert "rcoarse_a_high coarse_a vdd_a 1000\nrcoarse_a_low coarse_a 0 1e+12\n" in text
+    alters = bench.code_alters("a", codes)
+    assert len(alters) == 2 * sum(len(bench.TAPS[tap]["pins"]) for tap in bench.TAP_NAMES)
+    # -3 in five bits is 11101
+    pre = [line for line in alters if line.startswith("alter rpre")]
+    assert pre[0:2] == ["alter rpre0_a_high = 1000", "alter rpre0_a_low = 1e+12"]
+    assert pre[2:4] == ["alter rpre1_a_high = 1e+12", "alter rpre1_a_low = 1000"]
+    with pytest.raises(bench.BenchError):
+        bench.code_alters("a", dict(bench.nominal_codes(), post2=16))
+
+
+def test_end_instance_with_alterable_pins_holds_each_pin_once():
+    text = bench.end_instance("a", "vdd_a", "pwl(0 0)", bench.nominal_codes(), alterable=True)
+    for tap in bench.TAP_NAMES:
+        for pin in bench.TAPS[tap]["pins"]:
+            assert len(re.findall(rf"^r{pin}_a\S* {pin}_a ", text, re.M)) == 2
 
 
 FAKE_SIGNOFF = """\
@@ -515,33 +539,76 @@ def test_main_job_follows_the_stages_and_lists_the_rows(tmp_path, capsys):
     assert captured.out.rstrip().endswith("a row missed (signoff sim exited 1)")
 
 
+class FakeSession:
+    """Stands in for an ngspice session and records the runs queued in it."""
+
+    def __init__(self, name, runs):
+        self.name, self.runs_queued, self.cpu, self.runs = name, runs, None, {}
+        self.transients = 0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        self.cpu = 1.0
+        return False
+
+    def sweep(self, commands):
+        assert self.transients == 0
+        self.runs_queued.append(f"{self.name}:sweep")
+        return "sweep"
+
+    def transient(self, run, stop, vectors, commands=()):
+        self.transients += 1
+        self.runs_queued.append(f"{self.name}:{run}")
+        return run
+
+    def wait(self, mark):
+        return ""
+
+    def result(self, run, mark):
+        self.runs[run] = dict(iterations=3.0, accepted=1.0, points=1.0, rejected=0.0, seconds=1.0)
+        return run, self.runs[run]
+
+
 def fake_passes(monkeypatch, fits):
-    """Stand-ins for the runs and the fit; returns the list of decks run."""
+    """Stand-ins for the runs and the fit; returns the list of runs queued."""
     runs, fits = [], list(fits)
 
-    def simulate(setup_, decks):
-        runs.append(sorted(decks))
-        return ({name: name for name in decks},
-                {name: dict(cpu=1.0, iterations=3.0, accepted=1.0) for name in decks})
+    def simulate(setup_, name, deck):
+        runs.append(name)
+        return name, dict(cpu=1.0, iterations=3.0, accepted=1.0, points=1.0, rejected=0.0,
+                          seconds=1.0)
 
     monkeypatch.setattr(model_bench, "simulate", simulate)
-    monkeypatch.setattr(model_bench, "tap_deck", lambda setup_, tap, termination: ("", []))
-    monkeypatch.setattr(model_bench, "blocks_deck", lambda setup_: ("", []))
-    monkeypatch.setattr(model_bench, "echo_deck", lambda setup_, codes: ("", []))
-    monkeypatch.setattr(model_bench, "supply_deck", lambda setup_: "")
+    monkeypatch.setattr(model_bench, "slicer_deck", lambda setup_: ("", []))
+    monkeypatch.setattr(model_bench, "slicer_thresholds", lambda wave, vdd: {})
+    monkeypatch.setattr(model_bench, "slicer_parameters", lambda thresholds: "slicer")
+    monkeypatch.setattr(model_bench, "two_end_session",
+                        lambda setup_: FakeSession("two_end", runs))
+    monkeypatch.setattr(model_bench, "one_end_session",
+                        lambda setup_, termination: FakeSession("one_end", runs))
+    monkeypatch.setattr(model_bench, "session_run",
+                        lambda session, run, mark, vectors: session.result(run, mark)[0])
+    monkeypatch.setattr(model_bench, "supply_commands", lambda vdd: [])
     monkeypatch.setattr(model_bench, "supply_rejection", lambda folder: {})
     monkeypatch.setattr(model_bench, "blocks", lambda setup_, wave: dict(
         nominal="nominal", input_resistance=48.0, far_pad_idle=0.7))
     monkeypatch.setattr(model_bench, "one_end", lambda wave, near, far: wave)
     monkeypatch.setattr(model_bench, "near_end", lambda wave, near: wave)
     monkeypatch.setattr(model_bench, "tap_responses", lambda nominal, moved: {})
+    monkeypatch.setattr(model_bench, "far_end_correction", lambda both, one: None)
+    monkeypatch.setattr(model_bench, "corrected", lambda run, correction: run)
     monkeypatch.setattr(model_bench, "parameters",
                         lambda setup_, measured, taps, echo, base: dict(base=dict(base), echo=echo))
     monkeypatch.setattr(model_bench, "fitted", lambda values: dict(fits.pop(0)))
     return runs
 
 
-PASS_A = [["blocks"], sorted([f"tap_{tap}" for tap in model_bench.MOVED_ENDS] + ["supply"])]
+# slicers alone, then the two-end sweep and nominal run, then the one-end taps
+PASS_A = ["slicers", "two_end:sweep", "two_end:blocks",
+          *[f"one_end:tap_{tap}" for tap in model_bench.MOVED]]
+SETUP = dict(vdd=1.8, folder=pathlib.Path("unused"))
 
 
 def codes_with(**moves):
@@ -551,27 +618,60 @@ def codes_with(**moves):
 def test_pass_b_accepted_when_no_code_moves_by_more_than_one(monkeypatch):
     first = codes_with(main=40, post1=9)
     runs = fake_passes(monkeypatch, [first, codes_with(main=41, post1=9, pre=-1)])
-    values, counts, passes = model_bench.measure_corner(dict(processes=2, folder=pathlib.Path("unused")))
-    assert runs == [*PASS_A, ["echo1"]]
+    values, counts, passes = model_bench.measure_corner(dict(SETUP))
+    assert runs == [*PASS_A, "one_end:echo1"]
     assert values == dict(base=first, echo="echo1")
     assert passes["moves"] == 1 and passes["pass_b_runs"] == 1
-    assert sorted(counts) == sorted(PASS_A[0] + PASS_A[1] + ["echo1"])
+    processes = sorted(name for name, count in counts.items() if "cpu" in count)
+    assert processes == ["one_end", "slicers", "two_end"]
+    assert sorted(name for name, count in counts.items() if "accepted" in count) == sorted(
+        ["slicers", "blocks", "echo1", *[f"tap_{tap}" for tap in model_bench.MOVED]])
 
 
 def test_pass_b_repeats_at_most_twice_more(monkeypatch):
     fits = [codes_with(main=40), codes_with(main=43), codes_with(main=46), codes_with(main=49)]
     runs = fake_passes(monkeypatch, fits)
-    values, _, passes = model_bench.measure_corner(dict(processes=2, folder=pathlib.Path("unused")))
-    assert runs == [*PASS_A, ["echo1"], ["echo2"], ["echo3"]]
+    values, _, passes = model_bench.measure_corner(dict(SETUP))
+    assert runs == [*PASS_A, "one_end:echo1", "one_end:echo2", "one_end:echo3"]
     assert values["base"] == codes_with(main=46) and values["echo"] == "echo3"
     assert passes["moves"] == 3 and passes["pass_b_runs"] == 3
 
 
 def test_pass_b_reuses_the_nominal_run_at_nominal_codes(monkeypatch):
     runs = fake_passes(monkeypatch, [bench.nominal_codes(), bench.nominal_codes()])
-    values, _, passes = model_bench.measure_corner(dict(processes=2, folder=pathlib.Path("unused")))
+    values, _, passes = model_bench.measure_corner(dict(SETUP))
     assert runs == PASS_A
     assert values["echo"] == "nominal" and passes["moves"] == 0
+
+
+def test_far_end_correction_puts_the_two_end_difference_back():
+    both = dict(echo=[np.array([0.0, 0.10, 0.12]), np.array([0.0, -0.10, -0.13])], idle=0.011,
+                shift=0.005)
+    one = dict(echo=[np.array([0.0, 0.09, 0.125]), np.array([0.0, -0.102, -0.128])], idle=0.010,
+               shift=0.004)
+    correction = model_bench.far_end_correction(both, one)
+    # a run at other codes: the one-end steps plus the same far-end difference
+    run = dict(echo=[np.array([0.0, 0.05, 0.06]), np.array([0.0, -0.04, -0.07])], idle=0.012,
+               shift=0.001)
+    fixed = model_bench.corrected(run, correction)
+    assert np.allclose(fixed["echo"][0], [0.0, 0.06, 0.055])
+    assert np.allclose(fixed["echo"][1], [0.0, -0.038, -0.072])
+    assert fixed["idle"] == pytest.approx(0.013) and fixed["shift"] == pytest.approx(0.002)
+    # the nominal run itself comes back as the two-end run
+    again = model_bench.corrected(one, correction)
+    assert all(np.allclose(a, b) for a, b in zip(again["echo"], both["echo"]))
+
+
+def test_a_failed_slicer_ramp_stops_the_bench_before_any_session(monkeypatch):
+    runs = fake_passes(monkeypatch, [])
+
+    def unreadable(wave, vdd):
+        raise bench.BenchError("slicer offset: decisions 1111 on its ramp")
+
+    monkeypatch.setattr(model_bench, "slicer_thresholds", unreadable)
+    with pytest.raises(bench.BenchError):
+        model_bench.measure_corner(dict(SETUP))
+    assert runs == ["slicers"]
 
 
 # ------------------------------------------------------------------------------

@@ -65,6 +65,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", type=pathlib.Path)
     parser.add_argument("png", type=pathlib.Path)
+    parser.add_argument("--run", help="the run that wrote the data, for the title")
     args = parser.parse_args(argv)
 
     data = np.load(args.data)
@@ -81,8 +82,8 @@ def main(argv=None):
         if with_model:
             draw_samples(axes[row, 1], data, end)
             axes[row, 1].set_title(f"end {end.upper()} at the sampling instants")
-    figure.suptitle(f"Slicer-input eye, {str(data['corner'])} corner, {str(data['source'])} "
-                    "lane run")
+    title = f"Slicer-input eye, {str(data['corner'])} corner, {str(data['source'])} lane run"
+    figure.suptitle(title + (f"\n{args.run}" if args.run else ""))
     figure.tight_layout()
     args.png.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.png)

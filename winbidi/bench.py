@@ -8,6 +8,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -64,6 +65,7 @@ ENABLES = {"en_next": -1, "en_main": 0, "en_late1": 1, "en_late2": 2, "en_late3"
 OPTIONS  = "option klu method=trap bypass=0"
 MAX_STEP = 10e-12
 ACCURATE = "option klu method=trap bypass=0 reltol=1e-4"
+ACCURATE_MAX_STEP = 10e-12
 
 
 class BenchError(RuntimeError):
@@ -148,11 +150,16 @@ def bit_wave(bits, first, spacing, high, low=0.0, edge=EDGE, before=0.0):
     return pwl(times, values)
 
 
-def clock_source(name, node, vdd, rise_at, invert=False):
-    """Half-rate clock whose 50% rising crossings fall at rise_at + n*PERIOD."""
+def clock_source(name, node, vdd, rise_at, invert=False, dc=None):
+    """Half-rate clock whose 50% rising crossings fall at rise_at + n*PERIOD.
+
+    dc, where given, is the level that an operating point or ac sweep sees;
+    a transient starts from the pulse's own first level.
+    """
     delay = (rise_at - EDGE / 2) % PERIOD
     low, high = (vdd, 0.0) if invert else (0.0, vdd)
-    return (f"v{name} {name}_src 0 pulse({low} {high} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
+    level = "" if dc is None else f"dc {dc:g} "
+    return (f"v{name} {name}_src 0 {level}pulse({low} {high} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
             f"{UNIT_INTERVAL - EDGE:.6e} {PERIOD:.6e})\n"
             f"r{name} {name}_src {node} 50\n")
 
@@ -229,15 +236,49 @@ def end_pins(end):
     return [f"{name}_{end}" for name in names]
 
 
-def end_instance(end, supply, enable, codes, trims=(TRIM_CODE, TRIM_CODE), dc=DC_CODE):
-    """One lane_end with its replica codes, trims (even, odd), DC-offset code, enable and iref."""
+# A code pin in a session hangs on two resistors, one to the end's supply and
+# one to ground, and alter opens one of them. A pin then follows its supply
+# as a register output does, which a source to ground would not.
+PIN_OPEN = 1e12
+
+
+def code_pins(end, supply, codes):
+    """Replica code pins of one end, each through 1k to its supply or to ground."""
+    text = ""
+    for tap in TAP_NAMES:
+        for name, bit in zip(TAPS[tap]["pins"], tap_bits(tap, codes[tap])):
+            text += (f"r{name}_{end}_high {name}_{end} {supply} {1e3 if bit else PIN_OPEN:g}\n"
+                     f"r{name}_{end}_low {name}_{end} 0 {PIN_OPEN if bit else 1e3:g}\n")
+    return text
+
+
+def code_alters(end, codes):
+    """alter commands that move the pins of code_pins to other codes."""
+    codes = check_codes(codes)
+    commands = []
+    for tap in TAP_NAMES:
+        for name, bit in zip(TAPS[tap]["pins"], tap_bits(tap, codes[tap])):
+            commands += [f"alter r{name}_{end}_high = {1e3 if bit else PIN_OPEN:g}",
+                         f"alter r{name}_{end}_low = {PIN_OPEN if bit else 1e3:g}"]
+    return commands
+
+
+def end_instance(end, supply, enable, codes, trims=(TRIM_CODE, TRIM_CODE), dc=DC_CODE,
+                 alterable=False):
+    """One lane_end with its replica codes, trims (even, odd), DC-offset code, enable and iref.
+
+    With alterable, the replica's code pins are those of code_pins, which a
+    session can move between runs.
+    """
     codes = check_codes(codes)
     text = f"x{end} {supply} 0 {' '.join(end_pins(end))} lane_end\n"
     text += f"iiref_{end} 0 iref_{end} 50u\nrrref_{end} iref_{end} 0 1meg\n"
     text += f"ven_{end} en_{end}_src 0 {enable}\nren_{end} en_{end}_src en_{end} 1k\n"
     text += pin_resistors(end, [f"seg{bit}" for bit in range(3)], code_bits(SWING_CODE, 3),
                           supply, 0)
-    for tap in TAP_NAMES:
+    if alterable:
+        text += code_pins(end, supply, codes)
+    for tap in TAP_NAMES if not alterable else ():
         text += pin_resistors(end, TAPS[tap]["pins"], tap_bits(tap, codes[tap]), supply, 0)
     for half, trim in zip(("e", "o"), trims):
         text += pin_resistors(end, [f"trim_{half}{bit}" for bit in range(5)],
@@ -327,12 +368,17 @@ def vector(name):
     return f"v({name})"
 
 
-def deck(title, setup_, body, stop, vectors, data, options=OPTIONS):
+def circuit(title, setup_, body):
+    """Title, the corner's header, the cells and body, with no control block."""
     includes = "".join(f".include {path}\n" for path in [setup_["header"], *setup_["cells"],
                                                            ROOT / "spice/lane_end.spice",
                                                            ROOT / "benches/channel_25mm.spice"])
+    return f"* {title}\n{includes}\n{body}\n"
+
+
+def deck(title, setup_, body, stop, vectors, data, options=OPTIONS, max_step=None):
     saves = " ".join(vectors)
-    return (f"* {title}\n{includes}\n{body}\n"
+    return (circuit(title, setup_, body) +
             ".control\n"
             "set num_threads=1\n"
             "set wr_singlescale\n"
@@ -340,7 +386,7 @@ def deck(title, setup_, body, stop, vectors, data, options=OPTIONS):
             "set numdgt=15\n"
             f"{options}\n"
             f"save {saves}\n"
-            f"tran 20p {stop:.6e} 0 {MAX_STEP:.3e}\n"
+            f"tran 20p {stop:.6e} 0 {max_step or MAX_STEP:.3e}\n"
             "rusage traniter tranpoints accept rejected trantime\n"
             f"wrdata {data} {saves}\n"
             ".endc\n.end\n")
@@ -358,9 +404,7 @@ def run(folder, name, text):
         process.returncode = os.waitstatus_to_exitcode(status)
     (folder / "cpu_seconds").write_text(f"{usage.ru_utime + usage.ru_stime:.3f}\n")
     output = log.read_text(errors="replace")
-    fatal = [line for line in output.splitlines()
-             if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
-             or "timestep too small" in line.lower()]
+    fatal = [line for line in fatal_lines(output) if "non-existent node" not in line]
     if process.returncode != 0 or fatal:
         raise BenchError(f"ngspice failed on {path} (exit {process.returncode}): "
                          f"{fatal[:3] or output.splitlines()[-3:]}")
@@ -370,6 +414,157 @@ def run(folder, name, text):
     if "klu" in text.split(".control", 1)[1].lower() and "Using KLU" not in output:
         raise BenchError(f"{path}: KLU was asked for but the log does not say 'Using KLU'")
     return folder / "wave.dat"
+
+
+def fatal_lines(output):
+    return [line for line in output.splitlines()
+            if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
+            or "timestep too small" in line.lower() or "non-existent node" in line]
+
+
+STATISTICS = (("iterations", "Transient iterations"), ("points", "Transient timepoints"),
+              ("accepted", "Accepted timepoints"), ("rejected", "Rejected timepoints"),
+              ("seconds", "Transient analysis time"))
+RUSAGE = "rusage traniter tranpoints accept rejected trantime"
+
+
+class Session:
+    """One ngspice process that keeps its circuit from one analysis to the next.
+
+    The kit's subcircuit and parameter expansion, which costs a two-end
+    circuit about two CPU minutes, is then paid once for all of a circuit's
+    runs. Commands go to the process's standard input in order: send()
+    returns at once, and wait() blocks until a batch has been carried out.
+    ngspice counts its transient statistics over the whole process, so each
+    run's counts are the difference of two readings.
+    """
+
+    POLL = 0.2
+
+    def __init__(self, folder, name, circuit, options=OPTIONS):
+        folder.mkdir(parents=True, exist_ok=True)
+        self.folder, self.name = folder, name
+        path = folder / f"{name}.sp"
+        path.write_text(circuit)
+        self.log_path = folder / f"{name}.log"
+        self.log = self.log_path.open("w")
+        self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", path.name],
+                                        cwd=folder, stdin=subprocess.PIPE, stdout=self.log,
+                                        stderr=subprocess.STDOUT, text=True)
+        self.marks = 0
+        self.transients = 0
+        self.checked = 0
+        self.counted = {key: 0.0 for key, _ in STATISTICS}
+        self.runs = {}
+        self.cpu = None
+        self.klu = "klu" in options.lower()
+        self.send(["set noaskquit", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                   "set numdgt=15", options])
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        if kind is None:
+            self.close()
+        else:
+            self.process.kill()
+            self.process.wait()
+            self.log.close()
+        return False
+
+    def send(self, commands):
+        """Queue commands and a mark that wait() looks for; returns the mark."""
+        self.marks += 1
+        mark = f"winbidi-{self.name}-done-{self.marks}"
+        try:
+            self.process.stdin.write("\n".join([*commands, f"echo {mark}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"{self.log_path}: ngspice ended early") from None
+        return mark
+
+    def wait(self, mark):
+        """Block until the batch ending in mark is done; the log text that it wrote."""
+        # the prompt repeats each command, so only a line of the mark alone counts
+        line = re.compile(rf"^{re.escape(mark)}\s*$", re.M)
+        with self.log_path.open("rb") as handle:
+            while True:
+                handle.seek(self.checked)
+                text = handle.read().decode(errors="replace")
+                found = line.search(text)
+                if found:
+                    break
+                if self.process.poll() is not None:
+                    raise BenchError(f"{self.log_path}: ngspice exited "
+                                     f"({self.process.returncode}) before '{mark}'")
+                time.sleep(self.POLL)
+        done = text[:found.end()]
+        self.checked += len(done.encode())
+        fatal = fatal_lines("\n".join(re.sub(r"^ngspice \d+ -> ", "", line)
+                                      for line in done.splitlines()))
+        if fatal:
+            raise BenchError(f"ngspice failed in {self.log_path}: {fatal[:3]}")
+        if self.klu and "Using SPARSE" in done:
+            raise BenchError(f"{self.log_path}: KLU was asked for but the log says 'Using SPARSE'")
+        return done
+
+    def sweep(self, commands):
+        """Queue commands that hold an operating point of their own (ac, op); the mark."""
+        if self.transients:
+            raise BenchError(f"{self.log_path}: an ac or op run must come before the "
+                             "session's first transient")
+        return self.send(commands)
+
+    def transient(self, run, stop, vectors, commands=()):
+        """Queue commands (alters), a transient to stop and its waves in run.dat; the mark.
+
+        ngspice 45 stamps the coupled inductors' mutual term with the last
+        transient step's integration coefficient even in an operating point,
+        so any operating point after a transient comes out wrong (sum 650 mV
+        off in the step circuits). A transient sets that coefficient to zero
+        once its own operating point is done, so a throw-away transient
+        stopped at its first point clears it before each later run.
+        """
+        tran = f"tran 20p {stop:.6e} 0 {MAX_STEP:.3e}"
+        clear = ["stop after 1", tran, "delete all"] if self.transients else []
+        self.transients += 1
+        return self.send([*commands, *clear, tran, RUSAGE,
+                          f"wrdata {run}.dat {' '.join(vectors)}"])
+
+    def result(self, run, mark):
+        """Wait for a transient queued by transient(); its waves' path and its counts."""
+        done = self.wait(mark)
+        counts = {}
+        for key, label in STATISTICS:
+            found = [line for line in done.splitlines() if line.strip().startswith(label + " =")]
+            if len(found) != 1:
+                raise BenchError(f"{self.log_path}: {len(found)} lines of '{label}' for {run}")
+            total = float(found[0].split("=")[1])
+            counts[key] = total - self.counted[key]
+            self.counted[key] = total
+        if counts["accepted"] <= 0:
+            raise BenchError(f"{self.log_path}: no accepted time points in {run}")
+        if self.klu and "Using KLU" not in done:
+            raise BenchError(f"{self.log_path}: KLU was asked for but {run} does not say "
+                             "'Using KLU'")
+        self.runs[run] = counts
+        return self.folder / f"{run}.dat", counts
+
+    def close(self):
+        """End the process; its CPU seconds."""
+        if self.cpu is None:
+            self.wait(self.send([]))
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            _, status, usage = os.wait4(self.process.pid, 0)
+            self.process.returncode = os.waitstatus_to_exitcode(status)
+            self.log.close()
+            self.cpu = usage.ru_utime + usage.ru_stime
+            (self.folder / "cpu_seconds").write_text(f"{self.cpu:.3f}\n")
+            if self.process.returncode != 0:
+                raise BenchError(f"{self.log_path}: ngspice exited {self.process.returncode}")
+        return self.cpu
 
 
 def statistics(folder, name):

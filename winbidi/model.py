@@ -362,22 +362,33 @@ def window(streams, first_after, unit_interval, cursor=False):
 # Slicer inputs in time
 # ==============================================================================
 
-def superpose(stream, bits, first_after, unit_interval):
-    """Stream's value at instants k, with bit j seen at first_after + (k - j) UI.
+class Superposition:
+    """A stream's shifts at an end's instants, ready for any bits.
 
-    The value is the level of the oldest bit in reach plus what each later
-    transition adds by its own step. Bits before the first hold the first.
+    The value at instant k is the level of the oldest bit in reach plus what
+    each later transition adds by its own step, bit j being seen at
+    first_after + (k - j) UI. Bits before the first hold the first.
     """
-    bits = np.asarray(bits, dtype=int)
-    count = bits.size
-    backs = window([stream], first_after, unit_interval)
-    rising, falling = stream.shifts(first_after + backs * unit_interval)
-    index = np.arange(count)[:, None] - backs[None, :]
-    held = bits[np.clip(index, 0, count - 1)]
-    previous = bits[np.clip(index - 1, 0, count - 1)]
-    change = held - previous
-    added = np.where(change > 0, rising, 0.0) + np.where(change < 0, falling, 0.0)
-    return stream.zero + stream.level * previous[:, 0] + added.sum(axis=1)
+
+    def __init__(self, stream, first_after, unit_interval):
+        self.backs = window([stream], first_after, unit_interval)
+        self.rising, self.falling = stream.shifts(first_after + self.backs * unit_interval)
+        self.zero, self.level = stream.zero, stream.level
+
+    def values(self, bits):
+        bits = np.asarray(bits, dtype=int)
+        count = bits.size
+        index = np.arange(count)[:, None] - self.backs[None, :]
+        held = bits[np.clip(index, 0, count - 1)]
+        previous = bits[np.clip(index - 1, 0, count - 1)]
+        change = held - previous
+        added = np.where(change > 0, self.rising, 0.0) + np.where(change < 0, self.falling, 0.0)
+        return self.zero + self.level * previous[:, 0] + added.sum(axis=1)
+
+
+def superpose(stream, bits, first_after, unit_interval):
+    """Stream's value at instants k, with bit j seen at first_after + (k - j) UI."""
+    return Superposition(stream, first_after, unit_interval).values(bits)
 
 
 def check_codes(codes):
@@ -399,6 +410,41 @@ def check_bits(bits, name):
     return bits.astype(int)
 
 
+class Inputs:
+    """An end's slicer inputs at fixed codes and phase, for any bits.
+
+    The streams' shifts are worked out once, so a caller that asks for many
+    bit windows at the same codes (the logic bench, word by word) pays for
+    them once.
+    """
+
+    def __init__(self, params, codes, phase_ui=0.0):
+        check_codes(codes)
+        if not -0.5 <= phase_ui <= 0.5:
+            raise ModelError(f"phase_ui must lie in [-0.5, 0.5], not {phase_ui}")
+        unit_interval = params["unit_interval_s"]
+        self.idle = params["levels"]["idle_v"]
+        self.local = Superposition(echo_stream(params, codes, unit_interval),
+                                   local_offset(params) + phase_ui * unit_interval, unit_interval)
+        self.far = Superposition(far_stream(params), far_offset(params, unit_interval),
+                                 unit_interval)
+
+    def values(self, local_bits, far_bits):
+        given = {name: check_bits(bits, name) for name, bits in
+                 (("local_bits", local_bits), ("far_bits", far_bits)) if bits is not None}
+        if not given:
+            raise ModelError("local_bits and far_bits are both None, so the length is unknown")
+        lengths = {bits.size for bits in given.values()}
+        if len(lengths) != 1:
+            raise ModelError(f"local_bits and far_bits differ in length ({sorted(lengths)})")
+        values = np.full(lengths.pop(), self.idle)
+        if "local_bits" in given:
+            values += self.local.values(given["local_bits"])
+        if "far_bits" in given:
+            values += self.far.values(given["far_bits"])
+        return values
+
+
 def slicer_inputs(params, codes, local_bits, far_bits, phase_ui=0.0):
     """sum - ref in volts at the end's sampling instants k = 0..n-1.
 
@@ -408,26 +454,7 @@ def slicer_inputs(params, codes, local_bits, far_bits, phase_ui=0.0):
     forwarded clock places the instants. Either stream may be None for an
     idle end, and the level of an enabled end is included.
     """
-    check_codes(codes)
-    if not -0.5 <= phase_ui <= 0.5:
-        raise ModelError(f"phase_ui must lie in [-0.5, 0.5], not {phase_ui}")
-    given = {name: check_bits(bits, name) for name, bits in
-             (("local_bits", local_bits), ("far_bits", far_bits)) if bits is not None}
-    if not given:
-        raise ModelError("local_bits and far_bits are both None, so the length is unknown")
-    lengths = {bits.size for bits in given.values()}
-    if len(lengths) != 1:
-        raise ModelError(f"local_bits and far_bits differ in length ({sorted(lengths)})")
-
-    unit_interval = params["unit_interval_s"]
-    values = np.full(lengths.pop(), params["levels"]["idle_v"])
-    if "local_bits" in given:
-        values += superpose(echo_stream(params, codes, unit_interval), given["local_bits"],
-                            local_offset(params) + phase_ui * unit_interval, unit_interval)
-    if "far_bits" in given:
-        values += superpose(far_stream(params), given["far_bits"],
-                            far_offset(params, unit_interval), unit_interval)
-    return values
+    return Inputs(params, codes, phase_ui).values(local_bits, far_bits)
 
 
 def decision_level(params, slicer, trim, threshold):

@@ -135,9 +135,13 @@ class End:
         self.bits = []
         self.active = []
         self.decisions = []
+        self.seen = {}
 
     def read(self, port):
-        return resolve(getattr(self.handle, port), f"{self.name}.{port}")
+        """A port's value, read from the simulator once for each step of the lane."""
+        if port not in self.seen:
+            self.seen[port] = resolve(getattr(self.handle, port), f"{self.name}.{port}")
+        return self.seen[port]
 
     def transmit(self):
         enabled = self.read("tx_enable")
@@ -165,11 +169,13 @@ def window(stream, active, stop, length):
                            np.asarray(stream[max(0, start):stop], dtype=np.uint8)))
 
 
-def receive(params, near, far, phase_ui, dc_error_v=0.0, front_offset_v=0.0):
+def receive(params, near, far, phase_ui, dc_error_v=0.0, front_offset_v=0.0, inputs=None):
     """Decisions of one end for the word it sent this cycle, and its next rx word.
 
     The front end's offset and its DAC's correction hold whether the ends
     transmit or not. dc_error_v is added only while the end transmits.
+    inputs keeps the model's slicer inputs of each set of codes and phase
+    met so far, for params alone.
     """
     length = HISTORY_WORDS * WORD
     stop = len(near.bits)
@@ -181,8 +187,12 @@ def receive(params, near, far, phase_ui, dc_error_v=0.0, front_offset_v=0.0):
     else:
         if local is not None and remote is not None and len(remote) != len(local):
             raise BenchError("local and far windows differ in length")
-        values = model.slicer_inputs(params, near.codes(), local, remote, phase_ui=phase_ui)
-        values = np.asarray(values, dtype=float)[-WORD:]
+        codes = near.codes()
+        key = (tuple(sorted(codes.items())), phase_ui)
+        inputs = {} if inputs is None else inputs
+        if key not in inputs:
+            inputs[key] = model.Inputs(params, codes, phase_ui=phase_ui)
+        values = np.asarray(inputs[key].values(local, remote), dtype=float)[-WORD:]
         if local is not None:
             values = values + dc_error_v
     values = values + front_offset_v + near.dc_code() * dc_step(params)
@@ -216,6 +226,7 @@ class Lane:
             a=End(dut.end_a, "a", case.alignment[0], np.random.default_rng(case.seed)),
             b=End(dut.end_b, "b", case.alignment[1], np.random.default_rng(case.seed + 1000)))
         self.phases = phases(case)
+        self.inputs = dict(a={}, b={})
         self.cycle = 0
         self.trace = []
         self.updates = dict(a=[], b=[])
@@ -236,21 +247,22 @@ class Lane:
         """One word: every end transmits, the model answers, the logic samples."""
         await FallingEdge(self.dut.clk)
         a, b = self.ends["a"], self.ends["b"]
+        for end in (a, b):
+            end.seen = {}
         released = dict(a=int(self.dut.rst_n_a.value), b=int(self.dut.rst_n_b.value))
         a.transmit()
         b.transmit()
         self.dut.rx_word_a.value = receive(self.params, a, b, self.phases["a"], self.case.dc_error_v,
-                                           self.case.front_offset_v)
+                                           self.case.front_offset_v, self.inputs["a"])
         self.dut.rx_word_b.value = receive(self.params, b, a, self.phases["b"], self.case.dc_error_v,
-                                           self.case.front_offset_v)
+                                           self.case.front_offset_v, self.inputs["b"])
         row = dict(cycle=self.cycle)
         for key, end in self.ends.items():
             row[key] = dict(state=end.read("state"), tx=end.read("tx_enable"),
-                            locked=resolve(end.handle.locked, "locked"),
-                            dc_busy=resolve(end.handle.dc_busy, "dc_busy"), dc=end.dc_code(),
-                            offset_busy=resolve(end.handle.offset_busy, "offset_busy"),
-                            echo_busy=resolve(end.handle.echo_busy, "echo_busy"),
-                            released=released[key], **end.codes())
+                            locked=end.read("locked"), dc_busy=end.read("dc_busy"),
+                            dc=end.dc_code(), offset_busy=end.read("offset_busy"),
+                            echo_busy=end.read("echo_busy"), released=released[key],
+                            **end.codes())
             if end.read("echo_update"):
                 self.updates[key].append({**end.codes(), **end.trims()})
         self.trace.append(row)

@@ -132,7 +132,9 @@ loop found codes of -2 to 0 at both ends.
 The typical eye is doc/plots/eye_typical.png, drawn by tools/plot_eye.py
 from the eye.npz of the CI run at c17df1b, before the quiet rails, and not
 redrawn since, with the transistors' and the model's values at the
-sampling instants side by side. The model's bathtub at typical
+sampling instants side by side. Only `make eye-plot EYE=... RUN=...`
+redraws it, from the eye.npz of the run that RUN names, which the plot's
+title then carries. The model's bathtub at typical
 (doc/plots/bathtub_typical.png, tools/plot_bathtub.py) comes from the
 committed parameters in tests/cases/model_typical.json, which a standalone
 model bench run wrote on the netlists of aa5f422, before the quiet rails,
@@ -144,13 +146,14 @@ which trains each end at its own phase as the lane does.
 ## Set-up
 
 The main job runs the lane at the typical corner from a clean clone. It
-measures one end in the model bench's step runs (a nominal run with the
-supply step and slicer ramps, seven one-end runs with each tap moved, and one
-to three runs at the fitted codes), builds the model, runs both ends' logic on
-it in Icarus, runs the two-end lane on the codes found, and writes the eye
-plot doc/plots/eye_typical.png. It prints each stage on the terminal as it
-starts and ends with the rows met and missed. It takes about 25 CPU minutes
-and about 25 minutes of wall time on an idle machine:
+measures the blocks in the model bench's step runs (the slicer ramps, a
+two-end session with the supply sweep and the nominal steps, and a one-end
+session with each tap moved and one to three runs at the fitted codes),
+builds the model, runs both ends' logic on it in Icarus, runs the two-end
+lane on the codes found, and writes the eye plot build/eye_typical.png,
+leaving the committed files as they were. It prints each stage on the
+terminal as it starts and ends with the rows met and missed. It takes about
+25 CPU minutes and about 25 minutes of wall time on an idle machine:
 
     make lane
 
