@@ -20,11 +20,15 @@ import pathlib
 import subprocess
 import sys
 
+import numpy as np
+from scipy import optimize
+
 # accounting clock ticks a second (AHZ)
 TICKS = 100.0
 
 # a run starts within this many seconds of its command file
 START_SLACK = 2.0
+UNFIT = 1e9
 
 SIGNOFF = "python3"
 
@@ -110,18 +114,52 @@ def folders(out):
     return runs
 
 
-def match(process, runs, kind, taken):
-    """The folder of kind whose start and end fit the process best."""
-    best = None
-    for number, (run_kind, _, _, start, end, _) in enumerate(runs):
-        if run_kind != kind or number in taken:
+def miss(process, run):
+    """How far a process's start and end lie from a run folder's, in seconds.
+
+    Accounting keeps whole seconds of the start, so half a second is added
+    to both ends of the process.
+    """
+    _, _, _, start, end, _ = run
+    if not -START_SLACK <= process.start + 0.5 - start <= START_SLACK:
+        return None
+    return abs(process.start + 0.5 - start) + abs(process.end + 0.5 - end)
+
+
+def assign(found, heads, runs):
+    """Run folder of each head process: the pairing of least total miss, kind by kind.
+
+    Several decks often start in the same second, so a process taking the
+    nearest folder first can leave a later one without any.
+    """
+    kinds = {"ngspice": "deck", "python": "command", SIGNOFF: "fault"}
+    owner = {}
+    for kind in ("deck", "command", "fault"):
+        members = [head for head in heads if kinds.get(found[head].name) == kind]
+        folders = [number for number, run in enumerate(runs) if run[0] == kind]
+        if not members:
             continue
-        if not -START_SLACK <= process.start - start <= START_SLACK:
-            continue
-        miss = abs(process.start - start) + abs(process.end - end)
-        if best is None or miss < best[0]:
-            best = (miss, number)
-    return None if best is None else best[1]
+        cost = np.full((len(members), max(len(folders), 1)), UNFIT)
+        for row, head in enumerate(members):
+            for column, number in enumerate(folders):
+                value = miss(found[head], runs[number])
+                if value is not None:
+                    cost[row, column] = value
+        rows, columns = optimize.linear_sum_assignment(cost)
+        paired = {members[row]: folders[column] for row, column in zip(rows, columns)
+                  if column < len(folders) and cost[row, column] < UNFIT}
+        for head in members:
+            if head in paired:
+                run_kind, bench, corner, *_ = runs[paired[head]]
+                owner[head] = ((f"fault {bench}", "") if run_kind == "fault"
+                               else (bench, corner.split("_sample_")[0]))
+            elif kind == "fault":
+                # signoff's own helpers, such as a lock check in a copy
+                owner[head] = ("signoff", "")
+            else:
+                raise CostError(f"no {kind} run folder fits {found[head].name} (pid "
+                                f"{found[head].pid}) started at {found[head].start:.0f}")
+    return owner
 
 
 def charge(found, links, runs, root=None):
@@ -130,39 +168,26 @@ def charge(found, links, runs, root=None):
     Only root (a pid) and its descendants count, where root is given.
     """
     rows = collections.defaultdict(lambda: [0.0, 0, float("inf"), float("-inf")])
-    taken = set()
-    owner = {}
-    kinds = {"ngspice": "deck", "python": "command", SIGNOFF: "fault"}
-    for index, process in enumerate(found):
+    places = {}
+    for index in range(len(found)):
         ancestry = chain(index, links)
-        names = [found[other].name for other in ancestry]
         # the root is still running, so it has no record of its own
         if root is not None and not any(root in (found[other].pid, found[other].ppid)
                                         for other in ancestry):
             continue
         # the outermost signoff is the sign-off itself
-        tops = [position for position, name in enumerate(names) if name == SIGNOFF]
+        tops = [position for position, other in enumerate(ancestry)
+                if found[other].name == SIGNOFF]
         if not tops:
-            row = ("install, build and pytest", "")
+            places[index] = ("install, build and pytest", "")
         elif tops[-1] == 0:
-            row = ("signoff", "")
+            places[index] = ("signoff", "")
         else:
-            head = ancestry[tops[-1] - 1]
-            if head not in owner:
-                kind = kinds.get(found[head].name)
-                number = match(found[head], runs, kind, taken) if kind else None
-                if number is None and kind in ("command", "deck"):
-                    raise CostError(f"no {kind} run folder fits {found[head].name} (pid "
-                                    f"{found[head].pid}) started at {found[head].start:.0f}")
-                if number is None:
-                    # signoff's own helpers, such as a lock check in a copy
-                    owner[head] = ("signoff", "")
-                else:
-                    taken.add(number)
-                    run_kind, bench, corner, *_ = runs[number]
-                    owner[head] = ((f"fault {bench}", "") if run_kind == "fault"
-                                   else (bench, corner.split("_sample_")[0]))
-            row = owner[head]
+            places[index] = ancestry[tops[-1] - 1]
+    owner = assign(found, {place for place in places.values() if isinstance(place, int)}, runs)
+    for index, place in places.items():
+        row = owner.get(place, ("signoff", "")) if isinstance(place, int) else place
+        process = found[index]
         figures = rows[row]
         figures[0] += process.cpu
         figures[1] += process.name == "ngspice"
