@@ -131,6 +131,41 @@ step does not set the accuracy, which is past the 2 mV bar at every step
 took 949 CPU seconds against 985 at 10 ps, since the Newton iterations a
 point rose from 3.4 to 3.7, and moved the eye height from 50.34 to 50.69 mV.
 A 4% gain for a moved figure was not kept, and the deck stays at 10 ps.
+The step runs at 20 ps took a third less in the one-end session (153 against
+221 CPU seconds) with the tap steps within 0.94 mV of a four-code move, but
+the first fit at typical moved by up to two codes (pre 8 to 6), so they too
+stay at 10 ps.
 
 4. Result
 =========
+
+The clean-clone ``.ci/run`` at 4cb2fe5 with an empty HOME ran every row,
+corner and mismatch sample of section 2 and ended its sign-off in SIGNOFF
+OPEN with the same rows met, after 25.3 minutes of wall time. Its own CPU
+table stopped on a pairing fault of tools/run_cost.py (two decks that began
+in the same second took each other's folders), which the next commit fixed
+by pairing processes and folders by the least total miss. The table below is
+that run's accounting file read by the fixed tool.
+
+===================================  ============  ===========  ====================
+Bench (four corners unless noted)    ngspice runs  CPU minutes  CPU seconds a corner
+===================================  ============  ===========  ====================
+lane                                 16            94.1         1,383 to 1,438
+model                                12            37.0         525 to 612
+slicer (31 runs a corner)            124           9.3          136 to 147
+logic (one corner)                   0             5.7          341
+faults                               8             1.3          see below
+frontend                             4             0.2          2 to 5
+channel                              4             0.0          0.3 to 0.4
+installation, build and pytest       7             0.7
+signoff itself                       0             0.3
+whole run                            175           148.5
+===================================  ============  ===========  ====================
+
+The slicer fault cost 59 CPU seconds, the front-end fault 14 and the logic
+fault 4. The whole run is within the 150 CPU minutes, with 1.5 to spare. The
+two-end lane deck, 874 to 952 CPU seconds a corner, is now 41% of the run
+and the step runs of the lane and model benches 28%; neither has a change
+left here that keeps its figures, since a larger maximum step gave the lane
+4% for a moved eye height and the step runs moved codes (section 3).
+

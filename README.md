@@ -46,13 +46,14 @@ doc/failures/.
 
 The table below gives every locked row of signoff/winbidi.limits.toml with
 its limit and its figure at each corner it is locked for, from one `.ci/run`
-on a clean clone at commit c8235d4 with an empty HOME, on this machine (8
-cores), which ended in SIGNOFF OPEN (41.6 minutes of wall time). No copy of
-the shared lock stood beside that clone, so its lock check was not
-applicable; `signoff lock` passed in the working checkout. The run before it,
-at def721b, gave the same figures and ended in SIGNOFF FAIL only because
-eye_height was met at slow_cold (50.5 mV) while signoff/pending still listed
-it. A figure marked schematic comes from a
+on a clean clone at commit 4cb2fe5 with an empty HOME and a copy of the
+shared folder beside it, on this machine (8 cores), whose sign-off ended in
+SIGNOFF OPEN after 25.3 minutes of wall time. That run's own CPU table
+stopped on a pairing fault of tools/run_cost.py, fixed in the next commit,
+so .ci/run exited 1 after the sign-off. Its figures differ from those of the
+run at c8235d4 by the new ways the benches run (doc/run_time.rst section
+3): the logic's codes moved by a step at two corners, and eye_height at
+slow_cold went from 50.5 to 50.3 mV. A figure marked schematic comes from a
 transistor-level simulation of the hand-written netlists with estimated
 wire loads. No block is drawn yet, so no figure comes from an extracted
 layout. A figure marked model comes from the statistical model, whose
@@ -70,15 +71,15 @@ order typical, slow, slow_cold, fast.
 | lane_rate | line rate each way | >= 1.6 Gb/s | 1.6 at every corner (met) | schematic |
 | lane_aggressors | neighbour traces driven | >= 2 | 2 at every corner (met) | schematic |
 | lane_supply_lanes | lanes on the shared package supply | >= 16 | 16 at every corner (met) | schematic |
-| eye_height | eye height at the slicer input, slow corners | >= 50 mV | slow 152.9, slow_cold 50.5 mV (met); typical 145.6 and fast 126.2 mV, where the row does not apply | schematic |
-| residual_echo | residual echo, share of received swing | <= 10 % | 17.5, 27.1, 19.1, 17.0 % (not met) | schematic |
-| model_agreement | model against transistors on eye height | <= 20 % | 25.6, 49.1, 280.2, 24.5 % (not met) | model against schematic |
-| energy_per_bit | energy per bit, stretch | <= 3 pJ/b | 9.50, 8.95, 7.38, 10.18 pJ/b (not met, stretch) | schematic |
+| eye_height | eye height at the slicer input, slow corners | >= 50 mV | slow 158.4, slow_cold 50.3 mV (met); typical 154.1 and fast 122.4 mV, where the row does not apply | schematic |
+| residual_echo | residual echo, share of received swing | <= 10 % | 18.6, 26.5, 20.0, 17.8 % (not met) | schematic |
+| model_agreement | model against transistors on eye height | <= 20 % | 25.4, 43.3, 281.9, 20.3 % (not met) | model against schematic |
+| energy_per_bit | energy per bit, stretch | <= 3 pJ/b | 9.50, 8.96, 7.38, 10.18 pJ/b (not met, stretch) | schematic |
 | rx_input_resistance | receiver input resistance | 38 to 62 ohm | 50.6, 58.4, 55.0, 45.8 ohm (met) | schematic |
 | pad_return_loss | pad return loss to 1.6 GHz | <= -12 dB | -25.0, -17.1, -17.7, -24.8 dB (met) | schematic |
 | pad_capacitance | pad and ESD capacitance | >= 200 fF | 272.1, 312.7, 291.0, 229.8 fF (met) | schematic |
 | slicer_offset_trimmed | slicer offset after trim, worst of 30 samples | <= 10 mV | 11.3, 3.9, 6.3, 18.5 mV (not met in 3 of 120 samples) | schematic |
-| slicer_trim_range | trim reach, smaller side | >= 35 mV | 45.2, 51.9, 45.7, 39.4 mV (met) | schematic |
+| slicer_trim_range | trim reach, smaller side | >= 35 mV | 45.2, 51.8, 45.7, 39.4 mV (met) | schematic |
 | slicer_threshold_high | highest threshold | >= 90 mV | 108.4, 123.5, 110.5, 94.0 mV (met) | schematic |
 | slicer_threshold_low | lowest threshold, magnitude | >= 90 mV | 111.4, 126.1, 113.1, 97.2 mV (met) | schematic |
 | slicer_threshold_step | largest threshold step | <= 5 mV | 3.6, 4.1, 3.7, 3.2 mV (met) | schematic |
@@ -108,14 +109,14 @@ each die, 4 ps rms of random jitter and 2 mV rms of slicer noise.
 The replica is a six-tap FIR trained by the logic on the model, each end at
 its own lane phase: end A at 0 (its own transitions on its sampling
 instants) and end B at the phase that the forwarded clocks then give it
-(-0.111, -0.246, -0.013 and -0.075 UI). In that run both ends reached the
-run state at every corner, slow_cold included (typical, end A: pre 6, main
-33, post1 3, post2 4, post3 1, post4 2, DC-offset code -2). The residual is
+(-0.111, -0.246, -0.012 and -0.075 UI). In that run both ends reached the
+run state at every corner, slow_cold included (typical, end A: pre 7, main
+33, post1 3, post2 4, post3 0, post4 2, DC-offset code -2). The residual is
 set by the end's own transitions on its sampling instants, where the echo's
 rising and falling edges at sum differ in shape and the replica's do not
 (failure note lane-six-tap-residual). With both ends on, sum - ref moved by
-1.2 and 24.7 mV (typical), 11.2 and 34.5 (slow), -15.1 and -24.0
-(slow_cold) and -5.1 and 12.4 mV (fast) at ends A and B against its idle
+-0.3 and 24.4 mV (typical), 13.2 and 35.5 (slow), -14.7 and -23.3
+(slow_cold) and -5.0 and 11.4 mV (fast) at ends A and B against its idle
 level.
 
 The front end and the replica's dummy stage run from quiet RC rails
@@ -175,7 +176,8 @@ corner) and `make crossed` (the block testbenches at the crossed corners).
 ## Tools
 
 The project needs ngspice 45, the sky130A PDK under $PDK_ROOT, Icarus
-Verilog (iverilog and vvp) and the sign-off command `signoff`, which judges
+Verilog (iverilog and vvp), Debian's acct package (accton and dump-acct,
+which .ci/run installs where they are missing) and the sign-off command `signoff`, which judges
 every locked row of signoff/winbidi.limits.toml. Only a last line of SIGNOFF
 PASS is signed off; SIGNOFF OPEN means that every failure is listed in
 signoff/pending. Python 3.11 with NumPy, SciPy, scikit-rf, Matplotlib,
@@ -185,49 +187,56 @@ check that the logic synthesises without latches (7,917 cells for one end).
 
 ## Run time
 
-The lane bench is the longest job. At each corner it runs the model bench
-(a nominal step run with the supply step and slicer ramps, an ac sweep of
-both ends against each supply, seven one-end step runs with the far receiver as its Thevenin equivalent, and one to three
-step runs at the fitted codes, two ngspice runs at a time), the logic's
-bring-up in Icarus, and then the two-end lane of 209 UI after 2 ns of
-start-up, every ngspice run on one thread. signoff runs the benches side by
-side, and the lane bench's limit is 100 minutes. The decks run on KLU with
-the trapezoidal rule at default tolerances, a 10 ps maximum step and no
-device bypass, with every latch started on one side by a nodeset. Each
-ngspice run of a two-end circuit holds about 2 GB.
+A whole `.ci/run` must stay within 150 CPU minutes, so that it fits a
+two-core machine's 120 minutes. .ci/run switches on the kernel's process
+accounting (Debian's acct package) for its run and ends by printing the CPU
+seconds of every bench and corner, the faults, signoff itself and the
+installation, build and pytest, from tools/run_cost.py. doc/run_time.rst
+gives where the CPU went before and what each change of the benches gave.
 
-The table below gives the lane bench's cost in the `.ci/run` at def721b
-named under Results. That run took 54.0 minutes of wall time, of which the
-sign-off's spec check took 2646 s and its three faults 534 s, while two other
-ngspice runs of a slicer study shared the machine. The run at c8235d4 took
-41.6 minutes (spec 1968 s, faults 480 s) against an aim of 30 minutes. The lane of 209 UI stays at 4.8 to 5.1 CPU seconds a UI
-with the quiet rails' capacitors, against 4.0 to 4.3 before.
+The table below comes from the clean-clone `.ci/run` at 4cb2fe5 named under
+Results, on this machine (8 cores, signoff's default of one run a core),
+from that run's accounting file read by tools/run_cost.py of the next
+commit. Wall time is each bench's span from its first start to its last
+end, while the benches run side by side. The run took 148.5 CPU minutes and
+25.3 minutes of wall time, against 257.0 CPU minutes and 43.3 minutes for
+the same `.ci/run` at 6b39fc3.
 
-| Corner | Step runs, CPU s | Two-end lane, CPU s | Lane CPU s a UI | Newton iterations a point | Bench CPU s | Model bench CPU s |
-|---|---|---|---|---|---|---|
-| typical | 824 | 1,053 | 5.04 | 3.55 | 1,896 | 1,020 |
-| slow | 968 | 997 | 4.77 | 3.46 | 1,989 | 1,110 |
-| slow_cold | 815 | 1,068 | 5.11 | 3.40 | 1,905 | 982 |
-| fast | 914 | 1,020 | 4.88 | 3.56 | 1,957 | 1,080 |
+| Bench | Corners | ngspice runs | CPU minutes | Wall minutes | CPU minutes at 6b39fc3 |
+|---|---|---|---|---|---|
+| lane | 4 | 16 | 94.1 | 24.0 | 121.2 |
+| model | 4 | 12 | 37.0 | 10.2 | 60.7 |
+| slicer (31 runs a corner) | 4 | 124 | 9.3 | 2.5 | 46.9 |
+| logic | 1 | 0 | 5.7 | 5.7 | 7.4 |
+| faults (three) | 4 | 8 | 1.3 | 0.5 | 17.2 |
+| frontend | 4 | 4 | 0.2 | 0.1 | 2.5 |
+| channel | 4 | 4 | 0.0 | 0.0 | 0.0 |
+| installation, build and pytest | | 7 | 0.7 | | 0.8 |
+| signoff itself | | 0 | 0.3 | | 0.4 |
+| whole run | | 175 | 148.5 | 25.3 | 257.0 |
 
-The two-end lane stays within the aim of 6 CPU seconds a UI at every corner
-(4.03 to 4.29). The whole lane bench takes 25.0 to 27.5 CPU minutes a
-corner, model loading included, against an aim of 20. The same benches run
-by `signoff sim` at each corner on a less loaded machine (commit aa5f422,
-the same netlists) took 3.43 to 3.80 CPU seconds a UI and 22.4 to 25.2 CPU
-minutes a corner, so part of the cost in CI is the load of the benches run
-side by side. The kit's subcircuit and parameter expansion, which grows
-with the device count, costs about 110 CPU seconds for each step circuit of
-two ends before its first time point (failure note
-model-bench-packed-runs). The slicer bench takes about a CPU minute a
-mismatch sample, 124 runs in all.
+The lane bench is the longest job: at each corner it runs the model
+bench's step runs, the logic's bring-up in Icarus and the two-end lane of
+209 UI after 2 ns of start-up, 1,383 to 1,438 CPU seconds a corner. The step
+runs are three ngspice processes: the slicer ramps, a two-end session (the
+supply sweep and the nominal steps) and a one-end session (the nominal and
+six moved-tap steps and one to three runs at the fitted codes), 432 to 494
+CPU seconds in the lane bench. The two-end lane took 874 to 952 CPU seconds,
+4.18 to 4.56 CPU seconds a UI at 3.43 to 3.59 Newton iterations a point.
+Every ngspice run is on one thread, and the decks run on KLU with the
+trapezoidal rule at default tolerances, a 10 ps maximum step and no device
+bypass, with every latch started on one side by a nodeset. A two-end circuit
+holds about 2 GB, and a bench holds one at a time. signoff runs its decks
+and the benches' ngspice in ngspice's HSPICE compatibility mode.
 
-`make lane-accuracy` compares the bench's options with reltol 1e-4 from the
-lane's start to 10 ns into the both-way window. Its run at typical on these
-circuits (standalone at commit aa5f422, schematic, on the codes that the
-logic found) put them 1.40 mV apart at end A's sampling instants and 0.84 mV
-at end B's, within the 2 mV bar, at 343 CPU seconds for the bench's options
-and 477 for reltol 1e-4. `make lane-op` compares the lane deck's operating
-point at the bench's options with a plain op. Its run at fast on these
-circuits (standalone at commit aa5f422, schematic) gave 5.975 mA for each
-end in both, 0.0% apart.
+`make lane-accuracy` compares the bench's options with reltol 1e-4 (10 ps
+maximum step) from the lane's start to 10 ns into the both-way window. Its
+run at typical on these circuits (standalone at 4cb2fe5's netlists,
+schematic, on the codes that the logic found) put them 2.20 mV apart at end
+A's sampling instants and 0.46 mV at end B's, past the 2 mV bar (listed in
+signoff/pending as lane_accuracy), at 447 CPU seconds for the bench's options
+and 647 for reltol 1e-4; a 15 and a 20 ps maximum step gave 2.39 and
+2.17 mV. The run at aa5f422, before the quiet rails, had given 1.40 mV.
+`make lane-op` compares the lane deck's operating point at the bench's
+options with a plain op. Its run at fast (standalone at commit aa5f422,
+schematic) gave 5.975 mA for each end in both, 0.0% apart.
