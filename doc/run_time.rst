@@ -61,7 +61,11 @@ one-end step circuit, 25 UI                 22                         3        
 slicer mismatch sample                      0.5                        under 0.1           18
 ==========================================  =========================  ==================  =========
 
-The kit's subcircuit expansion grows faster than the device count: the
+ngspice's own timers, which count wall time, split the one-end circuit's 22
+CPU seconds of loading into 0.6 s of reading, 9.3 s of parsing and 31.0 s of
+subcircuit and parameter expansion while that CI run shared the machine, so
+the expansion is most of it. The kit's subcircuit expansion grows faster
+than the device count: the
 two-end step circuit with its six ramp slicers takes longer to expand than the
 whole lane deck. A slicer sample spent about 4 of its 18 CPU seconds on the
 trim search and the trimmed offset, its only row, and the rest on the trim
