@@ -131,9 +131,9 @@ received swing of 225 to 352 mV (failure note model-eye-width). The DC-offset
 loop found codes of -2 to 0 at both ends.
 
 The typical eye is doc/plots/eye_typical.png, drawn by tools/plot_eye.py
-from the eye.npz of the CI run at c17df1b, before the quiet rails, and not
-redrawn since, with the transistors' and the model's values at the
-sampling instants side by side. Only `make eye-plot EYE=... RUN=...`
+from the eye.npz of `make lane` on a clean clone at 85c882e (schematic, the
+same figures at typical as the CI run named above), with the transistors'
+and the model's values at the sampling instants side by side. Only `make eye-plot EYE=... RUN=...`
 redraws it, from the eye.npz of the run that RUN names, which the plot's
 title then carries. The model's bathtub at typical
 (doc/plots/bathtub_typical.png, tools/plot_bathtub.py) comes from the
