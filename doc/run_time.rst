@@ -167,7 +167,12 @@ whole run                            175           148.5
 ===================================  ============  ===========  ====================
 
 The slicer fault cost 59 CPU seconds, the front-end fault 14 and the logic
-fault 4. The whole run is within the 150 CPU minutes, with 1.5 to spare. The
+fault 4. The whole run was within the 150 CPU minutes, with 1.5 to spare.
+The clean-clone ``.ci/run`` at 7387b27, with the same benches, gave the same
+figures and runs, ended in SIGNOFF OPEN after 26.6 minutes, and took 160.7
+CPU minutes (lane 98.3, model 43.5, slicer 10.5, logic 5.7), every bench 5
+to 18% above the first run, so the budget is not held with the margin it
+needs (failure note ci-cpu-budget). The
 two-end lane deck, 874 to 952 CPU seconds a corner, is now 41% of the run
 and the step runs of the lane and model benches 28%; neither has a change
 left here that keeps its figures, since a larger maximum step gave the lane

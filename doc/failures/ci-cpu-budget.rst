@@ -1,0 +1,27 @@
+CI run past its CPU budget on a second run of the same commit's benches
+=======================================================================
+
+The clean-clone ``.ci/run`` at 4cb2fe5 took 148.5 CPU minutes, within the
+150-minute budget, after the changes of doc/run_time.rst section 3. The
+clean-clone run at 7387b27, whose benches are the same, gave every figure
+value for value, with the same 175 ngspice runs and the same number of
+runs at the fitted codes at every corner, and took 160.7 CPU minutes. Each
+bench took 5 to 18% more CPU in the second run (model 37.0 to 43.5 minutes,
+lane 94.1 to 98.3), so the difference lies in how the single-thread runs
+shared the machine's eight cores and memory, which signoff schedules, not
+in the work done. Nothing else ran on the machine during either run.
+
+Tried, with what each gave (doc/run_time.rst section 3): the step runs in
+two sessions a corner (model bench 853 to 525 CPU seconds at typical), the
+slicer samples stopped after their row (18.6 to 5.0 CPU seconds each), the
+front end's short sweeps (69 to 5.7 at fast), the logic plant's cached
+inputs (442 to 339), the slicer fault stopped by the ramps (884 to 59 CPU
+seconds), and a 15 or 20 ps maximum step on the lane deck and the step runs,
+not kept because it gave the lane 4% and moved the fitted codes.
+
+What is left is the two-end lane deck, about 40% of the run, and the step
+runs of the lane and model benches, about 30%. The item stays in
+signoff/pending as ci_cpu_budget with both runs' figures; the next changes
+to weigh are the lane deck's source breakpoints (11.8 a UI, each restarting
+the step at a tenth) and fewer parallel runs at once, whose effect on the
+CPU figure was not measured.

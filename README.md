@@ -194,36 +194,38 @@ seconds of every bench and corner, the faults, signoff itself and the
 installation, build and pytest, from tools/run_cost.py. doc/run_time.rst
 gives where the CPU went before and what each change of the benches gave.
 
-The table below comes from the clean-clone `.ci/run` at 4cb2fe5 named under
-Results, on this machine (8 cores, signoff's default of one run a core),
-from that run's accounting file read by tools/run_cost.py of the next
-commit. Wall time is each bench's span from its first start to its last
-end, while the benches run side by side. The run took 148.5 CPU minutes and
-25.3 minutes of wall time, against 257.0 CPU minutes and 43.3 minutes for
-the same `.ci/run` at 6b39fc3.
+The table below comes from the clean-clone `.ci/run` at 7387b27 with an
+empty HOME, on this machine (8 cores, signoff's default of one run a core),
+which ended in SIGNOFF OPEN with the figures of the run at 4cb2fe5 named
+under Results, value for value. It took 160.7 CPU minutes and 26.6 minutes
+of wall time, over the 150-minute budget; the run at 4cb2fe5, with the same
+figures and the same number of runs, took 148.5 CPU minutes (failure note
+ci-cpu-budget). Wall time is each bench's span from its first start to its
+last end, while the benches run side by side. The last column is the same
+`.ci/run` at 6b39fc3, which took 257.0 CPU minutes and 43.3 minutes.
 
-| Bench | Corners | ngspice runs | CPU minutes | Wall minutes | CPU minutes at 6b39fc3 |
-|---|---|---|---|---|---|
-| lane | 4 | 16 | 94.1 | 24.0 | 121.2 |
-| model | 4 | 12 | 37.0 | 10.2 | 60.7 |
-| slicer (31 runs a corner) | 4 | 124 | 9.3 | 2.5 | 46.9 |
-| logic | 1 | 0 | 5.7 | 5.7 | 7.4 |
-| faults (three) | 4 | 8 | 1.3 | 0.5 | 17.2 |
-| frontend | 4 | 4 | 0.2 | 0.1 | 2.5 |
-| channel | 4 | 4 | 0.0 | 0.0 | 0.0 |
-| installation, build and pytest | | 7 | 0.7 | | 0.8 |
-| signoff itself | | 0 | 0.3 | | 0.4 |
-| whole run | | 175 | 148.5 | 25.3 | 257.0 |
+| Bench | Corners | ngspice runs | CPU minutes | Wall minutes | CPU minutes at 4cb2fe5 | CPU minutes at 6b39fc3 |
+|---|---|---|---|---|---|---|
+| lane | 4 | 16 | 98.3 | 25.2 | 94.1 | 121.2 |
+| model | 4 | 12 | 43.5 | 11.7 | 37.0 | 60.7 |
+| slicer (31 runs a corner) | 4 | 124 | 10.5 | 2.8 | 9.3 | 46.9 |
+| logic | 1 | 0 | 5.7 | 5.7 | 5.7 | 7.4 |
+| faults (three) | 4 | 8 | 1.2 | 0.5 | 1.3 | 17.2 |
+| frontend | 4 | 4 | 0.3 | 0.1 | 0.2 | 2.5 |
+| channel | 4 | 4 | 0.0 | 0.0 | 0.0 | 0.0 |
+| installation, build and pytest | | 7 | 0.8 | | 0.7 | 0.8 |
+| signoff itself | | 0 | 0.3 | | 0.3 | 0.4 |
+| whole run | | 175 | 160.7 | 26.6 | 148.5 | 257.0 |
 
 The lane bench is the longest job: at each corner it runs the model
 bench's step runs, the logic's bring-up in Icarus and the two-end lane of
-209 UI after 2 ns of start-up, 1,383 to 1,438 CPU seconds a corner. The step
-runs are three ngspice processes: the slicer ramps, a two-end session (the
-supply sweep and the nominal steps) and a one-end session (the nominal and
-six moved-tap steps and one to three runs at the fitted codes), 432 to 494
-CPU seconds in the lane bench. The two-end lane took 874 to 952 CPU seconds,
-4.18 to 4.56 CPU seconds a UI at 3.43 to 3.59 Newton iterations a point.
-Every ngspice run is on one thread, and the decks run on KLU with the
+209 UI after 2 ns of start-up, 1,449 to 1,510 CPU seconds a corner in the
+run at 7387b27. The step runs are three ngspice processes: the slicer
+ramps, a two-end session (the supply sweep and the nominal steps) and a
+one-end session (the nominal and six moved-tap steps and one to three runs
+at the fitted codes), 432 to 494 CPU seconds in the lane bench of the run at
+4cb2fe5. The two-end lane took 874 to 952 CPU seconds there, 4.18 to 4.56
+CPU seconds a UI at 3.43 to 3.59 Newton iterations a point. Every ngspice run is on one thread, and the decks run on KLU with the
 trapezoidal rule at default tolerances, a 10 ps maximum step and no device
 bypass, with every latch started on one side by a nodeset. A two-end circuit
 holds about 2 GB, and a bench holds one at a time. signoff runs its decks
