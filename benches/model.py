@@ -86,6 +86,10 @@ EXPECTED_TRIM_STEP = 3.45e-3
 # The moved-tap runs, each with one tap off the nominal codes; nominal first
 MOVED = ("nominal", *TAP_NAMES)
 
+# the replica-off run holds the high bits only, which is all its far swing needs
+REPLICA_OFF = "replica_off"
+REPLICA_OFF_STOP = FALL + 0.1e-9
+
 def step_bits():
     return np.array([0] * STEP_LEAD + [1] * STEP_BITS + [0] * STEP_TAIL, dtype=np.uint8)
 
@@ -135,6 +139,8 @@ def step_circuit(codes, vdd, termination=None):
         text += (f"xpad_{far} pad_{far} vdd_{far} 0 pad_esd\n"
                  f"rterm_{far} pad_{far} term_{far} {resistance:.4g}\n"
                  f"vterm_{far} term_{far} 0 {pad_level:.6g}\n")
+        # a bench resistor on the replica's bias net, which a session closes to turn it off
+        text += f"r{REPLICA_OFF}_{near} x{near}.ib_rep 0 {bench.PIN_OPEN:g}\n"
 
     # clk_txb's dc level is its first level, and the supply sweep moves it low
     text += bench.clock_source(f"clk_tx_{near}", f"clk_tx_{near}", vdd, LAUNCH)
@@ -161,12 +167,12 @@ def slicer_circuit(vdd):
         if index % 2 == 0:
             pair = index // 2
             text += (f"xbias_slc{pair} vdd 0 iref_slc{pair} tx_slc{pair} rep_slc{pair} "
-                     f"gm_slc{pair} rx_slc{pair} ib_slc{pair} clkb_slc{pair} bias\n"
+                     f"rx_slc{pair} sink_slc{pair} ib_slc{pair} clkb_slc{pair} bias\n"
                      f"iiref_slc{pair} 0 iref_slc{pair} 50u\nrrref_slc{pair} iref_slc{pair} 0 1meg\n")
             # The unused outputs get a load, since an ideal current source into an
             # open node has no operating point.
             text += "".join(f"r{output}_slc{pair} {output}_slc{pair} 0 10k\n"
-                            for output in ("tx", "rep", "gm", "rx", "clkb"))
+                            for output in ("tx", "rep", "rx", "sink", "clkb"))
         expected = expected_threshold(threshold, trim)
         ramp = bench.pwl([0, first, last], [common + expected - span, common + expected - span,
                                             common + expected + span])
@@ -241,7 +247,7 @@ def two_end_session(setup_):
 def one_end_session(setup_, termination):
     """End a against b's Thevenin equivalent, for the moved taps and the fitted codes.
 
-    A tap's change reaches sum through the replica's own dummy stage, never
+    A tap's change cancels at end a's input node and little of it reaches
     the wire, so these runs end the wire in the far receiver's Thevenin
     equivalent, which halves their devices.
     """
@@ -357,6 +363,11 @@ def near_end(wave, near):
     return dict(echo=step_pair(time, difference), idle=idle, shift=shift)
 
 
+def far_swing(wave):
+    """Settled change of the far pad over the high bits, the swing that the near end launched."""
+    return settled_change(wave["time"], wave["v(pad_b)"])
+
+
 def one_end(wave, near, far):
     time = wave["time"]
     difference = {end: wave[f"v(x{end}.sum)"] - wave[f"v(x{end}.ref)"] for end in (near, far)}
@@ -370,9 +381,11 @@ def far_end_correction(both, one):
     """What the far receiver adds to end a's steps against its Thevenin equivalent.
 
     both and one are the nominal runs of the two-end and the one-end circuit.
-    The replica's codes reach sum through its own dummy stage and never the
-    wire, so the difference holds at any codes, and a one-end run at fitted
-    codes plus it stands for the two-end run (0.16 mV apart at typical).
+    The replica's current meets the echo at the front end's input node, and
+    only the small share of it that leaves through the termination reaches
+    the wire, where the two circuits differ. The difference is therefore
+    taken to hold at any codes, and a one-end run at fitted codes plus it
+    stands for the two-end run.
     """
     return dict(echo=[two - single for two, single in zip(both["echo"], one["echo"])],
                 idle=both["idle"] - one["idle"], shift=both["shift"] - one["shift"])
@@ -551,8 +564,12 @@ def blocks(setup_, wave):
         echo_time=echo_time(time, pad_a, frontend), clock=clock_supply(wave, vdd))
 
 
-def parameters(setup_, measured, taps, echo, base):
-    """Parameter table with the echo measured at the codes base and the taps about nominal."""
+def parameters(setup_, measured, taps, echo, base, launch=1.0):
+    """Parameter table with the echo measured at the codes base and the taps about nominal.
+
+    launch scales the far steps, measured with end a's replica at the nominal
+    codes, to the swing launched with it at base.
+    """
     nominal, frontend = measured["nominal"], measured["frontend"]
     supply, slicer = measured["supply"], measured["slicer"]
     clock = measured["clock"]
@@ -567,7 +584,7 @@ def parameters(setup_, measured, taps, echo, base):
         steps[f"{tap}_rise"] = rounded(taps[tap]["steps"][0])
         steps[f"{tap}_fall"] = rounded(taps[tap]["steps"][1])
         levels[f"{tap}_zero_v"] = taps[tap]["zero"]
-    steps["far_rise"], steps["far_fall"] = (rounded(step) for step in nominal["far"])
+    steps["far_rise"], steps["far_fall"] = (rounded(launch * step) for step in nominal["far"])
     levels["far_zero_v"] = nominal["far_shift"]
 
     return {
@@ -580,7 +597,9 @@ def parameters(setup_, measured, taps, echo, base):
                     "launch of a transition (its bit entering txd_next, one UI ahead of the pad), "
                     "on a grid of grid_step_s, each less its own start level and held at its last "
                     "value beyond the grid. Tap steps are per code, measured about the nominal "
-                    f"codes with each tap moved by {TAP_MOVE}.",
+                    f"codes with each tap moved by {TAP_MOVE}. Far steps are scaled by the far "
+                    "pad's swing at the base codes against the nominal codes, since the replica "
+                    "current that leaves through the termination adds to the launched current.",
         },
         "unit_interval_s": UNIT_INTERVAL,
         "grid_step_s": GRID_STEP,
@@ -690,26 +709,35 @@ def measure_corner(setup_):
                        "each tap moved (one-end session)")
         queued = {tap: one.transient(f"tap_{tap}", STOP, near_vectors(), bench.code_alters(
             "a", NOMINAL if tap == "nominal" else moved_codes(tap))) for tap in MOVED}
-        moved = {tap: near_end(session_run(one, f"tap_{tap}", queued[tap], near_vectors()), "a")
-                 for tap in MOVED}
+        waves = {tap: session_run(one, f"tap_{tap}", queued[tap], near_vectors()) for tap in MOVED}
+        moved = {tap: near_end(wave, "a") for tap, wave in waves.items()}
+        bench.progress("model", "replica off: far swing of end a's high bits (one-end session)")
+        mark = one.transient(REPLICA_OFF, REPLICA_OFF_STOP, near_vectors(),
+                             [f"alter r{REPLICA_OFF}_a = 1"])
+        swings = dict(on=far_swing(waves["nominal"]),
+                      off=far_swing(session_run(one, REPLICA_OFF, mark, near_vectors())))
+        restore = [f"alter r{REPLICA_OFF}_a = {bench.PIN_OPEN:g}"]
         correction = far_end_correction(nominal, moved["nominal"])
         taps = tap_responses(moved.pop("nominal"), moved)
 
         bench.progress("model", "fit at the lane's phase on pass A")
         codes = fitted(parameters(setup_, measured, taps, nominal, NOMINAL))
         passes = dict(first_fit=dict(codes))
+        launch = 1.0
         for attempt in range(1, PASS_B_RUNS + 1):
             if codes == NOMINAL:
-                echo = nominal
+                echo, launch = nominal, 1.0
             else:
                 run = f"echo{attempt}"
                 bench.progress("model", f"pass B{attempt}: step run at "
                                + " ".join(f"{tap} {codes[tap]}" for tap in TAP_NAMES)
                                + " (one-end session)")
-                mark = one.transient(run, STOP, near_vectors(), bench.code_alters("a", codes))
-                echo = corrected(near_end(session_run(one, run, mark, near_vectors()), "a"),
-                                 correction)
-            values = parameters(setup_, measured, taps, echo, codes)
+                mark = one.transient(run, STOP, near_vectors(),
+                                     restore + bench.code_alters("a", codes))
+                wave = session_run(one, run, mark, near_vectors())
+                echo = corrected(near_end(wave, "a"), correction)
+                launch = far_swing(wave) / swings["on"]
+            values = parameters(setup_, measured, taps, echo, codes, launch)
             refit = fitted(values)
             moves = code_moves(codes, refit)
             bench.progress("model", f"refit after pass B{attempt}: largest code move {moves}")
@@ -720,7 +748,8 @@ def measure_corner(setup_):
     for session in (both, one):
         counts[session.name] = dict(cpu=session.cpu)
         counts.update(session.runs)
-    passes.update(base=codes, refit=refit, moves=moves, pass_b_runs=attempt)
+    passes.update(base=codes, refit=refit, moves=moves, pass_b_runs=attempt, launch=launch,
+                  swing_on=swings["on"], swing_off=swings["off"])
     return values, counts, passes
 
 
@@ -789,6 +818,10 @@ def main(argv=None):
         bench.progress("model", "statistical eye")
         figures.update(model.report(params))
     figures["refit_code_moves"] = passes["moves"]
+    figures["far_swing_replica_on_mv"] = 1e3 * passes["swing_on"]
+    figures["far_swing_replica_off_mv"] = 1e3 * passes["swing_off"]
+    figures["far_swing_replica_ratio"] = passes["swing_on"] / passes["swing_off"]
+    figures["far_launch_scale"] = passes["launch"]
     figures["pass_b_runs"] = passes["pass_b_runs"]
     for tap in TAP_NAMES:
         figures[f"base_{tap}_code"] = passes["base"][tap]

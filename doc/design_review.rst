@@ -409,3 +409,59 @@ T5     The lane and model benches each ran 10     serious   two sessions a corne
        paying the kit's expansion                           runs on end a alone with the far end's          tests/test_lane.py (far-end correction, pass
                                                             difference put back (0.16 mV at typical)        order); model bench prints each process's CPU
 =====  =========================================  ========  ==============================================  ==================================================
+
+11. Review of the input-node cancellation
+=========================================
+
+The plan's change that moves the echo cancellation to the front end's input
+node (the replica's current into the RGC's input node, the input node at
+8 ohm with the termination carrying the rest of the 50 ohm, the input sink
+from iref, the DC-offset correction as a current at the input node, the
+driver's and replica's edges alike at every instant) was reviewed before
+design work by one reviewer who read only the specification and the changed
+plan. It worked its cases by hand, with a few operating-point, ac and step
+runs of single kit devices in an RGC input cell of its own sizing, and ran
+no project bench. The table gives each fault it showed and the state of the
+design after the change. Figures marked "frontend", "replica_tb" and
+"tx_driver_tb" come from standalone runs of those benches on the schematic,
+named in the failure notes rx-input-node, replica-input-node and
+tx-edge-asymmetry.
+
+=====  =========================================  ========  ==============================================  ==================================================
+Case   Failing case                               Severity  Fix or state                                    Test or run that covers it
+=====  =========================================  ========  ==============================================  ==================================================
+U1     At slow_cold a standard-threshold          serious   the common-gate device and the amplifier's      frontend bench at every corner:
+       common-gate device leaves the amplifier's            nmos are lvt, as they were; the amplifier's     rx_echo_impedance_ohm, rin_ohm, sum_level_v
+       pmos 68 mV of headroom, and the input                pmos load is shorter and wider for its drain
+       node reads 98 to 270 ohm at 800 MHz                  headroom at slow (frontend: 13.7 ohm at
+                                                            slow_cold)
+U2     8 ohm up to 800 MHz needs an auxiliary     serious   confirmed: the node reaches 8.9 to 15.6 ohm     frontend bench: rx_echo_impedance_ohm at every
+       gain-bandwidth of 9 to 12 GHz at slow;               (frontend) after three recorded attempts; the   corner; pending row rx_echo_impedance
+       a realistic node is 15 to 20 ohm                     termination is 42 ohm and rin_ohm 44.0 to
+                                                            58.5 ohm
+U3     The swing code can restore the launched    moderate  not built: the lane runs at swing code 5 and    model and lane benches: far_swing_replica_on_mv,
+       current only for a node up to 20 ohm                 the model takes the far swing at its codes      far_swing_replica_off_mv, far_launch_scale
+U4     Rounding and a one-code end error of the   serious   not built: the code widths are unchanged;       replica_tb: replica_rounding_mv; logic bench:
+       5-bit taps leave 32 mV at the worst                  the logic's search is held to one code of       end_error_<tap>_codes, code_residual_mv and
+       pattern against the 10 mV for codes                  the best fit, and the logic bench prints the    residual_at_logic_codes_mv; pending row
+                                                            worst-pattern residual at its codes             replica_rounding
+U5     The tap ranges omit the share lost         moderate  main tap 0.429 to 0.954 of I_tx; the fitted     model bench: base_<tap>_code at every corner
+       through the pad and a low input                      codes are printed at every corner against
+       resistance                                           their rails
+U6     A sink-only DC correction can't take       moderate  sink and source pair at the input node,         frontend bench: common-gate current and sum at
+       -1 mA                                                12.5 uA a code; the common-gate current stays   -1, 0 and +1 mA of DC with the code settled
+                                                            at 1.21 to 1.25 mA over +/-1 mA (frontend)
+U7     3% linearity with the replica off needs    moderate  open: 16.0 and 10.5% at 0.9 mA at slow and      frontend bench: rx_compression_0p9ma_pct; pending
+       a common-gate current that sum's                     slow_cold (frontend); 0.4 to 2.7% at 0.5 mA     row rx_echo_compression
+       headroom can't carry
+U8     Edge limits in time and in current         moderate  both kept as the plan gives them; the block     tx_driver_tb: tx_pad_halfway_skew_ps_ideal,
+       disagree with the 15 mV shape term                   benches print both, and residual_echo judges    tx_step_asymmetry_ua_ideal; replica_tb:
+                                                            the result at sum                               replica_step_asymmetry_ua; lane: residual_echo
+U9     The DC step and the trims can exceed the   moderate  the logic runs its DC search on both slicers'   logic bench: dc_range and dc_error cases
+       trim's reach with large slicer offsets               decisions with both ends idle, before the
+                                                            trims; the case of the review is not run
+U10    The CPU budget sits below the measured     moderate  answered by the run-time work (section 10);     .ci/run's CPU table; pending row ci_cpu_budget
+       rates                                                still within a few minutes of 150
+U11    24 UI windows sample at most 18 of the     minor     not built                                       lane: residual_samples_a and residual_samples_b
+       64 six-bit patterns
+=====  =========================================  ========  ==============================================  ==================================================

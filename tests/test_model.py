@@ -219,6 +219,25 @@ def test_tap_levels_move_the_dc_with_the_code():
     assert far == pytest.approx(0.005 - 0.1, abs=1e-12)
 
 
+def test_echo_removed_leaves_the_far_data_alone():
+    raw = synthetic()
+    raw["steps"]["main_rise"] = negated(np.array(raw["steps"]["echo_rise"]) / 40)
+    raw["steps"]["main_fall"] = negated(np.array(raw["steps"]["echo_fall"]) / 40)
+    raw["levels"]["main_zero_v"] = 1e-3
+    params = model.load_parameters(raw)
+    quiet_params = model.without_echo(params)
+    local = np.array([0, 1, 1, 0, 1, 0, 0, 1])
+    far = np.array([1, 0, 0, 1, 1, 0, 1, 0])
+    codes = dict(CODES, main=7)
+    assert model.residual_peak(quiet_params, codes, 0.0) == 0.0
+    assert model.residual_peak(params, codes, 0.0) == pytest.approx(0.1 * (1 - 7 / 40) / 2)
+    expected = model.slicer_inputs(params, codes, None, far)
+    found = model.slicer_inputs(quiet_params, codes, local, far)
+    assert found == pytest.approx(expected, abs=1e-12)
+    # the parameters given are left as they were
+    assert params["steps"]["echo_rise"][-1] == pytest.approx(0.1)
+
+
 def test_codes_out_of_range_fail():
     params = model.load_parameters(synthetic())
     with pytest.raises(model.ModelError, match="post1"):

@@ -147,6 +147,184 @@ nodeset_text = "\n".join(nodeset_lines)
 stop = t(STOP_UI)
 short_stop = t(20)
 
+
+# ==============================================================================
+# Isolated steps
+# ==============================================================================
+
+# Source bits STEP_ON to STEP_OFF - 1 are ones, so the pad rises in UI
+# STEP_ON + 1 and falls in UI STEP_OFF + 1, both opened by clk.
+STEP_ON, STEP_OFF = 11, 19
+STEP_STOP_UI = 25
+STEP_LEVEL = 0.55   # pad DC level in the lane
+WINDOW_UI = 4
+step_rise_ui, step_fall_ui = STEP_ON + 1, STEP_OFF + 1
+step_shift = round((step_fall_ui - step_rise_ui) * UI)   # grid points of 1 ps
+
+
+def step_bit(k):
+    return 1 if STEP_ON <= k < STEP_OFF else 0
+
+
+def alter_text(pts):
+    return " ".join(f"{p:.1f}p {'$supply' if v else 0}" for p, v in pts)
+
+
+step_even = stream([step_bit(k) for k in range(FIRST, FIRST + COUNT, 2)], LAUNCH - UI / 2 + FIRST * UI, PERIOD)
+step_odd = stream([step_bit(k) for k in range(FIRST + 1, FIRST + COUNT, 2)], LAUNCH + UI / 2 + FIRST * UI, PERIOD)
+
+
+def step_run(suffix, esd_ohms, title):
+    return f"""
+* {title}
+alter resd = {esd_ohms}
+tran 1p {ps(t(STEP_STOP_UI))} 0 2p
+let ipad = i(vmeas)
+let rise_edge = {ps(t(step_rise_ui))}
+let fall_edge = {ps(t(step_fall_ui))}
+* A measure that fails leaves its 9e99, so its figures print as failed.
+let low = 9e99
+let high = 9e99
+let rise_half = 9e99
+let fall_half = 9e99
+meas tran low  avg ipad from={ps(t(step_rise_ui - 1))} to=$&rise_edge
+meas tran high avg ipad from={ps(t(step_fall_ui - 1))} to=$&fall_edge
+let mid = 0.5*(low + high)
+meas tran rise_half when ipad=$&mid rise=1 td=$&rise_edge
+meas tran fall_half when ipad=$&mid fall=1 td=$&fall_edge
+let valid = (abs(low) lt 1) and (abs(high) lt 1) and (rise_half lt 1) and (fall_half lt 1)
+let rise_delay = (rise_half - rise_edge)*1e12
+let fall_delay = (fall_half - fall_edge)*1e12
+let skew = fall_delay - rise_delay
+let first = floor(min(rise_delay, fall_delay) + 0.5)
+let rise_from = floor(rise_edge*1e12 + 0.5) + first
+set low_{suffix} = "$&low"
+set high_{suffix} = "$&high"
+set first_{suffix} = "$&first"
+set rise_from_{suffix} = "$&rise_from"
+set valid_{suffix} = "$&valid"
+if valid
+  echo "step_{suffix}: low $&low A, high $&high A, half way $&rise_delay ps after the rising and $&fall_delay ps after the falling step's clock edge"
+  echo "tx_pad_halfway_skew_ps_{suffix} = $&skew"
+else
+  echo "tx_pad_halfway_skew_ps_{suffix} = failed"
+end
+
+* rising step less its low level plus falling step less its high level
+linearize vmeas#branch
+let rise_part = vmeas#branch[$rise_from_{suffix}, $rise_from_{suffix} + {WINDOW_UI * round(UI)}] - ($low_{suffix})
+let fall_part = vmeas#branch[$rise_from_{suffix} + {step_shift}, $rise_from_{suffix} + {step_shift + WINDOW_UI * round(UI)}] - ($high_{suffix})
+let step_sum = abs(rise_part + fall_part)
+let worst = vecmax(step_sum)
+let at = vecmax((step_sum ge worst)*(vector(length(step_sum)) + $first_{suffix}))
+let worst_ua = worst*1e6
+let overshoot_rise = (vecmax(rise_part) - (($high_{suffix}) - ($low_{suffix})))*1e6
+let overshoot_fall = (vecmax(-fall_part) - (($high_{suffix}) - ($low_{suffix})))*1e6
+if $valid_{suffix} and (length(step_sum) eq {WINDOW_UI * round(UI) + 1})
+  echo "step_{suffix}: worst at $&at ps after the clock edge, overshoot $&overshoot_rise uA rising and $&overshoot_fall uA falling"
+  echo "tx_step_asymmetry_ua_{suffix} = $&worst_ua"
+else
+  echo "tx_step_asymmetry_ua_{suffix} = failed"
+end
+"""
+
+
+# ==============================================================================
+# Levels over the pad's swing
+# ==============================================================================
+
+# Each swing code sends steady ones, then steady zeros, with the pad held at
+# each end of its swing through a stiff termination.
+LEVEL_PADS = (0.45, 0.65)
+LEVEL_CODES = ((0, (0, 0, 0)), (5, (1, 0, 1)), (7, (1, 1, 1)))
+LEVEL_LIMIT = 3.0   # percent of the low level
+LEVEL_SPAN = 6000.0
+LEVEL_SETTLE = 2500.0
+level_ones_end = 2 * LEVEL_SPAN
+
+
+def level_window(state, pad):
+    start = (0 if state == "high" else level_ones_end) + LEVEL_PADS.index(pad) * LEVEL_SPAN
+    return start + LEVEL_SETTLE, start + LEVEL_SPAN - 200
+
+
+level_vt = [(0.0, LEVEL_PADS[0])]
+for n in range(1, 4):
+    at = n * LEVEL_SPAN
+    level_vt += [(at - 20, LEVEL_PADS[(n - 1) % 2]), (at, LEVEL_PADS[n % 2])]
+level_vt_text = " ".join(f"{p:.0f}p {v:.2f}" for p, v in level_vt)
+level_data = f"0 $supply {level_ones_end:.0f}p $supply {level_ones_end + 50:.0f}p 0"
+
+level_runs = []
+for code, switches in LEVEL_CODES:
+    alters = "\n".join(f"alter vs{n} dc={'$supply' if on else 0}" for n, on in enumerate(switches))
+    meas = []
+    for pad in LEVEL_PADS:
+        tag = f"{code}_{round(pad * 100)}"
+        (h0, h1), (l0, l1) = level_window("high", pad), level_window("low", pad)
+        meas.append(f"""let high_{tag} = 9e99
+let low_{tag} = 9e99
+meas tran high_{tag} avg i(vmeas) from={h0:.0f}p to={h1:.0f}p
+meas tran low_{tag}  avg i(vmeas) from={l0:.0f}p to={l1:.0f}p
+if (abs(high_{tag}) lt 1) and (abs(low_{tag}) lt 1) and (low_{tag} lt 0)
+  let mismatch = 100*(high_{tag} + low_{tag})/abs(low_{tag})
+  echo "level: code {code}, pad {pad:.2f} V, high $&high_{tag} A, low $&low_{tag} A, high less low $&mismatch %"
+  if abs(mismatch) gt $level_worst
+    let mismatch_abs = abs(mismatch)
+    set level_worst = "$&mismatch_abs"
+  end
+else
+  set level_failed = 1
+  echo "level: code {code}, pad {pad:.2f} V, failed"
+end""")
+    level_runs.append(f"""{alters}
+tran 4p {4 * LEVEL_SPAN:.0f}p
+""" + "\n".join(meas))
+
+level_text = f"""
+* ------------------------------------------------------------------------------
+* levels at codes 0, 5 and 7 with the pad held at {LEVEL_PADS[0]} and {LEVEL_PADS[1]} V
+* ------------------------------------------------------------------------------
+* ones to {level_ones_end:.0f} ps, then zeros, the pad moving every {LEVEL_SPAN:.0f} ps. Each
+* level is the average from {LEVEL_SETTLE:.0f} ps into its span, and must match the
+* other to {LEVEL_LIMIT:.0f}% of the low level.
+alter ven pwl = [ 0 $supply 1n $supply ]
+alter vde pwl = [ {level_data} ]
+alter vdo pwl = [ {level_data} ]
+alter vt pwl = [ {level_vt_text} ]
+alter rterm = 10m
+set level_worst = 0
+set level_failed = 0
+""" + "\n".join(level_runs) + f"""
+if $level_failed
+  echo "tx_level_mismatch_pct = failed"
+else
+  echo "tx_level_mismatch_pct = $level_worst"
+end
+if $level_failed or ($level_worst gt {LEVEL_LIMIT})
+  echo "level: check failed, limit {LEVEL_LIMIT:.0f}%"
+end
+alter rterm = 25
+"""
+
+
+step_text = f"""
+* ------------------------------------------------------------------------------
+* isolated steps at swing code 5, pad at {STEP_LEVEL} V
+* ------------------------------------------------------------------------------
+* zeros, ones from UI {step_rise_ui} to UI {step_fall_ui - 1}, zeros. The asymmetry is read on a
+* 1 ps grid from the earlier half-way point to {WINDOW_UI} UI after it, both steps
+* against their own clock edge.
+alter vs0 dc=$supply
+alter vs1 dc=0
+alter vs2 dc=$supply
+alter ven pwl = [ 0 $supply 1n $supply ]
+alter vde pwl = [ {alter_text(step_even)} ]
+alter vdo pwl = [ {alter_text(step_odd)} ]
+alter vt pwl = [ 0 {STEP_LEVEL} 1n {STEP_LEVEL} ]
+{step_run("ideal", "1e12", "25 ohm alone, pad diodes cut off")}
+{step_run("pad", "1m", "pad diodes and 25 ohm")}"""
+
 deck = f"""tx_driver block testbench
 * ==============================================================================
 * tx_driver_tb.sp          tx_driver block testbench
@@ -207,7 +385,10 @@ cw a vss 8f
 x1 vdd 0 ib en clk clkb d_even d_odd seg0 seg1 seg2 pdrv txd_next txd txdb txd_late1 txd_late2
 + txd_late3 txd_late4 en_next en_main en_late1 en_late2 en_late3 en_late4 tx_driver
 vmeas  pdrv   pad 0
-xesd   pad    vdde 0 pad_esd
+* resd is opened for the ideal load of the step runs, since alter can't
+* remove an instance.
+resd   pad    pesd 1m
+xesd   pesd   vdde 0 pad_esd
 rterm  pad    vt 25
 vt     vt     0  pwl(0 0.8)
 {load_text}
@@ -388,6 +569,8 @@ foreach name txd txd_next txd_late1 txd_late2 txd_late3 txd_late4
     let phase_odd = mean_odd*1e12
     let spread = (high - low)*1e12
     echo "line_edge: $name $sense, $&count_even + $&count_odd edges, at $&phase_even / $&phase_odd ps in even / odd UIs, skew $&skew_even / $&skew_odd ps, spread $&spread ps"
+    let delay = 0.5*(phase_even + phase_odd)
+    echo "clock_to_line: $name $sense $&delay ps"
     let direction = direction + 1
   end
   let line = line + 1
@@ -539,6 +722,8 @@ alter ven pwl = [ 0 $supply 13.5n $supply 13.55n 0 ]
 alter vt pwl = [ {vt_alter} ]
 tran 4p {ps(STATIC_STOP)}
 {static_text}
+{level_text}
+{step_text}
 
 * ------------------------------------------------------------------------------
 * Results

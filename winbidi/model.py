@@ -15,6 +15,7 @@ bathtub is widened in time by random jitter, the duty cycle error and the
 supply's pull on the clock buffer.
 """
 
+import copy
 import itertools
 import json
 import math
@@ -298,6 +299,22 @@ def echo_stream(params, codes, unit_interval):
             parts.append(Part(rise, fall, grid, 0.0, -base[tap]))
         zero += (codes[tap] - base[tap]) * levels[f"{tap}_zero_v"]
     return Stream(parts, zero)
+
+
+def without_echo(params):
+    """The same parameters with the end's own echo and every replica tap at zero.
+
+    The far data, crosstalk and supply noise stay, so the eye it gives is
+    what a perfect canceller would leave.
+    """
+    quiet = copy.deepcopy(params)
+    for name in STEP_NAMES:
+        if not name.startswith("far_"):
+            quiet["steps"][name] = [0.0] * len(quiet["steps"][name])
+    for name in quiet["levels"]:
+        if name == "echo_zero_v" or name[:-len("_zero_v")] in TAPS:
+            quiet["levels"][name] = 0.0
+    return quiet
 
 
 def tap_stream(params, tap, unit_interval):
@@ -1140,6 +1157,7 @@ def report(params, ladder=None):
     eye, without_supply = statistical_eye(params, unit_interval, ladder=ladder,
                                           thresholds=thresholds, supply_scales=(1.0, 0.0))
     fast = statistical_eye(params, 0.8 * unit_interval, ladder=ladder)
+    no_echo = statistical_eye(without_echo(params), unit_interval, ladder=ladder)
     worst = eye["worst"]
     centre = int(np.argmin(worst["bathtub"]))
     terms = {name: float(values[centre]) for name, values in worst["terms"].items()}
@@ -1167,6 +1185,7 @@ def report(params, ladder=None):
         "best_ber_2g_log10":         math.log10(max(float(np.min(fast["worst"]["bathtub"])),
                                                     1e-300)),
         "eye_width_no_supply_ui":    without_supply["worst"]["width"],
+        "eye_width_no_echo_ui":      no_echo["worst"]["width"],
         "eye_height_mv":             1e3 * min(result["height"] for result in eye["results"]),
         "eye_height_lane_phase_mv":  1e3 * next(result["height"] for result in eye["results"]
                                                 if result["phase"] == 0.0),

@@ -92,6 +92,30 @@ def check_results(results):
     return records
 
 
+def echo_ends(results):
+    """Largest end error of each tap, and the worst residuals, over every end of the lane cases."""
+    path = results / "echo_ends.jsonl"
+    if not path.is_file():
+        raise RunError("the lane cases recorded no echo search ends")
+    errors, residual, codes = {}, [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        try:
+            record = json.loads(line)
+            for tap, error in record["errors"].items():
+                errors[tap] = max(errors.get(tap, 0), abs(int(error)))
+            residual.append(float(record["residual_v"]))
+            codes.append(float(record["code_residual_v"]))
+        except (ValueError, KeyError, AttributeError) as error:
+            raise RunError(f"echo_ends.jsonl line {number} unreadable: {error}") from error
+    if not residual:
+        raise RunError("echo_ends.jsonl holds no end")
+    figures = {f"end_error_{tap}_codes": value for tap, value in errors.items()}
+    figures["residual_at_logic_codes_mv"] = 1e3 * max(residual)
+    figures["code_residual_mv"] = 1e3 * max(codes)
+    figures["echo_ends"] = len(residual)
+    return figures
+
+
 def main(argv=None):
     args = arguments(argv)
     folder = pathlib.Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic/run").resolve()
@@ -115,6 +139,7 @@ def main(argv=None):
         if not unknown_file.is_file():
             raise RunError("the reset test recorded no unknown-output count")
         unknown = int(json.loads(unknown_file.read_text())["unknown_outputs"])
+        ends = echo_ends(results) if args.tests is None else {}
     except Exception as error:  # a bench that can't run must never read as a pass
         print(f"logic bench: {error} (logs in {folder})", file=sys.stderr)
         return 1
@@ -128,6 +153,8 @@ def main(argv=None):
     print(f"failures = {len(missed) + len(failed)}")
     print(f"checks = {len(records)}")
     print(f"unknown_outputs = {unknown}")
+    for name, value in ends.items():
+        print(f"{name} = {value:.6g}")
 
     # A crashed test counts among the failures above, so the figures stand.
     return 0

@@ -25,7 +25,7 @@ LANE_PHASE_UI = 0.0
 SKEW_WORDS = 32
 LAG_OFFSET = 16
 SEEDS = dict(a=0x7F, b=0x35)
-CODE_TOLERANCE = 2
+CODE_TOLERANCE = 1
 # front-end offset of the range cases, in DAC steps, and of the case beyond it
 DC_RANGE_STEPS = 120.4
 DC_BEYOND_STEPS = 1.5 * 128
@@ -83,6 +83,16 @@ def best_fit(phase_ui):
     codes = model.fit_codes(params, phase_ui, params["unit_interval_s"])
     codes = {tap: int(codes[tap]) for tap in TAPS}
     return codes, model.residual_peak(params, codes, phase_ui)
+
+
+def code_residual(params, codes, fit, phase_ui):
+    """Worst-pattern change of the slicer input from the best fit's codes to codes, DC left out.
+
+    PRBS7 holds every pattern of the six bits that the taps weigh, so its
+    period gives the worst pattern.
+    """
+    change = pattern_inputs(params, codes, phase_ui) - pattern_inputs(params, fit, phase_ui)
+    return float(np.max(change) - np.min(change)) / 2
 
 
 def ideal_trims(params, codes, phase_ui, dc_error_v, front_v=0.0):
@@ -252,6 +262,11 @@ async def bring_up_checks(dut, case, check):
                   abs(codes[tap] - fit[tap]) <= CODE_TOLERANCE, f"{codes[tap]} against {fit[tap]}")
         residual = model.residual_peak(params, codes, phase)
         allowed = 1.5 * best + 2e-3
+        with open(RESULTS / "echo_ends.jsonl", "a") as handle:
+            handle.write(json.dumps(dict(
+                test=case.name, end=key, errors={tap: codes[tap] - fit[tap] for tap in TAPS},
+                residual_v=residual, best_v=best,
+                code_residual_v=code_residual(params, codes, fit, phase))) + "\n")
         check(f"end {key} residual near the best fit's", residual <= allowed,
               f"{1e3 * residual:.1f} mV at {codes} against {1e3 * best:.1f} mV at {fit}, "
               f"{1e3 * allowed:.1f} mV allowed")
