@@ -167,12 +167,12 @@ def slicer_circuit(vdd):
         if index % 2 == 0:
             pair = index // 2
             text += (f"xbias_slc{pair} vdd 0 iref_slc{pair} tx_slc{pair} rep_slc{pair} "
-                     f"rx_slc{pair} sink_slc{pair} ib_slc{pair} clkb_slc{pair} bias\n"
+                     f"gm_slc{pair} rx_slc{pair} ib_slc{pair} clkb_slc{pair} bias\n"
                      f"iiref_slc{pair} 0 iref_slc{pair} 50u\nrrref_slc{pair} iref_slc{pair} 0 1meg\n")
             # The unused outputs get a load, since an ideal current source into an
             # open node has no operating point.
             text += "".join(f"r{output}_slc{pair} {output}_slc{pair} 0 10k\n"
-                            for output in ("tx", "rep", "rx", "sink", "clkb"))
+                            for output in ("tx", "rep", "gm", "rx", "clkb"))
         expected = expected_threshold(threshold, trim)
         ramp = bench.pwl([0, first, last], [common + expected - span, common + expected - span,
                                             common + expected + span])
@@ -247,7 +247,7 @@ def two_end_session(setup_):
 def one_end_session(setup_, termination):
     """End a against b's Thevenin equivalent, for the moved taps and the fitted codes.
 
-    A tap's change cancels at end a's input node and little of it reaches
+    A tap's change reaches sum through the replica's own dummy stage, never
     the wire, so these runs end the wire in the far receiver's Thevenin
     equivalent, which halves their devices.
     """
@@ -381,11 +381,9 @@ def far_end_correction(both, one):
     """What the far receiver adds to end a's steps against its Thevenin equivalent.
 
     both and one are the nominal runs of the two-end and the one-end circuit.
-    The replica's current meets the echo at the front end's input node, and
-    only the small share of it that leaves through the termination reaches
-    the wire, where the two circuits differ. The difference is therefore
-    taken to hold at any codes, and a one-end run at fitted codes plus it
-    stands for the two-end run.
+    The replica's codes reach sum through its own dummy stage and never the
+    wire, so the difference holds at any codes, and a one-end run at fitted
+    codes plus it stands for the two-end run (0.16 mV apart at typical).
     """
     return dict(echo=[two - single for two, single in zip(both["echo"], one["echo"])],
                 idle=both["idle"] - one["idle"], shift=both["shift"] - one["shift"])
@@ -598,8 +596,8 @@ def parameters(setup_, measured, taps, echo, base, launch=1.0):
                     "on a grid of grid_step_s, each less its own start level and held at its last "
                     "value beyond the grid. Tap steps are per code, measured about the nominal "
                     f"codes with each tap moved by {TAP_MOVE}. Far steps are scaled by the far "
-                    "pad's swing at the base codes against the nominal codes, since the replica "
-                    "current that leaves through the termination adds to the launched current.",
+                    "pad's swing at the base codes against the nominal codes, so that they hold "
+                    "the current launched with the replica at its codes.",
         },
         "unit_interval_s": UNIT_INTERVAL,
         "grid_step_s": GRID_STEP,

@@ -13,10 +13,9 @@ winbidi carries 1.6 Gb/s NRZ in each direction at once on one single-ended
 wire between two SKY130 dies at 1.8 V (1.71 to 1.89 V, -40 to 105 °C). Each
 end drives the wire with a push-pull current-mode driver and terminates it
 with a regulated-cascode (RGC) receiver whose input resistance is 50 ohm. A
-replica driver takes the local transmit current (the echo) out of the
-receiver's input node (echo), where the echo and the replica's current cancel
-before the common-gate device, so that the two half-rate StrongARM slicers
-see the far end's data. Each direction forwards an 800 MHz half-rate clock on its own
+replica driver removes the local transmit current (the echo) at the
+receiver's summing node, so that the two half-rate StrongARM slicers see the
+far end's data. Each direction forwards an 800 MHz half-rate clock on its own
 wire. The logic works on 16-bit words at 100 MHz.
 
 This document is the project's working plan. It follows the plan of the
@@ -50,17 +49,17 @@ ports, least significant first.
 Block              Ports
 =================  =============================================================================
 pad_esd            pad vdd vss
-bias               vdd vss iref ib_tx ib_rep ib_rx ib_sink ib_slc ib_clk
+bias               vdd vss iref ib_tx ib_rep ib_gm ib_rx ib_slc ib_clk
 tx_driver          vdd vss ib en clk clkb d_even d_odd seg0 seg1 seg2 pad txd_next txd txdb
                    txd_late1 txd_late2 txd_late3 txd_late4 en_next en_main en_late1 en_late2
                    en_late3 en_late4
-replica_driver     vdd vss ib seg0 seg1 seg2 txd_next txd txdb txd_late1 txd_late2
+replica_driver     vdd vss ib ib_gm seg0 seg1 seg2 txd_next txd txdb txd_late1 txd_late2
                    txd_late3 txd_late4 en_next en_main en_late1 en_late2 en_late3 en_late4
                    gain0 gain1 gain2 gain3 gain4 coarse pre0 pre1 pre2 pre3 pre4 post1_0
                    post1_1 post1_2 post1_3 post1_4 post1_5 post2_0 post2_1 post2_2 post2_3
                    post2_4 post3_0 post3_1 post3_2 post3_3 post3_4 post4_0 post4_1 post4_2
-                   post4_3 post4_4 echo
-rx_frontend        vdd vss ib ib_sink pad echo sum ref dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7
+                   post4_3 post4_4 sum
+rx_frontend        vdd vss ib pad sum ref dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7
 slicer             vdd vss ib clk inp ref trim0 trim1 trim2 trim3 trim4 thr0 thr1 thr2 thr3 thr4
                    thr5 q
 clock_buffer       vdd vss ib clkin clk clkb
@@ -73,10 +72,8 @@ The conventions that every block keeps are listed below.
 - Every ib pin takes a current that the bias block sources into it, nominally
   50 uA at the typical corner. ib_slc carries 100 uA, because the two slicers
   of an end share it and each takes 50 uA. The receiving block holds the pin with a
-  diode-connected NFET to vss and mirrors from it. ib_tx, ib_rep, ib_sink,
-  ib_slc and ib_clk are mirrors of iref, so the driver, the replica and the
-  front end's input sink follow one current. ib_rx comes from the
-  constant-gm core and sets the front end's gm devices.
+  diode-connected NFET to vss and mirrors from it. ib_tx, ib_rep, ib_slc and
+  ib_clk are mirrors of iref. ib_rx and ib_gm come from the constant-gm core.
 - iref is 50 uA from a bench source with 1 Mohm in parallel, flowing into
   the bias block, which holds it with a diode-connected NFET.
 - Digital inputs (en, codes, data, clocks) are CMOS levels at vdd and vss.
@@ -84,8 +81,8 @@ The conventions that every block keeps are listed below.
 - en is captured on the rising edge of clk and travels down the driver's
   shift chain with the data. en_main gates the driver's segments, and
   en_next, en_late1 to en_late4 gate the replica's taps, so that each tap
-  turns on and off with its own bit. With every enable low no segment or tap puts
-  current into pad or echo.
+  turns on and off with its own bit. With every enable low both switches of
+  every segment and tap are open, with at most 5 uA left at pad and at sum.
 - The swing code seg (0 to 7) enables seg+1 segments of 167 uA. The nominal
   code is 5 (six segments, 1.0 mA).
 - d_even is stable while clk is high and changes in the middle of the low
@@ -95,7 +92,7 @@ The conventions that every block keeps are listed below.
   complement, txd_next carries bit k+1 and txd_late1 to txd_late4 carry bits
   k-1 to k-4. Every line is CMOS and switches on the same clocked stages as
   the pad's switch path. The lines lead the pad current by about the
-  replica's own delay, so that the taps' currents reach echo with the echo's.
+  replica's own delay, so that the taps' currents reach sum with the echo's.
   At typical txd crosses 44 ps before the pad current on rising bits and
   25 ps before it on falling bits (17 to 56 ps over the corners), and the
   other data lines cross within 7 ps of txd (benches/blocks/tx_driver_tb.sp,
@@ -104,24 +101,19 @@ The conventions that every block keeps are listed below.
   instant.
 - A one on the wire (current into the pad) raises sum above ref at the far
   end, and the slicer then returns q = 1.
-- echo is the front end's input node, between its termination resistor and
-  the common-gate device's source, at about 0.5 V. The echo current of a one
-  flows from the pad through the termination into echo, and the replica's
-  cells take the same current out of echo.
 - The replica is a six-tap FIR with the taps of the table below, each built
   from source fingers of I_tx/240 and scaled with the number of enabled
   segments. A positive code acts in the same sense as the main tap, so that
-  a one on the tap's bit takes current out of echo. The signed taps are two's-complement
+  a one on the tap's bit lowers sum. The signed taps are two's-complement
   codes whose sign cell sits on the inverted bit. The main code is
   gain + 32 coarse.
 - sum and ref rest between 0.9 and 1.45 V. ref is a matched dummy branch at
   the DC level of sum.
 - The front end's DC-offset code dc0 to dc7 is two's complement, from -128
-  to 127, in steps of a quarter of ib_sink (12.5 uA) at echo. A higher code
-  raises sum against ref. A negative code sinks from echo and a positive code
-  sources into echo, so a DC current at the input is taken up before the
-  common-gate device, whose current and sum's level stay where they are.
-  Code 0 leaves every DAC switch open.
+  to 127, in steps of half the front end's ib current. A higher code raises
+  sum against ref. A negative code sinks from sum and a positive code sinks
+  from the top of the reference string, so no source is needed. Code 0
+  leaves every DAC switch open and the front end as it is without the DAC.
 - The slicer's trim code 16 and threshold code 32 are zero. A higher trim or
   threshold code raises the input level at which q turns to one. The trim
   step is about 2.9 mV (at least +/-45 mV nominal reach). The threshold step
@@ -142,7 +134,7 @@ the cells' finger counts.
 Tap    Line         Code bits       Codes     Step         Reach
 =====  ===========  ==============  ========  ===========  ===================
 pre    txd_next     pre0 to pre4    -16..15   1/80         -0.200 to +0.1875
-main   txd          gain0 to gain4, 0..63     1/120        0.250 to 0.775
+main   txd          gain0 to gain4, 0..63     1/120        0.233 to 0.758
                     coarse
 post1  txd_late1    post1_0 to      -32..31   1/80         -0.400 to +0.3875
                     post1_5
@@ -225,15 +217,42 @@ decisions of both slicers together. It ends within one step below the
 balance, reports failure when the code rests on a rail, and the code then
 holds until reset or a register write, so long runs of equal bits keep
 their level. Each end searches in a window of its own, the leader's first,
-because a trial code far from the balance moves the input node and the far
-end's pad with it. Section 8 gives the DAC as it now stands, at the input
-node.
+because a trial code far from the balance drives sum to the bottom of its
+range, the common-gate device then pulls the input, and the far end's pad
+moves with it (208 mV at slow and 37 mV at typical at code -64, with the
+pad open). The DAC has 8 bits because the constant-gm core gives only
+31.9 uA at slow_cold, where 7 bits would reach 0.99 mA referred to the
+input. Its switches add about 10 fF at sum, which cost 5.6 to 6.7% of the
+front end's bandwidth and 2.3 to 4.3 ps of its delay (rx_frontend_tb,
+schematic).
+
+The DAC's figures from benches/blocks/rx_dc_offset_tb.sp (schematic,
+standalone runs) are listed below. The step and its worst deviation are
+taken over codes -16 to 15 with the pad open. The reach is the change of
+sum - ref from code 0 to either end code, divided by the transimpedance.
+The drift is the largest change of sum - ref over a run of 320 equal bits
+at the far end's swing on a held code, with 3 mV as its bound.
+
+==========  =========  ===========  ==========  ===================  ==========
+Corner      Step       Step at pad  Worst step  Reach at pad         Drift
+==========  =========  ===========  ==========  ===================  ==========
+typical     10.9 mV    24.7 uA      9.1%        -2.08 to +2.47 mA    0.17 mV
+slow        12.8 mV    24.5 uA      12.6%       -1.44 to +1.74 mA    1.92 mV
+slow_cold   7.7 mV     15.7 uA      9.9%        -1.72 to +1.89 mA    0.21 mV
+fast        8.8 mV     24.1 uA      8.7%        -2.48 to +2.92 mA    0.10 mV
+==========  =========  ===========  ==========  ===================  ==========
+
+The transfer is monotonic over all 256 codes at every corner. A DC current
+of 1 mA into the pad can't be balanced at slow_cold, where the input stage's
+sink carries only 0.77 mA and the common-gate device cuts off (failure note
+"Front end can't take 1 mA into the pad at slow_cold").
 
 7. Quiet rails
 ==============
 
-rx_frontend takes its supply through RC filters of its own, made of kit high-resistance poly and nfet gate
-capacitance. Each filter is placed inside the block, so no port changes.
+rx_frontend and the replica's dummy input stage take their supply through
+RC filters of their own, made of kit high-resistance poly and nfet gate
+capacitance. Each filter is placed inside its block, so no port changes.
 The table below gives the sizes and the reason for each.
 
 ===========  ======================  ========  =========  ===============================================================
@@ -241,6 +260,7 @@ Rail         Feeds                   Resistor  Capacitor  Reason
 ===========  ======================  ========  =========  ===============================================================
 rx vqa       xm5 and xmpd            58 ohm    250 pF     corner near 11 MHz, far below the amplifier's coupling corner
 rx vql       xr2 and the ref string  12 ohm    340 pF     one rail for both loads, so its ripple is common to sum and ref
+replica vqa  dummy xm5 and xmpd      116 ohm   125 pF     the front end's vqa at the dummy's current
 ===========  ======================  ========  =========  ===============================================================
 
 Resistances and capacitances are approximate, at the typical corner.
@@ -258,8 +278,9 @@ lvt nfet 140 um wide and xm2 150 um of lvt nfet, which lowered the input
 level by 60 to 100 mV. At 1.71 V and 105 C (slow corner) vqa sits at
 1.64 V, g2 at 1.32 V and sum at 1.03 V, so xm5 keeps 0.32 V of drain
 headroom (0.26 V at slow_cold). The rails' gate capacitance takes about
-70,000 um2 per end (30,000 and 40,000 um2 in the front end), which a layout
-can place under the MIM capacitors and the routing.
+85,000 um2 per end (30,000 and 40,000 um2 in the front end and 15,000 um2 in
+the replica), which a layout can place under the MIM capacitors and the
+routing.
 
 vql carries the far end's signal current, so it moves with long runs of
 equal bits. In a run of 320 ones at typical with vql at 23 ohm, vql rose
@@ -276,47 +297,3 @@ from 100 Hz to 1.6 GHz, with each die's supply moving in turn, and the
 model takes the peak of sum - ref against either supply. The figures with
 the rails are in the failure note "Receiver input level followed the
 supply", since they are still above the 0.15 V/V design target.
-
-8. Cancellation at the input node
-=================================
-
-The replica's cells drive the front end's input node (echo) directly, so the
-echo current that arrives through the termination and the replica's current
-cancel before the common-gate device and share one transfer function to sum.
-The replica's half-scale dummy input stage, its quiet rail and the DC return
-into sum are gone. The blocks changed as listed below.
-
-- rx_frontend terminates the pad with four kit poly resistors of about
-  42 ohm in all, and its RGC loop holds echo at 8.9 to 15.6 ohm up to
-  800 MHz over the corners (frontend bench, standalone, schematic; the 8 ohm
-  target is missed, failure note rx-input-node). The input sink is 24 units
-  of ib_sink (1.2 mA), a mirror of iref, so it follows the driver's and the
-  replica's current and keeps the common-gate device between 0.76 and
-  1.71 mA for the far current and the residual.
-- The DC-offset DAC sinks from echo for a negative code and sources into
-  echo for a positive code, 12.5 uA a code with a reach of about +/-1.2 to
-  +/-1.5 mA, so a DC current at the input leaves the common-gate current
-  (1.21 to 1.25 mA) and sum's level (within 8 mV) as they were at +/-1 mA.
-  The reference branch is a twelfth of the input stage and takes no DAC
-  current.
-- Every tap cell of replica_driver is a steering cell: a pmos source of twice
-  the cell's current is steered into echo or into vss by two pmos switches
-  whose on gate sits at 0 V, and a constant nmos sink takes the cell's current
-  from echo, so echo sees plus or minus the cell's current and no source is
-  ever switched off. The codes select the sources' and sinks' gates, and the
-  enable steers the sink into vdd while the tap is off. ib_gm is gone from
-  both replica_driver and bias.
-- tx_driver's output banks are steering stages of the same kind, a pmos
-  source of two segment currents steered into the pad or into vss and a
-  constant nmos sink of one segment current, which removed the 1.3 mA
-  overshoot that the pull-up's stack node dumped into the pad at each rising
-  edge (failure note tx-edge-asymmetry). The driver now draws 3.0 to 3.5 mA.
-
-With the echo cancelled at echo the node stays still for the local transmit
-current, so the driver sees the termination beside the wire, and a share of
-the replica's own current leaves through the termination towards the pad.
-The model and lane benches give the far pad's swing with end A's replica on
-and off (far_swing_replica_on_mv and far_swing_replica_off_mv), and the
-model scales the far steps by the far swing at its fitted codes against the
-nominal codes (far_launch_scale), so that it takes the launched current with
-the local replica on.

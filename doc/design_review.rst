@@ -421,47 +421,83 @@ driver's and replica's edges alike at every instant) was reviewed before
 design work by one reviewer who read only the specification and the changed
 plan. It worked its cases by hand, with a few operating-point, ac and step
 runs of single kit devices in an RGC input cell of its own sizing, and ran
-no project bench. The table gives each fault it showed and the state of the
-design after the change. Figures marked "frontend", "replica_tb" and
-"tx_driver_tb" come from standalone runs of those benches on the schematic,
-named in the failure notes rx-input-node, replica-input-node and
-tx-edge-asymmetry.
+no project bench. The change was then built and run in the lane (commit
+ddc90cb), where it made bit errors, and was not kept (failure note
+"Input-node cancellation failed in the lane"). The table gives each fault
+and what the attempt showed. Figures are standalone runs on the schematic
+of that commit, named in the failure notes rx-input-node, replica-input-node
+and tx-edge-asymmetry.
 
 =====  =========================================  ========  ==============================================  ==================================================
 Case   Failing case                               Severity  Fix or state                                    Test or run that covers it
 =====  =========================================  ========  ==============================================  ==================================================
-U1     At slow_cold a standard-threshold          serious   the common-gate device and the amplifier's      frontend bench at every corner:
-       common-gate device leaves the amplifier's            nmos are lvt, as they were; the amplifier's     rx_echo_impedance_ohm, rin_ohm, sum_level_v
-       pmos 68 mV of headroom, and the input                pmos load is shorter and wider for its drain
-       node reads 98 to 270 ohm at 800 MHz                  headroom at slow (frontend: 13.7 ohm at
-                                                            slow_cold)
-U2     8 ohm up to 800 MHz needs an auxiliary     serious   confirmed: the node reaches 8.9 to 15.6 ohm     frontend bench: rx_echo_impedance_ohm at every
-       gain-bandwidth of 9 to 12 GHz at slow;               (frontend) after three recorded attempts; the   corner; pending row rx_echo_impedance
-       a realistic node is 15 to 20 ohm                     termination is 42 ohm and rin_ohm 44.0 to
-                                                            58.5 ohm
-U3     The swing code can restore the launched    moderate  not built: the lane runs at swing code 5 and    model and lane benches: far_swing_replica_on_mv,
-       current only for a node up to 20 ohm                 the model takes the far swing at its codes      far_swing_replica_off_mv, far_launch_scale
-U4     Rounding and a one-code end error of the   serious   not built: the code widths are unchanged;       replica_tb: replica_rounding_mv; logic bench:
-       5-bit taps leave 32 mV at the worst                  the logic's search is held to one code of       end_error_<tap>_codes, code_residual_mv and
-       pattern against the 10 mV for codes                  the best fit, and the logic bench prints the    residual_at_logic_codes_mv; pending row
-                                                            worst-pattern residual at its codes             replica_rounding
-U5     The tap ranges omit the share lost         moderate  main tap 0.429 to 0.954 of I_tx; the fitted     model bench: base_<tap>_code at every corner
-       through the pad and a low input                      codes are printed at every corner against
-       resistance                                           their rails
-U6     A sink-only DC correction can't take       moderate  sink and source pair at the input node,         frontend bench: common-gate current and sum at
-       -1 mA                                                12.5 uA a code; the common-gate current stays   -1, 0 and +1 mA of DC with the code settled
-                                                            at 1.21 to 1.25 mA over +/-1 mA (frontend)
-U7     3% linearity with the replica off needs    moderate  open: 16.0 and 10.5% at 0.9 mA at slow and      frontend bench: rx_compression_0p9ma_pct; pending
-       a common-gate current that sum's                     slow_cold (frontend); 0.4 to 2.7% at 0.5 mA     row rx_echo_compression
+U1     At slow_cold a standard-threshold          serious   lvt common-gate and amplifier devices, as the   frontend bench of ddc90cb: rx_echo_impedance_ohm
+       common-gate device leaves the amplifier's            design already has, and a shorter, wider        13.7 ohm at slow_cold
+       pmos 68 mV of headroom                               amplifier load
+U2     8 ohm up to 800 MHz needs an auxiliary     serious   confirmed: 8.9 to 15.6 ohm after three          failure note rx-input-node; pending item
+       gain-bandwidth of 9 to 12 GHz at slow                recorded attempts                               input_node_cancellation
+U3     The swing code can restore the launched    moderate  not built                                       model and lane benches: far_swing_replica_on_mv,
+       current only for a node up to 20 ohm                                                                 far_swing_replica_off_mv at every corner
+U4     Rounding and a one-code end error of the   serious   not built: the code widths are unchanged; the   replica_tb: replica_rounding_mv (10.5 to 12.9 mV
+       5-bit taps leave 32 mV at the worst                  logic's search is now checked against one code  in ddc90cb); logic bench: end_error_<tap>_codes,
+       pattern against the 10 mV for codes                  of the best fit                                 code_residual_mv, residual_at_logic_codes_mv
+U5     The tap ranges omit the share lost         moderate  in ddc90cb the lane needed main codes 6 to 18   model bench: base_<tap>_code at every corner
+       through the pad and a low input                      of 0 to 63, and the pre-cursor rested on its
+       resistance                                           top code at typical
+U6     A sink-only DC correction can't take       moderate  a sink and source pair at the input node held   frontend bench of ddc90cb at -1, 0 and +1 mA
+       -1 mA                                                the common-gate current at 1.21 to 1.25 mA
+                                                            over +/-1 mA; not kept with the attempt
+U7     3% linearity with the replica off needs    moderate  confirmed: 16.0 and 10.5% at 0.9 mA at slow     pending row rx_echo_compression
+       a common-gate current that sum's                     and slow_cold in ddc90cb
        headroom can't carry
-U8     Edge limits in time and in current         moderate  both kept as the plan gives them; the block     tx_driver_tb: tx_pad_halfway_skew_ps_ideal,
-       disagree with the 15 mV shape term                   benches print both, and residual_echo judges    tx_step_asymmetry_ua_ideal; replica_tb:
-                                                            the result at sum                               replica_step_asymmetry_ua; lane: residual_echo
+U8     Edge limits in time and in current         moderate  both kept as the plan gives them; the lane      tx_driver_tb: tx_pad_halfway_skew_ps_ideal,
+       disagree with the 15 mV shape term                   showed that the replica's rise and fall split   tx_step_asymmetry_ua_ideal; lane: residual_echo
+                                                            (30 to 75 ps) decides the residual
 U9     The DC step and the trims can exceed the   moderate  the logic runs its DC search on both slicers'   logic bench: dc_range and dc_error cases
        trim's reach with large slicer offsets               decisions with both ends idle, before the
-                                                            trims; the case of the review is not run
+                                                            trims; the review's case is not run
 U10    The CPU budget sits below the measured     moderate  answered by the run-time work (section 10);     .ci/run's CPU table; pending row ci_cpu_budget
-       rates                                                still within a few minutes of 150
+       rates                                                still near 150 CPU minutes
 U11    24 UI windows sample at most 18 of the     minor     not built                                       lane: residual_samples_a and residual_samples_b
        64 six-bit patterns
+=====  =========================================  ========  ==============================================  ==================================================
+
+12. Findings of the plan's review of the quiet front end
+========================================================
+
+The plan's own review of the echo-canceller and quiet-front-end landings and
+of the input-node cancellation (findings Q1 to Q7 and T1 to T5) stands as
+below. Q6 and T5 are answered in section 10.
+
+=====  =========================================  ========  ==============================================  ==================================================
+Case   Failing case                               Severity  Fix or state                                    Test or run that covers it
+=====  =========================================  ========  ==============================================  ==================================================
+Q1     The residual is an edge asymmetry that     serious   located: the driver's pull-up dumps about       tx_driver_tb: tx_pad_halfway_skew_ps and
+       no linear FIR cancels                                100 fC into the pad (1.1 to 1.6 mA of           tx_step_asymmetry_ua, ideal and pad load, at every
+                                                            overshoot) and the old replica's cells about    corner; model bench: eye_width_no_echo_ui beside
+                                                            180 fC; the front end's own steps agree within  eye_width_ui; lane: residual_echo
+                                                            3.6 mV. The steering fix of ddc90cb was not
+                                                            kept (section 11)
+Q2     The input sink follows the constant-gm     serious   not built in the kept design; ddc90cb's sink    pending row rx_dc_input_range
+       current                                              from ib_sink met +/-1 mA at every corner
+Q3     The block to be drawn has changed          serious   the layout waits for the front end's final      pending item layout_rx_frontend
+                                                            topology
+Q4     No margin for the extraction at            serious   open; the row is judged on the schematic        lane: eye_height at slow_cold
+       slow_cold
+Q5     The logic is judged on a model of an old   moderate  tests/cases/model_typical.json regenerated by   logic bench (CI run named in the README)
+       circuit                                              the model bench from the design as it stands
+Q6     CI is too costly for a small machine       moderate  section 10                                      .ci/run's CPU table
+Q7     A trained launch phase is not the fix      minor     not built                                       none
+T1     Edge symmetry judged at one instant        serious   the block benches now print the largest         tx_driver_tb: tx_step_asymmetry_ua_ideal and _pad
+                                                            rise-and-fall difference from the crossing to   at every corner
+                                                            4 UI after; not met
+T2     Cancelling at the input node cuts the      serious   confirmed in ddc90cb: far swing 0.88 to 0.93    model and lane benches: far_swing_replica_ratio,
+       launched swing                                       of its value with the replica off               far_launch_scale
+T3     Code error left out of the residual        serious   the logic bench holds the search to one code    logic bench: end_error_<tap>_codes,
+       budget                                               of the best fit and prints the worst-pattern    code_residual_mv, residual_at_logic_codes_mv
+                                                            residual at its codes
+T4     The DC correction moves the common-gate    serious   not built in the kept design; ddc90cb's DAC at  pending item input_node_cancellation
+       current                                              the input node held it over +/-1 mA
+T5     150 CPU minutes not reachable as the       serious   section 10                                      .ci/run's CPU table
+       benches run
 =====  =========================================  ========  ==============================================  ==================================================

@@ -2,7 +2,7 @@
 * bias.spice               constant-gm core and reference mirrors
 * ==============================================================================
 
-.subckt bias vdd vss iref ib_tx ib_rep ib_rx ib_sink ib_slc ib_clk
+.subckt bias vdd vss iref ib_tx ib_rep ib_gm ib_rx ib_slc ib_clk
 
 * ------------------------------------------------------------------------------
 * iref mirror
@@ -22,8 +22,6 @@ xpmtx  atx  pr   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2   m=4 ad=6.96 as=6
 xpctx  ib_tx  cr atx vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 m=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 4 units of xpcr
 xpmrep arep pr   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2   m=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 units of xpmr
 xpcrep ib_rep cr arep vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 m=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 4 units of xpcr
-xpmsnk asnk pr   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2   m=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 units of xpmr, the input sink follows the driver's current
-xpcsnk ib_sink cr asnk vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 m=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 4 units of xpcr
 xpmslc aslc pr   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2   m=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 8 units, both slicers share it
 xpcslc ib_slc cr aslc vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 m=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 8 units of xpcr
 xpmclk aclk pr   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2   m=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 units of xpmr
@@ -45,9 +43,11 @@ xrcg   pg   cg   vss sky130_fd_pr__res_high_po w=0.35 l=19 $ about 20 kohm with 
 xn2    cg   ng   ns  vss sky130_fd_pr__nfet_01v8 w=1  l=1   m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ K = 4 units of xn1
 xrs    ns   vss  vss sky130_fd_pr__res_high_po w=0.69 l=23 $ Rs about 11.3 kohm sets gm of xn1 near 1/Rs
 
-* core output, 4 units
+* core outputs, 4 units each
 xpmrx  arx  pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2   m=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 units of xpma
 xpcrx  ib_rx  cg arx vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 m=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 4 units of xpca
+xpmgm  agm  pg   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2   m=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 units of xpma
+xpcgm  ib_gm  cg agm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 m=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 4 units of xpca
 
 * start-up
 xpsu   su   vss  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up of about 1 uA, L=10 because the L=20 bin fails its ss parameter check

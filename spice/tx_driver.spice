@@ -25,6 +25,13 @@ xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends tx_driver_nor2
 
+.subckt tx_driver_nand2 a b y vdd vss wp=1 wn=1
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xna y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends tx_driver_nand2
+
 * transmission gate, on while g is high
 .subckt tx_driver_tgate a y g gb vdd vss w=1
 xn a g y vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
@@ -58,7 +65,7 @@ xtfb q x gb g vdd vss tx_driver_tgate w=0.42 $ weak keeper
 .subckt tx_driver_latch d q qb g gb vdd vss
 xtin d x g gb vdd vss tx_driver_tgate w=0.5
 xi1 x xb vdd vss vdd vss tx_driver_inv wp=1 wn=0.5
-xi2 xb q vdd vss vdd vss tx_driver_inv wp=4 wn=2 $ the next latch and the replica
+xi2 xb q vdd vss vdd vss tx_driver_inv wp=4 wn=2 $ xna, the next latch and the replica
 xi3 x qb vdd vss vdd vss tx_driver_inv wp=4 wn=2 $ xpa
 xtfb q x gb g vdd vss tx_driver_tgate w=0.42
 .ends tx_driver_latch
@@ -67,26 +74,17 @@ xtfb q x gb g vdd vss tx_driver_tgate w=0.42
 * Output bank of k segments
 * ==============================================================================
 
-* Each segment's pmos source carries two segment currents and is steered,
-* never switched: gu low sends it into the pad, gd low into vss. The nmos
-* sink takes one segment current from the pad, so the pad sees +I or -I. The
-* switch that conducts sits saturated with its gate at 0 V, so the source
-* node s holds one level in both states and has no charge to give up at an
-* edge. The dump switch is narrower than the pad switch because its drain
-* sits 0.55 V lower, so both carry the same current at the same gate level.
-* A disabled bank starves its sources at the gate and opens its sinks' enable
-* switch, and its steering switches keep toggling, so the switch-gate load
-* does not change with the swing code.
-.subckt tx_driver_bank vdd vss pad gu gd gn vbp vbn e k=1
+* The bank's enable opens a switch in series with the source of each current
+* source and leaves the output switches toggling, so the switch-gate load and
+* the driver delay do not change with the swing code.
+.subckt tx_driver_bank vdd vss pad gp gn vbp vbn e k=1
 xie e eb vdd vss vdd vss tx_driver_inv wp=1 wn=0.5 $ static
-xgpp gs eb vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static pass to the source gates
-xgpu gs e vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starves a disabled bank
-xsp s gs vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m={20*k} ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 20 units of the pmos diode, two segment currents
-xsu pad gu s vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m={k} ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pad switch, 333 uA with s 1.25 to 1.4 V
-xsd vss gd s vdd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 m={k} ad=1.914 as=1.914 pd=13.78 ps=13.78 $ dump switch, narrower so s sits at one level in both states
 xen sn e vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m={k} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bank enable, 20 mV at 167 uA
-xsn nn vbn sn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m={10*k} ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 10 units of the ib diode
-xwn pad gn nn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m={k} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, gate at vcn while en is high
+xsn nn vbn sn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m={10*k} ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 10 units of the ib diode, short to keep its channel charge small
+xwn pad gn nn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m={k} ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch and cascode, gate at vcn
+xep sp eb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m={k} ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bank enable, 20 mV at 167 uA
+xsp np vbp sp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m={10*k} ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 10 units of the pmos diode
+xwp pad gp np vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m={k} ad=1.74 as=1.74 pd=12.58 ps=12.58 $ switch and cascode, gate at vcp
 .ends tx_driver_bank
 
 * ==============================================================================
@@ -97,21 +95,24 @@ xwn pad gn nn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m={k} ad=1.16 as=1.16 pd=8.
 + txd_late1 txd_late2 txd_late3 txd_late4 en_next en_main en_late1 en_late2 en_late3 en_late4
 
 * bias
-* Each reference diode sits under a replica of its segment's switch, at 3/20
-* of the pmos source's and 3/10 of the sink's current, so the mirrors see
-* the segments' drain voltages.
+* Each reference diode sits on a replica of the bank enable and under a
+* replica of the segment switch, at 3/10 of a segment's current, so the
+* mirrors see the segments' drain voltages.
 xnibe nre vdd vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ enable replica
 xnib nr ib nre vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=3 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ ib diode, 3 units
-xnibw ib vcn nr vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ cascode replica
+xnibw ib vcn nr vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ switch replica
 xnrpe nqe vdd vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ enable replica
 xnrp nq ib nqe vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=3 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 50 uA into the pmos diode
 xnrpw vbp vcn nq vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ same drain voltage as the ib diode
-xpd pr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pmos diode, 3 units
-xpdw vbp vss pr vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ steering switch replica at the switches' current density
+xpde pre vss vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ enable replica
+xpd pr vbp pre vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pmos diode, 3 units
+xpdw vbp vcp pr vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ switch replica
 xcbn ib vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ holds vbn against drain kick
 xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ holds vbp against drain kick
 
-* cascode rail
+* cascode rails
+* vcn and vcp also feed the switch drivers, so each rail carries a decoupling
+* capacitor that supplies the gate charge of one edge.
 * vcn takes its current from a plain mirror, because the cascoded reference
 * diodes need vcn to start.
 xnrc vbc ib vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=3 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ about 120 uA at typical, its drain sits well above the ib diode's
@@ -119,6 +120,9 @@ xpdc vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=3 ad=0.87 as=0.87 pd=6
 xpcn vcn vbc vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 120 uA into the vcn diode
 xncn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vcn 1.24 V, nmos sources at 0.28 V
 xccn vcn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xncp vcp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 110 uA out of the vcp diode
+xpcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vcp 0.11 V, pmos sources at 0.46 V
+xccp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * input buffers
 xide  d_even deb vdd vss vdd vss tx_driver_inv wp=2 wn=1
@@ -167,17 +171,10 @@ xll3  en_late2 en_late3 clk  clkb vdd vss tx_driver_stage
 xll4  en_late3 en_late4 clkb clk  vdd vss tx_driver_stage
 
 * switch drivers
-* p is the gated bit. Its copy through a pass gate and its complement
-* through an inverter of the same delay each drive one final inverter, so gu
-* and gd are complementary and move together. The final inverters pull down
-* harder than they pull up, so the switch that turns on closes before the
-* other opens and s never floats.
-xpa mc enb p vdd vss tx_driver_nor2 wp=12 wn=4 $ 16 um on mc, on which the lines' delays rest
-xpi p pb vdd vss vdd vss tx_driver_inv wp=4 wn=1.2 $ weak pull-down delays gd's rise
-xpt p pt vdd vss vdd vss tx_driver_tgate w=1 $ matches xpi's delay
-xgu pt gu vdd vss vdd vss tx_driver_inv wp=8 wn=20 $ 64 um of switch gates, pull-down leads
-xgd pb gd vdd vss vdd vss tx_driver_inv wp=8 wn=20 $ as xgu
-xgn enb gn vcn vss vcn vss tx_driver_invlvt wp=4 wn=4 $ gn swings vss to vcn with en only, strong pull-down for a short turn-off tail
+xpa mc enb pa vdd vss tx_driver_nor2 wp=4 wn=1 $ series pull-up doubled
+xgp pa gp vdd vcp vdd vss tx_driver_inv wp=4 wn=2 $ gp swings vdd to vcp, pull-down sets the 10-90% rise near 60 ps
+xna mc en_main na vdd vss tx_driver_nand2 wp=6 wn=6 $ drives the wide lvt pull-up of xgn
+xgn na gn vcn vss vcn vss tx_driver_invlvt wp=16 wn=2 $ gn swings vss to vcn, lvt because vcn leaves little gate drive
 
 * replica lines
 * Each line is three plain inverters behind its mux, where the pad current
@@ -210,9 +207,9 @@ xsl4  rl4  sl4  vdd vss vdd vss tx_driver_inv wp=6   wn=3
 xol4  sl4  txd_late4 vdd vss vdd vss tx_driver_inv wp=6.5 wn=3.8
 
 * segments
-xb0 vdd vss pad gu gd gn vbp ib vdd tx_driver_bank k=1
-xb1 vdd vss pad gu gd gn vbp ib seg0 tx_driver_bank k=1
-xb2 vdd vss pad gu gd gn vbp ib seg1 tx_driver_bank k=2
-xb3 vdd vss pad gu gd gn vbp ib seg2 tx_driver_bank k=4
+xb0 vdd vss pad gp gn vbp ib vdd tx_driver_bank k=1
+xb1 vdd vss pad gp gn vbp ib seg0 tx_driver_bank k=1
+xb2 vdd vss pad gp gn vbp ib seg1 tx_driver_bank k=2
+xb3 vdd vss pad gp gn vbp ib seg2 tx_driver_bank k=4
 
 .ends tx_driver

@@ -17,6 +17,7 @@ import sys
 
 BLOCKS = {
     "rx_frontend":    "spice/rx_frontend.spice",
+    "replica_driver": "spice/replica_driver.spice",
 }
 BENCH_HEADER = "build/corners/typical.spice"
 NODE = "g2"

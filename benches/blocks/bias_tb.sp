@@ -12,18 +12,18 @@
 vdd    vdd   0 {vdd}
 iref   0 iref 50u
 rref   iref 0 100k
-xbias  vdd 0 iref tx rep rx sink slc clk bias
+xbias  vdd 0 iref tx rep gm rx slc clk bias
 
 vtx    tx  ltx  0
 vrep   rep lrep 0
+vgm    gm  lgm  0
 vrx    rx  lrx  0
-vsink  sink lsink 0
 vslc   slc lslc 0
 vclk   clk lclk 0
 xltx   ltx  ltx  0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlrep  lrep lrep 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlgm   lgm  lgm  0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlrx   lrx  lrx  0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlsink lsink lsink 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlslc  lslc lslc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlclk  lclk lclk 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -35,11 +35,11 @@ vddc   vddc 0 {vdd}
 vout   out 0 0.9
 iref2  0 iref2 50u
 rref2  iref2 0 100k
-xcomp  vddc 0 iref2 ctx crep crx csink cslc cclk bias
+xcomp  vddc 0 iref2 ctx crep cgm crx cslc cclk bias
 vctx   ctx out 0
 vcrx   crx out 0
 xcrep  crep crep 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcsink csink csink 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcgm   cgm  cgm  0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcslc  cslc cslc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcclk  cclk cclk 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -50,12 +50,12 @@ xcclk  cclk cclk 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 vramp  vdds 0 pwl(0 0 1u {vdd})
 iref3  0 iref3 50u
 rref3  iref3 0 100k
-xstart vdds 0 iref3 stx srep srx ssink sslc sclk bias
+xstart vdds 0 iref3 stx srep sgm srx sslc sclk bias
 vsrx   srx lsrx 0
 xsrx   lsrx lsrx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xstx   stx  stx  0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsrep  srep srep 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xssink ssink ssink 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsgm   sgm  sgm  0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsslc  sslc sslc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsclk  sclk sclk 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -67,8 +67,8 @@ save all @m.xbias.xn2.msky130_fd_pr__nfet_01v8[id] @m.xlrx.msky130_fd_pr__nfet_0
 op
 let i_tx  = i(vtx)*1e6
 let i_rep = i(vrep)*1e6
+let i_gm  = i(vgm)*1e6
 let i_rx  = i(vrx)*1e6
-let i_sink = i(vsink)*1e6
 let i_slc = i(vslc)*1e6
 let i_clk = i(vclk)*1e6
 let i_vdd = -i(vdd)*1e6
@@ -78,7 +78,7 @@ let r_s = v(xbias.ns)/@m.xbias.xn2.msky130_fd_pr__nfet_01v8[id]/1e3
 let gm_r = gm_rx*r_s/1e3
 let v_iref = v(iref)
 let v_ib = v(lrx)
-echo "bias_tb: currents uA  tx $&i_tx rep $&i_rep rx $&i_rx sink $&i_sink slc $&i_slc clk $&i_clk"
+echo "bias_tb: currents uA  tx $&i_tx rep $&i_rep gm $&i_gm rx $&i_rx slc $&i_slc clk $&i_clk"
 echo "bias_tb: supply uA    $&i_vdd"
 echo "bias_tb: gm uS        rx load $&gm_rx tx load $&gm_tx"
 echo "bias_tb: core        Rs $&r_s kohm, gm x Rs of rx load $&gm_r"

@@ -1,13 +1,12 @@
 loops block testbench
 * ==============================================================================
-* loops_tb.sp              local loop stability at g2 of the receiver
+* loops_tb.sp              local loop stability at g2, receiver and replica
 * ==============================================================================
 
 * The loop gain is taken on a second deck that tools/break_loop.py writes at
-* run time from this netlist and from spice/, with g2 split, so the broken
-* copy always matches the product netlist. The ring-down runs on the unbroken
-* blocks below. The replica has no loop of its own and is present for its
-* load on echo.
+* run time from this netlist and from spice/, with g2 split in both blocks, so
+* the broken copies always match the product netlists. The ring-down runs on
+* the unbroken blocks below.
 
 .include build/corners/typical.spice
 .include spice/pad_esd.spice
@@ -20,8 +19,8 @@ loops block testbench
 
 vdd    vdd   0     dc {vdd}
 ibrx   0     ibrx  dc 50u
-ibsink 0     ibsink dc 50u
 ibrep  0     ibrep dc 50u
+ibgm   0     ibgm  dc 50u
 
 * enabled, swing code 5, main 32, other taps 0, data idle low
 ven    en    0    dc {vdd}
@@ -50,13 +49,13 @@ cwpad  pad   0    12f
 rline  pad   far  50
 cfar   far   0    1u
 
-xrx    vdd   0    ibrx ibsink pad echo sum  ref  0 0 0 0 0 0 0 0 rx_frontend
+xrx    vdd   0    ibrx pad  sum  ref  0 0 0 0 0 0 0 0 rx_frontend
 * Every signed tap's bits share the grounded post net, so those taps sit at code 0.
-xrep   vdd   0    ibrep seg0 seg1 seg2 txnext txd txdb late late late late
+xrep   vdd   0    ibrep ibgm seg0 seg1 seg2 txnext txd txdb late late late late
 + en en en en en en gain0 gain1 gain2 gain3 gain4 coarse
 + post post post post post post post post post post post
 + post post post post post post post post post post post
-+ post post post post echo replica_driver
++ post post post post sum replica_driver
 
 * two slicers and wire
 csum   sum   0    30f
@@ -65,9 +64,11 @@ cref   ref   0    30f
 * receiver input current for the bias sweep
 ipad   0     pad       dc 0
 
-* ring-down steps, pad at 0.5 ns and echo at 1.5 ns
+* ring-down steps, pad at 0.5 ns and dummy input at 1.5 ns
+* The dummy's input has no port, so its step is wired to the flattened node
+* name xrep.dpad.
 istrx  0     pad       pwl(0 0 0.5n 0 0.52n 20u)
-istecho 0     echo      pwl(0 0 1.5n 0 1.52n 10u)
+istrep 0     xrep.dpad pwl(0 0 1.5n 0 1.52n 10u)
 
 .control
 set num_threads=1
@@ -78,9 +79,11 @@ set num_threads=1
 
 op
 let rx_gate_v   = v(xrx.g2)
-let rx_input_v  = v(echo)
+let rx_input_v  = v(xrx.in)
+let rep_gate_v  = v(xrep.g2)
+let rep_input_v = v(xrep.din)
 let sum_v       = v(sum)
-print rx_gate_v rx_input_v sum_v
+print rx_gate_v rx_input_v rep_gate_v rep_input_v sum_v
 set op_plot = $curplot
 
 * ==============================================================================
@@ -97,10 +100,12 @@ source build/loops/{$corner}.sp
 
 * the split must leave the operating point where it was
 op
-let shift = vector(3)
+let shift = vector(5)
 let shift[0] = v(xrx.g2)   - {$op_plot}.rx_gate_v
-let shift[1] = v(echo)     - {$op_plot}.rx_input_v
-let shift[2] = v(sum)      - {$op_plot}.sum_v
+let shift[1] = v(xrx.in)   - {$op_plot}.rx_input_v
+let shift[2] = v(xrep.g2)  - {$op_plot}.rep_gate_v
+let shift[3] = v(xrep.din) - {$op_plot}.rep_input_v
+let shift[4] = v(sum)      - {$op_plot}.sum_v
 let op_shift_uv = 1e6*vecmax(abs(shift))
 echo "op_shift_uv = $&op_shift_uv"
 if op_shift_uv gt 10
@@ -114,6 +119,7 @@ set supply_v = "$&supply"
 setplot new
 set worst_plot = $curplot
 let rx_pm_worst  = 360
+let rep_pm_worst = 360
 foreach state rest -900 -375 375 900 high
   strcmp is_rest $state "rest"
   strcmp is_high $state "high"
@@ -129,7 +135,7 @@ foreach state rest -900 -375 375 900 high
   end
 
   * T = (Tv Ti - 1)/(Tv + Ti + 2), Tv from the series source, Ti from the shunt one
-  foreach loop rx
+  foreach loop rx rep
     alter @vbreak_{$loop}[acmag] = 1
     alter @ibreak_{$loop}[acmag] = 0
     ac dec 40 10k 100g
@@ -187,8 +193,12 @@ end
 
 setplot $worst_plot
 echo "rx_pm_worst_deg = $&rx_pm_worst ($rx_state_worst)"
+echo "rep_pm_worst_deg = $&rep_pm_worst ($rep_state_worst)"
 if rx_pm_worst lt 45
   echo "error: receiver loop phase margin below 45 deg"
+end
+if rep_pm_worst lt 45
+  echo "error: replica dummy loop phase margin below 45 deg"
 end
 
 * ==============================================================================
@@ -208,7 +218,7 @@ let last = time[length(time)-1]
 set step_end = "$&last"
 set step_plot = $curplot
 alter @istrx[pwl]  = [ 0 0 0.5n 0 0.52n 0 ]
-alter @istecho[pwl] = [ 0 0 1.5n 0 1.52n 0 ]
+alter @istrep[pwl] = [ 0 0 1.5n 0 1.52n 0 ]
 tran 1p 2.5n
 let last = time[length(time)-1]
 set reference_end = "$&last"
@@ -222,10 +232,10 @@ end
 if finished = 0
   echo "error: ring-down transient stopped at $step_end s (steps) and $reference_end s (reference)"
 else
-  linearize v(sum) v(xrx.g2)
+  linearize v(sum) v(xrx.g2) v(xrep.g2)
   set reference_plot = $curplot
   setplot $step_plot
-  linearize v(sum) v(xrx.g2)
+  linearize v(sum) v(xrx.g2) v(xrep.g2)
   set step_plot = $curplot
   setplot $reference_plot
 
@@ -251,7 +261,7 @@ else
       let wave = {$step_plot}.v(sum) - v(sum)
     end
     if w = 3
-      let wave = {$step_plot}.v(xrx.g2) - v(xrx.g2)
+      let wave = {$step_plot}.v(xrep.g2) - v(xrep.g2)
     end
     let i0 = floor(start[w]/1p + 0.5)
     let i1 = i0 + 1000
@@ -291,13 +301,13 @@ else
   let rx_gate_overshoot_pct  = overshoot[1]
   let rx_gate_settle_ps      = settle[1]
   let rx_gate_ring_cycles    = cycles[1]
-  let echo_sum_step_mv        = swing[2]*1e3
-  let echo_sum_overshoot_pct  = overshoot[2]
-  let echo_sum_settle_ps      = settle[2]
-  let echo_gate_step_mv       = swing[3]*1e3
-  let echo_gate_overshoot_pct = overshoot[3]
-  let echo_gate_settle_ps     = settle[3]
-  let echo_gate_ring_cycles   = cycles[3]
+  let rep_sum_step_mv        = swing[2]*1e3
+  let rep_sum_overshoot_pct  = overshoot[2]
+  let rep_sum_settle_ps      = settle[2]
+  let rep_gate_step_mv       = swing[3]*1e3
+  let rep_gate_overshoot_pct = overshoot[3]
+  let rep_gate_settle_ps     = settle[3]
+  let rep_gate_ring_cycles   = cycles[3]
   echo "rx_sum_step_mv = $&rx_sum_step_mv"
   echo "rx_sum_overshoot_pct = $&rx_sum_overshoot_pct"
   echo "rx_sum_settle_ps = $&rx_sum_settle_ps"
@@ -305,18 +315,18 @@ else
   echo "rx_gate_overshoot_pct = $&rx_gate_overshoot_pct"
   echo "rx_gate_settle_ps = $&rx_gate_settle_ps"
   echo "rx_gate_ring_cycles = $&rx_gate_ring_cycles"
-  echo "echo_sum_step_mv = $&echo_sum_step_mv"
-  echo "echo_sum_overshoot_pct = $&echo_sum_overshoot_pct"
-  echo "echo_sum_settle_ps = $&echo_sum_settle_ps"
-  echo "echo_gate_step_mv = $&echo_gate_step_mv"
-  echo "echo_gate_overshoot_pct = $&echo_gate_overshoot_pct"
-  echo "echo_gate_settle_ps = $&echo_gate_settle_ps"
-  echo "echo_gate_ring_cycles = $&echo_gate_ring_cycles"
+  echo "rep_sum_step_mv = $&rep_sum_step_mv"
+  echo "rep_sum_overshoot_pct = $&rep_sum_overshoot_pct"
+  echo "rep_sum_settle_ps = $&rep_sum_settle_ps"
+  echo "rep_gate_step_mv = $&rep_gate_step_mv"
+  echo "rep_gate_overshoot_pct = $&rep_gate_overshoot_pct"
+  echo "rep_gate_settle_ps = $&rep_gate_settle_ps"
+  echo "rep_gate_ring_cycles = $&rep_gate_ring_cycles"
   if abs(rx_sum_step_mv) lt 1
     echo "error: receiver step at sum below 1 mV"
   end
-  if abs(echo_sum_step_mv) lt 1
-    echo "error: echo step at sum below 1 mV"
+  if abs(rep_sum_step_mv) lt 1
+    echo "error: dummy step at sum below 1 mV"
   end
 end
 .endc

@@ -16,9 +16,9 @@ rx_frontend DC-offset DAC testbench
 vdd      vdd     0       dc {vdd}
 iiref    0       iref    50u
 rrref    iref    0       1meg
-xbias    vdd 0 iref ib_tx ib_rep ib_rx ib_sink ib_slc ib_clk bias
+xbias    vdd 0 iref ib_tx ib_rep ib_gm ib_rx ib_slc ib_clk bias
 xpad     pad vdd 0 pad_esd
-xrx      vdd 0 ib_rx ib_sink pad echo sum ref dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 rx_frontend
+xrx      vdd 0 ib_rx pad sum ref dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 rx_frontend
 
 * slicers as in the frontend bench, codes at mid scale
 vclk     clks    0       dc {vdd}
@@ -61,12 +61,6 @@ rdc5     dcs5    dc5     1k
 rdc6     dcs6    dc6     1k
 rdc7     dcs7    dc7     1k
 
-* With vtrack at 1 the pad current follows the code at 12.5 uA a code and
-* cancels the DAC's ideal current, so the input stage stays at its operating
-* point over every code and sum - ref reads the DAC's own error.
-vtrack   track   0       dc 0
-bfollow  0       pad     i = -12.5u * v(code) * v(track)
-
 * pad current into the pad, DC for the reach and a long run for the hold
 iin      0       pad     dc 0 pwl(
 + 0 -0.375m 1n -0.375m 1.04n 0.375m 1.625n 0.375m 1.665n -0.375m 2.25n -0.375m
@@ -97,7 +91,9 @@ let high_mv = offset[255] * 1e3
 let near = offset[112,143]
 let index = vector(32) - 15.5
 let step_mv = mean(index * (near - mean(near))) / mean(index * index) * 1e3
-* worst step against the least-squares one over the same codes
+* Worst step against the least-squares one over the same codes. With the
+* pad open, sum leaves the common-gate device's headroom below about code
+* -20 at slow, so wider spans read the front end's compression.
 let inner = offset[113,143] - offset[112,142]
 let dnl = max(abs(vecmax(inner) * 1e3 / step_mv - 1), abs(vecmin(inner) * 1e3 / step_mv - 1))
 let sum_low = vecmin(v(sum))
@@ -111,16 +107,10 @@ echo dac_low_mv = $&low_mv
 echo dac_high_mv = $&high_mv
 echo dac_sum_low_v = $&sum_low
 echo dac_ref_low_v = $&ref_low
-* With the pad at zero current, codes beyond the input sink's room cut the
-* common-gate device off or push sum into triode, so the open-pad transfer is
-* judged monotonic over codes -64 to 63 only.
-let middle = step[64,190]
-let middle_min_mv = vecmin(middle) * 1e3
-echo dac_step_min_middle_mv = $&middle_min_mv
-if middle_min_mv > 0
-  echo dac_monotonic_middle = 1
+if step_min_mv > 0
+  echo dac_monotonic = 1
 else
-  echo dac_monotonic_middle = 0
+  echo dac_monotonic = 0
 end
 
 * the next analyses open plots of their own, so the figures go into variables
@@ -145,28 +135,6 @@ echo transimpedance_ohm = $&zt
 echo dac_step_input_ua = $&step_ua
 echo reach_high_ma = $&reach_high_ma
 echo reach_low_ma = $&reach_low_ma
-set zt = "$&zt"
-
-* DAC steps over every code with the pad current following the code
-alter vtrack dc = 1
-dc vcode -128 127 1
-let offset = v(sum) - v(ref)
-let step = offset[1,255] - offset[0,254]
-let unit_ua = step / $zt * 1e6 + 12.5
-let unit_min_ua = vecmin(unit_ua)
-let unit_max_ua = vecmax(unit_ua)
-let full_low_ma = -128 * 12.5e-3 + (offset[0] - offset[128]) / $zt * 1e3
-let full_high_ma = 127 * 12.5e-3 + (offset[255] - offset[128]) / $zt * 1e3
-echo dac_unit_min_ua = $&unit_min_ua
-echo dac_unit_max_ua = $&unit_max_ua
-echo dac_full_low_ma = $&full_low_ma
-echo dac_full_high_ma = $&full_high_ma
-if unit_min_ua > 0
-  echo dac_monotonic = 1
-else
-  echo dac_monotonic = 0
-end
-alter vtrack dc = 0
 
 * The code that balances sum against ref with 1 mA into the pad and out of
 * it, and how far the pad has moved from its idle level there. A move far

@@ -10,11 +10,10 @@ rx_frontend block testbench
 * supply and bias
 vdd    vdd  0    dc {vdd}
 ibias  0    ib   dc 50u
-isink  0    ibs  dc 50u
 
 * device under test, DC-offset code 0
 xesd   pad  vdd  0    pad_esd
-xdut   vdd  0    ib   ibs  pad  echo sum  ref  0 0 0 0 0 0 0 0 rx_frontend
+xdut   vdd  0    ib   pad  sum  ref  0 0 0 0 0 0 0 0 rx_frontend
 
 * slicer inputs and wire
 csum   sum  0    30f
@@ -47,9 +46,7 @@ let rin_lo   = (v(pad)[1]-v(pad)[0])/0.05m
 let rin_hi   = (v(pad)[36]-v(pad)[35])/0.05m
 let zt_lo    = (v(sum)[1]-v(sum)[0])/0.05m
 let zt_hi    = (v(sum)[36]-v(sum)[35])/0.05m
-let rterm    = ((v(pad)[19]-v(echo)[19]) - (v(pad)[17]-v(echo)[17]))/0.1m
-print rin_lo rin_hi zt_lo zt_hi rterm
-set rterm = "$&rterm"
+print rin_lo rin_hi zt_lo zt_hi
 
 * match and transimpedance
 ac dec 40 1e6 20e9
@@ -71,21 +68,6 @@ let c_pad_ff = c_pad*1e15
 let l_in     = l_in_nh*1e9
 print c_pad_ff l_in
 
-* input node impedance, termination excluded
-let zecho = mag($rterm*v(echo)/(v(pad)-v(echo)))
-let zecho_lf = -1
-let zecho_800m = -1
-let zecho_peak = -1
-meas ac zecho_lf find zecho at=10e6
-meas ac zecho_800m max zecho from=1e6 to=800e6
-meas ac zecho_peak max zecho from=1e6 to=20e9
-if (zecho_lf <= 0) | (zecho_800m <= 0) | (zecho_peak <= 0)
-  echo "error: no input node impedance"
-  quit 1
-end
-let zecho_rise = zecho_peak/zecho_lf
-print zecho_lf zecho_800m zecho_peak zecho_rise
-
 * pad to sum delay
 tran 2p 4n
 meas tran sum0 avg v(sum) from=1.5n to=1.95n
@@ -94,11 +76,6 @@ let sum_mid = (sum0+sum1)/2
 meas tran t_sum when v(sum)=sum_mid rise=1
 let delay_ps = (t_sum-2.02n)*1e12
 print delay_ps
-
-* ringing at sum, overshoot against the step
-meas tran sum_max max v(sum) from=2.02n to=4n
-let overshoot_pct  = 100*(sum_max-sum1)/(sum1-sum0)
-print overshoot_pct
 .endc
 
 .end

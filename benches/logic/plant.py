@@ -47,11 +47,11 @@ HIGH_FIELDS = (("post1", 0), ("post3", 6), ("post4", 11))
 DEFAULT_START = {"pre": 0, "main": 32, "post1": 0, "post2": 0, "post3": 0, "post4": 0}
 
 # front end's DC-offset DAC: two's complement code and its step at sum - ref
-# (frontend bench's rx_dc_step_v at typical, schematic), unless the parameter
-# file carries frontend.dc_step_v
+# (benches/blocks/rx_dc_offset_tb.sp at typical, schematic), unless the
+# parameter file carries frontend.dc_step_v
 DC_BITS = 8
 DC_LOW, DC_HIGH = -128, 127
-DC_STEP_V = 5.17e-3
+DC_STEP_V = 10.9e-3
 
 
 class BenchError(Exception):

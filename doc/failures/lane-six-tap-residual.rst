@@ -63,3 +63,19 @@ falling edges at sum part by about 40 ps and differ in shape, as the front
 end compresses the echo's swing of about 480 mV, while the replica's edges
 are alike. A linear front end (rx_echo_compression) is the remaining step,
 and it belongs to the quiet front end's work.
+
+Fifth attempt. The echo was cancelled at the front end's input node, with a
+steering replica injecting into that node, a steering driver and a front end
+with a 42 ohm termination and its DC-offset DAC at the node (commit ddc90cb,
+failure notes "Input node impedance above 8 ohm", "Replica at the input node
+still misses its edge targets" and "Pull-up stack node made the rising pad
+current overshoot"). The lane on those blocks (signoff sim at each corner,
+schematic, standalone) gave 60.1 and 21.9% at typical (ends A and B), 131
+and 162% at slow, 187 and 272% at slow_cold and 149 and 49% at fast, with
+1, 109, 117 and 10 bit errors, on the codes that the logic found on a model whose worst-phase eye
+was closed. The replica's mean timing met the echo at typical, but its
+rising bits crossed 30 to 75 ps ahead of its falling bits at every corner
+(benches/blocks/replica_tb.sp), and no linear FIR cancels that. The blocks
+were returned to the fourth attempt's design, which the CI run named in the
+README carries, and the failure note "Input-node cancellation failed in the
+lane" gives the runs.

@@ -38,3 +38,13 @@ falling edges differ in shape, is what holds the width down. It is the
 subject of residual_echo's own attempts (failure note "Residual echo of the
 six-tap canceller at the lane's phase"). The row stays in signoff/pending
 with its best figure.
+
+Fifth attempt. The echo cancelled at the front end's input node (commit
+ddc90cb, failure note "Input-node cancellation failed in the lane"): at
+typical the model gave 0 UI, with 0.630 UI with the echo removed (against
+0.560 UI on the design before it, same bench), because the steering driver's
+symmetric edges cut the intersymbol interference from about 125 to 60 mV
+while the replica's rising and falling crossings, 30 to 75 ps apart, left
+113 mV of echo residual at the worst phase (standalone model bench at
+typical, schematic). The design was not kept. The model bench now prints
+eye_width_no_echo_ui beside the width at every corner.

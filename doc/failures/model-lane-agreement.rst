@@ -26,3 +26,10 @@ measured alone, while the front end compresses their sum (at slow_cold the
 echo alone swings sum by -292 and +251 mV). A front end that stays linear
 within 3% at the full echo plus the far current (rx_echo_compression) is
 the fix, and it belongs to the quiet front end's work.
+
+Fourth attempt. The echo cancelled at the front end's input node, so that
+the front end no longer compresses the echo (commit ddc90cb, failure note
+"Input-node cancellation failed in the lane"): 166.8% at typical, 80.4% at
+slow, 284.2% at slow_cold and 317.0% at fast (signoff sim of the lane at each corner,
+schematic, standalone), since the lane itself made bit errors on codes that
+the logic trained on a closed model eye. The design was not kept.

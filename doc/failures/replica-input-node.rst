@@ -1,6 +1,10 @@
 Replica at the input node still misses its edge targets
 =======================================================
 
+The replica of this note was tried in the lane and not kept (commit
+ddc90cb, failure note "Input-node cancellation failed in the lane"). Its
+netlist and the block bench that printed these figures are in that commit.
+
 1. Design
 ---------
 

@@ -1,6 +1,10 @@
 Input node impedance above 8 ohm
 ================================
 
+The front end of this note was tried in the lane and not kept (commit
+ddc90cb, failure note "Input-node cancellation failed in the lane"). Its
+netlist and the frontend bench's figures named here are in that commit.
+
 The replica now injects its current at the RGC's input node (port echo of
 rx_frontend), so the node's own impedance sets how much of the local driver's
 current is launched and how much of the replica's current leaves through the

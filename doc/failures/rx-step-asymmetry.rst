@@ -1,6 +1,10 @@
 Front end's own step asymmetry is small
 =======================================
 
+The frontend bench's step figure of this note was added with the input-node
+front end and is in commit ddc90cb, which was not kept (failure note
+"Input-node cancellation failed in the lane").
+
 The input-node cancellation asks the front end to answer equal current steps
 into and out of the pad alike. The frontend bench now drives the pad with an
 ideal current that steps from -0.3 to +0.3 mA and back (40 ps edges, each

@@ -1,6 +1,10 @@
 Pull-up stack node made the rising pad current overshoot
 ========================================================
 
+The steering stage of sections 5 to 7 was tried in the lane and not kept
+(commit ddc90cb, failure note "Input-node cancellation failed in the lane").
+The bench's figures of section 1 describe the driver as it stands.
+
 1. Figures
 ----------
 
