@@ -562,12 +562,8 @@ def blocks(setup_, wave):
         echo_time=echo_time(time, pad_a, frontend), clock=clock_supply(wave, vdd))
 
 
-def parameters(setup_, measured, taps, echo, base, launch=1.0):
-    """Parameter table with the echo measured at the codes base and the taps about nominal.
-
-    launch scales the far steps, measured with end a's replica at the nominal
-    codes, to the swing launched with it at base.
-    """
+def parameters(setup_, measured, taps, echo, base):
+    """Parameter table with the echo measured at the codes base and the taps about nominal."""
     nominal, frontend = measured["nominal"], measured["frontend"]
     supply, slicer = measured["supply"], measured["slicer"]
     clock = measured["clock"]
@@ -582,7 +578,7 @@ def parameters(setup_, measured, taps, echo, base, launch=1.0):
         steps[f"{tap}_rise"] = rounded(taps[tap]["steps"][0])
         steps[f"{tap}_fall"] = rounded(taps[tap]["steps"][1])
         levels[f"{tap}_zero_v"] = taps[tap]["zero"]
-    steps["far_rise"], steps["far_fall"] = (rounded(launch * step) for step in nominal["far"])
+    steps["far_rise"], steps["far_fall"] = (rounded(step) for step in nominal["far"])
     levels["far_zero_v"] = nominal["far_shift"]
 
     return {
@@ -595,9 +591,7 @@ def parameters(setup_, measured, taps, echo, base, launch=1.0):
                     "launch of a transition (its bit entering txd_next, one UI ahead of the pad), "
                     "on a grid of grid_step_s, each less its own start level and held at its last "
                     "value beyond the grid. Tap steps are per code, measured about the nominal "
-                    f"codes with each tap moved by {TAP_MOVE}. Far steps are scaled by the far "
-                    "pad's swing at the base codes against the nominal codes, so that they hold "
-                    "the current launched with the replica at its codes.",
+                    f"codes with each tap moved by {TAP_MOVE}.",
         },
         "unit_interval_s": UNIT_INTERVAL,
         "grid_step_s": GRID_STEP,
@@ -735,7 +729,7 @@ def measure_corner(setup_):
                 wave = session_run(one, run, mark, near_vectors())
                 echo = corrected(near_end(wave, "a"), correction)
                 launch = far_swing(wave) / swings["on"]
-            values = parameters(setup_, measured, taps, echo, codes, launch)
+            values = parameters(setup_, measured, taps, echo, codes)
             refit = fitted(values)
             moves = code_moves(codes, refit)
             bench.progress("model", f"refit after pass B{attempt}: largest code move {moves}")

@@ -601,8 +601,7 @@ def fake_passes(monkeypatch, fits):
     monkeypatch.setattr(model_bench, "corrected", lambda run, correction: run)
     monkeypatch.setattr(model_bench, "far_swing", lambda wave: SWINGS.get(wave, 0.3))
     monkeypatch.setattr(model_bench, "parameters",
-                        lambda setup_, measured, taps, echo, base, launch=1.0: dict(
-                            base=dict(base), echo=echo, launch=launch))
+                        lambda setup_, measured, taps, echo, base: dict(base=dict(base), echo=echo))
     monkeypatch.setattr(model_bench, "fitted", lambda values: dict(fits.pop(0)))
     return runs
 
@@ -624,7 +623,8 @@ def test_pass_b_accepted_when_no_code_moves_by_more_than_one(monkeypatch):
     runs = fake_passes(monkeypatch, [first, codes_with(main=41, post1=9, pre=-1)])
     values, counts, passes = model_bench.measure_corner(dict(SETUP))
     assert runs == [*PASS_A, "one_end:echo1"]
-    assert values == dict(base=first, echo="echo1", launch=pytest.approx(0.26 / 0.25))
+    assert values == dict(base=first, echo="echo1")
+    assert passes["launch"] == pytest.approx(0.26 / 0.25)
     assert passes["moves"] == 1 and passes["pass_b_runs"] == 1
     assert passes["swing_on"] == 0.25 and passes["swing_off"] == 0.4
     processes = sorted(name for name, count in counts.items() if "cpu" in count)
@@ -640,7 +640,7 @@ def test_pass_b_repeats_at_most_twice_more(monkeypatch):
     values, _, passes = model_bench.measure_corner(dict(SETUP))
     assert runs == [*PASS_A, "one_end:echo1", "one_end:echo2", "one_end:echo3"]
     assert values["base"] == codes_with(main=46) and values["echo"] == "echo3"
-    assert values["launch"] == pytest.approx(0.28 / 0.25)
+    assert passes["launch"] == pytest.approx(0.28 / 0.25)
     assert passes["moves"] == 3 and passes["pass_b_runs"] == 3
 
 
@@ -649,7 +649,7 @@ def test_pass_b_reuses_the_nominal_run_at_nominal_codes(monkeypatch):
     values, _, passes = model_bench.measure_corner(dict(SETUP))
     assert runs == PASS_A
     assert values["echo"] == "nominal" and passes["moves"] == 0
-    assert values["launch"] == 1.0 and passes["launch"] == 1.0
+    assert passes["launch"] == 1.0
 
 
 def test_far_end_correction_puts_the_two_end_difference_back():

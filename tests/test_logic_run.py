@@ -36,9 +36,8 @@ def test_worst_of_each_tap_and_residual_in_either_order(tmp_path, order):
     assert figures["echo_ends"] == 2
 
 
-def test_missing_empty_and_garbled_ends_fail(tmp_path):
-    with pytest.raises(run.RunError):
-        run.echo_ends(tmp_path)
+def test_no_ends_reads_as_none_and_empty_or_garbled_ends_fail(tmp_path):
+    assert run.echo_ends(tmp_path) is None
     write(tmp_path, [])
     with pytest.raises(run.RunError):
         run.echo_ends(tmp_path)

@@ -93,10 +93,14 @@ def check_results(results):
 
 
 def echo_ends(results):
-    """Largest end error of each tap, and the worst residuals, over every end of the lane cases."""
+    """Largest end error of each tap, and the worst residuals, over every end of the lane cases.
+
+    None when no lane case reached its code checks, as when the logic fails
+    before its bring-up ends; those cases are counted among the failures.
+    """
     path = results / "echo_ends.jsonl"
     if not path.is_file():
-        raise RunError("the lane cases recorded no echo search ends")
+        return None
     errors, residual, codes = {}, [], []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         try:
@@ -140,6 +144,9 @@ def main(argv=None):
             raise RunError("the reset test recorded no unknown-output count")
         unknown = int(json.loads(unknown_file.read_text())["unknown_outputs"])
         ends = echo_ends(results) if args.tests is None else {}
+        if ends is None:
+            print("logic bench: no lane case reached its code checks, so no end error is printed")
+            ends = {}
     except Exception as error:  # a bench that can't run must never read as a pass
         print(f"logic bench: {error} (logs in {folder})", file=sys.stderr)
         return 1

@@ -138,10 +138,10 @@ redraws it, from the eye.npz of the run that RUN names, which the plot's
 title then carries. The model's bathtub at typical
 (doc/plots/bathtub_typical.png, tools/plot_bathtub.py) comes from the
 committed parameters in tests/cases/model_typical.json, which a standalone
-model bench run wrote on the netlists of aa5f422, before the quiet rails,
+model bench run at typical wrote on the netlists as they stand (0bd3e51),
 and the logic's training trace (doc/plots/training_trace.png,
 tools/plot_training.py) from case geometry_00 of the logic bench in the CI
-run at c17df1b, on those same committed parameters,
+run at c17df1b, on the parameters then committed (netlists of aa5f422),
 which trains each end at its own phase as the lane does.
 
 ## Set-up
