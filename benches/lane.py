@@ -841,13 +841,6 @@ def main(argv=None):
     comparison, predicted = compare_model(params, setup_, plan, codes, bits, window, samples)
     figures.update(comparison)
 
-    # end a's launched swing at the far pad, from the model bench's one-end runs
-    for name in ("far_swing_replica_on_mv", "far_swing_replica_off_mv",
-                 "far_swing_replica_ratio", "far_launch_scale"):
-        if name not in model_figures:
-            raise BenchError(f"the model bench printed no {name}")
-        figures[name] = model_figures[name]
-
     # run cost, a benchmark and never a limit
     figures["step_cpu_seconds"] = model_figures.get("step_cpu_seconds", float("nan"))
     figures["lane_cpu_seconds"] = counts["cpu"]

@@ -86,10 +86,6 @@ EXPECTED_TRIM_STEP = 3.45e-3
 # The moved-tap runs, each with one tap off the nominal codes; nominal first
 MOVED = ("nominal", *TAP_NAMES)
 
-# the replica-off run holds the high bits only, which is all its far swing needs
-REPLICA_OFF = "replica_off"
-REPLICA_OFF_STOP = FALL + 0.1e-9
-
 def step_bits():
     return np.array([0] * STEP_LEAD + [1] * STEP_BITS + [0] * STEP_TAIL, dtype=np.uint8)
 
@@ -139,8 +135,6 @@ def step_circuit(codes, vdd, termination=None):
         text += (f"xpad_{far} pad_{far} vdd_{far} 0 pad_esd\n"
                  f"rterm_{far} pad_{far} term_{far} {resistance:.4g}\n"
                  f"vterm_{far} term_{far} 0 {pad_level:.6g}\n")
-        # a bench resistor on the replica's bias net, which a session closes to turn it off
-        text += f"r{REPLICA_OFF}_{near} x{near}.ib_rep 0 {bench.PIN_OPEN:g}\n"
 
     # clk_txb's dc level is its first level, and the supply sweep moves it low
     text += bench.clock_source(f"clk_tx_{near}", f"clk_tx_{near}", vdd, LAUNCH)
@@ -361,11 +355,6 @@ def near_end(wave, near):
     difference = wave[f"v(x{near}.sum)"] - wave[f"v(x{near}.ref)"]
     idle, shift = end_levels(time, difference)
     return dict(echo=step_pair(time, difference), idle=idle, shift=shift)
-
-
-def far_swing(wave):
-    """Settled change of the far pad over the high bits, the swing that the near end launched."""
-    return settled_change(wave["time"], wave["v(pad_b)"])
 
 
 def one_end(wave, near, far):
@@ -701,34 +690,25 @@ def measure_corner(setup_):
                        "each tap moved (one-end session)")
         queued = {tap: one.transient(f"tap_{tap}", STOP, near_vectors(), bench.code_alters(
             "a", NOMINAL if tap == "nominal" else moved_codes(tap))) for tap in MOVED}
-        waves = {tap: session_run(one, f"tap_{tap}", queued[tap], near_vectors()) for tap in MOVED}
-        moved = {tap: near_end(wave, "a") for tap, wave in waves.items()}
-        bench.progress("model", "replica off: far swing of end a's high bits (one-end session)")
-        mark = one.transient(REPLICA_OFF, REPLICA_OFF_STOP, near_vectors(),
-                             [f"alter r{REPLICA_OFF}_a = 1"])
-        swings = dict(on=far_swing(waves["nominal"]),
-                      off=far_swing(session_run(one, REPLICA_OFF, mark, near_vectors())))
-        restore = [f"alter r{REPLICA_OFF}_a = {bench.PIN_OPEN:g}"]
+        moved = {tap: near_end(session_run(one, f"tap_{tap}", queued[tap], near_vectors()), "a")
+                 for tap in MOVED}
         correction = far_end_correction(nominal, moved["nominal"])
         taps = tap_responses(moved.pop("nominal"), moved)
 
         bench.progress("model", "fit at the lane's phase on pass A")
         codes = fitted(parameters(setup_, measured, taps, nominal, NOMINAL))
         passes = dict(first_fit=dict(codes))
-        launch = 1.0
         for attempt in range(1, PASS_B_RUNS + 1):
             if codes == NOMINAL:
-                echo, launch = nominal, 1.0
+                echo = nominal
             else:
                 run = f"echo{attempt}"
                 bench.progress("model", f"pass B{attempt}: step run at "
                                + " ".join(f"{tap} {codes[tap]}" for tap in TAP_NAMES)
                                + " (one-end session)")
-                mark = one.transient(run, STOP, near_vectors(),
-                                     restore + bench.code_alters("a", codes))
-                wave = session_run(one, run, mark, near_vectors())
-                echo = corrected(near_end(wave, "a"), correction)
-                launch = far_swing(wave) / swings["on"]
+                mark = one.transient(run, STOP, near_vectors(), bench.code_alters("a", codes))
+                echo = corrected(near_end(session_run(one, run, mark, near_vectors()), "a"),
+                                 correction)
             values = parameters(setup_, measured, taps, echo, codes)
             refit = fitted(values)
             moves = code_moves(codes, refit)
@@ -740,8 +720,7 @@ def measure_corner(setup_):
     for session in (both, one):
         counts[session.name] = dict(cpu=session.cpu)
         counts.update(session.runs)
-    passes.update(base=codes, refit=refit, moves=moves, pass_b_runs=attempt, launch=launch,
-                  swing_on=swings["on"], swing_off=swings["off"])
+    passes.update(base=codes, refit=refit, moves=moves, pass_b_runs=attempt)
     return values, counts, passes
 
 
@@ -810,10 +789,6 @@ def main(argv=None):
         bench.progress("model", "statistical eye")
         figures.update(model.report(params))
     figures["refit_code_moves"] = passes["moves"]
-    figures["far_swing_replica_on_mv"] = 1e3 * passes["swing_on"]
-    figures["far_swing_replica_off_mv"] = 1e3 * passes["swing_off"]
-    figures["far_swing_replica_ratio"] = passes["swing_on"] / passes["swing_off"]
-    figures["far_launch_scale"] = passes["launch"]
     figures["pass_b_runs"] = passes["pass_b_runs"]
     for tap in TAP_NAMES:
         figures[f"base_{tap}_code"] = passes["base"][tap]

@@ -436,8 +436,9 @@ U1     At slow_cold a standard-threshold          serious   lvt common-gate and 
        pmos 68 mV of headroom                               amplifier load
 U2     8 ohm up to 800 MHz needs an auxiliary     serious   confirmed: 8.9 to 15.6 ohm after three          failure note rx-input-node; pending item
        gain-bandwidth of 9 to 12 GHz at slow                recorded attempts                               input_node_cancellation
-U3     The swing code can restore the launched    moderate  not built                                       model and lane benches: far_swing_replica_on_mv,
-       current only for a node up to 20 ohm                                                                 far_swing_replica_off_mv at every corner
+U3     The swing code can restore the launched    moderate  not built                                       the one-end run with the replica off of ddc90cb
+       current only for a node up to 20 ohm                                                                 (not kept, failure note
+                                                                                                            lane-input-node-cancellation)
 U4     Rounding and a one-code end error of the   serious   not built: the code widths are unchanged; the   replica_tb: replica_rounding_mv (10.5 to 12.9 mV
        5-bit taps leave 32 mV at the worst                  logic's search is now checked against one code  in ddc90cb); logic bench: end_error_<tap>_codes,
        pattern against the 10 mV for codes                  of the best fit                                 code_residual_mv, residual_at_logic_codes_mv
@@ -491,8 +492,8 @@ Q7     A trained launch phase is not the fix      minor     not built           
 T1     Edge symmetry judged at one instant        serious   the block benches now print the largest         tx_driver_tb: tx_step_asymmetry_ua_ideal and _pad
                                                             rise-and-fall difference from the crossing to   at every corner
                                                             4 UI after; not met
-T2     Cancelling at the input node cuts the      serious   confirmed in ddc90cb: far swing 0.88 to 0.93    model and lane benches: far_swing_replica_ratio,
-       launched swing                                       of its value with the replica off               far_launch_scale
+T2     Cancelling at the input node cuts the      serious   confirmed in ddc90cb: far swing 0.88 to 0.93    the lane runs of ddc90cb (failure note
+       launched swing                                       of its value with the replica off               lane-input-node-cancellation)
 T3     Code error left out of the residual        serious   the logic bench holds the search to one code    logic bench: end_error_<tap>_codes,
        budget                                               of the best fit and prints the worst-pattern    code_residual_mv, residual_at_logic_codes_mv
                                                             residual at its codes

@@ -599,18 +599,15 @@ def fake_passes(monkeypatch, fits):
     monkeypatch.setattr(model_bench, "tap_responses", lambda nominal, moved: {})
     monkeypatch.setattr(model_bench, "far_end_correction", lambda both, one: None)
     monkeypatch.setattr(model_bench, "corrected", lambda run, correction: run)
-    monkeypatch.setattr(model_bench, "far_swing", lambda wave: SWINGS.get(wave, 0.3))
     monkeypatch.setattr(model_bench, "parameters",
                         lambda setup_, measured, taps, echo, base: dict(base=dict(base), echo=echo))
     monkeypatch.setattr(model_bench, "fitted", lambda values: dict(fits.pop(0)))
     return runs
 
 
-# slicers alone, then the two-end sweep and nominal run, then the one-end taps and replica off
+# slicers alone, then the two-end sweep and nominal run, then the one-end taps
 PASS_A = ["slicers", "two_end:sweep", "two_end:blocks",
-          *[f"one_end:tap_{tap}" for tap in model_bench.MOVED], "one_end:replica_off"]
-# far swings of the fake runs, volts
-SWINGS = {"tap_nominal": 0.25, "replica_off": 0.4, "echo1": 0.26, "echo2": 0.27, "echo3": 0.28}
+          *[f"one_end:tap_{tap}" for tap in model_bench.MOVED]]
 SETUP = dict(vdd=1.8, folder=pathlib.Path("unused"))
 
 
@@ -624,14 +621,11 @@ def test_pass_b_accepted_when_no_code_moves_by_more_than_one(monkeypatch):
     values, counts, passes = model_bench.measure_corner(dict(SETUP))
     assert runs == [*PASS_A, "one_end:echo1"]
     assert values == dict(base=first, echo="echo1")
-    assert passes["launch"] == pytest.approx(0.26 / 0.25)
     assert passes["moves"] == 1 and passes["pass_b_runs"] == 1
-    assert passes["swing_on"] == 0.25 and passes["swing_off"] == 0.4
     processes = sorted(name for name, count in counts.items() if "cpu" in count)
     assert processes == ["one_end", "slicers", "two_end"]
     assert sorted(name for name, count in counts.items() if "accepted" in count) == sorted(
-        ["slicers", "blocks", "echo1", "replica_off",
-         *[f"tap_{tap}" for tap in model_bench.MOVED]])
+        ["slicers", "blocks", "echo1", *[f"tap_{tap}" for tap in model_bench.MOVED]])
 
 
 def test_pass_b_repeats_at_most_twice_more(monkeypatch):
@@ -640,7 +634,6 @@ def test_pass_b_repeats_at_most_twice_more(monkeypatch):
     values, _, passes = model_bench.measure_corner(dict(SETUP))
     assert runs == [*PASS_A, "one_end:echo1", "one_end:echo2", "one_end:echo3"]
     assert values["base"] == codes_with(main=46) and values["echo"] == "echo3"
-    assert passes["launch"] == pytest.approx(0.28 / 0.25)
     assert passes["moves"] == 3 and passes["pass_b_runs"] == 3
 
 
@@ -649,7 +642,6 @@ def test_pass_b_reuses_the_nominal_run_at_nominal_codes(monkeypatch):
     values, _, passes = model_bench.measure_corner(dict(SETUP))
     assert runs == PASS_A
     assert values["echo"] == "nominal" and passes["moves"] == 0
-    assert passes["launch"] == 1.0
 
 
 def test_far_end_correction_puts_the_two_end_difference_back():

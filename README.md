@@ -94,7 +94,7 @@ order typical, slow, slow_cold, fast.
 | model_supply_noise | supply noise that the model assumes | >= 60 mV pp | 60 at every corner (met) | model |
 | model_random_jitter | random jitter that the model assumes | >= 4 ps rms | 4 at every corner (met) | model |
 | model_slicer_noise | slicer noise that the model assumes | >= 2 mV rms | 2 at every corner (met) | model |
-| logic_failures | logic bench failures | = 0 | 56 of 1252 checks (not met) | RTL on the typical model |
+| logic_failures | logic bench failures | = 0 | 134 of 1252 checks (not met; CI run at 09e956f, each code held to one step of the best fit, parameters of 0bd3e51) | RTL on the typical model |
 | logic_checks | logic bench checks | >= 50 | 1252 (met) | RTL on the typical model |
 | logic_unknown_outputs | unknown outputs after reset | = 0 | 0 (met) | RTL |
 | flow_route_violations | route violations | = 0 | not built (flow) | layout of the logic |
