@@ -98,7 +98,11 @@ split: skewed delay inverters in each tap's drive (a deck of the drive alone
 delays the rising path 30 ps and speeds the falling path 14 ps at the main
 tap), or a low-swing steering drive whose gate level follows the cells'
 source node, checked on the block bench against the echo current at every
-corner before a lane run. The measurements that the attempt added stay:
-the model bench's eye width without the echo and its far swing with the
-replica on and off, and the logic bench's end errors and residual at its
-codes.
+corner before a lane run. The measurements that the attempt added stay,
+except the far swing with the replica on and off: the model bench's eye
+width without the echo, the driver bench's edge figures, and the logic
+bench's end errors and residual at its codes. The one-end run with the
+replica off (a bench resistor on the replica's bias net) went with the
+blocks, because with it the clean-clone CI runs at 0bd3e51 and 09e956f read
+eye_height at slow_cold as 49.9 mV, against 50.3 mV before on the same
+blocks.
