@@ -490,8 +490,10 @@ Q5     The logic is judged on a model of an old   moderate  tests/cases/model_ty
 Q6     CI is too costly for a small machine       moderate  section 10                                      .ci/run's CPU table
 Q7     A trained launch phase is not the fix      minor     not built                                       none
 T1     Edge symmetry judged at one instant        serious   the block benches now print the largest         tx_driver_tb: tx_step_asymmetry_ua_ideal and _pad
-                                                            rise-and-fall difference from the crossing to   at every corner
-                                                            4 UI after; not met
+                                                            rise-and-fall difference from the crossing to   at every corner; replica_tb at ddc90cb (failure
+                                                            4 UI after; not met. A replica mirroring the    note replica-edge-split)
+                                                            driver's gate path cut its rise-and-fall split
+                                                            to 10 ps in the input-node attempt, not kept
 T2     Cancelling at the input node cuts the      serious   confirmed in ddc90cb: far swing 0.88 to 0.93    the lane runs of ddc90cb (failure note
        launched swing                                       of its value with the replica off               lane-input-node-cancellation)
 T3     Code error left out of the residual        serious   the logic bench holds the search to one code    logic bench: end_error_<tap>_codes,

@@ -79,3 +79,21 @@ rising bits crossed 30 to 75 ps ahead of its falling bits at every corner
 were returned to the fourth attempt's design, which the CI run named in the
 README carries, and the failure note "Input-node cancellation failed in the
 lane" gives the runs.
+
+Sixth attempt. The input-node blocks of ddc90cb with the replica's edges
+matched to the echo's (failure note "Replica's rising and falling bits
+crossed echo apart"): on the replica testbench its rise and fall part by at
+most 10 ps at every corner against 36 to 64 ps before, and the lane (signoff
+sim at each corner, schematic, standalone) gave 53.6 and 21.3% at typical
+(ends A and B), 37.7 and 37.8% at slow, 80.8 and 117.2% at slow_cold and 66.7
+and 119.5% at fast, with 9, 20, 62 and 20 bit errors. Once an end transmits,
+sum moves by -160 to +184 mV, with the sign of the steering driver's level
+mismatch, and the echo search ends on the trims' rails at slow, slow_cold and
+fast.
+
+Seventh attempt. The sixth attempt's blocks with every tap's timing set on
+the model bench (the taps' mean crossings within 8 ps of the echo's at
+typical) and the driver's sources held at twice its sinks by a regulated
+reference (tx_level_mismatch_pct 3.9, 7.2, 6.2 and 4.3% against 8.8, 8.0,
+22.4 and 24.0%). The lane's figures are in the same failure note, section 7.
+The blocks stay at the fourth attempt's design.

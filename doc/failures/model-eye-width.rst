@@ -48,3 +48,12 @@ while the replica's rising and falling crossings, 30 to 75 ps apart, left
 113 mV of echo residual at the worst phase (standalone model bench at
 typical, schematic). The design was not kept. The model bench now prints
 eye_width_no_echo_ui beside the width at every corner.
+
+Sixth attempt. The input-node blocks with the replica's edges matched to the
+echo's and every tap's mean crossing within 8 ps of the echo's (failure note
+"Replica's rising and falling bits crossed echo apart"): the model bench at
+typical gave 0.017 UI, and 0.665 UI with the echo removed, with 91 mV of echo
+residual at the worst phase (standalone, schematic). With the post taps
+13 ps early it gave 0.113 UI (106 mV of residual). At slow the tap
+figures came out wrong, because the replica's start-up had not settled when
+the step bits began. The design was not kept.

@@ -33,3 +33,10 @@ the front end no longer compresses the echo (commit ddc90cb, failure note
 slow, 284.2% at slow_cold and 317.0% at fast (signoff sim of the lane at each corner,
 schematic, standalone), since the lane itself made bit errors on codes that
 the logic trained on a closed model eye. The design was not kept.
+
+Fifth attempt. The input-node blocks with the replica's edges matched to the
+echo's (failure note "Replica's rising and falling bits crossed echo
+apart"): 312.3% at typical, 383.5% at slow, 214.2% at slow_cold and 77.5% at
+fast (signoff sim of the lane at each corner, schematic, standalone), with
+bit errors at every corner and the echo search on the trims' rails at three
+of them. The design was not kept.
