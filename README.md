@@ -46,14 +46,12 @@ doc/failures/.
 
 The table below gives every locked row of signoff/winbidi.limits.toml with
 its limit and its figure at each corner it is locked for, from one `.ci/run`
-on a clean clone at commit 4cb2fe5 with an empty HOME and a copy of the
+on a clean clone at commit 0279c8b with an empty HOME and a copy of the
 shared folder beside it, on this machine (8 cores), whose sign-off ended in
-SIGNOFF OPEN after 25.3 minutes of wall time. That run's own CPU table
-stopped on a pairing fault of tools/run_cost.py, fixed in the next commit,
-so .ci/run exited 1 after the sign-off. Its figures differ from those of the
-run at c8235d4 by the new ways the benches run (doc/run_time.rst section
-3): the logic's codes moved by a step at two corners, and eye_height at
-slow_cold went from 50.5 to 50.3 mV. A figure marked schematic comes from a
+SIGNOFF OPEN after 25.6 minutes of wall time. Its transistor and model
+figures are those of the runs at 4cb2fe5 and 7387b27, value for value, on the
+same circuits; the logic bench has since held each code to one step of the
+model's best fit. A figure marked schematic comes from a
 transistor-level simulation of the hand-written netlists with estimated
 wire loads. No block is drawn yet, so no figure comes from an extracted
 layout. A figure marked model comes from the statistical model, whose
@@ -94,7 +92,7 @@ order typical, slow, slow_cold, fast.
 | model_supply_noise | supply noise that the model assumes | >= 60 mV pp | 60 at every corner (met) | model |
 | model_random_jitter | random jitter that the model assumes | >= 4 ps rms | 4 at every corner (met) | model |
 | model_slicer_noise | slicer noise that the model assumes | >= 2 mV rms | 2 at every corner (met) | model |
-| logic_failures | logic bench failures | = 0 | 134 of 1252 checks (not met; CI run at 09e956f, each code held to one step of the best fit, parameters of 0bd3e51) | RTL on the typical model |
+| logic_failures | logic bench failures | = 0 | 134 of 1252 checks (not met; each code held to one step of the best fit, parameters of 0bd3e51) | RTL on the typical model |
 | logic_checks | logic bench checks | >= 50 | 1252 (met) | RTL on the typical model |
 | logic_unknown_outputs | unknown outputs after reset | = 0 | 0 (met) | RTL |
 | flow_route_violations | route violations | = 0 | not built (flow) | layout of the logic |
@@ -194,33 +192,33 @@ seconds of every bench and corner, the faults, signoff itself and the
 installation, build and pytest, from tools/run_cost.py. doc/run_time.rst
 gives where the CPU went before and what each change of the benches gave.
 
-The table below comes from the clean-clone `.ci/run` at 7387b27 with an
+The table below comes from the clean-clone `.ci/run` at 0279c8b with an
 empty HOME, on this machine (8 cores, signoff's default of one run a core),
-which ended in SIGNOFF OPEN with the figures of the run at 4cb2fe5 named
-under Results, value for value. It took 160.7 CPU minutes and 26.6 minutes
-of wall time, over the 150-minute budget; the run at 4cb2fe5, with the same
-figures and the same number of runs, took 148.5 CPU minutes (failure note
-ci-cpu-budget). Wall time is each bench's span from its first start to its
-last end, while the benches run side by side. The last column is the same
-`.ci/run` at 6b39fc3, which took 257.0 CPU minutes and 43.3 minutes.
+which ended in SIGNOFF OPEN with the figures named under Results. It took
+149.7 CPU minutes and 25.6 minutes of wall time, inside the 150-minute
+budget by 0.3 minutes; runs of the same benches at 4cb2fe5 and 7387b27 took
+148.5 and 160.7 CPU minutes (failure note ci-cpu-budget). Wall time is each
+bench's span from its first start to its last end, while the benches run
+side by side. The last column is the same `.ci/run` at 6b39fc3, which took
+257.0 CPU minutes and 43.3 minutes.
 
 | Bench | Corners | ngspice runs | CPU minutes | Wall minutes | CPU minutes at 4cb2fe5 | CPU minutes at 6b39fc3 |
 |---|---|---|---|---|---|---|
-| lane | 4 | 16 | 98.3 | 25.2 | 94.1 | 121.2 |
-| model | 4 | 12 | 43.5 | 11.7 | 37.0 | 60.7 |
-| slicer (31 runs a corner) | 4 | 124 | 10.5 | 2.8 | 9.3 | 46.9 |
-| logic | 1 | 0 | 5.7 | 5.7 | 5.7 | 7.4 |
-| faults (three) | 4 | 8 | 1.2 | 0.5 | 1.3 | 17.2 |
-| frontend | 4 | 4 | 0.3 | 0.1 | 0.2 | 2.5 |
+| lane | 4 | 16 | 93.7 | 24.2 | 94.1 | 121.2 |
+| model | 4 | 12 | 37.0 | 10.1 | 37.0 | 60.7 |
+| slicer (31 runs a corner) | 4 | 124 | 10.8 | 2.9 | 9.3 | 46.9 |
+| logic | 1 | 0 | 5.6 | 5.6 | 5.7 | 7.4 |
+| faults (three) | 4 | 8 | 1.3 | 0.5 | 1.3 | 17.2 |
+| frontend | 4 | 4 | 0.2 | 0.1 | 0.2 | 2.5 |
 | channel | 4 | 4 | 0.0 | 0.0 | 0.0 | 0.0 |
 | installation, build and pytest | | 7 | 0.8 | | 0.7 | 0.8 |
 | signoff itself | | 0 | 0.3 | | 0.3 | 0.4 |
-| whole run | | 175 | 160.7 | 26.6 | 148.5 | 257.0 |
+| whole run | | 175 | 149.7 | 25.6 | 148.5 | 257.0 |
 
 The lane bench is the longest job: at each corner it runs the model
 bench's step runs, the logic's bring-up in Icarus and the two-end lane of
-209 UI after 2 ns of start-up, 1,449 to 1,510 CPU seconds a corner in the
-run at 7387b27. The step runs are three ngspice processes: the slicer
+209 UI after 2 ns of start-up, 1,378 to 1,451 CPU seconds a corner in the
+run at 0279c8b. The step runs are three ngspice processes: the slicer
 ramps, a two-end session (the supply sweep and the nominal steps) and a
 one-end session (the nominal and six moved-tap steps and one to three runs
 at the fitted codes), 432 to 494 CPU seconds in the lane bench of the run at
