@@ -401,13 +401,16 @@ sample kept. doc/run_time.rst gives each change and what it gave.
 Case   Failing case                               Severity  Fix or state                                    Test or run that covers it
 =====  =========================================  ========  ==============================================  ==================================================
 Q6     A whole CI run took 222 to 257 CPU         moderate  step circuits in one ngspice session each,      .ci/run prints the CPU table of tools/run_cost.py
-       minutes, past a two-core machine's 120               slicer samples stop after their one row,        at its end; the README's run-time table names the
-       minutes                                              short front-end sweeps, the slicer fault        run; tests/test_run_cost.py
-                                                            stopped by the slicer ramps alone
+       minutes, past a two-core machine's 120               slicer samples stop after their one row,        at its end, 149.7 CPU minutes in the clean-clone
+       minutes                                              short front-end sweeps, the slicer fault        CI run at 0279c8b (README's run-time table);
+                                                            stopped by the slicer ramps alone               tests/test_run_cost.py
 T5     The lane and model benches each ran 10     serious   two sessions a corner and bench (both ends,     tests/test_session.py (runs after a transient
        to 12 ngspice processes a corner, each               then end a alone), runs moved by alter; echo    start from the true operating point);
        paying the kit's expansion                           runs on end a alone with the far end's          tests/test_lane.py (far-end correction, pass
-                                                            difference put back (0.16 mV at typical)        order); model bench prints each process's CPU
+                                                            difference put back (0.16 mV at typical)        order); model bench prints each process's CPU,
+                                                                                                            lane 93.7 and model 37.0 CPU minutes in the
+                                                                                                            clean-clone CI run at 0279c8b (README's run-time
+                                                                                                            table)
 =====  =========================================  ========  ==============================================  ==================================================
 
 11. Review of the input-node cancellation
@@ -434,8 +437,8 @@ Case   Failing case                               Severity  Fix or state        
 U1     At slow_cold a standard-threshold          serious   lvt common-gate and amplifier devices, as the   frontend bench of ddc90cb: rx_echo_impedance_ohm
        common-gate device leaves the amplifier's            design already has, and a shorter, wider        13.7 ohm at slow_cold
        pmos 68 mV of headroom                               amplifier load
-U2     8 ohm up to 800 MHz needs an auxiliary     serious   confirmed: 8.9 to 15.6 ohm after three          failure note rx-input-node; pending item
-       gain-bandwidth of 9 to 12 GHz at slow                recorded attempts                               input_node_cancellation
+U2     8 ohm up to 800 MHz needs an auxiliary     serious   confirmed: 8.9 to 15.6 ohm after three          failure note rx-input-node
+       gain-bandwidth of 9 to 12 GHz at slow                recorded attempts
 U3     The swing code can restore the launched    moderate  not built                                       the one-end run with the replica off of ddc90cb
        current only for a node up to 20 ohm                                                                 (not kept, failure note
                                                                                                             lane-input-node-cancellation)
@@ -475,32 +478,112 @@ Case   Failing case                               Severity  Fix or state        
 =====  =========================================  ========  ==============================================  ==================================================
 Q1     The residual is an edge asymmetry that     serious   located: the driver's pull-up dumps about       tx_driver_tb: tx_pad_halfway_skew_ps and
        no linear FIR cancels                                100 fC into the pad (1.1 to 1.6 mA of           tx_step_asymmetry_ua, ideal and pad load, at every
-                                                            overshoot) and the old replica's cells about    corner; model bench: eye_width_no_echo_ui beside
-                                                            180 fC; the front end's own steps agree within  eye_width_ui; lane: residual_echo
-                                                            3.6 mV. The steering fix of ddc90cb was not
-                                                            kept (section 11)
-Q2     The input sink follows the constant-gm     serious   not built in the kept design; ddc90cb's sink    pending row rx_dc_input_range
-       current                                              from ib_sink met +/-1 mA at every corner
-Q3     The block to be drawn has changed          serious   the layout waits for the front end's final      pending item layout_rx_frontend
-                                                            topology
-Q4     No margin for the extraction at            serious   open; the row is judged on the schematic        lane: eye_height at slow_cold
-       slow_cold
-Q5     The logic is judged on a model of an old   moderate  tests/cases/model_typical.json regenerated by   logic bench (CI run named in the README)
-       circuit                                              the model bench from the design as it stands
-Q6     CI is too costly for a small machine       moderate  section 10                                      .ci/run's CPU table
-Q7     A trained launch phase is not the fix      minor     not built                                       none
-T1     Edge symmetry judged at one instant        serious   the block benches now print the largest         tx_driver_tb: tx_step_asymmetry_ua_ideal and _pad
-                                                            rise-and-fall difference from the crossing to   at every corner; replica_tb at ddc90cb (failure
-                                                            4 UI after; not met. A replica mirroring the    note replica-edge-split)
-                                                            driver's gate path cut its rise-and-fall split
-                                                            to 10 ps in the input-node attempt, not kept
-T2     Cancelling at the input node cuts the      serious   confirmed in ddc90cb: far swing 0.88 to 0.93    the lane runs of ddc90cb (failure note
-       launched swing                                       of its value with the replica off               lane-input-node-cancellation)
-T3     Code error left out of the residual        serious   the logic bench holds the search to one code    logic bench: end_error_<tap>_codes,
-       budget                                               of the best fit and prints the worst-pattern    code_residual_mv, residual_at_logic_codes_mv
-                                                            residual at its codes
-T4     The DC correction moves the common-gate    serious   not built in the kept design; ddc90cb's DAC at  pending item input_node_cancellation
-       current                                              the input node held it over +/-1 mA
-T5     150 CPU minutes not reachable as the       serious   section 10                                      .ci/run's CPU table
-       benches run
+                                                            overshoot) and the old replica's cells about    corner, standalone at 2824ab3 (failure note
+                                                            180 fC; the front end's own steps agree within  tx-edge-asymmetry). Model bench and lane in the
+                                                            3.6 mV. The steering fix of ddc90cb was not     clean-clone CI run at 0279c8b:
+                                                            kept (section 11)                               eye_width_no_echo_ui 0.441 to 0.555 UI beside
+                                                                                                            eye_width_ui 0 to 0.117 UI, residual_echo 17.8 to
+                                                                                                            26.5%, not met
+Q2     The input sink follows the constant-gm     serious   not built in the kept design; ddc90cb's sink    Stays open, because a sink mirrored from iref
+       current                                              from ib_sink met +/-1 mA at every corner        changes the bias block's ports, which takes a
+                                                                                                            review (pending rows rx_dc_input_range and
+                                                                                                            rx_echo_compression)
+Q3     The block to be drawn has changed          serious   rx_frontend is drawn on the summing-node        signoff/rx_frontend.toml and the lane bench on the
+                                                            design, which the blocks keep                   extracted front end (clean-clone CI run at
+                                                                                                            RUNNAME); figures in the README's results table
+Q4     No margin for the extraction at            serious   the row is judged on the extracted front end,   signoff/rx_frontend.toml and the lane bench on the
+       slow_cold                                            and a miss is repaired in the circuit (V4)      extracted front end (clean-clone CI run at
+                                                                                                            RUNNAME); figures in the README's results table
+Q5     The logic is judged on a model of an old   moderate  tests/cases/model_typical.json regenerated by   logic bench in the clean-clone CI run at 0279c8b,
+       circuit                                              the model bench from the design as it stands    on tests/cases/model_typical.json from the
+                                                                                                            netlists of 0bd3e51 (README's results table)
+Q6     CI is too costly for a small machine       moderate  section 10                                      .ci/run's CPU table, 149.7 CPU minutes in the
+                                                                                                            clean-clone CI run at 0279c8b (README's run-time
+                                                                                                            table); the spread between runs is V2
+Q7     A trained launch phase is not the fix      minor     not built                                       None. It stays open for a later mode, because the
+                                                                                                            best launch delay gives the worse end only 0.297
+                                                                                                            UI (V3)
+T1     Edge symmetry judged at one instant        serious   the block benches now print the largest         Stays open on the kept design: tx_driver_tb and
+                                                            rise-and-fall difference from the crossing to   replica_tb at every corner, standalone at 2824ab3
+                                                            4 UI after; not met. A replica mirroring the    (pending rows tx_edge_symmetry and
+                                                            driver's gate path cut its rise-and-fall split  replica_edge_symmetry); residual_echo in the
+                                                            to 10 ps in the input-node attempt, not kept    clean-clone CI run at 0279c8b
+T2     Cancelling at the input node cuts the      serious   confirmed in ddc90cb: far swing 0.88 to 0.93    signoff sim of the lane at each corner on ddc90cb
+       launched swing                                       of its value with the replica off               (failure note lane-input-node-cancellation); the
+                                                                                                            summing-node design that the blocks keep does not
+                                                                                                            cancel at the input node
+T3     Code error left out of the residual        serious   the logic bench holds the search to one code    logic bench in the clean-clone CI run at 0279c8b,
+       budget                                               of the best fit and prints the worst-pattern    134 of 1252 checks missed (README's results
+                                                            residual at its codes                           table). Stays open, since the search ended up to 5
+                                                                                                            main codes from the best fit at 09e956f (pending
+                                                                                                            row logic_failures)
+T4     The DC correction moves the common-gate    serious   not built in the kept design; ddc90cb's DAC at  frontend bench of ddc90cb at +/-1 mA (failure note
+       current                                              the input node held it over +/-1 mA             rx-input-node). Stays open on the kept design,
+                                                                                                            whose DAC acts at sum, so 1 mA of DC into the pad
+                                                                                                            cuts the common-gate device off at slow_cold
+                                                                                                            (pending row rx_dc_input_range)
+T5     150 CPU minutes not reachable as the       serious   section 10                                      .ci/run's CPU table, lane 93.7 and model 37.0 of
+       benches run                                                                                          149.7 CPU minutes in the clean-clone CI run at
+                                                                                                            0279c8b (README's run-time table)
+=====  =========================================  ========  ==============================================  ==================================================
+
+13. Review of the CI-cost and input-node landings
+=================================================
+
+The landings that brought CI under its CPU budget and recorded the three
+input-node attempts were reviewed on a clean-clone `.ci/run` of 546ccf8 with
+an empty HOME beside a copy of the lock. The run exited 0 after 29.2 minutes
+of wall time and 172.8 CPU minutes by its own table, and ended in SIGNOFF
+OPEN with 26 of 35 rows met and two of three faults caught. Every figure of
+the README's results table came back value for value. The review also read
+the failure notes of the three attempts and the pending list against that
+run, ran the model's width at each of 32 lane phases on the run's typical
+parameters and the brute-force check of the statistical eye (about 19 mV
+conservative at every phase, as before), and ran what-if cases on the model
+at every corner (symmetric edges, a moved main tap, a replica that copies the
+echo's own steps). The table gives each finding and the run that covers it.
+
+=====  =========================================  ========  ==============================================  ==================================================
+Case   Failing case                               Severity  Fix or state                                    Test or run that covers it
+=====  =========================================  ========  ==============================================  ==================================================
+V1     The input-node cancellation made 1 to 117  serious   the plan builds the summing-node design, which  the lane at four corners on the summing-node
+       bit errors over the four corners in three            the blocks keep and which makes no error. The   design in the clean-clone CI run at 0279c8b, 0
+       attempts, with the echo search on the                echo rows stay pending with their attempts      errors at every corner; the recorded attempts in
+       trims' rails and sum moving by -160 to               until the rest of the specification is built,   the pending rows residual_echo, model_agreement
+       +184 mV once an end transmits                        and the echo work then starts from edges        and model_eye_width
+                                                            matched by construction (V6)
+V2     The same benches took 148.5, 160.7, 149.7  serious   a budget of 180 CPU minutes with a line for     .ci/run's CPU table in the README's run-time table
+       and 172.8 CPU minutes in four clean-clone            every bench, about 90 minutes on two cores and  (clean-clone CI run at RUNNAME)
+       runs, a spread larger than the margin                inside CI's 120
+       under the 150-minute budget before the
+       extraction and the flow
+V3     A launch phase does not rescue the width.  moderate  Q7 stands. The residual grows fast away from    model bench in the clean-clone CI run at 0279c8b:
+       On the typical parameters of 546ccf8 the             the fitted instant at every phase, so the       eye_width_ui 0 to 0.117 UI and
+       width runs from 0.100 to 0.354 UI over               edges' timing and shape are the lever           eye_width_no_echo_ui 0.441 to 0.555 UI
+       the lane phases, and the best launch
+       delay for this wire gives the worse end
+       0.297 UI
+V4     No margin for the extraction at            serious   the extraction decides the row, and a miss is   signoff/rx_frontend.toml and the lane bench on the
+       slow_cold, where eye_height is 50.34 mV              repaired in the circuit, never eased            extracted front end (clean-clone CI run at
+       at end B against 50 on the schematic                                                                 RUNNAME); figures in the README's results table
+V5     Five failure notes ran 182 to 547 lines,   moderate  the notes over 120 lines are cut to what was    Stays open until the next review reads them. The
+       and residual_echo and model_agreement                tried, its figure, the cause and the fix, with  seven notes over 120 lines now run 63 to 77
+       cited the run at def721b while the README            every figure that other documents cite; every   lines, and the pending rows residual_echo,
+       and the review's run gave other figures              pending row cites the run that made its figure  model_agreement, model_eye_width,
+                                                                                                            model_eye_width_2g_stretch and
+                                                                                                            slicer_offset_trimmed name the clean-clone CI run
+                                                                                                            at 0279c8b
+V6     The replica's edges are about twice as     serious   the later echo work builds the replica by       Stays open until that replica is built, with the
+       fast as the echo's. On the CI parameters             construction, as scaled copies of the driver's  model bench printing each edge's skew and
+       of 546ccf8 the echo at sum rises from 10             output segments on the driver's own predriver   rise-time ratio against the echo at every corner;
+       to 50% in 110 to 135 ps and the main tap             nets into a scaled copy of the pad,             the width is 0 to 0.117 UI in the clean-clone CI
+       in 50 to 90 ps at every corner (10 to                termination and input stage, with the six taps  run at 0279c8b
+       90%, 335 to 445 ps against 175 to 320                trimming the channel's tail. Each edge lies
+       ps). On the model, symmetric edges alone             within 5 ps of the echo's, and its 10 to 50%
+       give 0.194 UI at typical and a main tap              rise time within 10%
+       moved by 10 ps changes nothing, while a
+       replica that copies the echo's own rising
+       and falling steps gives 0.565, 0.550,
+       0.456 and 0.547 UI at 0 ps of skew and
+       0.459, 0.498, 0.393 and 0.437 UI at 8 ps
 =====  =========================================  ========  ==============================================  ==================================================

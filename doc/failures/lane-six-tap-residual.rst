@@ -95,5 +95,5 @@ Seventh attempt. The sixth attempt's blocks with every tap's timing set on
 the model bench (the taps' mean crossings within 8 ps of the echo's at
 typical) and the driver's sources held at twice its sinks by a regulated
 reference (tx_level_mismatch_pct 3.9, 7.2, 6.2 and 4.3% against 8.8, 8.0,
-22.4 and 24.0%). The lane's figures are in the same failure note, section 7.
-The blocks stay at the fourth attempt's design.
+22.4 and 24.0%). The lane's figures are in the same failure note, sections 2
+and 3. The blocks stay at the fourth attempt's design.
