@@ -10,9 +10,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export TMPDIR       ?= /tmp
 
-.PHONY: all venv corners netlists lane eye-plot lane-accuracy lane-op lane-supply-split behavioural channel tables blocks crossed test pytest signoff pending clean
+.PHONY: all venv corners netlists layout layout-gds layout-plot lane eye-plot lane-accuracy lane-op lane-supply-split behavioural channel tables blocks crossed test pytest signoff pending clean
 
-all: venv corners netlists
+all: venv corners netlists layout
 
 # ------------------------------------------------------------------------------
 # Environment and generated files
@@ -29,6 +29,18 @@ corners: venv
 
 netlists: venv
 	$(PYTHON) tools/make_channel.py
+
+# The front end's layout, Magic's extraction of it, and that extraction with
+# its parallel fingers merged, which the benches simulate.
+layout: layout-gds
+	$(SIGNOFF) extract signoff/rx_frontend.toml -D extracted= rx_frontend
+	$(PYTHON) tools/merge_parallel.py build/extracted/rx_frontend.spice build/extracted/rx_frontend_merged.spice
+
+layout-gds: venv
+	$(PYTHON) layout/rx_frontend.py build/layout/rx_frontend.gds
+
+layout-plot: layout
+	$(PYTHON) tools/plot_layout.py build/layout/rx_frontend.gds doc/plots/rx_frontend_layout.png
 
 tables: venv corners
 	$(PYTHON) tools/gmid.py --out tables

@@ -42,8 +42,6 @@ xslc_o   vdd 0 ib_slc clkb sum ref 0 0 0 0 vdd 0 0 0 0 0 vdd q_odd  slicer
 
 * estimated wire loads, as in lane_end
 cw_pad     pad     0     12f
-cw_sum     sum     0     16f
-cw_ref     ref     0     12f
 cw_ib_rx   ib_rx   0     20f
 cw_ib_slc  ib_slc  0     24f
 

@@ -784,6 +784,7 @@ def main(argv=None):
     setup_ = setup(argv)
     setup_["folder"].mkdir(parents=True, exist_ok=True)
     progress(f"corner {setup_['corner']}, {setup_['source']}")
+    progress("netlists: " + bench.describe_sources(setup_["cells"]))
 
     if setup_["operating_point"]:
         progress("operating point, bench options against a plain op (2 ngspice runs)")

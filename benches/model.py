@@ -775,6 +775,7 @@ def main(argv=None):
     setup_ = setup(argv)
     setup_["folder"].mkdir(parents=True, exist_ok=True)
     bench.progress("model", f"corner {setup_['corner']}, {setup_['source']}")
+    bench.progress("model", "netlists: " + bench.describe_sources(setup_["cells"]))
 
     # the netlists are read once, as ngspice starts
     setup_["digest"] = bench.cells_digest(setup_["cells"])

@@ -43,8 +43,6 @@ xslc_o vdd vss ib_slc clkb sum ref trim_o0 trim_o1 trim_o2 trim_o3 trim_o4
 
 * estimated wire loads, 0.2 fF/um
 cw_pad       pad       vss 12f   $ 60 um pad to driver and receiver
-cw_sum       sum       vss 16f   $ 80 um receiver, replica, two slicers
-cw_ref       ref       vss 12f   $ 60 um receiver to two slicers
 cw_clk       clk       vss 10f   $ 50 um buffer to even slicer
 cw_clkb      clkb      vss 10f   $ 50 um buffer to odd slicer
 cw_txd_next  txd_next  vss 8f    $ 40 um driver to replica pre-cursor cells

@@ -10,9 +10,9 @@
 * corner (about 11 MHz) sits well below the amplifier's coupling corner, so
 * the amplifier's trip point never follows vdd; vql feeds both loads alike.
 xrqa   vdd  vqa  vss  sky130_fd_pr__res_high_po w=5.73 l=1.9 m=2 $ about 58 ohm, 60 mV at 0.7 mA
-xcqa   vss  vqa  vss  vss  sky130_fd_pr__nfet_01v8     w=10   l=10   ad=2.9   as=2.9   pd=20.58  ps=20.58  m=300  $ about 250 pF of gate
+xcqa   vss  vqa  vss  vss  sky130_fd_pr__nfet_01v8     w=25   l=10   ad=7.25  as=7.25  pd=50.58  ps=50.58  m=120  $ about 250 pF of gate, rows short enough for a tap within 15 um
 xrql   vdd  vql  vss  sky130_fd_pr__res_high_po w=5.73 l=1.9 m=10 $ about 12 ohm, so the signal current moves vql by a few mV only
-xcql   vss  vql  vss  vss  sky130_fd_pr__nfet_01v8     w=10   l=10   ad=2.9   as=2.9   pd=20.58  ps=20.58  m=400  $ about 340 pF, corner near 40 MHz
+xcql   vss  vql  vss  vss  sky130_fd_pr__nfet_01v8     w=25   l=10   ad=7.25  as=7.25  pd=50.58  ps=50.58  m=160  $ about 340 pF, corner near 40 MHz
 
 * bias
 xmb    ib   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58   m=1    $ 50 uA unit, long for matching
@@ -36,7 +36,7 @@ xr2    vql  sum  vss  sky130_fd_pr__res_high_po w=5.73 l=6.9
 xm1    g2   in   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=10   l=0.15 ad=2.9   as=2.9   pd=20.58  ps=20.58  m=14   $ lvt and wide, a lower input level leaves the rail's drop to xm5
 xm5    g2   pg   vqa  vqa  sky130_fd_pr__pfet_01v8     w=10   l=0.35 ad=2.9   as=2.9   pd=20.58  ps=20.58  m=12   $ 600 uA, low vsd at slow
 xcc    pg   in   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xrbias pb   pg   vss  sky130_fd_pr__res_high_po w=0.35 l=0.5 $ with xcc, couples pg to in only above about 100 MHz
+xrbias pb   pg   vss  sky130_fd_pr__res_high_po w=0.69 l=1.99 $ 1.46 kohm, with xcc couples pg to in only above about 100 MHz
 
 * local shunt feedback
 xm3    vdd  g2   fb   vss  sky130_fd_pr__nfet_01v8_lvt w=7.5  l=0.15 ad=2.175 as=2.175 pd=15.58  ps=15.58  m=2    $ follower at the input stage's density
@@ -128,13 +128,13 @@ xdcr6  rr1  dsp6 dt6  vss  sky130_fd_pr__nfet_01v8_lvt w=2.24 l=0.15 ad=0.6496 a
 * ==============================================================================
 
 .subckt rx_frontend_inv vdd vss a y
-xp     y    a    vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static code line, small devices
-xn     y    a    vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest width
+xp     y    a    vdd  vdd  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.26   as=0.26   pd=2.52 ps=2.52 $ the kit's inv_1, static code line
+xn     y    a    vss  vss  sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0.169  as=0.169  pd=1.82 ps=1.82 $ as inv_1
 .ends rx_frontend_inv
 
 .subckt rx_frontend_nor vdd vss a b y
-xpa    mid  a    vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static code line, small devices
-xpb    y    b    mid  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xpa
-xna    y    a    vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest width
-xnb    y    b    vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest width
+xpa    mid  a    vdd  vdd  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.135  as=0.26   pd=1.27 ps=2.52 $ the kit's nor2_1, a on the vdd side
+xpb    y    b    mid  vdd  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.26   as=0.135  pd=2.52 ps=1.27 $ as nor2_1
+xna    y    a    vss  vss  sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0.0878 as=0.169  pd=0.92 ps=1.82 $ as nor2_1
+xnb    y    b    vss  vss  sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0.0878 as=0.169  pd=0.92 ps=1.82 $ as nor2_1
 .ends rx_frontend_nor

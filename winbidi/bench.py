@@ -119,6 +119,37 @@ def setup(corner=None, behavioural=False, transistors="", folder=None, kind="lan
                 corner=corner)
 
 
+def netlist_sources(cells):
+    """How each block's subcircuit in the cell files was made: "extracted"
+    where its signoff banner says so, else "schematic", with its count of
+    device instances."""
+    sources = {}
+    for path in cells:
+        banner = None
+        block = None
+        for line in pathlib.Path(path).read_text().splitlines():
+            lowered = line.lower()
+            if lowered.startswith("* ") and ", extracted by" in lowered:
+                banner = lowered[2:].split(",")[0].strip()
+            elif lowered.startswith(".subckt"):
+                block = lowered.split()[1]
+                kind = "extracted" if banner == block else "schematic"
+                sources[block] = [kind, 0]
+            elif lowered.startswith(".ends"):
+                block = None
+                banner = None
+            elif block and lowered[:1] in ("x", "m", "r", "c") and not lowered.startswith("cw"):
+                sources[block][1] += 1
+    return {block: (kind, count) for block, (kind, count) in sources.items() if block in BLOCKS}
+
+
+def describe_sources(cells):
+    """One line naming the netlist each block was simulated from."""
+    sources = netlist_sources(cells)
+    return ", ".join(f"{block} {kind} ({count} instances)"
+                     for block, (kind, count) in sources.items())
+
+
 def cells_digest(cells):
     """First 16 hex digits of the SHA-256 of the block netlists, in order."""
     digest = hashlib.sha256()
