@@ -428,9 +428,9 @@ def draw(pdk_root):
 
     # input sinks and bias mirrors
     x = xm3[2] + 2.0
-    sk1_buses, sk1_gate, sk1 = mos(b, x, 0, 4, 1, ["vss", "in"] * 6 + ["vss"], "ib")
-    skr_buses, skr_gate, skr = mos(b, sk1[2] + 0.3, 0, 4, 1, ["vss", "inr", "vss", "inr"], "ib")
-    sk2_buses, sk2_gate, sk2 = mos(b, skr[2] + 0.3, 0, 4, 1, ["vss", "in"] * 6 + ["vss"], "ib")
+    sk1_buses, sk1_gate, sk1 = mos(b, x, 0, 4, 1, ["vss", "in"] * 8 + ["vss"], "ib")
+    skr_buses, skr_gate, skr = mos(b, sk1[2] + 0.3, 0, 4, 1, ["vss", "inr"] * 2 + ["vss"], "ib")
+    sk2_buses, sk2_gate, sk2 = mos(b, skr[2] + 0.3, 0, 4, 1, ["vss", "in"] * 8 + ["vss"], "ib")
     mb_buses, mb_gate, mb = mos(b, sk2[2] + 0.3, 0, 4, 1, ["vss", "ib"], "ib")
     mbp_buses, mbp_gate, mbp = mos(b, mb[2] + 0.3, 0, 4, 1, ["vss", "pb", "vss"], "ib")
     msf_buses, msf_gate, msf = mos(b, mbp[2] + 0.3, 0, 4, 1, ["vss", "fb", "vss", "fb"], "ib")
@@ -511,7 +511,7 @@ def draw(pdk_root):
 
     # summing-node load and reference string
     x += 4.0
-    string = [res_high_po(b, x + RES_PITCH * i, 2.5, 5.73, 6.9) for i in range(9)]
+    string = [res_high_po(b, x + RES_PITCH * i, 2.5, 5.73, 4.86) for i in range(9)]
     for i in (0, 2, 4, 6):
         left, right = string[i][0], string[i + 1][0]
         b.wire("m1", left[2], left[1], right[0], left[3])

@@ -25,12 +25,12 @@ xrs2   pad  in   vss  sky130_fd_pr__res_high_po w=5.73 l=1.9
 xrs3   pad  in   vss  sky130_fd_pr__res_high_po w=5.73 l=1.9
 xrs4   pad  in   vss  sky130_fd_pr__res_high_po w=5.73 l=1.9
 xm2    sum  g2   in   vss  sky130_fd_pr__nfet_01v8_lvt w=7.5  l=0.15 ad=2.175 as=2.175 pd=15.58  ps=15.58  m=20   $ wide and lvt, keeps g2 clear of the quiet rail at slow
-xmsk   in   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58   m=24   $ 1.2 mA covers the 0.9 mA input peak
+xmsk   in   ib   vss  vss  sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58   m=32   $ 1.0 mA at slow_cold, past the 0.9 mA input peak, so the echo does not cut xm2 off
 * zobel on the pad against the input stage's inductive rise
 xrz    pad  zb   vss  sky130_fd_pr__res_high_po w=5.73 l=1.5 
 xcz    zb   vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-xr2    vql  sum  vss  sky130_fd_pr__res_high_po w=5.73 l=6.9
+xr2    vql  sum  vss  sky130_fd_pr__res_high_po w=5.73 l=4.86 $ 345 ohm, sum level as before at the larger sink current
 
 * inverter auxiliary amplifier
 xm1    g2   in   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=10   l=0.15 ad=2.9   as=2.9   pd=20.58  ps=20.58  m=14   $ lvt and wide, a lower input level leaves the rail's drop to xm5
@@ -45,15 +45,15 @@ xrf    fb   in   vss  sky130_fd_pr__res_high_po w=1.41 l=4
 
 * reference branch
 xm2r   ref  g2   inr  vss  sky130_fd_pr__nfet_01v8_lvt w=7.5  l=0.15 ad=2.175 as=2.175 pd=15.58  ps=15.58  m=2    $ eighth of the input stage
-xmskr  inr  ib   vss  vss  sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58   m=3    $ eighth of the input sink
-xr2r1  vql  rr1  vss  sky130_fd_pr__res_high_po w=5.73 l=6.9
-xr2r2  rr1  rr2  vss  sky130_fd_pr__res_high_po w=5.73 l=6.9
-xr2r3  rr2  rr3  vss  sky130_fd_pr__res_high_po w=5.73 l=6.9
-xr2r4  rr3  rr4  vss  sky130_fd_pr__res_high_po w=5.73 l=6.9
-xr2r5  rr4  rr5  vss  sky130_fd_pr__res_high_po w=5.73 l=6.9
-xr2r6  rr5  rr6  vss  sky130_fd_pr__res_high_po w=5.73 l=6.9
-xr2r7  rr6  rr7  vss  sky130_fd_pr__res_high_po w=5.73 l=6.9
-xr2r8  rr7  ref  vss  sky130_fd_pr__res_high_po w=5.73 l=6.9
+xmskr  inr  ib   vss  vss  sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58   m=4    $ eighth of the input sink
+xr2r1  vql  rr1  vss  sky130_fd_pr__res_high_po w=5.73 l=4.86
+xr2r2  rr1  rr2  vss  sky130_fd_pr__res_high_po w=5.73 l=4.86
+xr2r3  rr2  rr3  vss  sky130_fd_pr__res_high_po w=5.73 l=4.86
+xr2r4  rr3  rr4  vss  sky130_fd_pr__res_high_po w=5.73 l=4.86
+xr2r5  rr4  rr5  vss  sky130_fd_pr__res_high_po w=5.73 l=4.86
+xr2r6  rr5  rr6  vss  sky130_fd_pr__res_high_po w=5.73 l=4.86
+xr2r7  rr6  rr7  vss  sky130_fd_pr__res_high_po w=5.73 l=4.86
+xr2r8  rr7  ref  vss  sky130_fd_pr__res_high_po w=5.73 l=4.86
 xcref  ref  vdd  sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ matches the pull of the replica's drains on sum above 1 GHz
 
 * ------------------------------------------------------------------------------
