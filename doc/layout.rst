@@ -104,3 +104,15 @@ g2     77.4 fF
 =====  =============
 
 The whole extraction holds 3,559 fF of wiring (rx_frontend.wiring_fF).
+
+5. Checks
+=========
+
+signoff/rx_frontend.toml holds the block to its checks. In the clean-clone
+CI run at d556a0d the kit's KLayout DRC deck and Magic's rules found no
+violation, LVS matched 131 devices and 14 ports after parallel devices were
+merged, the extraction held 3,559 fF of wiring, and rx_input_resistance on
+the extracted front end was 49.5, 57.5, 54.0 and 44.3 ohm at typical, slow,
+slow_cold and fast, so that configuration ended in SIGNOFF PASS. Its fault,
+tests/faults/layout_termination_open.patch, stops the met1 bar of the
+termination's top heads short of the fourth resistor, and LVS catches it.

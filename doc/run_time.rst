@@ -10,8 +10,10 @@ CI run time
 =========
 
 A CI machine may have two cores, and a run has 120 minutes, so a whole
-``.ci/run`` must stay within 150 CPU minutes with every row, corner and
-mismatch sample of the specification run. .ci/run switches on the kernel's
+``.ci/run`` must stay within 180 CPU minutes, with the drawn front end's
+analog configuration and the logic's flow in it and every row, corner and
+mismatch sample of the specification run (150 CPU minutes before the front
+end was drawn). .ci/run switches on the kernel's
 process accounting for the run, and tools/run_cost.py charges each process to
 the bench and corner whose run folder signoff wrote for it, to a fault, to
 signoff itself or to the installation, build and pytest. The table is printed
@@ -178,3 +180,15 @@ and the step runs of the lane and model benches 28%; neither has a change
 left here that keeps its figures, since a larger maximum step gave the lane
 4% for a moved eye height and the step runs moved codes (section 3).
 
+5. Drawn front end
+==================
+
+The clean-clone ``.ci/run`` at d556a0d, the first with the extracted front
+end in every bench and with signoff/rx_frontend.toml, took 154.5 CPU minutes
+and 28.4 minutes of wall time (lane 98.9, model 37.1, slicer 9.3, logic 5.3,
+faults 1.5, frontend 0.4, signoff itself 1.1, installation, build and pytest
+0.8). The front end's DRC, LVS, extraction, frontend row and layout fault
+took about 1.5 CPU minutes. The two-end lane deck took 4.46 to 4.67 CPU
+seconds a UI on the merged extraction, against 4.18 to 4.56 on the
+schematic at 4cb2fe5; without the merge of parallel fingers the front end
+alone would have held 567 device instances in place of 141.

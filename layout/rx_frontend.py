@@ -270,6 +270,18 @@ class Block(Cell):
                 return other
         return None
 
+    def plate_mim(self, x, size, top_net, bottom_net):
+        """Square MIM capacitor in the upper row, its top plate brought down
+        on met4 to a met3 landing 1.4 um below the bottom plate. Returns
+        the bottom plate and the landing."""
+        bottom, top = mim(self, x, 1.0, size, size)
+        self.keep(bottom_net, bottom)
+        landing = (x + size / 2 - 0.5, -1.3, x + size / 2 + 0.5, -0.6)
+        self.rect(M4, landing[0], landing[1], landing[2], top[1] + 1.0)
+        self.via("m3", "m4", *landing)
+        self.keep(top_net, landing)
+        return bottom, landing
+
     def land(self, net, metal, box, x):
         """Via stack from a terminal up to met3 at x; returns its met3 box."""
         x0, y0, x1, y1 = box
@@ -486,13 +498,8 @@ def draw(pdk_root):
 
     # coupling capacitor, top plate pg, bottom plate in
     xcc = well_x1 + 4.0
-    bottom, top = mim(b, xcc, 1.0, 20, 20)
-    b.keep("in", bottom)
+    bottom, landing = b.plate_mim(xcc, 20, "pg", "in")
     add("in", "m3", bottom, xcc + 1.0)
-    landing = (xcc + 9.5, -1.3, xcc + 10.5, -0.6)
-    b.rect(M4, landing[0], landing[1], landing[2], top[1] + 1.0)
-    b.via("m3", "m4", *landing)
-    b.keep("pg", landing)
     add("pg", "m3", landing)
 
     # pg bias resistor and local feedback resistor
@@ -525,13 +532,8 @@ def draw(pdk_root):
 
     # reference capacitor, top plate ref, bottom plate vdd
     xcref = string[8][0][2] + 3.5
-    bottom, top = mim(b, xcref, 1.0, 8, 8)
-    b.keep("vdd", bottom)
+    bottom, landing = b.plate_mim(xcref, 8, "ref", "vdd")
     add("vdd", "m3", bottom, xcref + 1.0)
-    landing = (xcref + 3.5, -1.3, xcref + 4.5, -0.6)
-    b.rect(M4, landing[0], landing[1], landing[2], top[1] + 1.0)
-    b.via("m3", "m4", *landing)
-    b.keep("ref", landing)
     add("ref", "m3", landing)
 
     # quiet load rail resistors
