@@ -239,7 +239,7 @@ CPU minutes (runs of the same benches at 4cb2fe5, 7387b27 and 546ccf8 took
 | model | 4 | 12 | 37.1 | 10.4 | 37.0 |
 | slicer (31 runs a corner) | 4 | 124 | 9.3 | 2.4 | 10.8 |
 | logic | 1 | 0 | 5.3 | 5.3 | 5.6 |
-| faults (four, three in winbidi.toml and one in rx_frontend.toml) | 4 | 8 | 1.5 | 27.3 | 1.3 |
+| faults (slicer_threshold_msb_swapped, frontend_termination_finger and logic_trim_reset in winbidi.toml, the layout fault layout_termination_open in rx_frontend.toml, caught by LVS) | 4 | 8 | 1.5 | 27.3 | 1.3 |
 | frontend (both configurations) | 4 | 8 | 0.4 | 0.5 | 0.2 |
 | channel | 4 | 4 | 0.0 | 0.0 | 0.0 |
 | installation, build (with the layout and its extraction) and pytest | | 7 | 0.8 | 28.4 | 0.8 |
