@@ -74,8 +74,9 @@ channel's drops use met3 under any met3 plate.
 The block takes 109,672 um2, of which the two quiet-rail capacitor arrays
 with their tap rings take 80,891 um2 (73.8%). The 16 front ends of a
 16-lane macro's die therefore take about 1.75 mm2, 1.29 mm2 of it in the
-rails' capacitors (figures printed by layout/rx_frontend.py; signoff's
-rx_frontend.area_um2 is the same bounding box).
+rails' capacitors (figures printed by layout/rx_frontend.py at commit
+d556a0d; signoff's rx_frontend.area_um2 in the CI run at that commit is the
+same bounding box).
 
 4. Extraction
 =============
@@ -89,8 +90,9 @@ netlist (the extracted key of rx_frontend), and the lane and model benches
 print which netlist each block came from.
 
 The table below gives the wiring capacitance of the front end's signal
-nets in that netlist (tools/net_capacitance.py on the layout of the sink
-repair, extracted layout), which replaces the estimated loads of 16 fF on
+nets in that netlist (tools/net_capacitance.py on the layout of commit
+d556a0d, which the clean-clone CI runs at d556a0d and 5331f8b extracted,
+extracted layout), which replaces the estimated loads of 16 fF on
 sum and 12 fF on ref.
 
 =====  =============

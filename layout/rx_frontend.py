@@ -416,8 +416,7 @@ def draw(pdk_root):
     # input stage in its guard ring
     ring_x0 = 55.0
     x = 55.6
-    _, in_gate, xm1 = mos(b, x, 0, 10, 0.15, ["vss", "g2"] * 7 + ["vss"], "in", lvt=True)
-    xm1_buses = _
+    xm1_buses, in_gate, xm1 = mos(b, x, 0, 10, 0.15, ["vss", "g2"] * 7 + ["vss"], "in", lvt=True)
     x = 63.0
     a1_buses, a1_gate, a1 = mos(b, x, 0, 7.5, 0.15, ["in", "sum"] * 5 + ["in"], "g2", lvt=True)
     br_buses, br_gate, br = mos(b, a1[2] + 0.3, 0, 7.5, 0.15, ["inr", "ref", "inr"], "g2", lvt=True,

@@ -69,6 +69,7 @@ def merge(lines):
     order = []
     out = []
     before = 0
+    kept = 0
     for line in lines:
         if not line.startswith(("X", "x")):
             out.append(line)
@@ -76,6 +77,10 @@ def merge(lines):
         before += 1
         name, nodes, model, params = parse_device(line)
         device = kind(model, nodes)
+        if device == "res":
+            out.append(line)
+            kept += 1
+            continue
         sizes = tuple(sorted((key, value(text)) for key, text in params.items()
                              if key not in JUNCTION and key != "m"))
         count = value(params.get("m", "1"))
@@ -88,8 +93,6 @@ def merge(lines):
                             for key, number in junction.items()}
             key = (device, model, gate, bulk, drain, source, sizes)
             nodes = [drain, gate, source, bulk]
-        elif device == "res":
-            key = (device, name)
         else:
             key = (device, model, *nodes, sizes)
         if key not in groups:
@@ -111,7 +114,7 @@ def merge(lines):
             params["m"] = f"{group['count']:g}"
         fields = " ".join(f"{name}={text}" for name, text in params.items())
         out[group["slot"]] = f"{group['name']} {' '.join(group['nodes'])} {group['model']} {fields}"
-    return out, before, len(order)
+    return out, before, len(order) + kept
 
 
 def main():
