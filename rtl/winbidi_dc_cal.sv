@@ -9,7 +9,9 @@
 // flags a search that is still one-sided on a rail code. Outside the search
 // the code holds, and a register write can load it.
 
-module winbidi_dc_cal #(
+module winbidi_dc_cal
+  import winbidi_count_pkg::*;
+#(
   parameter int SETTLE_WORDS = 2,
   parameter int DWELL_WORDS  = 8
 ) (
@@ -29,19 +31,16 @@ module winbidi_dc_cal #(
   localparam int HALF       = SAMPLES / 2;
   localparam int QUARTER    = SAMPLES / 4;
   localparam int LAST_STEP  = 8;
-  localparam int WAIT_WORDS = SETTLE_WORDS + DWELL_WORDS;
-
-  function automatic logic [4:0] ones16(input logic [15:0] value);
-    ones16 = '0;
-    for (int i = 0; i < 16; i++)
-      ones16 = ones16 + 5'(value[i]);
-  endfunction
+  // A word's count is summed one word later, so each step waits one word
+  // more and still sums the same words.
+  localparam int WAIT_WORDS = SETTLE_WORDS + DWELL_WORDS + 1;
 
   logic [3:0] step;
   logic [7:0] level;
   logic [7:0] kept;
   logic [7:0] word_count;
   logic [7:0] ones;
+  logic [4:0] word_ones;
   logic [7:0] total;
   logic       keep;
   logic [7:0] trial;
@@ -49,10 +48,17 @@ module winbidi_dc_cal #(
 
   // two's complement out, offset binary inside
   assign code      = level ^ 8'h80;
-  assign total     = ones + 8'(ones16(word));
+  assign total     = ones + 8'(word_ones);
   assign keep      = total < 8'(HALF);
   assign trial     = (step < 4'(LAST_STEP)) ? (8'h80 >> step) : 8'h00;
   assign next_kept = keep ? (kept | trial) : kept;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      word_ones <= '0;
+    else
+      word_ones <= ones16(word);
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -75,7 +81,7 @@ module winbidi_dc_cal #(
       fail       <= 1'b0;
     end else if (busy) begin
       word_count <= word_count + 8'd1;
-      if (word_count >= 8'(SETTLE_WORDS))
+      if (word_count > 8'(SETTLE_WORDS))
         ones <= total;
 
       if (word_count == 8'(WAIT_WORDS - 1)) begin

@@ -41,7 +41,9 @@
 // end the search in the final pass only, as taps lean on their rails while
 // the others are still far away.
 
-module winbidi_echo_cal #(
+module winbidi_echo_cal
+  import winbidi_count_pkg::*;
+#(
   parameter int SETTLE_WORDS  = 3,
   parameter int FIRST_WORDS   = 4,
   parameter int FINAL_WORDS   = 16,
@@ -90,6 +92,7 @@ module winbidi_echo_cal #(
 );
 
   localparam int TAPS          = 6;
+  localparam int PIPE          = 2;
   localparam int FINAL_UPDATES = FINAL_SKIP + (1 << FINAL_SHIFT);
 
   localparam logic signed [7:0] MOVE_TOP = 8'(MOVE_LIMIT);
@@ -99,9 +102,6 @@ module winbidi_echo_cal #(
   localparam logic [2:0] FIRST    = 3'd2;
   localparam logic [2:0] FINAL    = 3'd3;
   localparam logic [2:0] FINISHED = 3'd4;
-
-  localparam logic [15:0] EVEN_BITS = 16'h5555;
-  localparam logic [15:0] ODD_BITS  = 16'haaaa;
 
   // tap 0 is pre, 1 main, 2 to 5 post1 to post4
   function automatic logic signed [6:0] top_code(input int tap);
@@ -122,17 +122,6 @@ module winbidi_echo_cal #(
     endcase
   endfunction
 
-  function automatic logic [4:0] ones(input logic [15:0] value);
-    ones = '0;
-    for (int i = 0; i < 16; i++)
-      ones = ones + 5'(value[i]);
-  endfunction
-
-  // agreements minus disagreements of decision and bit over a mask
-  function automatic logic signed [5:0] score(input logic [15:0] agree, input logic [15:0] mask);
-    score = $signed({1'b0, ones(agree & mask)}) - $signed({1'b0, ones(~agree & mask)});
-  endfunction
-
   function automatic logic [9:0] magnitude(input logic signed [9:0] value);
     magnitude = value[9] ? 10'(-value) : 10'(value);
   endfunction
@@ -149,6 +138,17 @@ module winbidi_echo_cal #(
   logic [15:0] local_bit [TAPS + 1];
   logic [15:0] agree [TAPS];
   logic [15:0] equal [TAPS];
+  logic [21:0] window_q;
+  logic [15:0] rx_q;
+  logic [4:0]  agree_ones [TAPS];
+  logic [4:0]  agree_equal_ones [TAPS];
+  logic [4:0]  equal_ones [TAPS];
+  logic [3:0]  even_ones;
+  logic [3:0]  odd_ones;
+  logic signed [7:0] equal_score [TAPS];
+  logic signed [7:0] word_score [TAPS];
+  logic signed [5:0] even_score;
+  logic signed [5:0] odd_score;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
@@ -164,11 +164,54 @@ module winbidi_echo_cal #(
   always_comb begin
     for (int m = 0; m <= TAPS; m++)
       for (int i = 0; i < 16; i++)
-        local_bit[m][i] = window[i + 6 - m];
+        local_bit[m][i] = window_q[i + 6 - m];
     for (int t = 0; t < TAPS; t++) begin
-      agree[t] = ~(rx_word ^ local_bit[t]);
+      agree[t] = ~(rx_q ^ local_bit[t]);
       equal[t] = ~(local_bit[t] ^ local_bit[t + 1]);
     end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Word pipeline
+  // ---------------------------------------------------------------------------
+
+  // The shift to the lag, the bit counts and the sums each take a word, since
+  // together they miss the word clock at the slow corner. The sums therefore
+  // run PIPE words behind the control, and every settle is PIPE words longer,
+  // so each block still sums the words it summed without the pipeline.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      window_q  <= '0;
+      rx_q      <= '0;
+      even_ones <= '0;
+      odd_ones  <= '0;
+      for (int t = 0; t < TAPS; t++) begin
+        agree_ones[t]       <= '0;
+        agree_equal_ones[t] <= '0;
+        equal_ones[t]       <= '0;
+      end
+    end else begin
+      window_q  <= window;
+      rx_q      <= rx_word;
+      even_ones <= ones8({rx_q[14], rx_q[12], rx_q[10], rx_q[8], rx_q[6], rx_q[4], rx_q[2], rx_q[0]});
+      odd_ones  <= ones8({rx_q[15], rx_q[13], rx_q[11], rx_q[9], rx_q[7], rx_q[5], rx_q[3], rx_q[1]});
+      for (int t = 0; t < TAPS; t++) begin
+        agree_ones[t]       <= ones16(agree[t]);
+        agree_equal_ones[t] <= ones16(agree[t] & equal[t]);
+        equal_ones[t]       <= ones16(equal[t]);
+      end
+    end
+  end
+
+  // a word's score: agreements minus disagreements of decision and bit, over
+  // every sample and again over the samples whose bit equals the older one
+  always_comb begin
+    for (int t = 0; t < TAPS; t++) begin
+      equal_score[t] = $signed({2'b0, agree_equal_ones[t], 1'b0}) - $signed({3'b0, equal_ones[t]});
+      word_score[t]  = equal_score[t] + $signed({2'b0, agree_ones[t], 1'b0}) - 8'sd16;
+    end
+    even_score = $signed({1'b0, even_ones, 1'b0}) - 6'sd8;
+    odd_score  = $signed({1'b0, odd_ones, 1'b0}) - 6'sd8;
   end
 
   // ---------------------------------------------------------------------------
@@ -202,6 +245,10 @@ module winbidi_echo_cal #(
   logic [5:0]         lag_other;
   logic               measuring;
   logic               failed;
+  logic               pass_end;
+  logic               rounding;
+  logic               unsettled_q;
+  logic               on_rail_q;
 
   assign block_words = (phase == FINAL) ? 5'(FINAL_WORDS) : 5'(FIRST_WORDS);
   assign measuring   = busy && settle == '0 && words != block_words;
@@ -215,9 +262,10 @@ module winbidi_echo_cal #(
   assign post3 = code[4][4:0];
   assign post4 = code[5][4:0];
 
-  // one code a block, and the mean of the final pass rounded half up
+  // one code a block
   always_comb begin
     for (int t = 0; t < TAPS; t++) begin
+      rounded[t]   = code_sum[t] + (13'sd1 <<< (FINAL_SHIFT - 1));
       next_code[t] = code[t];
       if (total[t] > 0 && code[t] != top_code(t))
         next_code[t] = code[t] + 7'sd1;
@@ -227,7 +275,6 @@ module winbidi_echo_cal #(
       on_rail[t] = next_code[t] == top_code(t) || next_code[t] == bottom_code(t);
       move[t]    = 8'(next_code[t]) - 8'(snapshot[t]);
       moved[t]   = move[t] > MOVE_TOP || move[t] < -MOVE_TOP;
-      rounded[t] = code_sum[t] + 13'(next_code[t]) + (13'sd1 <<< (FINAL_SHIFT - 1));
     end
   end
 
@@ -293,15 +340,21 @@ module winbidi_echo_cal #(
       fail_tap   <= '0;
       fail_trim  <= 1'b0;
       update     <= 1'b0;
+      pass_end   <= 1'b0;
+      rounding   <= 1'b0;
+      unsettled_q <= 1'b0;
+      on_rail_q  <= 1'b0;
     end else begin
       update     <= 1'b0;
+      pass_end   <= 1'b0;
+      rounding   <= 1'b0;
       trim_raise <= '0;
       trim_lower <= '0;
 
       if (start) begin
         // lag search with every tap at zero, so the echo stands alone
         phase          <= LAG;
-        settle         <= 5'(SETTLE_WORDS);
+        settle         <= 5'(SETTLE_WORDS + PIPE);
         words          <= '0;
         updates        <= '0;
         candidate      <= 6'(LAG_FIRST);
@@ -334,9 +387,9 @@ module winbidi_echo_cal #(
         settle <= settle - 5'd1;
       end else if (busy && phase == LAG) begin
         if (words != 5'(LAG_DWELL)) begin
-          total[1]   <= total[1] + 10'(score(agree[1], 16'hffff));
-          level_even <= level_even + 10'(score(rx_word, EVEN_BITS));
-          level_odd  <= level_odd + 10'(score(rx_word, ODD_BITS));
+          total[1]   <= total[1] + 10'(word_score[1] - equal_score[1]);
+          level_even <= level_even + 10'(even_score);
+          level_odd  <= level_odd + 10'(odd_score);
           words      <= words + 5'd1;
         end else begin
           // candidate finished
@@ -353,6 +406,7 @@ module winbidi_echo_cal #(
           trim_raise[1] <= level_odd > 0 && trim_odd != 5'd31;
           trim_lower[1] <= level_odd < 0 && trim_odd != 5'd0;
           candidate     <= candidate + 6'd1;
+          settle        <= 5'(PIPE);
           if (candidate == 6'(LAG_FIRST + LAG_TRIM - 1) && !sweep) begin
             sweep     <= 1'b1;
             candidate <= 6'(LAG_FIRST);
@@ -366,7 +420,7 @@ module winbidi_echo_cal #(
             code[4]   <= $signed({{2{post3_start[4]}}, post3_start});
             code[5]   <= $signed({{2{post4_start[4]}}, post4_start});
             phase     <= FIRST;
-            settle    <= 5'(SETTLE_WORDS);
+            settle    <= 5'(SETTLE_WORDS + PIPE);
             if (final_peak < 10'(LAG_MIN_PEAK)) begin
               fail_lag <= 1'b1;
               phase    <= FINISHED;
@@ -379,18 +433,18 @@ module winbidi_echo_cal #(
         if (measuring) begin
           for (int t = 0; t < TAPS; t++)
             if (phase == FINAL && t >= 2)
-              total[t] <= total[t] + 10'(score(agree[t], equal[t]));
+              total[t] <= total[t] + 10'(equal_score[t]);
             else
-              total[t] <= total[t] + 10'(score(agree[t], 16'hffff)) + 10'(score(agree[t], equal[t]));
-          level_even <= level_even + 10'(score(rx_word, EVEN_BITS));
-          level_odd  <= level_odd + 10'(score(rx_word, ODD_BITS));
+              total[t] <= total[t] + 10'(word_score[t]);
+          level_even <= level_even + 10'(even_score);
+          level_odd  <= level_odd + 10'(odd_score);
           words      <= words + 5'd1;
         end else begin
           // one sign-sign update of every tap and trim
           update     <= 1'b1;
           updates    <= updates + 8'd1;
           words      <= '0;
-          settle     <= 5'(SETTLE_WORDS);
+          settle     <= 5'(SETTLE_WORDS + PIPE);
           level_even <= '0;
           level_odd  <= '0;
 
@@ -402,8 +456,6 @@ module winbidi_echo_cal #(
             if (phase == FINAL) begin
               if (updates >= 8'(FINAL_SKIP))
                 code_sum[t] <= code_sum[t] + 13'(next_code[t]);
-              if (updates == 8'(FINAL_UPDATES - 1))
-                code[t] <= 7'(rounded[t] >>> FINAL_SHIFT);
               if (pushing[t]) begin
                 rail_count[t] <= rail_count[t] + 4'd1;
                 if (rail_count[t] == 4'(RAIL_LIMIT - 1))
@@ -438,35 +490,53 @@ module winbidi_echo_cal #(
 
           // next pass
           if (phase == FIRST && updates == 8'(FIRST_UPDATES - 1)) begin
-            updates <= '0;
-            if (unsettled && !retried && lag != lag_other) begin
-              lag        <= lag_other;
-              lag_saved  <= lag;
-              retried    <= 1'b1;
-              saved_rail <= on_rail != '0;
-              for (int t = 0; t < TAPS; t++)
-                saved[t] <= next_code[t];
-              code[0] <= $signed({{2{pre_start[4]}}, pre_start});
-              code[1] <= $signed({1'b0, main_start});
-              code[2] <= $signed({post1_start[5], post1_start});
-              code[3] <= $signed({{2{post2_start[4]}}, post2_start});
-              code[4] <= $signed({{2{post3_start[4]}}, post3_start});
-              code[5] <= $signed({{2{post4_start[4]}}, post4_start});
-            end else begin
-              phase <= FINAL;
-              if (unsettled && retried && !saved_rail) begin
-                lag      <= lag_saved;
-                restored <= 1'b1;
-                for (int t = 0; t < TAPS; t++)
-                  code[t] <= saved[t];
-              end
-            end
+            updates  <= '0;
+            pass_end <= 1'b1;
           end else if (phase == FINAL && updates == 8'(FINAL_UPDATES - 1)) begin
-            phase <= FINISHED;
-            busy  <= 1'b0;
-            done  <= 1'b1;
+            rounding <= 1'b1;
           end
         end
+      end
+
+      // The first pass is judged a word after its last update, on that
+      // update's codes and flags, to keep the judgement off the update's path.
+      // The settle starts again from the change.
+      unsettled_q <= unsettled;
+      on_rail_q   <= on_rail != '0;
+      if (pass_end && !start) begin
+        settle <= 5'(SETTLE_WORDS + PIPE);
+        if (unsettled_q && !retried && lag != lag_other) begin
+          lag        <= lag_other;
+          lag_saved  <= lag;
+          retried    <= 1'b1;
+          saved_rail <= on_rail_q;
+          for (int t = 0; t < TAPS; t++)
+            saved[t] <= code[t];
+          code[0] <= $signed({{2{pre_start[4]}}, pre_start});
+          code[1] <= $signed({1'b0, main_start});
+          code[2] <= $signed({post1_start[5], post1_start});
+          code[3] <= $signed({{2{post2_start[4]}}, post2_start});
+          code[4] <= $signed({{2{post3_start[4]}}, post3_start});
+          code[5] <= $signed({{2{post4_start[4]}}, post4_start});
+        end else begin
+          phase <= FINAL;
+          if (unsettled_q && retried && !saved_rail) begin
+            lag      <= lag_saved;
+            restored <= 1'b1;
+            for (int t = 0; t < TAPS; t++)
+              code[t] <= saved[t];
+          end
+        end
+      end
+
+      // The final pass ends a word after its last update, on the mean of its
+      // codes rounded half up, once code_sum holds that update's codes.
+      if (rounding && !start) begin
+        for (int t = 0; t < TAPS; t++)
+          code[t] <= 7'(rounded[t] >>> FINAL_SHIFT);
+        phase <= FINISHED;
+        busy  <= 1'b0;
+        done  <= 1'b1;
       end
 
       // a rail time-out ends the search

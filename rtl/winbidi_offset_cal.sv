@@ -10,7 +10,9 @@
 // Outside the search the echo calibration steps each trim by one code, as it
 // adapts the trims to the DC at sum with the local end transmitting.
 
-module winbidi_offset_cal #(
+module winbidi_offset_cal
+  import winbidi_count_pkg::*;
+#(
   parameter int SETTLE_WORDS = 2,
   parameter int DWELL_WORDS  = 8
 ) (
@@ -33,12 +35,6 @@ module winbidi_offset_cal #(
   localparam int QUARTER    = SAMPLES / 4;
   localparam int LAST_STEP  = 5;
   localparam int WAIT_WORDS = SETTLE_WORDS + DWELL_WORDS;
-
-  function automatic logic [3:0] ones8(input logic [7:0] value);
-    ones8 = '0;
-    for (int i = 0; i < 8; i++)
-      ones8 = ones8 + 4'(value[i]);
-  endfunction
 
   logic [2:0] step;
   logic [4:0] code_even;

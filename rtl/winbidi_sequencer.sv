@@ -21,7 +21,7 @@ module winbidi_sequencer #(
   parameter int BIAS_WORDS     = 64,
   parameter int DC_WORDS       = 224,
   parameter int OFFSET_WORDS   = 192,
-  parameter int ECHO_WORDS     = 3008,
+  parameter int ECHO_WORDS     = 3600,
   parameter int PREAMBLE_WORDS = 96,
   parameter int LOCK_WORDS     = 128,
   parameter int MARGIN_WORDS   = 832,
