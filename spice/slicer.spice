@@ -16,13 +16,16 @@
 * DAC unit, 1/200 of ib at equal W and L (0.27 uA at typical)
 xdiode   ib    ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=200 mult=200 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 200 units of the DAC unit, 50 uA
 
-* pmos source reference, 8 threshold units and 4 trim units
+* pmos source reference at half scale, 32 threshold units and 16 trim units
+* The reference runs at half scale for a 1:1 pmos mirror. From a quarter-scale
+* reference the error of its 12 nmos units reached nb four times over, and the
+* lone diode added its own, which held a few slicers past the trim.
 * The cascode puts the reference units at the sinks' drain voltage. Without it
 * the sources came out 5% short of the sinks and nb sat 11 mV low at code 32.
-xrefcas  pref  vdd   prefc vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=12 mult=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same cascode as the steering switches
-xrefthr  prefc ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold unit
-xreftrim prefc ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trim unit, longer for 0.86 of the current
-xpdiode  pref  pref  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low overdrive, nb rises to 0.1 V below vdd
+xrefcas  pref  vdd   prefc vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=48 mult=48 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same cascode as the steering switches
+xrefthr  prefc ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold unit
+xreftrim prefc ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1.78 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trim unit, shorter for 1.08 of the current
+xpdiode  pref  pref  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with xsrcb, low overdrive for 0.1 V headroom
 
 * ------------------------------------------------------------------------------
 * Aux gate nodes
@@ -33,7 +36,7 @@ xpdiode  pref  pref  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=1 ad=2.32 a
 * I/gm, which shrinks in the cold. Here the step is the unit current times a
 * kit resistor, so it follows only the sheet resistance of res_high_po.
 * na is a quiet copy of ref and nb = ref + (code - 32) x 3.5 mV + (trim - 16)
-* x 3.0 mV. With one aux gate at ref the aux pair mirrors the input pair at
+* x 3.8 mV. With one aux gate at ref the aux pair mirrors the input pair at
 * the switching point (inp = nb), so both pairs sit at one common mode and the
 * threshold equals nb - ref for any pair law.
 * Steered sinks take units either from nb or from the dump node nd, and the
@@ -94,7 +97,7 @@ xthrswbf nb    vdd   thrsf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12
 * Trim DAC
 * ------------------------------------------------------------------------------
 
-* Same scheme with a unit of 0.86 of the threshold unit and zero at code 16.
+* Same scheme with a unit of 1.08 of the threshold unit and zero at code 16.
 xtrminv0 trmb0 trim0 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code, minimum
 xtrminp0 trmb0 trim0 vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code, minimum
 xtrminv1 trmb1 trim1 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code, minimum
@@ -106,12 +109,12 @@ xtrminp3 trmb3 trim3 vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xtrminv4 trmb4 trim4 vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code, minimum
 xtrminp4 trmb4 trim4 vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code, minimum
 
-xtrmsnk0 trms0 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 trim unit
-xtrmsnk1 trms1 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 trim units
-xtrmsnk2 trms2 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 trim units
-xtrmsnk3 trms3 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 trim units
-xtrmsnk4 trms4 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 16 trim units
-xtrmsnkf trmsf ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fixed trim unit
+xtrmsnk0 trms0 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1.78 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 trim unit
+xtrmsnk1 trms1 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1.78 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 trim units
+xtrmsnk2 trms2 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1.78 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 trim units
+xtrmsnk3 trms3 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1.78 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 trim units
+xtrmsnk4 trms4 ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1.78 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 16 trim units
+xtrmsnkf trmsf ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1.78 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fixed trim unit
 
 xtrmswa0 nd    trim0 trms0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density
 xtrmswb0 nb    trmb0 trms0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one per unit, same density

@@ -37,3 +37,9 @@ takes about four times the gate area in both pairs (more input and kickback
 capacitance and a slower decision) and in the PMOS mirror, or a trim reach
 of about 60 mV a side, which the specification's trim of about 40 mV does
 not describe. Either one needs the lane to be run again.
+
+Both terms on the DAC side were later cut without touching the pairs: a
+trim unit of 1.08 threshold units and a half-scale PMOS reference, after
+which every one of the 120 samples ends within 4.5 mV and the lane carries
+PRBS without error at every corner (failure note slicer-offset-attempts).
+The trim now reaches 49 to 69 mV a side.
