@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export TMPDIR       ?= /tmp
 
-.PHONY: all venv corners netlists layout layout-gds layout-plot lane eye-plot lane-accuracy lane-op lane-supply-split behavioural channel tables blocks crossed test pytest signoff pending clean
+.PHONY: all venv corners netlists layout layout-gds layout-plot flow flow-plot lane eye-plot plots lane-accuracy lane-op lane-supply-split behavioural channel tables blocks crossed test pytest signoff pending clean
 
 all: venv corners netlists layout
 
@@ -42,6 +42,17 @@ layout-gds: venv
 layout-plot: layout
 	$(PYTHON) tools/plot_layout.py build/layout/rx_frontend.gds doc/plots/rx_frontend_layout.png
 
+# The logic through the stock OpenROAD flow, as signoff's flow bench runs it,
+# in build/flow; the routed layout's plot names the run given in RUN.
+flow: venv
+	$(PYTHON) flow/run.py --dir build/flow
+
+flow-plot: venv
+	@test -n "$(RUN)" || { echo "make flow-plot needs RUN='the run that routed build/flow'"; exit 2; }
+	$(PYTHON) tools/plot_layout.py build/flow/results/sky130hd/winbidi_logic/base/6_final.gds \
+	  doc/plots/logic_layout.png --layers diffusion met1 met2 met3 met4 met5 \
+	  --source "routed by the stock flow" --run "$(RUN)"
+
 tables: venv corners
 	$(PYTHON) tools/gmid.py --out tables
 
@@ -61,6 +72,25 @@ eye-plot: venv
 	@test -n "$(EYE)" && test -n "$(RUN)" || \
 	  { echo "make eye-plot needs EYE=path/to/eye.npz and RUN='the run it comes from'"; exit 2; }
 	$(PYTHON) tools/plot_eye.py "$(EYE)" doc/plots/eye_typical.png --run "$(RUN)"
+
+# The datasheet plots, redrawn from RUN_DIR, the sign-off folder of the run
+# that RUN names (build/signoff/winbidi of its checkout). The logic bench of
+# that run read its own checkout's typical parameters, three levels up.
+plots: LOGIC = $(RUN_DIR)/spec/logic/typical
+plots: LOGIC_PARAMETERS = $(RUN_DIR)/../../../tests/cases/model_typical.json
+plots: venv
+	@test -n "$(RUN_DIR)" && test -n "$(RUN)" || \
+	  { echo "make plots needs RUN_DIR=path/to/build/signoff/winbidi and RUN='the run it comes from'"; exit 2; }
+	$(PYTHON) tools/plot_channel.py doc/plots/channel.png
+	$(PYTHON) tools/plot_eye.py "$(RUN_DIR)/spec/lane/typical/eye.npz" doc/plots/eye_typical.png --run "$(RUN)"
+	$(PYTHON) tools/plot_eye.py "$(RUN_DIR)/spec/lane/slow/eye.npz" doc/plots/eye_slow.png --run "$(RUN)"
+	$(PYTHON) tools/plot_bathtubs.py \
+	  $(foreach corner,typical slow slow_cold fast,"$(RUN_DIR)/spec/model/$(corner)/parameters.json") \
+	  --png doc/plots/bathtub_corners.png --run "$(RUN)"
+	$(PYTHON) tools/plot_margin_scan.py "$(LOGIC)/results" --parameters "$(LOGIC_PARAMETERS)" \
+	  --png doc/plots/margin_scan.png --run "$(RUN)"
+	$(PYTHON) tools/plot_training.py "$(LOGIC)/results/geometry_00.json" doc/plots/training_trace.png \
+	  --parameters "$(LOGIC_PARAMETERS)" --run "$(RUN)"
 
 # Outside CI: the bench's solver options against reltol 1e-4 over 10 ns of
 # the both-way window, at most 2 mV apart at the sampling instants.

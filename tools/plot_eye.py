@@ -10,12 +10,17 @@ Reads the eye.npz that benches/lane.py leaves in its run folder.
 
 import argparse
 import pathlib
+import sys
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import plot_file  # noqa: E402
 
 
 def fold(time, value, instants, unit_interval):
@@ -83,10 +88,11 @@ def main(argv=None):
             draw_samples(axes[row, 1], data, end)
             axes[row, 1].set_title(f"end {end.upper()} at the sampling instants")
     title = f"Slicer-input eye, {str(data['corner'])} corner, {str(data['source'])} lane run"
-    figure.suptitle(title + (f"\n{args.run}" if args.run else ""))
+    netlists = plot_file.netlists(args.data.parent)
+    lines = [title, ", ".join(filter(None, (args.run, netlists)))]
+    figure.suptitle("\n".join(filter(None, lines)))
     figure.tight_layout()
-    args.png.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(args.png)
+    plot_file.save(figure, args.png, "tools/plot_eye.py")
     return 0
 
 
