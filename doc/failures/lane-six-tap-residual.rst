@@ -4,8 +4,8 @@ Residual echo of the six-tap canceller at the lane's phase
 The lane places each end's own transitions on its sampling instants, where
 the echo at sum slews several millivolts a picosecond. There the residual
 follows the replica's timing against the echo more than its tap weights.
-Three attempts were made on the six-tap canceller, each run at the typical
-corner on the schematic, before the clean-clone CI run named in the README.
+The first three attempts were run at the typical corner on the schematic,
+before the clean-clone CI run at 829c0c6.
 
 First attempt. The first six-tap replica's rising edges lagged the echo by 47
 to 77 ps and its falling edges by -31 to +22 ps (benches/blocks/replica_tb.sp),
@@ -95,5 +95,8 @@ Seventh attempt. The sixth attempt's blocks with every tap's timing set on
 the model bench (the taps' mean crossings within 8 ps of the echo's at
 typical) and the driver's sources held at twice its sinks by a regulated
 reference (tx_level_mismatch_pct 3.9, 7.2, 6.2 and 4.3% against 8.8, 8.0,
-22.4 and 24.0%). The lane's figures are in the same failure note, sections 2
-and 3. The blocks stay at the fourth attempt's design.
+22.4 and 24.0%). The lane gave 28.4 and 30.2% at typical and 38.5 and 39.3%
+at fast (ends A and B) with 1 and 0 bit errors, slow was not run and slow_cold
+not counted (signoff sim at each corner, schematic, standalone, failure note
+"Replica's rising and falling bits crossed echo apart", section 2). The
+blocks stay at the fourth attempt's design.

@@ -29,7 +29,9 @@ supply term fell from about 100 mV to 27 to 30 mV,
 but at the worst phase the echo residual, the intersymbol interference and
 the crosstalk still take most of the swing (at typical, standalone model
 bench: ISI 92 mV, echo residual 34 mV, NEXT 33 mV, FEXT 17 mV and supply
-21 mV against a swing of 295 mV at 0.125 UI).
+21 mV against a swing of 295 mV at 0.125 UI). The quiet rails were committed
+at def721b without that slicer, and the CI runs at def721b and c8235d4 gave
+0.100, 0.077, 0.117 and 0 UI (model on schematic parameters).
 
 Earlier runs of the model with the echo removed gave 0.63 to 0.69 UI at
 every corner without supply noise, so the residual at the worst lane phase,

@@ -3,18 +3,17 @@
 winbidi is a die-to-die lane for chiplets on an organic package, built on
 SKY130 at 1.8 V. One single-ended wire carries 1.6 Gb/s NRZ in each direction
 at once. Each end drives the wire with a segmented current-mode driver and
-terminates it with a regulated-cascode (RGC) receiver of 50 ohm input
-resistance. A six-tap replica driver (a pre-cursor, a main and four
-post-cursor taps) subtracts the local transmit current at the receiver's
-summing node, and two half-rate StrongARM slicers sample the far
-end's data on a forwarded 800 MHz clock. Every block is a hand-written SPICE
-subcircuit on the kit's devices, and the front end is drawn: a gdstk script
-lays out rx_frontend, which passes the kit's DRC and LVS, and its
-capacitance-only extraction stands in for its schematic in every bench.
-SystemVerilog logic calibrates the replica and the slicers on a statistical
-model of the lane, and the lane bench runs both ends as transistors, with
-the extracted front end, through the project's own coupled channel model in
-ngspice, on the codes that the logic found.
+terminates it in a regulated-cascode (RGC) receiver of 50 ohm. A six-tap
+replica driver (a pre-cursor, a main and four post-cursor taps) subtracts the
+local transmit current at the receiver's summing node, and two half-rate
+StrongARM slicers sample the far end's data on a forwarded 800 MHz clock.
+Every block is a hand-written SPICE subcircuit on the kit's devices. The front
+end is drawn by a gdstk script, passes the kit's DRC and LVS, and its
+extraction stands in for its schematic in every bench. SystemVerilog logic
+calibrates the replica, the front end's DC offset and the slicers on a
+statistical model of the lane, and the lane bench runs both ends as
+transistors through the project's coupled channel model in ngspice, on the
+codes that the logic found. The datasheet is doc/datasheet.rst.
 
 ```
                      clk_tx, clk_txb (local half-rate clock)
@@ -38,31 +37,24 @@ ngspice, on the codes that the logic found.
  calibration, margin scan
 ```
 
-The block interfaces and conventions are in doc/architecture.rst, the
-drawn front end in doc/layout.rst, the channel in doc/channel.rst, the
-crossed corners in doc/crossed_corners.rst, the swing-code and temperature
-cases of the replica in doc/model_cases.rst, and the faults found in the
-plan, with the runs that cover them, in doc/design_review.rst. Design
-failures met on the way are kept in doc/failures/.
-
 ## Results
 
 The table below gives every locked row of signoff/winbidi.limits.toml and
 signoff/rx_frontend.limits.toml with its limit and its figure at each corner
-it is locked for, from one `.ci/run` on a clean clone at commit d556a0d with
-an empty HOME and a copy of the shared folder beside it, on this machine
-(8 cores), whose sign-off ended in SIGNOFF PASS for signoff/rx_frontend.toml and
-SIGNOFF OPEN for signoff/winbidi.toml after 28.4 minutes of wall time. A figure marked "schematic
-with the extracted front end" comes from a transistor-level simulation in
-which rx_frontend is its merged Magic extraction (doc/layout.rst section 4)
-and the other six blocks are hand-written netlists with estimated wire loads
-between blocks; the lane and model benches print that split at the start of
-every run. signoff's own table names these rows "on the schematic", since
-six of the seven blocks are schematics. A figure marked model comes from the
-statistical model, whose parameters that same run measured on those
-netlists at the corner, and a figure marked RTL from the logic bench in
-Icarus. Rows not met or not built are listed in signoff/pending with their
-reasons. Corners are given in the order typical, slow, slow_cold, fast.
+it is locked for. Every figure comes from one `.ci/run` on a clean clone at
+commit 4462db3 with an empty HOME and a copy of the shared folder beside it,
+on this machine (8 cores), whose sign-off ended in SIGNOFF PASS for
+signoff/rx_frontend.toml and SIGNOFF OPEN for signoff/winbidi.toml after 37.2
+minutes of wall time. A figure marked "schematic with the extracted front end"
+comes from a transistor-level simulation in which rx_frontend is its merged
+Magic extraction (doc/layout.rst section 4) and the other six blocks are
+hand-written netlists with estimated wire loads between blocks. signoff's own
+table names these rows "on the schematic", since six of the seven blocks are
+schematics. A figure marked model comes from the statistical model, whose
+parameters that same run measured on those netlists at the corner, and a
+figure marked RTL from the logic bench in Icarus. Rows not met or not built
+are listed in signoff/pending with their reasons. Corners are given in the
+order typical, slow, slow_cold, fast.
 
 | Row | What | Limit | Figure | Source |
 |---|---|---|---|---|
@@ -73,7 +65,7 @@ reasons. Corners are given in the order typical, slow, slow_cold, fast.
 | lane_rate | line rate each way | >= 1.6 Gb/s | 1.6 at every corner (met) | schematic with the extracted front end |
 | lane_aggressors | neighbour traces driven | >= 2 | 2 at every corner (met) | schematic with the extracted front end |
 | lane_supply_lanes | lanes on the shared package supply | >= 16 | 16 at every corner (met) | schematic with the extracted front end |
-| eye_height | eye height at the slicer input, slow corners | >= 50 mV | slow 123.5, slow_cold 104.6 mV (met); typical 120.5 and fast 106.5 mV, where the row does not apply | schematic with the extracted front end |
+| eye_height | eye height at the slicer input, slow corners | >= 50 mV | slow 123.5 and slow_cold 104.6 mV (met), with typical 120.5 and fast 106.5 mV outside the row | schematic with the extracted front end |
 | residual_echo | residual echo, share of received swing | <= 10 % | 17.1, 24.7, 24.4, 19.4 % (not met) | schematic with the extracted front end |
 | model_agreement | model against transistors on eye height | <= 20 % | 15.4, 35.2, 31.1, 14.1 % (not met at slow and slow_cold) | model against schematic with the extracted front end |
 | energy_per_bit | energy per bit, stretch | <= 3 pJ/b | 10.00, 9.44, 7.70, 10.68 pJ/b (not met, stretch) | schematic with the extracted front end |
@@ -96,7 +88,7 @@ reasons. Corners are given in the order typical, slow, slow_cold, fast.
 | model_supply_noise | supply noise that the model assumes | >= 60 mV pp | 60 at every corner (met) | model |
 | model_random_jitter | random jitter that the model assumes | >= 4 ps rms | 4 at every corner (met) | model |
 | model_slicer_noise | slicer noise that the model assumes | >= 2 mV rms | 2 at every corner (met) | model |
-| logic_failures | logic bench failures | = 0 | 134 of 1252 checks (not met; each code held to one step of the best fit, parameters of 0bd3e51) | RTL on the typical model |
+| logic_failures | logic bench failures | = 0 | 134 of 1252 checks (not met, each code held to one step of the best fit, parameters of 0bd3e51) | RTL on the typical model |
 | logic_checks | logic bench checks | >= 50 | 1252 (met) | RTL on the typical model |
 | logic_unknown_outputs | unknown outputs after reset | = 0 | 0 (met) | RTL |
 | flow_route_violations | route violations | = 0 | not built (flow) | layout of the logic |
@@ -105,133 +97,109 @@ reasons. Corners are given in the order typical, slow, slow_cold, fast.
 | flow_hold_slack | hold slack, slow and fast | >= 0 ns | not built (flow) | layout of the logic |
 
 signoff/rx_frontend.toml also holds the drawn block to the kit's DRC
-(KLayout's deck and Magic's rules: no violation), to LVS (131 devices and 14
-ports match after parallel devices are merged) and to its extraction
-(rx_frontend.wiring_fF 3,559 fF), and its layout fault is caught by LVS. The
-block is 368.9 by 297.3 um (rx_frontend.area_um2 109,672 um2), 73.8% of it
-the quiet rails' capacitors, so the 16 front ends of one die of a 16-lane
-macro take about 1.75 mm2 (doc/layout.rst section 3). The layout is
-doc/plots/rx_frontend_layout.png, drawn by `make layout-plot`.
+(KLayout's deck and Magic's rules, no violation), to LVS (131 devices and 14
+ports match after parallel devices are merged) and to its extraction (3,559 fF
+of wiring), and its layout fault is caught by LVS. The block is 368.9 by 297.3
+um (109,672 um2), 73.8% of it the quiet rails' capacitors, so the 16 front
+ends of one die of a 16-lane macro take about 1.75 mm2 (doc/layout.rst section
+3). The input sink was raised from 24 to 32 units of ib, with the sum load and
+reference string at 345 ohm, after the extracted lane made 3 errors at
+slow_cold (failure note lane-extracted-slow-cold).
 
-The extraction at first cost the lane its slow_cold margin: with the input
-sink at 24 units of ib the echo cut the common-gate device off, and end B
-made 3 errors with an eye of 19.2 mV. The sink is now 32 units with the sum
-load and reference string at 345 ohm (failure note lane-extracted-slow-cold),
-which kept sum's level and took slow_cold's eye to 104.6 mV, at a
-transimpedance about a quarter lower at every corner.
-
-A short lane run proves no low error rate: each direction compares 133 bits
-at each corner. The model's BER is an estimate at 60 mV pp of supply noise on
+A short lane run proves no low error rate: each direction compares 133 bits at
+every corner. The model's BER is an estimate at 60 mV pp of supply noise on
 each die, 4 ps rms of random jitter and 2 mV rms of slicer noise.
 
 The replica is a six-tap FIR trained by the logic on the model, each end at
-its own lane phase: end A at 0 (its own transitions on its sampling
-instants) and end B at the phase that the forwarded clocks then give it
-(-0.080, -0.165, +0.035 and -0.063 UI). In that run both ends reached the
-run state at every corner (typical, end A: pre 8, main 32, post1 3, post2 3,
-post3 1, post4 2, DC-offset code -2). The residual is set by the end's own
-transitions on its sampling instants, where the echo's rising and falling
-edges at sum differ in shape and the replica's do not (failure note
-lane-six-tap-residual). With both ends on, sum - ref moved by -0.2 and
-10.3 mV (typical), 7.7 and 18.2 (slow), -11.8 and -31.3 (slow_cold) and
--5.0 and 7.5 mV (fast) at ends A and B against its idle level.
+its own lane phase: end A at 0 (its own transitions on its sampling instants)
+and end B at the phase that the forwarded clocks then give it (-0.080, -0.165,
++0.035 and -0.063 UI). In that run both ends reached the run state at every
+corner (typical, end A: pre 8, main 32, post1 3, post2 3, post3 1, post4 2,
+DC-offset code -2), and the DC-offset search found codes of -2 to 0 at both
+ends. The residual is set by the end's own transitions on its sampling
+instants, where the echo's rising and falling edges at sum differ in shape and
+the replica's do not (failure note lane-six-tap-residual). With both ends on,
+sum - ref moved by -0.2 and 10.3 mV (typical), 7.7 and 18.2 mV (slow), -11.8
+and -31.3 mV (slow_cold), -5.0 and 7.5 mV (fast) at ends A and B against its
+idle level. With the echo removed the model gives 0.554, 0.569, 0.460 and
+0.546 UI, so the echo residual holds the model's width (failure note
+model-eye-width). doc/datasheet.rst gives every block figure, the model's
+terms and the codes at each corner.
 
-The front end and the replica's dummy stage run from quiet RC rails
-(doc/architecture.rst section 7), and the model takes the peak of an ac
-sweep of both ends against either die's supply: 0.21, 0.27, 0.28 and 0.24
-V/V against the end's own supply and 0.11, 0.14, 0.13 and 0.09 V/V against
-the far die's (model bench, same run), so the supply term of the model's eye
-is 19 to 25 mV. The eye at its worst lane phase is held by the intersymbol
-interference (51 to 88 mV), the echo residual (29 to 67 mV) and the
-crosstalk against a received swing of 183 to 285 mV; with the echo removed
-the model gives 0.554, 0.569, 0.460 and 0.546 UI (failure note
-model-eye-width). The DC-offset loop found codes of -2 to 0 at both ends.
-
-The typical eye is doc/plots/eye_typical.png, drawn by tools/plot_eye.py
-from the eye.npz of the lane bench at typical in the CI run named above
-(schematic with the extracted front end), with the transistors' and the
-model's values at the sampling instants side by side. Only `make eye-plot
-EYE=... RUN=...` redraws it, from the eye.npz of the run that RUN names,
-which the plot's title then carries. The model's bathtub at typical
-(doc/plots/bathtub_typical.png, tools/plot_bathtub.py) comes from the
-committed parameters in tests/cases/model_typical.json, which a standalone
-model bench run at typical wrote on the schematic netlists of 0bd3e51,
-before the front end was drawn, and the logic's training trace
-(doc/plots/training_trace.png, tools/plot_training.py) from case
-geometry_00 of the logic bench in the CI run at c17df1b, on the parameters
-then committed (netlists of aa5f422), which trains each end at its own
-phase as the lane does.
+The plots named here come from that run unless named otherwise, and
+doc/datasheet.rst carries each with its caption. doc/plots/eye_typical.png and
+doc/plots/eye_slow.png show the slicer-input eyes of the lane bench at typical
+and slow (schematic with the extracted front end), with the transistors' and
+the model's values at the sampling instants side by side.
+doc/plots/bathtub_corners.png shows the model's bathtubs at every corner on
+the parameters that the model bench measured. doc/plots/training_trace.png
+(case geometry_00) and doc/plots/margin_scan.png come from the logic bench,
+RTL on the typical model. doc/plots/channel.png is the scikit-rf model of the
+channel, with no simulator run, and doc/plots/rx_frontend_layout.png is the
+drawn front end, plotted by `make layout-plot` at commit d556a0d.
 
 ## Set-up
 
-Every target first draws the front end and extracts it (`make layout`:
-layout/rx_frontend.py writes build/layout/rx_frontend.gds, `signoff
-extract` writes Magic's netlist and tools/merge_parallel.py the merged one
-that the benches simulate, in about 20 seconds).
-
-The main job runs the lane at the typical corner from a clean clone. It
-measures the blocks in the model bench's step runs (the slicer ramps, a
-two-end session with the supply sweep and the nominal steps, and a one-end
-session with each tap moved and one to three runs at the fitted codes),
-builds the model, runs both ends' logic on it in Icarus, runs the two-end
-lane on the codes found, and writes the eye plot build/eye_typical.png,
-leaving the committed files as they were. It prints each stage on the
-terminal as it starts and ends with the rows met and missed. It takes about
-25 CPU minutes and about 25 minutes of wall time on an idle machine:
+Every target first draws the front end and extracts it (`make layout`, about
+20 seconds). The main job runs the lane at the typical corner from a clean
+clone: the model bench's step runs, the logic's bring-up on the model in
+Icarus and the two-end lane on the codes found. It prints each stage as it
+starts, ends with the rows met and missed, writes the eye plot
+build/eye_typical.png and leaves the committed files as they were. It takes
+about 25 CPU minutes and exits 0 when every row is met, 1 when a row is missed
+and 2 when the run itself failed:
 
     make lane
 
-The job exits 0 when every row is met, 1 when a row is missed (the figures
-and the plot are still written) and 2 when the run itself failed. make
-reports a non-zero exit as "Error 1" or "Error 2".
-
-The tests (pytest, then `signoff run` on every configuration in signoff/,
-then the pending list) are run by:
+The tests (pytest, then `signoff run` on every configuration in signoff/, then
+the pending list) are run by the command below, which `.ci/run` calls after it
+installs the Python packages pinned in requirements.txt into build/venv:
 
     make test
 
-`.ci/run` installs the Python packages (pinned in requirements.txt) into
-build/venv and calls `make test`. `make layout-plot` redraws
-doc/plots/rx_frontend_layout.png. Other targets, outside CI, are
-`make lane-accuracy`, `make lane-op`, `make lane-supply-split` (end A at
-1.71 V and end B at 1.89 V), `make blocks` (the block testbenches at one
-corner) and `make crossed` (the block testbenches at the crossed corners).
+Other targets, outside CI, are `make layout-plot`, `make plots` (the plots of
+doc/plots from a named run), `make lane-accuracy`, `make lane-op`, `make
+lane-supply-split` (end A at 1.71 V and end B at 1.89 V), `make blocks` (the
+block testbenches at one corner) and `make crossed` (the block testbenches at
+the crossed corners).
 
 ## Tools
 
-The project needs ngspice 45, the sky130A PDK under $PDK_ROOT, Icarus
-Verilog (iverilog and vvp), Debian's acct package (accton and dump-acct,
-which .ci/run installs where they are missing) and the sign-off command
-`signoff`, which judges every locked row of signoff/winbidi.limits.toml and
-signoff/rx_frontend.limits.toml and, for the drawn front end, runs the
-kit's KLayout DRC deck, Magic's rules, Magic's extraction and netgen's LVS
-(Magic, netgen and KLayout come with the machine). Only a last line of
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed
-in signoff/pending. Python 3.11 with NumPy, SciPy, scikit-rf, Matplotlib,
-pytest, cocotb and gdstk serves the measurement code, the model, the logic
-bench, the layout script and the plots; the layout script reads the kit's
-inv_1, nor2_1 and tap cells from the sky130_fd_sc_hd GDS under $PDK_ROOT. Yosys (with its built-in read_slang) was used by hand to
-check that the logic synthesises without latches (7,917 cells for one end).
+The project needs ngspice 45, the sky130A PDK under $PDK_ROOT, Icarus Verilog
+(iverilog and vvp), Debian's acct package (accton and dump-acct, which .ci/run
+installs where they are missing) and the sign-off command `signoff`, which
+judges every locked row of signoff/winbidi.limits.toml and
+signoff/rx_frontend.limits.toml and, for the drawn front end, runs the kit's
+KLayout DRC deck, Magic's rules, Magic's extraction and netgen's LVS (Magic,
+netgen and KLayout come with the machine). Only a last line of SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that every failure is listed in
+signoff/pending. Python 3.11 with NumPy, SciPy, scikit-rf, Matplotlib, pytest,
+cocotb and gdstk serves the measurement code, the model, the logic bench, the
+layout script and the plots; the layout script reads the kit's inv_1, nor2_1
+and tap cells from the sky130_fd_sc_hd GDS under $PDK_ROOT. A standalone Yosys
+run (with its built-in read_slang), outside CI, synthesised the logic without
+latches (7,917 cells for one end).
 
 ## Run time
 
-A whole `.ci/run` must stay within 180 CPU minutes, with the drawn front
-end's analog configuration and the logic's flow in it, so that it fits a
-two-core machine's 120 minutes with room for the run-to-run spread.
-.ci/run switches on the kernel's process accounting (Debian's acct package)
-for its run and ends by printing the CPU seconds of every bench and corner,
-the faults, signoff itself and the installation, build and pytest, from
-tools/run_cost.py. doc/run_time.rst gives where the CPU went before and
-what each change of the benches gave.
+A whole `.ci/run` must stay within 180 CPU minutes, with the drawn front end's
+analog configuration and the logic's flow in it, so that it fits a two-core
+machine's 120 minutes with room for the run-to-run spread. .ci/run switches on
+the kernel's process accounting (Debian's acct package) for its run and ends
+by printing the CPU seconds of every bench and corner, the faults, signoff
+itself and the installation, build and pytest, from tools/run_cost.py.
+doc/run_time.rst gives where the CPU went before and what each change of the
+benches gave.
 
-The table below comes from the clean-clone `.ci/run` at d556a0d with an
-empty HOME, on this machine (8 cores, signoff's default of one run a core),
-which ended as named under Results. It took 154.5 CPU minutes and 28.4
-minutes of wall time. Wall time is each bench's span from its first start
-to its last end, while the benches run side by side. The last column is the
-clean-clone run at 0279c8b, before the front end was drawn, which took 149.7
-CPU minutes (runs of the same benches at 4cb2fe5, 7387b27 and 546ccf8 took
-148.5, 160.7 and 172.8 CPU minutes, failure note ci-cpu-budget).
+The table below comes from the clean-clone `.ci/run` at d556a0d with an empty
+HOME, on this machine (8 cores, signoff's default of one run a core), which
+ended in SIGNOFF PASS for signoff/rx_frontend.toml and SIGNOFF OPEN for
+signoff/winbidi.toml. It took 154.5 CPU minutes and 28.4 minutes of wall time.
+Wall time is each bench's span from its first start to its last end, while the
+benches run side by side. The last column is the clean-clone run at 0279c8b,
+before the front end was drawn, which took 149.7 CPU minutes (runs of the same
+benches at 4cb2fe5, 7387b27 and 546ccf8 took 148.5, 160.7 and 172.8 CPU
+minutes, failure note ci-cpu-budget).
 
 | Bench | Corners | ngspice runs | CPU minutes | Wall minutes | CPU minutes at 0279c8b |
 |---|---|---|---|---|---|
@@ -248,37 +216,54 @@ CPU minutes (runs of the same benches at 4cb2fe5, 7387b27 and 546ccf8 took
 
 The drawn front end's analog configuration (DRC in KLayout and Magic, LVS,
 extraction, the frontend bench at four corners and the layout fault) cost
-about 1.5 CPU minutes of that run, within the 5 minutes that its line of
-the budget allows; its checks are counted under signoff itself, frontend
-and faults. The flow is not built yet.
+about 1.5 CPU minutes of that run, within the 5 minutes that its line of the
+budget allows; its checks are counted under signoff itself, frontend and
+faults. The flow is not built yet.
 
-The lane bench is the longest job: at each corner it runs the model
-bench's step runs, the logic's bring-up in Icarus and the two-end lane of
-209 UI after 2 ns of start-up, 1,415 to 1,583 CPU seconds a corner in the
-run at d556a0d (1,378 to 1,451 at 0279c8b). The step runs are three ngspice
-processes: the slicer ramps, a two-end session (the supply sweep and the
-nominal steps) and a one-end session (the nominal and six moved-tap steps
-and one to three runs at the fitted codes), 464 to 590 CPU seconds there.
-The two-end lane on the extracted front end took 933 to 977 CPU seconds,
-4.46 to 4.67 CPU seconds a UI (lane_cpu_seconds_per_ui in the lane bench's
-log), against 874 to 952 CPU seconds and 4.18 to 4.56 a UI on the schematic
-at 4cb2fe5. The merged extraction holds 141 instances for 567 drawn
-devices; unmerged, each finger would cost the lane about as much as a
-transistor. Every ngspice run is on one thread, and the decks run on KLU
-with the trapezoidal rule at default tolerances, a 10 ps maximum step and no
-device bypass, with every latch started on one side by a nodeset. A two-end
-circuit holds about 2 GB, and a bench holds one at a time. signoff runs its
-decks and the benches' ngspice in ngspice's HSPICE compatibility mode.
+The lane bench is the longest job: at each corner it runs the model bench's
+step runs, the logic's bring-up in Icarus and the two-end lane of 209 UI after
+2 ns of start-up, 1,415 to 1,583 CPU seconds a corner in the run at d556a0d
+(1,378 to 1,451 at 0279c8b). The step runs are three ngspice processes: the
+slicer ramps, a two-end session (the supply sweep and the nominal steps) and a
+one-end session (the nominal and six moved-tap steps and one to three runs at
+the fitted codes), 464 to 590 CPU seconds there. The two-end lane on the
+extracted front end took 933 to 977 CPU seconds, 4.46 to 4.67 CPU seconds a UI
+(lane_cpu_seconds_per_ui in the lane bench's log), against 874 to 952 CPU
+seconds and 4.18 to 4.56 a UI on the schematic at 4cb2fe5. The merged
+extraction holds 141 instances for 567 drawn devices; unmerged, each finger
+would cost the lane about as much as a transistor. Every ngspice run is on one
+thread, and the decks run on KLU with the trapezoidal rule at default
+tolerances, a 10 ps maximum step and no device bypass, with every latch
+started on one side by a nodeset. A two-end circuit holds about 2 GB, and a
+bench holds one at a time. signoff runs its decks and the benches' ngspice in
+ngspice's HSPICE compatibility mode.
 
 `make lane-accuracy` compares the bench's options with reltol 1e-4 (10 ps
-maximum step) from the lane's start to 10 ns into the both-way window. It
-runs standalone, on the schematic netlists, and has not been run on the
-extracted front end. Its run at typical (standalone at 4cb2fe5's netlists,
-schematic, on the codes that the logic found) put them 2.20 mV apart at end
-A's sampling instants and 0.46 mV at end B's, past the 2 mV bar (listed in
-signoff/pending as lane_accuracy), at 447 CPU seconds for the bench's options
-and 647 for reltol 1e-4; a 15 and a 20 ps maximum step gave 2.39 and
-2.17 mV. The run at aa5f422, before the quiet rails, had given 1.40 mV.
-`make lane-op` compares the lane deck's operating point at the bench's
-options with a plain op. Its run at fast (standalone at commit aa5f422,
-schematic) gave 5.975 mA for each end in both, 0.0% apart.
+maximum step) from the lane's start to 10 ns into the both-way window. It runs
+standalone, on the schematic netlists, and has not been run on the extracted
+front end. Its run at typical (standalone at 4cb2fe5's netlists, schematic, on
+the codes that the logic found) put them 2.20 mV apart at end A's sampling
+instants and 0.46 mV at end B's, past the 2 mV bar (listed in signoff/pending
+as lane_accuracy), at 447 CPU seconds for the bench's options and 647 for
+reltol 1e-4; a 15 and a 20 ps maximum step gave 2.39 and 2.17 mV. The run at
+aa5f422, before the quiet rails, had given 1.40 mV. `make lane-op` compares
+the lane deck's operating point at the bench's options with a plain op. Its
+run at fast (standalone at commit aa5f422, schematic) gave 5.975 mA for each
+end in both, 0.0% apart.
+
+## Documents
+
+The project's documents are listed below.
+
+| Document | Contents |
+|---|---|
+| doc/datasheet.rst | the datasheet: operation, blocks, channel, calibration and registers, model, layout, review |
+| doc/architecture.rst | the working plan and the block interfaces |
+| doc/channel.rst | the 25 mm coupled channel |
+| doc/layout.rst | the drawn front end, its checks and extraction |
+| doc/flow.rst | the logic's physical flow |
+| doc/crossed_corners.rst | block results at the crossed corners |
+| doc/model_cases.rst | swing-code and temperature cases of the replica |
+| doc/run_time.rst | where the CPU of a CI run goes |
+| doc/design_review.rst | faults found in the plan and the runs that cover them |
+| doc/failures/ | design failures met on the way, one note each |
