@@ -13,9 +13,17 @@
 // pulse, whatever the phase, and counts twice. A sample at a local
 // transition counts once. Those samples alone tell the pre-cursor and main
 // taps apart, but their sign follows the larger share, which the skew between
-// echo and replica can move. In the final pass the post taps drop the
-// transition samples, which near the lane's phase pull the small post taps
-// into an alternating pattern that the peak residual does not want.
+// echo and replica can move.
+//
+// A decision against the slicer's level alone only sees the residual near
+// that level. Around the peak residual's best codes few samples lie there,
+// so the sign-sign search drifts by two to four codes. In the final pass one
+// slicer's threshold therefore steps every word through 16 codes spread over
+// +/-15 codes about mid code, and the taps count that slicer's samples only.
+// Averaged over a block, a dithered decision follows the residual itself, so
+// the taps settle near its least-squares codes. The slicers take turns block
+// by block, and each trim moves only in the blocks where its slicer is not
+// dithered, since the trims must follow the median.
 //
 // The lag search runs with every tap at zero, which moves the slicer input by
 // the replica's whole DC level. The trims therefore follow the decisions'
@@ -40,6 +48,11 @@
 // 2^FINAL_SHIFT updates, which takes out the search's dither. Rail time-outs
 // end the search in the final pass only, as taps lean on their rails while
 // the others are still far away.
+//
+// Near mid-bit phases the median sample has no neighbour for several trim
+// steps below it, and a trim that follows the balance while the taps dither
+// wanders across that gap. The trims therefore get TRIM_UPDATES more blocks
+// of their own at the final codes, without dither.
 
 module winbidi_echo_cal
   import winbidi_count_pkg::*;
@@ -55,9 +68,10 @@ module winbidi_echo_cal
   parameter int FIRST_UPDATES = 96,
   parameter int MOVE_UPDATES  = 32,
   parameter int MOVE_LIMIT    = 6,
-  parameter int FINAL_SKIP    = 16,
+  parameter int FINAL_SKIP    = 8,
   parameter int FINAL_SHIFT   = 5,
-  parameter int RAIL_LIMIT    = 12
+  parameter int RAIL_LIMIT    = 12,
+  parameter int TRIM_UPDATES  = 8
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -80,6 +94,8 @@ module winbidi_echo_cal
   output logic [4:0]  post4,
   output logic [1:0]  trim_raise,
   output logic [1:0]  trim_lower,
+  output logic [5:0]  threshold_even,
+  output logic [5:0]  threshold_odd,
   output logic [5:0]  lag,
   output logic        retried,
   output logic        restored,
@@ -97,11 +113,16 @@ module winbidi_echo_cal
 
   localparam logic signed [7:0] MOVE_TOP = 8'(MOVE_LIMIT);
 
+  localparam logic [5:0]  MID_CODE  = 6'd32;
+  localparam logic [15:0] EVEN_BITS = 16'h5555;
+  localparam logic [15:0] ODD_BITS  = 16'haaaa;
+
   localparam logic [2:0] IDLE     = 3'd0;
   localparam logic [2:0] LAG      = 3'd1;
   localparam logic [2:0] FIRST    = 3'd2;
   localparam logic [2:0] FINAL    = 3'd3;
   localparam logic [2:0] FINISHED = 3'd4;
+  localparam logic [2:0] TRIMS    = 3'd5;
 
   // tap 0 is pre, 1 main, 2 to 5 post1 to post4
   function automatic logic signed [6:0] top_code(input int tap);
@@ -140,6 +161,9 @@ module winbidi_echo_cal
   logic [15:0] equal [TAPS];
   logic [21:0] window_q;
   logic [15:0] rx_q;
+  logic [15:0] counted;
+  logic [15:0] counted_q;
+  logic [4:0]  counted_ones;
   logic [4:0]  agree_ones [TAPS];
   logic [4:0]  agree_equal_ones [TAPS];
   logic [4:0]  equal_ones [TAPS];
@@ -166,8 +190,8 @@ module winbidi_echo_cal
       for (int i = 0; i < 16; i++)
         local_bit[m][i] = window_q[i + 6 - m];
     for (int t = 0; t < TAPS; t++) begin
-      agree[t] = ~(rx_q ^ local_bit[t]);
-      equal[t] = ~(local_bit[t] ^ local_bit[t + 1]);
+      agree[t] = ~(rx_q ^ local_bit[t]) & counted_q;
+      equal[t] = ~(local_bit[t] ^ local_bit[t + 1]) & counted_q;
     end
   end
 
@@ -181,18 +205,22 @@ module winbidi_echo_cal
   // so each block still sums the words it summed without the pipeline.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      window_q  <= '0;
-      rx_q      <= '0;
-      even_ones <= '0;
-      odd_ones  <= '0;
+      window_q     <= '0;
+      rx_q         <= '0;
+      counted_q    <= '1;
+      counted_ones <= 5'd16;
+      even_ones    <= '0;
+      odd_ones     <= '0;
       for (int t = 0; t < TAPS; t++) begin
         agree_ones[t]       <= '0;
         agree_equal_ones[t] <= '0;
         equal_ones[t]       <= '0;
       end
     end else begin
-      window_q  <= window;
-      rx_q      <= rx_word;
+      window_q     <= window;
+      rx_q         <= rx_word;
+      counted_q    <= counted;
+      counted_ones <= ones16(counted_q);
       even_ones <= ones8({rx_q[14], rx_q[12], rx_q[10], rx_q[8], rx_q[6], rx_q[4], rx_q[2], rx_q[0]});
       odd_ones  <= ones8({rx_q[15], rx_q[13], rx_q[11], rx_q[9], rx_q[7], rx_q[5], rx_q[3], rx_q[1]});
       for (int t = 0; t < TAPS; t++) begin
@@ -208,7 +236,7 @@ module winbidi_echo_cal
   always_comb begin
     for (int t = 0; t < TAPS; t++) begin
       equal_score[t] = $signed({2'b0, agree_equal_ones[t], 1'b0}) - $signed({3'b0, equal_ones[t]});
-      word_score[t]  = equal_score[t] + $signed({2'b0, agree_ones[t], 1'b0}) - 8'sd16;
+      word_score[t]  = equal_score[t] + $signed({2'b0, agree_ones[t], 1'b0}) - $signed({3'b0, counted_ones});
     end
     even_score = $signed({1'b0, even_ones, 1'b0}) - 6'sd8;
     odd_score  = $signed({1'b0, odd_ones, 1'b0}) - 6'sd8;
@@ -249,11 +277,21 @@ module winbidi_echo_cal
   logic               rounding;
   logic               unsettled_q;
   logic               on_rail_q;
+  logic               dither_odd;
+  logic               even_plain;
+  logic               odd_plain;
+  logic [3:0]         dither_step;
+  logic [5:0]         dither_code;
 
-  assign block_words = (phase == FINAL) ? 5'(FINAL_WORDS) : 5'(FIRST_WORDS);
+  assign block_words = (phase == FINAL || phase == TRIMS) ? 5'(FINAL_WORDS) : 5'(FIRST_WORDS);
   assign measuring   = busy && settle == '0 && words != block_words;
   assign failed      = fail_trim || fail_tap != '0;
   assign unsettled   = on_rail != '0 || moved != '0;
+  assign even_plain  = phase != FINAL || dither_odd;
+  assign odd_plain   = phase != FINAL || !dither_odd;
+  assign counted     = (phase != FINAL) ? '1 : dither_odd ? ODD_BITS : EVEN_BITS;
+  // 17 to 47 in steps of 2
+  assign dither_code = {dither_step[3], ~dither_step[3], dither_step[2:0], 1'b1};
 
   assign pre   = code[0][4:0];
   assign main  = code[1][5:0];
@@ -344,6 +382,11 @@ module winbidi_echo_cal
       rounding   <= 1'b0;
       unsettled_q <= 1'b0;
       on_rail_q  <= 1'b0;
+
+      dither_odd     <= 1'b0;
+      dither_step    <= '0;
+      threshold_even <= MID_CODE;
+      threshold_odd  <= MID_CODE;
     end else begin
       update     <= 1'b0;
       pass_end   <= 1'b0;
@@ -376,13 +419,14 @@ module winbidi_echo_cal
           saved[t]      <= '0;
           code[t]       <= '0;
         end
-        retried   <= 1'b0;
-        restored  <= 1'b0;
-        busy      <= 1'b1;
-        done      <= 1'b0;
-        fail_lag  <= 1'b0;
-        fail_tap  <= '0;
-        fail_trim <= 1'b0;
+        retried    <= 1'b0;
+        restored   <= 1'b0;
+        dither_odd <= 1'b0;
+        busy       <= 1'b1;
+        done       <= 1'b0;
+        fail_lag   <= 1'b0;
+        fail_tap   <= '0;
+        fail_trim  <= 1'b0;
       end else if (busy && settle != '0) begin
         settle <= settle - 5'd1;
       end else if (busy && phase == LAG) begin
@@ -432,10 +476,7 @@ module winbidi_echo_cal
       end else if (busy) begin
         if (measuring) begin
           for (int t = 0; t < TAPS; t++)
-            if (phase == FINAL && t >= 2)
-              total[t] <= total[t] + 10'(equal_score[t]);
-            else
-              total[t] <= total[t] + 10'(word_score[t]);
+            total[t] <= total[t] + 10'(word_score[t]);
           level_even <= level_even + 10'(even_score);
           level_odd  <= level_odd + 10'(odd_score);
           words      <= words + 5'd1;
@@ -450,7 +491,8 @@ module winbidi_echo_cal
 
           for (int t = 0; t < TAPS; t++) begin
             total[t] <= '0;
-            code[t]  <= next_code[t];
+            if (phase != TRIMS)
+              code[t] <= next_code[t];
             if (phase == FIRST && updates == 8'(FIRST_UPDATES - MOVE_UPDATES - 1))
               snapshot[t] <= next_code[t];
             if (phase == FINAL) begin
@@ -467,23 +509,24 @@ module winbidi_echo_cal
           end
 
           // more ones than zeros means the level sits below the mean
-          trim_raise[0] <= level_even > 0 && trim_even != 5'd31;
-          trim_lower[0] <= level_even < 0 && trim_even != 5'd0;
-          trim_raise[1] <= level_odd > 0 && trim_odd != 5'd31;
-          trim_lower[1] <= level_odd < 0 && trim_odd != 5'd0;
+          trim_raise[0] <= level_even > 0 && trim_even != 5'd31 && even_plain;
+          trim_lower[0] <= level_even < 0 && trim_even != 5'd0 && even_plain;
+          trim_raise[1] <= level_odd > 0 && trim_odd != 5'd31 && odd_plain;
+          trim_lower[1] <= level_odd < 0 && trim_odd != 5'd0 && odd_plain;
           if (phase == FINAL) begin
-            if ((level_even > 0 && trim_even == 5'd31) || (level_even < 0 && trim_even == 5'd0)) begin
+            dither_odd <= !dither_odd;
+            if (even_plain && ((level_even > 0 && trim_even == 5'd31) || (level_even < 0 && trim_even == 5'd0))) begin
               rail_trim_even <= rail_trim_even + 4'd1;
               if (rail_trim_even == 4'(RAIL_LIMIT - 1))
                 fail_trim <= 1'b1;
-            end else begin
+            end else if (even_plain) begin
               rail_trim_even <= '0;
             end
-            if ((level_odd > 0 && trim_odd == 5'd31) || (level_odd < 0 && trim_odd == 5'd0)) begin
+            if (odd_plain && ((level_odd > 0 && trim_odd == 5'd31) || (level_odd < 0 && trim_odd == 5'd0))) begin
               rail_trim_odd <= rail_trim_odd + 4'd1;
               if (rail_trim_odd == 4'(RAIL_LIMIT - 1))
                 fail_trim <= 1'b1;
-            end else begin
+            end else if (odd_plain) begin
               rail_trim_odd <= '0;
             end
           end
@@ -494,6 +537,10 @@ module winbidi_echo_cal
             pass_end <= 1'b1;
           end else if (phase == FINAL && updates == 8'(FINAL_UPDATES - 1)) begin
             rounding <= 1'b1;
+          end else if (phase == TRIMS && updates == 8'(TRIM_UPDATES - 1)) begin
+            phase <= FINISHED;
+            busy  <= 1'b0;
+            done  <= 1'b1;
           end
         end
       end
@@ -534,9 +581,9 @@ module winbidi_echo_cal
       if (rounding && !start) begin
         for (int t = 0; t < TAPS; t++)
           code[t] <= 7'(rounded[t] >>> FINAL_SHIFT);
-        phase <= FINISHED;
-        busy  <= 1'b0;
-        done  <= 1'b1;
+        phase   <= TRIMS;
+        updates <= '0;
+        settle  <= 5'(SETTLE_WORDS + PIPE);
       end
 
       // a rail time-out ends the search
@@ -544,6 +591,17 @@ module winbidi_echo_cal
         phase <= FINISHED;
         busy  <= 1'b0;
         done  <= 1'b1;
+      end
+
+      // threshold dither of the final pass
+      dither_step    <= dither_step + 4'd1;
+      threshold_even <= MID_CODE;
+      threshold_odd  <= MID_CODE;
+      if (busy && phase == FINAL && !start) begin
+        if (dither_odd)
+          threshold_odd <= dither_code;
+        else
+          threshold_even <= dither_code;
       end
     end
   end

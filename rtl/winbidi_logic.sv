@@ -56,6 +56,7 @@ module winbidi_logic (
   logic [15:0] error_bits, errors_even, errors_odd;
   logic        margin_start, margin_busy, margin_done;
   logic [5:0]  low_even, high_even, low_odd, high_odd;
+  logic [5:0]  scan_threshold_even, scan_threshold_odd, echo_threshold_even, echo_threshold_odd;
   logic        found_even, found_odd;
   logic [17:0] faults;
   logic [4:0]  pre_start, post2_start, post3_start, post4_start;
@@ -145,6 +146,8 @@ module winbidi_logic (
     .trim_even, .trim_odd,
     .pre, .main, .post1, .post2, .post3, .post4,
     .trim_raise, .trim_lower,
+    .threshold_even (echo_threshold_even),
+    .threshold_odd  (echo_threshold_odd),
     .lag, .retried, .restored,
     .busy        (echo_busy),
     .done        (echo_done),
@@ -158,7 +161,8 @@ module winbidi_logic (
     .clk, .rst_n,
     .start      (margin_start),
     .error_bits,
-    .threshold_even, .threshold_odd,
+    .threshold_even (scan_threshold_even),
+    .threshold_odd  (scan_threshold_odd),
     .busy       (margin_busy),
     .done       (margin_done),
     .low_even, .high_even, .found_even,
@@ -190,5 +194,7 @@ module winbidi_logic (
   assign tx_word        = tx_enable ? generated : 16'd0;
   assign replica_enable = tx_enable;
   assign error          = state == ERROR_STATE;
+  assign threshold_even = echo_busy ? echo_threshold_even : scan_threshold_even;
+  assign threshold_odd  = echo_busy ? echo_threshold_odd : scan_threshold_odd;
 
 endmodule
