@@ -92,7 +92,7 @@ way.
 
 The delays below are measured from the instant at which the driver takes a
 bit into txd_next, one UI before its launch at the pad, in the model bench's
-step runs of the clean-clone CI run at 4462db3 (schematic with the extracted
+step runs of the clean-clone CI run at 6465296 (schematic with the extracted
 front end).
 
 ======================================  ========  ========  =========  ========  ======  ==================================
@@ -123,7 +123,7 @@ um on every net between blocks.
 
 The corners of the locked limits are listed below. Every block figure in
 this section is taken from the bench logs and report.json of the clean-clone
-CI run at 4462db3, unless a row names another run.
+CI run at 6465296, unless a row names another run.
 
 =========  =======  ======  ===========  ========================
 Corner     Process  vdd     Temperature  Resistors and capacitors
@@ -287,15 +287,15 @@ Figure                                  typical   slow      slow_cold  fast     
 pre tap step per code                   -8.12     -8.96     -7.83      -6.78     mV      model bench
 main tap step per code                  -5.43     -6.05     -5.23      -4.52     mV      model bench
 post1 tap step per code                 -8.12     -9.14     -7.87      -6.75     mV      model bench
-post2 tap step per code                 -5.45     -6.94     -5.75      -4.51     mV      model bench
-post3 tap step per code                 -5.51     -4.43     -3.86      -4.54     mV      model bench
+post2 tap step per code                 -5.45     -6.94     -5.76      -4.51     mV      model bench
+post3 tap step per code                 -5.51     -4.43     -3.86      -4.53     mV      model bench
 post4 tap step per code                 -5.90     -3.08     -2.61      -4.65     mV      model bench
 pre skew against the echo               8.4       -0.3      7.5        8.4       ps      model bench
 main skew against the echo              -14.0     -33.1     -15.2      -11.6     ps      model bench
 post1 skew against the echo             24.7      18.4      33.5       17.3      ps      model bench
 post2 skew against the echo             -4.3      -28.4     -8.3       -2.4      ps      model bench
-post3 skew against the echo             -3.0      15.0      17.6       -1.2      ps      model bench
-post4 skew against the echo             -7.9      45.6      37.0       -2.1      ps      model bench
+post3 skew against the echo             -3.0      15.0      17.6       -1.1      ps      model bench
+post4 skew against the echo             -7.9      45.6      37.1       -2.1      ps      model bench
 ======================================  ========  ========  =========  ========  ======  ==================================
 
 2.5 rx_frontend
@@ -331,15 +331,15 @@ Figure                                  typical   slow      slow_cold  fast     
 Input resistance (rx_input_resistance)  49.5      57.5      54.0       44.3      ohm     frontend bench, extracted layout
 Worst S11 to 1.6 GHz (pad_return_loss)  -28.3     -17.6     -18.4      -22.7     dB      frontend bench, extracted layout
 Transimpedance at DC                    333       392       371        277       ohm     frontend bench, extracted layout
-Compression, low side (-0.9 mA)         -0.29     4.80      -0.44      -0.35     %       frontend bench, extracted layout
+Compression, low side (-0.9 mA)         -0.28     4.80      -0.44      -0.35     %       frontend bench, extracted layout
 Compression, high side (+0.9 mA)        0.86      0.85      2.24       0.87      %       frontend bench, extracted layout
 Pad level against vdd, DC               0.024     0.041     0.027      0.023     V/V     frontend bench, extracted layout
 Pad level against vdd, peak to 1.6 GHz  0.051     0.068     0.064      0.040     V/V     frontend bench, extracted layout
 sum level                               1.235     1.015     1.307      1.442     V       frontend bench, extracted layout
-Supply current                          2.78      2.96      1.82       2.68      mA      frontend bench, extracted layout
+Supply current                          2.81      2.90      1.85       2.86      mA      frontend bench, extracted layout
 Input resistance in the lane            49.1      57.2      53.7       43.5      ohm     model bench
 Transimpedance in the lane              298       360       316        233       ohm     model bench
-Peak supply gain, own die               0.21      0.27      0.28       0.24      V/V     model bench
+Peak supply gain, own die               0.19      0.28      0.28       0.22      V/V     model bench
 Peak supply gain, far die               0.11      0.14      0.13       0.09      V/V     model bench
 ======================================  ========  ========  =========  ========  ======  ==================================
 
@@ -360,7 +360,7 @@ vdd, vss        supply     supply and ground
 ib              in         50 uA, half of ib_slc
 clk             in         evaluates on the rising edge
 inp, ref        in         sum and ref of rx_frontend
-trim0 to trim4  in         offset trim, about 3 mV a step
+trim0 to trim4  in         offset trim, about 3.8 mV a step
 thr0 to thr5    in         threshold, nominally 3.5 mV a step
 q               out        decision, held until the next rising edge of clk
 ==============  =========  ==================================================
@@ -372,14 +372,14 @@ bench reads both slicers' ramps in the lane's end (schematic).
 ======================================  ========  ========  =========  ========  ======  ==================================
 Figure                                  typical   slow      slow_cold  fast      Unit    Source
 ======================================  ========  ========  =========  ========  ======  ==================================
-Offset after trim, worst of 30 samples  11.3      3.9       6.3        18.5      mV      slicer bench, mismatch samples
-Trim reach, smaller side                45.2      51.8      45.7       39.4      mV      slicer bench
-Highest threshold                       108.4     123.5     110.5      94.0      mV      slicer bench
-Lowest threshold, magnitude             111.4     126.1     113.1      97.2      mV      slicer bench
+Offset after trim, worst of 30 samples  4.3       4.5       3.5        3.7       mV      slicer bench, mismatch samples
+Trim reach, smaller side                56.4      64.9      57.3       48.9      mV      slicer bench
+Highest threshold                       108.2     123.3     110.2      93.9      mV      slicer bench
+Lowest threshold, magnitude             111.2     125.7     112.8      96.9      mV      slicer bench
 Largest threshold step                  3.6       4.1       3.7        3.2       mV      slicer bench
 Smallest threshold step                 3.3       3.7       3.4        2.9       mV      slicer bench
-Threshold step in the lane              4.09      4.55      4.09       3.82      mV      model bench
-Trim step in the lane                   3.55      3.93      3.45       3.35      mV      model bench
+Threshold step in the lane              4.00      4.55      4.00       3.82      mV      model bench
+Trim step in the lane                   4.31      4.88      4.31       4.12      mV      model bench
 ======================================  ========  ========  =========  ========  ======  ==================================
 
 2.7 clock_buffer
@@ -406,7 +406,7 @@ sensitivity is taken from a 30 mV step of the end's own supply.
 Figure                                  typical   slow      slow_cold  fast      Unit    Source
 ======================================  ========  ========  =========  ========  ======  ==================================
 clkin to clk delay                      167.4     195.9     208.6      140.5     ps      model bench
-Duty-cycle error                        -0.1      -1.2      0.8        2.0       ps      model bench
+Duty-cycle error                        -0.1      -1.2      0.9        2.0       ps      model bench
 Delay against own supply                -0.090    -0.129    -0.178     -0.057    ps/mV   model bench
 ======================================  ========  ========  =========  ========  ======  ==================================
 
@@ -451,17 +451,17 @@ echo_update                    out        1       one pulse for each echo update
 The logic bench (benches/logic) closes both ends' loops around the model in
 Icarus through cocotb. It runs on tests/cases/model_typical.json, which the
 model bench wrote at typical from the schematic netlists of 0bd3e51. Its
-figures in the clean-clone CI run at 4462db3 are listed below.
+figures in the clean-clone CI run at 6465296 are listed below.
 
 ====================================================  ================  ========================
 Figure                                                Value             Source
 ====================================================  ================  ========================
 Checks made                                           1252              RTL on the typical model
-Checks missed                                         134               RTL on the typical model
+Checks missed                                         50                RTL on the typical model
 Unknown outputs after reset                           0                 RTL
-Largest end error, pre, main, post1 to post4 (codes)  1, 5, 3, 4, 2, 2  RTL on the typical model
-Worst-pattern residual at the logic's codes           70.2 mV           RTL on the typical model
-Part of it from the codes                             41.8 mV           RTL on the typical model
+Largest end error, pre, main, post1 to post4 (codes)  2, 3, 2, 2, 2, 1  RTL on the typical model
+Worst-pattern residual at the logic's codes           56.2 mV           RTL on the typical model
+Part of it from the codes                             28.7 mV           RTL on the typical model
 ====================================================  ================  ========================
 
 The codes that each end's logic found on the model of each corner, which the
@@ -472,22 +472,22 @@ B at the phase that the forwarded clocks give it.
 ======================================  ========  ========  =========  ========  ======  ==================================
 Code                                    typical   slow      slow_cold  fast      Unit    Source
 ======================================  ========  ========  =========  ========  ======  ==================================
-End A pre                               8         11        7          7                 lane bench
-End A main                              32        35        36         35                lane bench
-End A post1                             3         3         4          2                 lane bench
-End A post2                             3         7         4          2                 lane bench
-End A post3                             1         -2        1          1                 lane bench
-End A post4                             2         5         2          1                 lane bench
-End A trims (even, odd)                 8, 8      11, 11    7, 7       10, 11            lane bench
+End A pre                               9         12        7          7                 lane bench
+End A main                              30        29        34         33                lane bench
+End A post1                             3         5         4          2                 lane bench
+End A post2                             3         3         2          2                 lane bench
+End A post3                             0         0         1          1                 lane bench
+End A post4                             2         2         2          1                 lane bench
+End A trims (even, odd)                 10, 11    10, 11    10, 9      11, 12            lane bench
 End A DC-offset code                    -2        -1        0          -2                lane bench
 End A trained phase                     +0.000    +0.000    +0.000     +0.000    UI      lane bench
-End B pre                               6         6         6          4                 lane bench
-End B main                              31        33        38         35                lane bench
-End B post1                             4         4         4          3                 lane bench
-End B post2                             2         4         5          1                 lane bench
-End B post3                             1         0         0          1                 lane bench
-End B post4                             1         2         3          1                 lane bench
-End B trims (even, odd)                 16, 16    17, 17    4, 5       17, 17            lane bench
+End B pre                               6         7         7          4                 lane bench
+End B main                              32        32        36         35                lane bench
+End B post1                             4         6         5          3                 lane bench
+End B post2                             2         2         3          2                 lane bench
+End B post3                             1         1         2          1                 lane bench
+End B post4                             1         3         1          1                 lane bench
+End B trims (even, odd)                 16, 16    18, 19    6, 7       18, 17            lane bench
 End B DC-offset code                    -2        -1        0          -2                lane bench
 End B trained phase                     -0.080    -0.165    +0.035     -0.063    UI      lane bench
 Ends not in RUN                         0         0         0          0                 lane bench
@@ -520,7 +520,7 @@ The channel bench (benches/channel.sp) places pad_esd at all six pads, rests
 every pad at vdd/2 through 50 ohm ports, and reads S21, the crosstalk of the
 first neighbour and the victim's input impedance. Only pad_esd and the pads'
 level move with the corner, since the ladder's elements are ideal. Its
-figures in the clean-clone CI run at 4462db3 are listed below.
+figures in the clean-clone CI run at 6465296 are listed below.
 
 ======================================  ========  ========  =========  ========  ======  ==================================
 Figure                                  typical   slow      slow_cold  fast      Unit    Source
@@ -594,7 +594,7 @@ its 64 decisions, with 2 words to settle and 8 words of decisions a step.
 
 The echo calibration (rtl/winbidi_echo_cal.sv) runs with the far end idle,
 so each decision is the sign of the residual echo against the slicer's
-level. It runs in three phases:
+level. It runs in four phases:
 
 - Lag search. With every tap at zero the trims first follow the balance of
   the decisions over 12 candidate lags, and then the correlation of the
@@ -611,10 +611,21 @@ level. It runs in three phases:
   the peak, and the first pass's codes and lag are taken back when the
   second looks no better and the first did not end on a rail (STATUS retried
   and restored).
-- Final pass. 48 updates of 16-word blocks, in which the post taps use only
-  the samples with equal bits. Each code ends on the rounded mean of its
-  last 32 updates. A tap or trim that pushes on its rail for 12 updates in a
-  row ends the search with ECHO_TAP or ECHO_TRIM.
+- Final pass. 40 updates of 16-word blocks. In each block one slicer's
+  threshold steps every word through 16 codes over +/-15 codes about mid
+  code, and the taps count only that slicer's samples, so that a block's
+  decisions follow the residual itself and not its sign against one level.
+  The slicers take turns block by block, and each trim moves only in the
+  blocks where its slicer is not dithered. Each code ends on the rounded mean
+  of its last 32 updates. A tap or trim that pushes on its rail for 12
+  updates in a row ends the search with ECHO_TAP or ECHO_TRIM.
+- Trims. 8 more blocks of 16 words at the final codes, without dither, in
+  which only the trims move.
+
+Every sum runs two words behind the search's control, because the shift to
+the lag, the bit counts and the sums take a word each to meet the word clock
+at the slow corner, and every settle is two words longer to match (failure
+note logic-slow-corner-timing).
 
 The margin scan (rtl/winbidi_margin_scan.sv) holds every threshold code from
 0 to 63 on both slicers for 3 words to settle and 8 words of counting, and
@@ -771,41 +782,41 @@ Rate of the stretch row         2 Gb/s (0.8 of the UI) on the same steps
 -----------
 
 The model's figures at each corner, on the parameters that the model bench
-measured in the clean-clone CI run at 4462db3 (schematic with the extracted
+measured in the clean-clone CI run at 6465296 (schematic with the extracted
 front end), are listed below. The terms are read at the worst lane phase and
 its best sampling time.
 
 ========================================  ========  ========  =========  ========  ======  ==================================
 Figure                                    typical   slow      slow_cold  fast      Unit    Source
 ========================================  ========  ========  =========  ========  ======  ==================================
-Eye width (model_eye_width)               0.084     0.086     0.095      0.000     UI      model
+Eye width (model_eye_width)               0.086     0.087     0.095      0.000     UI      model
 Eye width at 2 Gb/s (model_eye_width_2g)  0.000     0.000     0.000      0.000     UI      model
-Eye width without supply noise            0.099     0.114     0.136      0.000     UI      model
-Eye width without the echo                0.554     0.569     0.460      0.546     UI      model
-Worst lane phase                          +0.156    -0.188    -0.062     +0.219    UI      model
-Eye height, smallest over the phases      39.0      30.0      44.0       0.0       mV      model
-Received swing                            235.0     284.8     244.7      183.0     mV      model
-Intersymbol interference                  64.0      87.6      75.2       50.6      mV      model
-Echo residual                             29.2      59.1      41.3       66.5      mV      model
-NEXT                                      27.7      23.6      17.3       24.5      mV      model
-FEXT                                      13.1      15.4      11.8       11.5      mV      model
-Supply term                               19.4      24.7      24.4       20.0      mV      model
-Far step at sum - ref                     287.4     357.0     296.7      223.7     mV      model bench
+Eye width without supply noise            0.100     0.116     0.136      0.027     UI      model
+Eye width without the echo                0.562     0.552     0.476      0.550     UI      model
+Worst lane phase                          +0.094    -0.156    +0.125     +0.219    UI      model
+Eye height, smallest over the phases      41.0      29.0      45.0       0.0       mV      model
+Received swing                            236.8     285.8     244.7      185.0     mV      model
+Intersymbol interference                  62.3      86.4      75.2       48.1      mV      model
+Echo residual                             40.9      64.9      49.6       74.3      mV      model
+NEXT                                      25.4      21.9      25.8       25.3      mV      model
+FEXT                                      12.6      15.2      11.8       10.8      mV      model
+Supply term                               18.0      24.9      24.5       18.7      mV      model
+Far step at sum - ref                     287.4     357.0     296.7      223.6     mV      model bench
 ========================================  ========  ========  =========  ========  ======  ==================================
 
 The model is compared with the transistors in the lane bench, on the same
 codes and bits at both ends. The eye heights at the slicer input and the row
 model_agreement are listed below (lane bench in the clean-clone CI run at
-4462db3).
+6465296).
 
 ======================================  ========  ========  =========  ========  ======  ==================================
 Figure                                  typical   slow      slow_cold  fast      Unit    Source
 ======================================  ========  ========  =========  ========  ======  ==================================
-Eye height, lane, end A                 120.5     123.5     144.5      106.5     mV      schematic, extracted front end
-Eye height, model, end A                117.8     126.6     134.5      97.5      mV      model
-Eye height, lane, end B                 157.4     132.0     104.6      122.2     mV      schematic, extracted front end
-Eye height, model, end B                181.7     178.5     137.1      139.5     mV      model
-Model against lane (model_agreement)    15.4      35.2      31.1       14.1      %       model against schematic
+Eye height, lane, end A                 128.0     122.3     144.0      103.6     mV      schematic, extracted front end
+Eye height, model, end A                123.8     127.5     135.1      96.5      mV      model
+Eye height, lane, end B                 157.7     160.1     109.6      127.5     mV      schematic, extracted front end
+Eye height, model, end B                181.3     197.1     143.6      143.9     mV      model
+Model against lane (model_agreement)    14.9      23.2      31.0       12.8      %       model against schematic
 ======================================  ========  ========  =========  ========  ======  ==================================
 
 .. figure:: plots/eye_typical.png
@@ -838,7 +849,7 @@ and nor2_1 cells. The merged extraction stands in for the schematic in every
 bench. doc/layout.rst gives the floorplan, the matched groups and the wiring
 capacitance of each signal net.
 
-The checks of signoff/rx_frontend.toml in the clean-clone CI run at 4462db3
+The checks of signoff/rx_frontend.toml in the clean-clone CI run at 6465296
 are listed below (extracted layout).
 
 ==========================================  ========================================
@@ -862,9 +873,26 @@ Verdict                                     SIGNOFF PASS
 7. Flow
 =======
 
-The logic of one end goes through the kit's stock OpenROAD flow by one
-script. doc/flow.rst describes the flow, its corners and its results, and
-the README's results table carries its four locked rows.
+The logic of one end goes through the kit's stock OpenROAD flow (sky130hd)
+by one script, flow/run.py, at 100 MHz with a 5% derate, timed at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries together. The
+table below gives its figures from the flow bench of the clean-clone CI run
+at 6465296 (routed layout with OpenRCX parasitics), and the die size from
+``make flow`` on the same commit (standalone). doc/flow.rst describes its
+configuration, paths and run time.
+
+=========================  ============  =========
+Figure                     Value         Limit
+=========================  ============  =========
+Route violations           0             0
+Antenna violations         0             0
+Setup slack, slow corner   +0.279 ns     >= 0
+Hold slack, fast corner    +0.090 ns     >= 0
+Standard cells             11,335
+Die                        456 x 456 um
+=========================  ============  =========
+
+doc/plots/logic_layout.png shows the routed layout of the standalone run.
 
 8. Design review
 ================
@@ -1037,9 +1065,9 @@ F10   The plan's port table shows one en  minor     six-tap ports in the plan   
       into the replica
 K2    sum - ref moved -0.70 to -0.93 V/V  serious   quiet rails, amplifier          model bench supply gains        open (rx_supply_rejection)
       with its own supply                           coupling corner near 100 MHz
-K5    The slicer's untrimmed offset       serious   not fixed, mismatch-sized       slicer bench                    open (slicer_offset_trimmed)
-      spreads 18 to 19 mV rms against               pairs erred in the lane
-      the trim's reach
+K5    The slicer's untrimmed offset       serious   trim unit of 1.08 threshold     slicer bench                    built (slicer_offset_trimmed
+      spreads 18 to 19 mV rms against               units from a half-scale                                         met)
+      the trim's reach                              reference
 K6    At ss with low resistors, 1.71 V    serious   lower input level and rail      make crossed (55.7 ohm, -17.2   built, pad level open
       and 105 C the RGC left saturation             headroom                        dB)                             (rx_bias_rescap_crossing)
 P2    A three-cycle supply step can't     serious   peak of an ac sweep from 100    model bench,                    built
@@ -1121,3 +1149,30 @@ Every locked row of the specification, with its figure at each corner, its
 source and its run, is in the results table of README.md. The rows not met
 or not built, and the parts and cases not yet done, are listed with their
 reasons in signoff/pending.
+
+The locked rows still missed are listed below, each with its figures at
+typical, slow, slow_cold and fast from the clean-clone CI run at 6465296,
+the recorded attempts at it and the failure notes that hold them. Each has
+at least three attempts, so it may stand at a release once out_of_reach is
+granted for it in the locked limits. The stretch rows energy_per_bit and
+model_eye_width_2g gate nothing and need none.
+
+===================  ===============================  ========  =============================================
+Row                  Figures                          Attempts  Records in doc/failures/
+===================  ===============================  ========  =============================================
+residual_echo        17.9, 22.1, 25.4, 19.3 %         7         lane-six-tap-residual,
+                                                                lane-input-node-cancellation,
+                                                                replica-edge-split
+model_agreement      14.9, 23.2, 31.0, 12.8 %         4         model-lane-agreement,
+                                                                lane-input-node-cancellation,
+                                                                replica-edge-split
+model_eye_width      0.086, 0.087, 0.095, 0 UI        5         model-eye-width,
+                                                                lane-input-node-cancellation,
+                                                                replica-edge-split
+logic_failures       50 of 1,252 checks (typical)     4         logic-real-model, logic-failures-attempts
+===================  ===============================  ========  =============================================
+
+The planted slicer fault (slicer_threshold_msb_swapped) is not caught: it
+stops the model bench, which signoff counts as an error rather than a row
+going from pass to fail, and no model row that a circuit moves passes on the
+clean design while model_eye_width stays at 0.1 UI or less.

@@ -374,10 +374,10 @@ K2     sum - ref moved -0.70 to -0.93 V/V with    serious   quiet rails of kit p
                                                             amplifier's coupling corner moved to about      the README). Standalone runs gave 0.26 to 0.30
                                                             100 MHz. Still above 0.15 V/V: own 0.26 to      and 0.11 to 0.17 V/V (failure note "Receiver
                                                             0.30, far 0.11 to 0.17 V/V                      input level followed the supply")
-K5     The slicer's untrimmed offset spreads 18   serious   not fixed: pairs and DAC units sized by         slicer bench: slicer_offset_trimmed over the 30
-       to 19 mV rms against a trim reach of 40              mismatch met the row (3.3 mV worst) but erred   samples at every corner; lane: prbs_errors at slow
-       to 56 mV                                             in the lane at slow and were not kept (failure  (failure note slicer-regular-vt-lane)
-                                                            note slicer-regular-vt-lane)
+K5     The slicer's untrimmed offset spreads 18   serious   fixed on the DAC side: a trim unit of 1.08      slicer bench: slicer_offset_trimmed over the 30
+       to 19 mV rms against a trim reach of 40              threshold units and a half-scale reference,     samples at every corner, 4.3, 4.5, 3.5 and 3.7 mV
+       to 56 mV                                             with the pairs as they were (failure note       worst (clean-clone CI run at 6465296, schematic);
+                                                            slicer-offset-attempts)                         lane: prbs_errors at every corner, 0
 K6     At ss with low resistors and capacitors,   serious   the lower input level and the rails' headroom   make crossed (tools/crossed_corners.py, schematic):
        1.71 V and 105 C the RGC left                        keep the RGC in saturation there                Rin 55.7 ohm and S11 -17.2 dB at that crossing
        saturation: Rin 84.8 ohm, S11 -11.3 dB                                                               (doc/crossed_corners.rst)

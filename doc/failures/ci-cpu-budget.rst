@@ -25,3 +25,13 @@ signoff/pending as ci_cpu_budget with both runs' figures; the next changes
 to weigh are the lane deck's source breakpoints (11.8 a UI, each restarting
 the step at a tenth) and fewer parallel runs at once, whose effect on the
 CPU figure was not measured.
+
+With the flow built, the clean-clone run at 6465296 took 217.9 CPU minutes
+and 33.8 minutes of wall time. The flow took 23.0 CPU minutes against its
+line of 10, after cell padding, layer adjustments and an antenna repair with
+margin had brought it down from 37 to 38 (doc/flow.rst section 5). The logic
+bench took 11.2, twice its earlier cost, on the pipelined and dithered echo
+search (10.5 standalone on an idle machine). The two-end lane ran at 4.58 to
+5.01 CPU seconds a UI, 10 to 20% above the earlier runs, with the flow's two
+threads beside it. The lane and model benches still make the same step runs
+at each corner, about 40 CPU minutes, which is the largest saving left.

@@ -42,9 +42,9 @@ codes that the logic found. The datasheet is doc/datasheet.rst.
 The table below gives every locked row of signoff/winbidi.limits.toml and
 signoff/rx_frontend.limits.toml with its limit and its figure at each corner
 it is locked for. Every figure comes from one `.ci/run` on a clean clone at
-commit 4462db3 with an empty HOME and a copy of the shared folder beside it,
+commit 6465296 with an empty HOME and a copy of the shared folder beside it,
 on this machine (8 cores), whose sign-off ended in SIGNOFF PASS for
-signoff/rx_frontend.toml and SIGNOFF OPEN for signoff/winbidi.toml after 37.2
+signoff/rx_frontend.toml and SIGNOFF OPEN for signoff/winbidi.toml after 33.8
 minutes of wall time. A figure marked "schematic with the extracted front end"
 comes from a transistor-level simulation in which rx_frontend is its merged
 Magic extraction (doc/layout.rst section 4) and the other six blocks are
@@ -65,22 +65,22 @@ order typical, slow, slow_cold, fast.
 | lane_rate | line rate each way | >= 1.6 Gb/s | 1.6 at every corner (met) | schematic with the extracted front end |
 | lane_aggressors | neighbour traces driven | >= 2 | 2 at every corner (met) | schematic with the extracted front end |
 | lane_supply_lanes | lanes on the shared package supply | >= 16 | 16 at every corner (met) | schematic with the extracted front end |
-| eye_height | eye height at the slicer input, slow corners | >= 50 mV | slow 123.5 and slow_cold 104.6 mV (met), with typical 120.5 and fast 106.5 mV outside the row | schematic with the extracted front end |
-| residual_echo | residual echo, share of received swing | <= 10 % | 17.1, 24.7, 24.4, 19.4 % (not met) | schematic with the extracted front end |
-| model_agreement | model against transistors on eye height | <= 20 % | 15.4, 35.2, 31.1, 14.1 % (not met at slow and slow_cold) | model against schematic with the extracted front end |
-| energy_per_bit | energy per bit, stretch | <= 3 pJ/b | 10.00, 9.44, 7.70, 10.68 pJ/b (not met, stretch) | schematic with the extracted front end |
+| eye_height | eye height at the slicer input, slow corners | >= 50 mV | slow 122.3 and slow_cold 109.6 mV (met), with typical 128.0 and fast 103.6 mV outside the row | schematic with the extracted front end |
+| residual_echo | residual echo, share of received swing | <= 10 % | 17.9, 22.1, 25.4, 19.3 % (not met) | schematic with the extracted front end |
+| model_agreement | model against transistors on eye height | <= 20 % | 14.9, 23.2, 31.0, 12.8 % (not met at slow and slow_cold) | model against schematic with the extracted front end |
+| energy_per_bit | energy per bit, stretch | <= 3 pJ/b | 10.03, 9.39, 7.71, 10.71 pJ/b (not met, stretch) | schematic with the extracted front end |
 | rx_input_resistance | receiver input resistance (both configurations) | 38 to 62 ohm | 49.5, 57.5, 54.0, 44.3 ohm (met) | frontend bench, extracted front end |
 | pad_return_loss | pad return loss to 1.6 GHz | <= -12 dB | -28.3, -17.6, -18.4, -22.7 dB (met) | frontend bench, extracted front end |
 | pad_capacitance | pad and ESD capacitance | >= 200 fF | 272.2, 312.8, 291.1, 229.9 fF (met) | schematic (pad_esd) |
-| slicer_offset_trimmed | slicer offset after trim, worst of 30 samples | <= 10 mV | 11.3, 3.9, 6.3, 18.5 mV (not met in 3 of 120 samples) | schematic |
-| slicer_trim_range | trim reach, smaller side | >= 35 mV | 45.2, 51.8, 45.7, 39.4 mV (met) | schematic |
-| slicer_threshold_high | highest threshold | >= 90 mV | 108.4, 123.5, 110.5, 94.0 mV (met) | schematic |
-| slicer_threshold_low | lowest threshold, magnitude | >= 90 mV | 111.4, 126.1, 113.1, 97.2 mV (met) | schematic |
+| slicer_offset_trimmed | slicer offset after trim, worst of 30 samples | <= 10 mV | 4.3, 4.5, 3.5, 3.7 mV (met) | schematic |
+| slicer_trim_range | trim reach, smaller side | >= 35 mV | 56.4, 64.9, 57.3, 48.9 mV (met) | schematic |
+| slicer_threshold_high | highest threshold | >= 90 mV | 108.2, 123.3, 110.2, 93.9 mV (met) | schematic |
+| slicer_threshold_low | lowest threshold, magnitude | >= 90 mV | 111.2, 125.7, 112.8, 96.9 mV (met) | schematic |
 | slicer_threshold_step | largest threshold step | <= 5 mV | 3.6, 4.1, 3.7, 3.2 mV (met) | schematic |
 | slicer_threshold_monotonic | smallest threshold step | >= 0 mV | 3.3, 3.7, 3.4, 2.9 mV (met) | schematic |
 | channel_loss | channel loss at 800 MHz | >= 4 dB | 4.22, 4.25, 4.24, 4.20 dB (met) | schematic (pad_esd) and ideal ladder |
 | channel_next | NEXT from one neighbour at 800 MHz | >= -28 dB | -27.36, -27.43, -27.40, -27.30 dB (met) | schematic (pad_esd) and ideal ladder |
-| model_eye_width | model eye width at 1e-12, 16 lanes | >= 0.45 UI | 0.084, 0.086, 0.095, 0 UI (not met) | model |
+| model_eye_width | model eye width at 1e-12, 16 lanes | >= 0.45 UI | 0.086, 0.087, 0.095, 0 UI (not met) | model |
 | model_eye_width_2g | model eye width at 2 Gb/s, stretch | >= 0.3 UI | 0 at every corner (not met, stretch) | model |
 | model_rate | model line rate | >= 1.6 Gb/s | 1.6 at every corner (met) | model |
 | model_lanes | lanes in the model | >= 16 | 16 at every corner (met) | model |
@@ -88,13 +88,13 @@ order typical, slow, slow_cold, fast.
 | model_supply_noise | supply noise that the model assumes | >= 60 mV pp | 60 at every corner (met) | model |
 | model_random_jitter | random jitter that the model assumes | >= 4 ps rms | 4 at every corner (met) | model |
 | model_slicer_noise | slicer noise that the model assumes | >= 2 mV rms | 2 at every corner (met) | model |
-| logic_failures | logic bench failures | = 0 | 134 of 1252 checks (not met, each code held to one step of the best fit, parameters of 0bd3e51) | RTL on the typical model |
+| logic_failures | logic bench failures | = 0 | 50 of 1252 checks (not met, each code held to one step of the best fit, parameters of 0bd3e51) | RTL on the typical model |
 | logic_checks | logic bench checks | >= 50 | 1252 (met) | RTL on the typical model |
 | logic_unknown_outputs | unknown outputs after reset | = 0 | 0 (met) | RTL |
-| flow_route_violations | route violations | = 0 | not built (flow) | layout of the logic |
-| flow_antenna_violations | antenna violations | = 0 | not built (flow) | layout of the logic |
-| flow_setup_slack | setup slack, slow and fast | >= 0 ns | not built (flow) | layout of the logic |
-| flow_hold_slack | hold slack, slow and fast | >= 0 ns | not built (flow) | layout of the logic |
+| flow_route_violations | route violations | = 0 | 0 (met) | layout of the logic, stock flow |
+| flow_antenna_violations | antenna violations | = 0 | 0 (met) | layout of the logic, stock flow |
+| flow_setup_slack | setup slack, slow and fast | >= 0 ns | +0.279 ns (met) | layout of the logic, stock flow |
+| flow_hold_slack | hold slack, slow and fast | >= 0 ns | +0.090 ns (met) | layout of the logic, stock flow |
 
 signoff/rx_frontend.toml also holds the drawn block to the kit's DRC
 (KLayout's deck and Magic's rules, no violation), to LVS (131 devices and 14
@@ -114,29 +114,30 @@ The replica is a six-tap FIR trained by the logic on the model, each end at
 its own lane phase: end A at 0 (its own transitions on its sampling instants)
 and end B at the phase that the forwarded clocks then give it (-0.080, -0.165,
 +0.035 and -0.063 UI). In that run both ends reached the run state at every
-corner (typical, end A: pre 8, main 32, post1 3, post2 3, post3 1, post4 2,
+corner (typical, end A: pre 9, main 30, post1 3, post2 3, post3 0, post4 2,
 DC-offset code -2), and the DC-offset search found codes of -2 to 0 at both
 ends. The residual is set by the end's own transitions on its sampling
 instants, where the echo's rising and falling edges at sum differ in shape and
 the replica's do not (failure note lane-six-tap-residual). With both ends on,
-sum - ref moved by -0.2 and 10.3 mV (typical), 7.7 and 18.2 mV (slow), -11.8
-and -31.3 mV (slow_cold), -5.0 and 7.5 mV (fast) at ends A and B against its
-idle level. With the echo removed the model gives 0.554, 0.569, 0.460 and
-0.546 UI, so the echo residual holds the model's width (failure note
+sum - ref moved by -3.3 and 11.7 mV (typical), -4.2 and 18.5 mV (slow), -13.3
+and -30.8 mV (slow_cold), -4.9 and 7.6 mV (fast) at ends A and B against its
+idle level. With the echo removed the model gives 0.562, 0.552, 0.476 and
+0.550 UI, so the echo residual holds the model's width (failure note
 model-eye-width). doc/datasheet.rst gives every block figure, the model's
 terms and the codes at each corner.
 
-The plots named here come from that run unless named otherwise, and
-doc/datasheet.rst carries each with its caption. doc/plots/eye_typical.png and
-doc/plots/eye_slow.png show the slicer-input eyes of the lane bench at typical
-and slow (schematic with the extracted front end), with the transistors' and
-the model's values at the sampling instants side by side.
-doc/plots/bathtub_corners.png shows the model's bathtubs at every corner on
-the parameters that the model bench measured. doc/plots/training_trace.png
-(case geometry_00) and doc/plots/margin_scan.png come from the logic bench,
-RTL on the typical model. doc/plots/channel.png is the scikit-rf model of the
-channel, with no simulator run, and doc/plots/rx_frontend_layout.png is the
-drawn front end, plotted by `make layout-plot` at commit d556a0d.
+The plots named here come from the clean-clone CI run at 4462db3 unless named
+otherwise, and doc/datasheet.rst carries each with its caption.
+doc/plots/eye_typical.png and doc/plots/eye_slow.png show the slicer-input
+eyes of the lane bench at typical and slow (schematic with the extracted front
+end), with the transistors' and the model's values at the sampling instants
+side by side. doc/plots/bathtub_corners.png shows the model's bathtubs at
+every corner on the parameters that the model bench measured.
+doc/plots/training_trace.png (case geometry_00) and doc/plots/margin_scan.png
+come from the logic bench, RTL on the typical model. doc/plots/channel.png is
+the scikit-rf model of the channel, with no simulator run, and
+doc/plots/rx_frontend_layout.png is the drawn front end, plotted by
+`make layout-plot` at commit d556a0d.
 
 ## Set-up
 
@@ -176,9 +177,10 @@ signed off; SIGNOFF OPEN means that every failure is listed in
 signoff/pending. Python 3.11 with NumPy, SciPy, scikit-rf, Matplotlib, pytest,
 cocotb and gdstk serves the measurement code, the model, the logic bench, the
 layout script and the plots; the layout script reads the kit's inv_1, nor2_1
-and tap cells from the sky130_fd_sc_hd GDS under $PDK_ROOT. A standalone Yosys
-run (with its built-in read_slang), outside CI, synthesised the logic without
-latches (7,917 cells for one end).
+and tap cells from the sky130_fd_sc_hd GDS under $PDK_ROOT. The logic goes through the stock OpenROAD flow in $FLOW_HOME (sky130hd, with
+Yosys's built-in read_slang) by flow/run.py; `make flow` runs it in
+build/flow and `make flow-plot RUN=...` draws its routed layout
+(doc/flow.rst).
 
 ## Run time
 
@@ -191,34 +193,45 @@ itself and the installation, build and pytest, from tools/run_cost.py.
 doc/run_time.rst gives where the CPU went before and what each change of the
 benches gave.
 
-The table below comes from the clean-clone `.ci/run` at d556a0d with an empty
+The table below comes from the clean-clone `.ci/run` at 6465296 with an empty
 HOME, on this machine (8 cores, signoff's default of one run a core), which
 ended in SIGNOFF PASS for signoff/rx_frontend.toml and SIGNOFF OPEN for
-signoff/winbidi.toml. It took 154.5 CPU minutes and 28.4 minutes of wall time.
-Wall time is each bench's span from its first start to its last end, while the
-benches run side by side. The last column is the clean-clone run at 0279c8b,
-before the front end was drawn, which took 149.7 CPU minutes (runs of the same
-benches at 4cb2fe5, 7387b27 and 546ccf8 took 148.5, 160.7 and 172.8 CPU
-minutes, failure note ci-cpu-budget).
+signoff/winbidi.toml. It took 217.9 CPU minutes and 33.8 minutes of wall time,
+past the 180-minute budget (listed in signoff/pending as ci_cpu_budget). Wall
+time is each bench's span from its first start to its last end, while the
+benches run side by side. The last column is the clean-clone run at d556a0d,
+before the flow was built and the slicer and logic changed, which took 154.5
+CPU minutes.
 
-| Bench | Corners | ngspice runs | CPU minutes | Wall minutes | CPU minutes at 0279c8b |
+| Bench | Corners | ngspice runs | CPU minutes | Wall minutes | CPU minutes at d556a0d |
 |---|---|---|---|---|---|
-| lane | 4 | 16 | 98.9 | 26.4 | 93.7 |
-| model | 4 | 12 | 37.1 | 10.4 | 37.0 |
-| slicer (31 runs a corner) | 4 | 124 | 9.3 | 2.4 | 10.8 |
-| logic | 1 | 0 | 5.3 | 5.3 | 5.6 |
-| faults (slicer_threshold_msb_swapped, frontend_termination_finger and logic_trim_reset in winbidi.toml, the layout fault layout_termination_open in rx_frontend.toml, caught by LVS) | 4 | 8 | 1.5 | 27.3 | 1.3 |
-| frontend (both configurations) | 4 | 8 | 0.4 | 0.5 | 0.2 |
+| lane | 4 | 16 | 117.7 | 31.0 | 98.9 |
+| model | 4 | 12 | 47.5 | 13.2 | 37.1 |
+| flow (one run, two threads) | 1 | 0 | 23.0 | 12.9 | not built |
+| slicer (31 runs a corner) | 4 | 124 | 12.9 | 3.4 | 9.3 |
+| logic | 1 | 0 | 11.2 | 11.2 | 5.3 |
+| faults (slicer_threshold_msb_swapped, frontend_termination_finger and logic_trim_reset in winbidi.toml, the layout fault layout_termination_open in rx_frontend.toml, caught by LVS) | 4 | 8 | 2.3 | 32.3 | 1.5 |
+| frontend (both configurations) | 4 | 8 | 0.8 | 0.7 | 0.4 |
 | channel | 4 | 4 | 0.0 | 0.0 | 0.0 |
-| installation, build (with the layout and its extraction) and pytest | | 7 | 0.8 | 28.4 | 0.8 |
-| signoff itself (with rx_frontend's DRC, LVS and extraction) | | 0 | 1.1 | 28.4 | 0.3 |
-| whole run | | 179 | 154.5 | 28.4 | 149.7 |
+| installation, build (with the layout and its extraction) and pytest | | 7 | 1.0 | 33.8 | 0.8 |
+| signoff itself (with rx_frontend's DRC, LVS and extraction) | | 0 | 1.6 | 33.8 | 1.1 |
+| whole run | | 179 | 217.9 | 33.8 | 154.5 |
 
-The drawn front end's analog configuration (DRC in KLayout and Magic, LVS,
-extraction, the frontend bench at four corners and the layout fault) cost
-about 1.5 CPU minutes of that run, within the 5 minutes that its line of the
-budget allows; its checks are counted under signoff itself, frontend and
-faults. The flow is not built yet.
+Three things add up to the miss. The flow costs 23.0 CPU minutes against the
+10 of its line (doc/flow.rst section 5). The logic bench doubled with the
+pipelined and dithered echo search: a standalone run of it on this commit's
+RTL on an idle machine took 10.5 CPU minutes, against 5.3 at d556a0d, and
+where in the bench the time went was not measured.
+And the same decks cost more when more runs share the machine: the two-end
+lane ran at 4.58 to 5.01 CPU seconds a UI here, against 3.96 to 4.16 in the
+clean-clone run at 4462db3 and 4.46 to 4.67 at d556a0d, and runs of the same
+benches before the flow spread from 120.0 (5331f8b) to 171.6 CPU minutes
+(4462db3). The lane and model benches both make the same step runs at each
+corner, about 40 CPU minutes of the lane's line, and sharing them needs an
+order between signoff's benches that the configuration can't give. The drawn
+front end's analog configuration (DRC in KLayout and Magic, LVS, extraction,
+the frontend bench and the layout fault) is counted under signoff itself,
+frontend and faults, within the 5 minutes of its line.
 
 The lane bench is the longest job: at each corner it runs the model bench's
 step runs, the logic's bring-up in Icarus and the two-end lane of 209 UI after
