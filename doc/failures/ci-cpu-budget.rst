@@ -35,3 +35,5 @@ search (10.5 standalone on an idle machine). The two-end lane ran at 4.58 to
 5.01 CPU seconds a UI, 10 to 20% above the earlier runs, with the flow's two
 threads beside it. The lane and model benches still make the same step runs
 at each corner, about 40 CPU minutes, which is the largest saving left.
+The run at 7cffbc6, with the same benches and figures, took 195.1 CPU
+minutes and 29.9 minutes of wall time, the flow 19.9 of them.

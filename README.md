@@ -193,37 +193,39 @@ itself and the installation, build and pytest, from tools/run_cost.py.
 doc/run_time.rst gives where the CPU went before and what each change of the
 benches gave.
 
-The table below comes from the clean-clone `.ci/run` at 6465296 with an empty
+The table below comes from the clean-clone `.ci/run` at 7cffbc6 with an empty
 HOME, on this machine (8 cores, signoff's default of one run a core), which
 ended in SIGNOFF PASS for signoff/rx_frontend.toml and SIGNOFF OPEN for
-signoff/winbidi.toml. It took 217.9 CPU minutes and 33.8 minutes of wall time,
-past the 180-minute budget (listed in signoff/pending as ci_cpu_budget). Wall
-time is each bench's span from its first start to its last end, while the
-benches run side by side. The last column is the clean-clone run at d556a0d,
-before the flow was built and the slicer and logic changed, which took 154.5
-CPU minutes.
+signoff/winbidi.toml, with every figure as in the run at 6465296 that the
+results table names. It took 195.1 CPU minutes and 29.9 minutes of wall
+time, past the 180-minute budget (listed in signoff/pending as
+ci_cpu_budget); the run at 6465296 took 217.9 CPU minutes and 33.8 minutes
+for the same benches. Wall time is each bench's span from its first start to
+its last end, while the benches run side by side. The last column is the
+clean-clone run at d556a0d, before the flow was built and the slicer and
+logic changed, which took 154.5 CPU minutes.
 
 | Bench | Corners | ngspice runs | CPU minutes | Wall minutes | CPU minutes at d556a0d |
 |---|---|---|---|---|---|
-| lane | 4 | 16 | 117.7 | 31.0 | 98.9 |
-| model | 4 | 12 | 47.5 | 13.2 | 37.1 |
-| flow (one run, two threads) | 1 | 0 | 23.0 | 12.9 | not built |
-| slicer (31 runs a corner) | 4 | 124 | 12.9 | 3.4 | 9.3 |
-| logic | 1 | 0 | 11.2 | 11.2 | 5.3 |
-| faults (slicer_threshold_msb_swapped, frontend_termination_finger and logic_trim_reset in winbidi.toml, the layout fault layout_termination_open in rx_frontend.toml, caught by LVS) | 4 | 8 | 2.3 | 32.3 | 1.5 |
-| frontend (both configurations) | 4 | 8 | 0.8 | 0.7 | 0.4 |
+| lane | 4 | 16 | 106.3 | 27.6 | 98.9 |
+| model | 4 | 12 | 44.2 | 12.0 | 37.1 |
+| flow (one run, two threads) | 1 | 0 | 19.9 | 11.2 | not built |
+| slicer (31 runs a corner) | 4 | 124 | 10.2 | 2.7 | 9.3 |
+| logic | 1 | 0 | 9.9 | 9.9 | 5.3 |
+| faults (slicer_threshold_msb_swapped, frontend_termination_finger and logic_trim_reset in winbidi.toml, the layout fault layout_termination_open in rx_frontend.toml, caught by LVS) | 4 | 8 | 1.6 | 28.5 | 1.5 |
+| frontend (both configurations) | 4 | 8 | 0.6 | 0.6 | 0.4 |
 | channel | 4 | 4 | 0.0 | 0.0 | 0.0 |
-| installation, build (with the layout and its extraction) and pytest | | 7 | 1.0 | 33.8 | 0.8 |
-| signoff itself (with rx_frontend's DRC, LVS and extraction) | | 0 | 1.6 | 33.8 | 1.1 |
-| whole run | | 179 | 217.9 | 33.8 | 154.5 |
+| installation, build (with the layout and its extraction) and pytest | | 7 | 0.9 | 29.9 | 0.8 |
+| signoff itself (with rx_frontend's DRC, LVS and extraction) | | 0 | 1.4 | 29.9 | 1.1 |
+| whole run | | 179 | 195.1 | 29.9 | 154.5 |
 
-Three things add up to the miss. The flow costs 23.0 CPU minutes against the
-10 of its line (doc/flow.rst section 5). The logic bench doubled with the
-pipelined and dithered echo search: a standalone run of it on this commit's
+Three things add up to the miss. The flow costs 19.9 to 23.0 CPU minutes
+against the 10 of its line (doc/flow.rst section 5). The logic bench doubled
+with the pipelined and dithered echo search: a standalone run of it on this
 RTL on an idle machine took 10.5 CPU minutes, against 5.3 at d556a0d, and
-where in the bench the time went was not measured.
-And the same decks cost more when more runs share the machine: the two-end
-lane ran at 4.58 to 5.01 CPU seconds a UI here, against 3.96 to 4.16 in the
+where in the bench the time went was not measured. And the same decks cost
+more when more runs share the machine: the two-end lane ran at 4.34 to 4.69
+CPU seconds a UI here and 4.58 to 5.01 at 6465296, against 3.96 to 4.16 in the
 clean-clone run at 4462db3 and 4.46 to 4.67 at d556a0d, and runs of the same
 benches before the flow spread from 120.0 (5331f8b) to 171.6 CPU minutes
 (4462db3). The lane and model benches both make the same step runs at each
