@@ -67,7 +67,7 @@ SUPPLY_AT = STOP + 4 * PERIOD
 SUPPLY_STOP = SUPPLY_AT + 3 * PERIOD + 0.6e-9
 
 # slicer ramps, each about its expected threshold
-# The expected steps are 15% above the nominal 3.5 and 3.0 mV, as at typical,
+# The expected steps are 15% above the nominal 3.5 and 3.8 mV, as at typical,
 # and the far codes get wide ramps because the steps spread with the corner.
 SLICER_SOURCE_R = 250
 SLICER_COMMON_BELOW_VDD = 0.55
@@ -81,7 +81,7 @@ SLICERS = (
     ("trim_low",   32,        4,     0.025),
 )
 EXPECTED_THRESHOLD_STEP = 4.0e-3
-EXPECTED_TRIM_STEP = 3.45e-3
+EXPECTED_TRIM_STEP = 4.35e-3
 
 # The moved-tap runs, each with one tap off the nominal codes; nominal first
 MOVED = ("nominal", *TAP_NAMES)

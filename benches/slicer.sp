@@ -4,6 +4,7 @@ slicer sign-off bench: trim search, offset, trim reach and threshold scan
 * ==============================================================================
 
 .include ../spice/slicer.spice
+.include ../tests/cases/slicer_tail_sample.spice
 
 * ------------------------------------------------------------------------------
 * Supply, bias and clock
@@ -98,9 +99,28 @@ let mismatch = v(sample)
 set sample = "$&mismatch"
 destroy all
 
-* Idle level of sum and ref in rx_frontend_tb at each corner (1.06 to 1.43 V).
-* It follows the corner's supply as 1.25 + 2 x (vdd - 1.8) within 30 mV.
-let idle = 1.25 + 2 * ($vs - 1.8)
+* Idle level of sum at each corner, from the frontend bench on the extracted
+* front end. The untrimmed offset moves by about -65 mV per volt of this
+* level at slow_cold, so any other supply or temperature stops the bench.
+let vsupply = $vs
+let temperature = $temp
+let idle = 0
+if (abs(vsupply - 1.8) < 1e-3) & (temperature = 27)
+  let idle = 1.235
+end
+if (abs(vsupply - 1.71) < 1e-3) & (temperature = 105)
+  let idle = 1.015
+end
+if (abs(vsupply - 1.71) < 1e-3) & (temperature = -40)
+  let idle = 1.307
+end
+if (abs(vsupply - 1.89) < 1e-3) & (temperature = -40)
+  let idle = 1.442
+end
+if idle = 0
+  echo Error: no idle level of sum for $vs V at $temp C
+  quit 1
+end
 set vcm = "$&idle"
 alter vref dc = $vcm
 alter vinp dc = $vcm
@@ -127,10 +147,17 @@ alter vinp dc = $vcm
 * residual offset at the trim found, job 6 its single-decision zero, jobs 7 to
 * 9 trim 16, 0 and 31, and jobs 10 to 73 threshold codes 0 to 63.
 *
+* Jobs 74 to 80 replay the tail sample of tests/cases/slicer_tail_sample.spice
+* on the nominal devices: the trim search again, its residual offset, and the
+* clocked offset at trim 16 over +/-154 mV.
+*
 * A mismatch sample stops after job 5. Its only row is the trimmed offset, and
 * the trim reach and threshold scan, judged at the nominal point alone, took
 * three quarters of each sample's CPU time.
-let jobs = 74 - 68 * $sample
+let jobs = 81 - 75 * $sample
+let search = -1
+let index = 0
+let shift = 0
 let trimfound = 0
 let trimcode = 0
 let thrcode = 32
@@ -169,18 +196,42 @@ let edges = 0
 let job = 0
 while job < jobs
 
+  * tail sample on every device
+  if job = 74
+    let trimfound = 0
+    let index = 0
+    foreach device $tail_devices
+      let shift = $device + tail_shift[index]
+      alter $device = $&shift
+      let index = index + 1
+    end
+  end
+
   * job setup
   let thrcode = 32
   let clocked = 0
   let count = 9
+  let search = -1
   if job < 5
-    let trimcode = trimfound + 2^(4 - job)
+    let search = job
   end
-  if job = 5
+  if (job > 73) & (job < 79)
+    let search = job - 74
+  end
+  if search > -1
+    let trimcode = trimfound + 2^(4 - search)
+  end
+  if (job = 5) | (job = 79)
     let trimcode = trimfound
     let clocked = 1
     let low = -0.0512
     let high = 0.0512
+  end
+  if job = 80
+    let trimcode = 16
+    let clocked = 1
+    let low = -0.1536
+    let high = 0.1536
   end
   if job = 6
     let low = -0.0512
@@ -211,7 +262,7 @@ while job < jobs
   * The step from code k - 1 to k depends mainly on how many low bits carry,
   * so it is looked for within 0.8 mV of the last step of the same kind, then
   * in a 6.4 mV window, then in a 51.2 mV one.
-  if job > 10
+  if (job > 10) & (job < 74)
     let thrcode = job - 10
     if retry = 0
       let rest = thrcode - 1
@@ -258,7 +309,7 @@ while job < jobs
   * point resets the time before each one.
 
   * trim search step, both inputs idle
-  if job < 5
+  if search > -1
     alter vinp dc = $vcm
     let votes = 0
     let read = 8
@@ -293,7 +344,7 @@ while job < jobs
   end
 
   * bisection on the input, high end moved down when q is 1
-  if job > 4
+  if search < 0
     let lowstart = low
     let highstart = high
     let pass = 0
@@ -351,7 +402,7 @@ while job < jobs
     let found = (low + high) / 2
     let retry = 0
     if (low = lowstart) | (high = highstart)
-      if (job > 10) & (window < 2)
+      if (job > 10) & (job < 74) & (window < 2)
         let retry = 1
         let window = window + 1
         echo threshold code $&thrcode searched again in window $&window
@@ -369,6 +420,7 @@ while job < jobs
       echo offset_trimmed_mv = $&report
       let report = found * 1000
       echo offset_trimmed_signed_mv = $&report
+      echo trim_code = $&trimfound
     end
     if job = 6
       let zerofirst = found
@@ -395,7 +447,7 @@ while job < jobs
       let report = (zerofirst - found) * 1000
       echo threshold_low_mv = $&report
     end
-    if job > 10
+    if (job > 10) & (job < 74)
       let step = found - previous
       let stepof[steptype] = step
       let seen[steptype] = 1
@@ -410,8 +462,19 @@ while job < jobs
       let report = (found - zerofirst) * 1000
       echo threshold_high_mv = $&report
     end
-    if job > 9
+    if (job > 9) & (job < 74)
       let previous = found
+    end
+    if job = 79
+      let report = abs(found) * 1000
+      echo offset_tail_trimmed_mv = $&report
+      let report = found * 1000
+      echo offset_tail_trimmed_signed_mv = $&report
+      echo trim_code_tail = $&trimfound
+    end
+    if job = 80
+      let report = found * 1000
+      echo offset_tail_untrimmed_mv = $&report
     end
     let job = job + 1
   end
@@ -423,7 +486,6 @@ if $sample < 0.5
   let report = stepmin * 1000
   echo threshold_step_min_mv = $&report
 end
-echo trim_code = $&trimfound
 echo search_window_edges = $&edges
 
 * a decision read at the wrong time voids the run

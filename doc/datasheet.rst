@@ -366,8 +366,14 @@ q               out        decision, held until the next rising edge of clk
 ==============  =========  ==================================================
 
 The slicer's figures are listed below. The slicer bench runs the schematic
-at its nominal point and 30 fixed-seed mismatch samples a corner. The model
-bench reads both slicers' ramps in the lane's end (schematic).
+at its nominal point and 30 fixed-seed mismatch samples a corner, with inp
+and ref at the front end's idle level of sum at the corner (1.235, 1.015,
+1.307 and 1.442 V). At the nominal point it also replays one tail sample of
+the kit's mismatch model on every device (tests/cases/slicer_tail_sample.spice)
+and trims it again. Over 400 fixed-seed samples of the bench's circuit the
+untrimmed offset spreads 12.6 mV rms at slow_cold and 12.4 mV rms at fast
+(schematic, failure note slicer-tail-offset). The model bench reads the steps from
+slicer ramps on their own bias blocks (schematic).
 
 ======================================  ========  ========  =========  ========  ======  ==================================
 Figure                                  typical   slow      slow_cold  fast      Unit    Source
@@ -1067,7 +1073,8 @@ K2    sum - ref moved -0.70 to -0.93 V/V  serious   quiet rails, amplifier      
       with its own supply                           coupling corner near 100 MHz
 K5    The slicer's untrimmed offset       serious   trim unit of 1.08 threshold     slicer bench                    built (slicer_offset_trimmed
       spreads 18 to 19 mV rms against               units from a half-scale                                         met)
-      the trim's reach                              reference
+      the trim's reach                              reference, then the sizes of
+                                                    W1
 K6    At ss with low resistors, 1.71 V    serious   lower input level and rail      make crossed (55.7 ohm, -17.2   built, pad level open
       and 105 C the RGC left saturation             headroom                        dB)                             (rx_bias_rescap_crossing)
 P2    A three-cycle supply step can't     serious   peak of an ac sweep from 100    model bench,                    built
@@ -1140,6 +1147,8 @@ V5    Long failure notes and stale cited  moderate  notes cut, pending rows name
 V6    The replica's edges are about       serious   not built, planned as scaled    model bench skews and rise      open until built
       twice as fast as the echo's                   copies of the driver's          times
                                                     segments
+W1    One slicer in 60 kept 20.5 mV       serious   long DAC sources, wider pairs   slicer bench                    built (slicer_offset_tail
+      after trim at slow_cold                       and latch, narrow tail                                          met)
 ====  ==================================  ========  ==============================  ==============================  ============================
 
 9. Results and open rows

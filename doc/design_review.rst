@@ -374,10 +374,10 @@ K2     sum - ref moved -0.70 to -0.93 V/V with    serious   quiet rails of kit p
                                                             amplifier's coupling corner moved to about      the README). Standalone runs gave 0.26 to 0.30
                                                             100 MHz. Still above 0.15 V/V: own 0.26 to      and 0.11 to 0.17 V/V (failure note "Receiver
                                                             0.30, far 0.11 to 0.17 V/V                      input level followed the supply")
-K5     The slicer's untrimmed offset spreads 18   serious   fixed on the DAC side: a trim unit of 1.08      slicer bench: slicer_offset_trimmed over the 30
-       to 19 mV rms against a trim reach of 40              threshold units and a half-scale reference,     samples at every corner, 4.3, 4.5, 3.5 and 3.7 mV
-       to 56 mV                                             with the pairs as they were (failure note       worst (clean-clone CI run at 6465296, schematic);
-                                                            slicer-offset-attempts)                         lane: prbs_errors at every corner, 0
+K5     The slicer's untrimmed offset spreads 18   serious   a trim unit of 1.08 threshold units and a       slicer bench: slicer_offset_trimmed over the 30
+       to 19 mV rms against a trim reach of 40              half-scale reference (failure note              samples and slicer_offset_tail at every corner;
+       to 56 mV                                             slicer-offset-attempts), then the sizes of W1   lane: prbs_errors at every corner (figures in the
+                                                                                                            README's results table)
 K6     At ss with low resistors and capacitors,   serious   the lower input level and the rails' headroom   make crossed (tools/crossed_corners.py, schematic):
        1.71 V and 105 C the RGC left                        keep the RGC in saturation there                Rin 55.7 ohm and S11 -17.2 dB at that crossing
        saturation: Rin 84.8 ohm, S11 -11.3 dB                                                               (doc/crossed_corners.rst)
@@ -590,4 +590,18 @@ V6     The replica's edges are about twice as     serious   the later echo work 
        and falling steps gives 0.565, 0.550,
        0.456 and 0.547 UI at 0 ps of skew and
        0.459, 0.498, 0.393 and 0.437 UI at 8 ps
+=====  =========================================  ========  ==============================================  ==================================================
+
+14. Slicer offset past the trim's reach
+=======================================
+
+The finding below came from a mismatch run of the slicers as the lane places
+them.
+
+=====  =========================================  ========  ==============================================  ==================================================
+Case   Failing case                               Severity  Fix or state                                    Test or run that covers it
+=====  =========================================  ========  ==============================================  ==================================================
+W1     One slicer in 60 kept 20.5 mV after trim   serious   long DAC sources, wider pairs and latch,        slicer_offset_tail at every corner
+       at slow_cold, from short DAC sources and             narrow tail, bench at the idle level
+       a 21 mV rms spread
 =====  =========================================  ========  ==============================================  ==================================================

@@ -25,7 +25,7 @@ xdiode   ib    ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=200 mult=200
 xrefcas  pref  vdd   prefc vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=48 mult=48 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same cascode as the steering switches
 xrefthr  prefc ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold unit
 xreftrim prefc ib    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1.78 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trim unit, shorter for 1.08 of the current
-xpdiode  pref  pref  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with xsrcb, low overdrive for 0.1 V headroom
+xpdiode  pref  pref  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with xsrcb, low overdrive for 0.1 V headroom
 
 * ------------------------------------------------------------------------------
 * Aux gate nodes
@@ -42,14 +42,17 @@ xpdiode  pref  pref  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=4 mult=4 ad
 * Steered sinks take units either from nb or from the dump node nd, and the
 * pmos sources put half of the full scale into each, so ref carries no net
 * DAC current at any code.
+* The pmos sources and their diode are long. Their drains sit at nb and nd,
+* 0.35 V above the diode's at the front end's idle level at slow_cold, and at
+* L = 1 um that step cut their current enough to put nb 15 mV below na.
 xresa    na    ref   vss  sky130_fd_pr__res_high_po w=0.5 l=19.2 $ no current, matches xresb for equal kickback recovery
 xcapa    na    vss  sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF, holds na through the evaluation
 xresb    nb    ref   vss  sky130_fd_pr__res_high_po w=0.5 l=19.2 $ 13 kohm with its head, 3.5 mV per 0.27 uA unit
 xcapb    nb    vss  sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF, holds nb through the evaluation
 xcapab   na    nb   sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 290 fF, holds nb - na against unequal parasitics
-xsrcb    nb    pref  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half scale, low overdrive for 0.1 V headroom
+xsrcb    nb    pref  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half scale, long for its drain above pref
 xresd    nd    ref   vss  sky130_fd_pr__res_high_po w=0.5 l=7.6 $ dump return, any value with headroom
-xsrcd    nd    pref  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half scale, matches xsrcb
+xsrcd    nd    pref  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half scale, matches xsrcb
 
 * ------------------------------------------------------------------------------
 * Threshold DAC
@@ -134,23 +137,23 @@ xtrmswbf nb    vdd   trmsf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.12
 
 * The aux pair is a copy of the input pair on the same tail. Its ref-side
 * device takes nb, so a higher code needs a higher inp to win.
-xin      dip   inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for 0.9 V common mode at slow_cold
-xrf      din   ref   tail vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for 0.9 V common mode at slow_cold
-xauxa    dip   na    tail vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the input pair, unity gm ratio
-xauxb    din   nb    tail vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the input pair, unity gm ratio
-xtail    tail  clk   vss  vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ carries both pairs
+xin      dip   inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for the 1.0 V level at slow, 7 mV rms pair mismatch
+xrf      din   ref   tail vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for the 1.0 V level at slow, 7 mV rms pair mismatch
+xauxa    dip   na    tail vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the input pair, unity gm ratio
+xauxb    din   nb    tail vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the input pair, unity gm ratio
+xtail    tail  clk   vss  vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ narrow, keeps the pairs at high gm/ID at fast
 
 * cross-coupled pair
-xlnp     outp  outn  dip  vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ regeneration gm
-xlnn     outn  outp  din  vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ regeneration gm
+xlnp     outp  outn  dip  vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ regeneration gm, area for 5 mV rms at the input
+xlnn     outn  outp  din  vss  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ regeneration gm, area for 5 mV rms at the input
 xlpp     outp  outn  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration gm
 xlpn     outn  outp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration gm
 
 * precharge
-xpcop    outp  clk   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets in half a cycle
-xpcon    outn  clk   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets in half a cycle
-xpcdp    dip   clk   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets in half a cycle
-xpcdn    din   clk   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets in half a cycle
+xpcop    outp  clk   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets the wider latch in half a cycle
+xpcon    outn  clk   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets the wider latch in half a cycle
+xpcdp    dip   clk   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets the wider latch in half a cycle
+xpcdn    din   clk   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets the wider latch in half a cycle
 
 * ------------------------------------------------------------------------------
 * SR latch and output
