@@ -87,6 +87,20 @@ start-up end A transmits alone for 30 UI, end B alone for 30 UI, and then
 both ends send PRBS7 for 144 UI, of which 127 bits or more are compared each
 way.
 
+Every eye height in this datasheet assumes the lane testbench's package.
+Each end's vdd comes from an ideal source through 0.5 nH and 50 mohm, with
+500 pF and 0.5 ohm of decoupling on the die, and the die also supplies 15
+other lanes of 7.1 mA each, whose independent 1 mA steps fall on the end's
+clock edges. The die's ground is the channel's reference, an ideal ground
+with no package in it. Inductance in the ground return with the other lanes
+switching together lowers the eye height, and the figures do not include
+it. With 0.25 nH and 50 mohm in both vdd and vss and the 15 lanes switching
+together, which moved the die by about 104 mV pp against the package ground,
+the lane carried PRBS7 without error at slow_cold, but end B's eye fell to
+57.9 mV against 97.6 mV with the testbench's package (standalone lane runs
+on the lane's phase and the codes of the clean-clone CI run at 6465296,
+schematic with the extracted front end).
+
 1.4 Latency
 -----------
 
@@ -149,8 +163,8 @@ vdd   supply     diode to the supply
 vss   supply     diode to ground
 ====  =========  =====================================================
 
-The pad's capacitance is read at 800 MHz on the frontend bench, with the
-front end attached. Its figures are listed below.
+The pad's capacitance is that of pad_esd alone at the pad's DC level, read
+at 800 MHz on the frontend bench. Its figures are listed below.
 
 ======================================  ========  ========  =========  ========  ======  ==================================
 Figure                                  typical   slow      slow_cold  fast      Unit    Source
@@ -582,6 +596,9 @@ The leader enables its forwarded clock on leaving reset and the follower on
 leaving WAIT_CLOCK. In the windows of one end the other end idles, so its
 receiver sees only its own echo.
 
+The codes are found at bring-up and must be found again after a change of
+temperature or swing code, since held codes were seen to fail.
+
 4.2 Searches
 ------------
 
@@ -1011,8 +1028,9 @@ D8    A wrong bit lag or a phase of       moderate  not built                   
       +/-0.5 UI flips the search's sense
 D9    The replica's offset is nearly      moderate  tap sources rebuilt from the    operating points (19 to 21 mV   open (replica_dc_offset)
       code-independent                              diodes' finger width            at slow_cold)
-D10   A cold calibration run hot moves    moderate  not built                       held codes over temperature     open
-      the best delay by about 5 codes                                               not run on transistors          (case_replica_temperature)
+D10   A cold calibration run hot moves    moderate  not built                       lane with the fast corner's     open
+      the best delay by about 5 codes                                               codes held at 105 C: bit        (case_replica_temperature)
+                                                                                    errors in one direction
 D11   MOS capacitors switched on a live   moderate  not built                       not run                         not built
       node give unequal steps
 D12   Supply noise moves a long delay     minor     not built                       not run                         not built

@@ -231,8 +231,10 @@ D9     The offset is nearly code-independent, so  moderate  found to be the tap 
        hold 5 mV                                            now of the diodes' finger width, the nmos       4.5 mV of idle at typical, slow and fast; 19 to
                                                             reference 7/8, wider pmos switches             21 mV at slow_cold, from the front end's
                                                                                                             compression of the echo. Listed in signoff/pending
-D10    A cold calibration run hot moves the best  moderate  not built (see D1). Held codes over a          Listed in signoff/pending (case_replica_temperature)
-       delay by about 5 codes                               temperature change are not yet run
+D10    A cold calibration run hot moves the best  moderate  not built (see D1). On transistors the lane     Listed in signoff/pending (case_replica_temperature)
+       delay by about 5 codes                               made bit errors in one direction with the
+                                                            codes found at the fast corner (-40 C) held at
+                                                            105 C
 D11    MOS capacitors switched on a live node     moderate  not built (see D1)                              Not run
        give unequal rise and fall steps
 D12    Supply noise moves a long delay path by    minor     not built (see D1)                              Not run
