@@ -379,27 +379,32 @@ thr0 to thr5    in         threshold, nominally 3.5 mV a step
 q               out        decision, held until the next rising edge of clk
 ==============  =========  ==================================================
 
-The slicer's figures are listed below. The slicer bench runs the schematic
-at its nominal point and 30 fixed-seed mismatch samples a corner, with inp
-and ref at the front end's idle level of sum at the corner (1.235, 1.015,
-1.307 and 1.442 V). At the nominal point it also replays one tail sample of
-the kit's mismatch model on every device (tests/cases/slicer_tail_sample.spice)
-and trims it again. Over 400 fixed-seed samples of the bench's circuit the
-untrimmed offset spreads 12.6 mV rms at slow_cold and 12.4 mV rms at fast
-(schematic, failure note slicer-tail-offset). The model bench reads the steps from
-slicer ramps on their own bias blocks (schematic).
+The slicer bench runs the schematic at its nominal point and 30 fixed-seed
+mismatch samples a corner, with inp and ref at the front end's idle level of
+sum at the corner (1.235, 1.015, 1.307 and 1.442 V). At the nominal point it
+also replays one tail sample of the kit's mismatch model on every device
+(tests/cases/slicer_tail_sample.spice) and trims it again. Over 400
+fixed-seed samples of the bench's circuit the untrimmed offset spreads 12.6 mV
+rms at slow_cold and 12.4 mV rms at fast (schematic, failure note
+slicer-tail-offset). The model bench reads its steps from clocked ramps on
+slicers of their own at vdd less 0.55 V. Those steps are larger than the
+slicer bench's single-decision steps, before the resizing as well, and the
+difference was not traced. The slicer's figures from the clean-clone CI run
+at 1e5f10c are listed below.
 
 ======================================  ========  ========  =========  ========  ======  ==================================
 Figure                                  typical   slow      slow_cold  fast      Unit    Source
 ======================================  ========  ========  =========  ========  ======  ==================================
-Offset after trim, worst of 30 samples  4.3       4.5       3.5        3.7       mV      slicer bench, mismatch samples
-Trim reach, smaller side                56.4      64.9      57.3       48.9      mV      slicer bench
-Highest threshold                       108.2     123.3     110.2      93.9      mV      slicer bench
-Lowest threshold, magnitude             111.2     125.7     112.8      96.9      mV      slicer bench
-Largest threshold step                  3.6       4.1       3.7        3.2       mV      slicer bench
-Smallest threshold step                 3.3       3.7       3.4        2.9       mV      slicer bench
-Threshold step in the lane              4.00      4.55      4.00       3.82      mV      model bench
-Trim step in the lane                   4.31      4.88      4.31       4.12      mV      model bench
+Offset after trim, worst of 30 samples  3.7       4.9       5.7        2.5       mV      slicer bench, mismatch samples
+Tail sample, offset before trim         -40.5     -38.7     -51.3      -42.3     mV      slicer bench
+Tail sample, offset after trim          3.5       2.1       0.1        0.1       mV      slicer bench
+Trim reach, smaller side                57.1      64.6      58.8       49.6      mV      slicer bench
+Highest threshold                       109.6     123.6     112.7      95.0      mV      slicer bench
+Lowest threshold, magnitude             109.2     116.6     113.3      97.8      mV      slicer bench
+Largest threshold step                  3.7       4.1       3.8        3.2       mV      slicer bench
+Smallest threshold step                 3.2       3.2       3.3        2.9       mV      slicer bench
+Threshold step in the lane              4.55      4.91      4.46       4.00      mV      model bench
+Trim step in the lane                   4.92      5.40      4.83       4.35      mV      model bench
 ======================================  ========  ========  =========  ========  ======  ==================================
 
 2.7 clock_buffer
@@ -1178,7 +1183,7 @@ or not built, and the parts and cases not yet done, are listed with their
 reasons in signoff/pending.
 
 The locked rows still missed are listed below, each with its figures at
-typical, slow, slow_cold and fast from the clean-clone CI run at 6465296,
+typical, slow, slow_cold and fast from the clean-clone CI run at 1e5f10c,
 the recorded attempts at it and the failure notes that hold them. Each has
 at least three attempts, so it may stand at a release once out_of_reach is
 granted for it in the locked limits. The stretch rows energy_per_bit and
@@ -1187,13 +1192,13 @@ model_eye_width_2g gate nothing and need none.
 ===================  ===============================  ========  =============================================
 Row                  Figures                          Attempts  Records in doc/failures/
 ===================  ===============================  ========  =============================================
-residual_echo        17.9, 22.1, 25.4, 19.3 %         7         lane-six-tap-residual,
+residual_echo        19.3, 22.4, 24.7, 21.0 %         7         lane-six-tap-residual,
                                                                 lane-input-node-cancellation,
                                                                 replica-edge-split
-model_agreement      14.9, 23.2, 31.0, 12.8 %         4         model-lane-agreement,
+model_agreement      13.9, 31.1, 32.7, 13.1 %         4         model-lane-agreement,
                                                                 lane-input-node-cancellation,
                                                                 replica-edge-split
-model_eye_width      0.086, 0.087, 0.095, 0 UI        5         model-eye-width,
+model_eye_width      0.083, 0.087, 0.092, 0 UI        5         model-eye-width,
                                                                 lane-input-node-cancellation,
                                                                 replica-edge-split
 logic_failures       50 of 1,252 checks (typical)     4         logic-real-model, logic-failures-attempts

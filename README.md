@@ -41,10 +41,11 @@ codes that the logic found. The datasheet is doc/datasheet.rst.
 
 The table below gives every locked row of signoff/winbidi.limits.toml and
 signoff/rx_frontend.limits.toml with its limit and its figure at each corner
-it is locked for. Every figure comes from one `.ci/run` on a clean clone at
-commit 6465296 with an empty HOME and a copy of the shared folder beside it,
-on this machine (8 cores), whose sign-off ended in SIGNOFF PASS for
-signoff/rx_frontend.toml and SIGNOFF OPEN for signoff/winbidi.toml after 33.8
+it is locked for, and the project's own row slicer_offset_tail of
+signoff/winbidi.toml. Every figure comes from one `.ci/run` on a clean clone
+at commit 1e5f10c with an empty HOME and a copy of the shared folder beside
+it, on this machine (8 cores), whose sign-off ended in SIGNOFF PASS for
+signoff/rx_frontend.toml and SIGNOFF OPEN for signoff/winbidi.toml after 33.3
 minutes of wall time. A figure marked "schematic with the extracted front end"
 comes from a transistor-level simulation in which rx_frontend is its merged
 Magic extraction (doc/layout.rst section 4) and the other six blocks are
@@ -65,22 +66,23 @@ order typical, slow, slow_cold, fast.
 | lane_rate | line rate each way | >= 1.6 Gb/s | 1.6 at every corner (met) | schematic with the extracted front end |
 | lane_aggressors | neighbour traces driven | >= 2 | 2 at every corner (met) | schematic with the extracted front end |
 | lane_supply_lanes | lanes on the shared package supply | >= 16 | 16 at every corner (met) | schematic with the extracted front end |
-| eye_height | eye height at the slicer input, slow corners | >= 50 mV | slow 122.3 and slow_cold 109.6 mV (met), with typical 128.0 and fast 103.6 mV outside the row | schematic with the extracted front end |
-| residual_echo | residual echo, share of received swing | <= 10 % | 17.9, 22.1, 25.4, 19.3 % (not met) | schematic with the extracted front end |
-| model_agreement | model against transistors on eye height | <= 20 % | 14.9, 23.2, 31.0, 12.8 % (not met at slow and slow_cold) | model against schematic with the extracted front end |
-| energy_per_bit | energy per bit, stretch | <= 3 pJ/b | 10.03, 9.39, 7.71, 10.71 pJ/b (not met, stretch) | schematic with the extracted front end |
+| eye_height | eye height at the slicer input, slow corners | >= 50 mV | slow 119.0 and slow_cold 109.8 mV (met), with typical 124.4 and fast 103.6 mV outside the row | schematic with the extracted front end |
+| residual_echo | residual echo, share of received swing | <= 10 % | 19.3, 22.4, 24.7, 21.0 % (not met) | schematic with the extracted front end |
+| model_agreement | model against transistors on eye height | <= 20 % | 13.9, 31.1, 32.7, 13.1 % (not met at slow and slow_cold) | model against schematic with the extracted front end |
+| energy_per_bit | energy per bit, stretch | <= 3 pJ/b | 10.09, 9.48, 7.80, 10.79 pJ/b (not met, stretch) | schematic with the extracted front end |
 | rx_input_resistance | receiver input resistance (both configurations) | 38 to 62 ohm | 49.5, 57.5, 54.0, 44.3 ohm (met) | frontend bench, extracted front end |
-| pad_return_loss | pad return loss to 1.6 GHz | <= -12 dB | -28.3, -17.6, -18.4, -22.7 dB (met) | frontend bench, extracted front end |
+| pad_return_loss | pad return loss to 1.6 GHz | <= -12 dB | -28.2, -17.6, -18.5, -22.8 dB (met) | frontend bench, extracted front end |
 | pad_capacitance | pad and ESD capacitance | >= 200 fF | 272.2, 312.8, 291.1, 229.9 fF (met) | schematic (pad_esd) |
-| slicer_offset_trimmed | slicer offset after trim, worst of 30 samples | <= 10 mV | 4.3, 4.5, 3.5, 3.7 mV (met) | schematic |
-| slicer_trim_range | trim reach, smaller side | >= 35 mV | 56.4, 64.9, 57.3, 48.9 mV (met) | schematic |
-| slicer_threshold_high | highest threshold | >= 90 mV | 108.2, 123.3, 110.2, 93.9 mV (met) | schematic |
-| slicer_threshold_low | lowest threshold, magnitude | >= 90 mV | 111.2, 125.7, 112.8, 96.9 mV (met) | schematic |
-| slicer_threshold_step | largest threshold step | <= 5 mV | 3.6, 4.1, 3.7, 3.2 mV (met) | schematic |
-| slicer_threshold_monotonic | smallest threshold step | >= 0 mV | 3.3, 3.7, 3.4, 2.9 mV (met) | schematic |
+| slicer_offset_trimmed | slicer offset after trim, worst of 30 samples | <= 10 mV | 3.7, 4.9, 5.7, 2.5 mV (met) | schematic |
+| slicer_trim_range | trim reach, smaller side | >= 35 mV | 57.1, 64.6, 58.8, 49.6 mV (met) | schematic |
+| slicer_threshold_high | highest threshold | >= 90 mV | 109.6, 123.6, 112.7, 95.0 mV (met) | schematic |
+| slicer_threshold_low | lowest threshold, magnitude | >= 90 mV | 109.2, 116.6, 113.3, 97.8 mV (met) | schematic |
+| slicer_threshold_step | largest threshold step | <= 5 mV | 3.7, 4.1, 3.8, 3.2 mV (met) | schematic |
+| slicer_threshold_monotonic | smallest threshold step | >= 0 mV | 3.2, 3.2, 3.3, 2.9 mV (met) | schematic |
+| slicer_offset_tail | slicer offset after trim, tail sample replayed (project's row) | <= 10 mV | 3.5, 2.1, 0.1, 0.1 mV (met) | schematic |
 | channel_loss | channel loss at 800 MHz | >= 4 dB | 4.22, 4.25, 4.24, 4.20 dB (met) | schematic (pad_esd) and ideal ladder |
 | channel_next | NEXT from one neighbour at 800 MHz | >= -28 dB | -27.36, -27.43, -27.40, -27.30 dB (met) | schematic (pad_esd) and ideal ladder |
-| model_eye_width | model eye width at 1e-12, 16 lanes | >= 0.45 UI | 0.086, 0.087, 0.095, 0 UI (not met) | model |
+| model_eye_width | model eye width at 1e-12, 16 lanes | >= 0.45 UI | 0.083, 0.087, 0.092, 0 UI (not met) | model |
 | model_eye_width_2g | model eye width at 2 Gb/s, stretch | >= 0.3 UI | 0 at every corner (not met, stretch) | model |
 | model_rate | model line rate | >= 1.6 Gb/s | 1.6 at every corner (met) | model |
 | model_lanes | lanes in the model | >= 16 | 16 at every corner (met) | model |
@@ -106,23 +108,31 @@ ends of one die of a 16-lane macro take about 1.75 mm2 (doc/layout.rst section
 reference string at 345 ohm, after the extracted lane made 3 errors at
 slow_cold (failure note lane-extracted-slow-cold).
 
+The slicer bench runs at the front end's idle level of sum at each corner,
+and slicer_offset_tail replays one tail sample of the kit's mismatch model on
+the nominal slicer (tests/cases/slicer_tail_sample.spice), whose untrimmed
+offset is -40.5, -38.7, -51.3 and -42.3 mV in that run (failure note
+slicer-tail-offset).
+
 A short lane run proves no low error rate: each direction compares 133 bits at
-every corner. The model's BER is an estimate at 60 mV pp of supply noise on
-each die, 4 ps rms of random jitter and 2 mV rms of slicer noise.
+every corner. The eye heights assume the lane testbench's package, with an
+ideal ground (doc/datasheet.rst section 1.3). The model's BER is an estimate
+at 60 mV pp of supply noise on each die, 4 ps rms of random jitter and 2 mV
+rms of slicer noise.
 
 The replica is a six-tap FIR trained by the logic on the model, each end at
 its own lane phase: end A at 0 (its own transitions on its sampling instants)
-and end B at the phase that the forwarded clocks then give it (-0.080, -0.165,
-+0.035 and -0.063 UI). In that run both ends reached the run state at every
-corner (typical, end A: pre 9, main 30, post1 3, post2 3, post3 0, post4 2,
-DC-offset code -2), and the DC-offset search found codes of -2 to 0 at both
+and end B at the phase that the forwarded clocks then give it (-0.088, -0.173,
++0.026 and -0.071 UI). In that run both ends reached the run state at every
+corner (typical, end A: pre 8, main 30, post1 3, post2 3, post3 0, post4 2,
+DC-offset code -2), and the DC-offset search found codes of -2 to 1 at both
 ends. The residual is set by the end's own transitions on its sampling
 instants, where the echo's rising and falling edges at sum differ in shape and
 the replica's do not (failure note lane-six-tap-residual). With both ends on,
-sum - ref moved by -3.3 and 11.7 mV (typical), -4.2 and 18.5 mV (slow), -13.3
-and -30.8 mV (slow_cold), -4.9 and 7.6 mV (fast) at ends A and B against its
-idle level. With the echo removed the model gives 0.562, 0.552, 0.476 and
-0.550 UI, so the echo residual holds the model's width (failure note
+sum - ref moved by -2.6 and 13.4 mV (typical), -3.1 and 22.2 mV (slow), -11.9
+and -28.4 mV (slow_cold), -4.8 and 10.0 mV (fast) at ends A and B against its
+idle level. With the echo removed the model gives 0.558, 0.556, 0.469 and
+0.540 UI, so the echo residual holds the model's width (failure note
 model-eye-width). doc/datasheet.rst gives every block figure, the model's
 terms and the codes at each corner.
 
@@ -193,42 +203,43 @@ itself and the installation, build and pytest, from tools/run_cost.py.
 doc/run_time.rst gives where the CPU went before and what each change of the
 benches gave.
 
-The table below comes from the clean-clone `.ci/run` at 7cffbc6 with an empty
+The table below comes from the clean-clone `.ci/run` at 1e5f10c with an empty
 HOME, on this machine (8 cores, signoff's default of one run a core), which
 ended in SIGNOFF PASS for signoff/rx_frontend.toml and SIGNOFF OPEN for
-signoff/winbidi.toml, with every figure as in the run at 6465296 that the
-results table names. It took 195.1 CPU minutes and 29.9 minutes of wall
-time, past the 180-minute budget (listed in signoff/pending as
-ci_cpu_budget); the run at 6465296 took 217.9 CPU minutes and 33.8 minutes
-for the same benches. Wall time is each bench's span from its first start to
-its last end, while the benches run side by side. The last column is the
-clean-clone run at d556a0d, before the flow was built and the slicer and
-logic changed, which took 154.5 CPU minutes.
+signoff/winbidi.toml, the run that the results table names. It took 217.4
+CPU minutes and 33.3 minutes of wall time, past the 180-minute budget (listed
+in signoff/pending as ci_cpu_budget). Wall time is each bench's span from its
+first start to its last end, while the benches run side by side. The last
+column is the clean-clone run at 7cffbc6, before the slicer was resized,
+which took 195.1 CPU minutes and 29.9 minutes.
 
-| Bench | Corners | ngspice runs | CPU minutes | Wall minutes | CPU minutes at d556a0d |
+| Bench | Corners | ngspice runs | CPU minutes | Wall minutes | CPU minutes at 7cffbc6 |
 |---|---|---|---|---|---|
-| lane | 4 | 16 | 106.3 | 27.6 | 98.9 |
-| model | 4 | 12 | 44.2 | 12.0 | 37.1 |
-| flow (one run, two threads) | 1 | 0 | 19.9 | 11.2 | not built |
-| slicer (31 runs a corner) | 4 | 124 | 10.2 | 2.7 | 9.3 |
-| logic | 1 | 0 | 9.9 | 9.9 | 5.3 |
-| faults (slicer_threshold_msb_swapped, frontend_termination_finger and logic_trim_reset in winbidi.toml, the layout fault layout_termination_open in rx_frontend.toml, caught by LVS) | 4 | 8 | 1.6 | 28.5 | 1.5 |
-| frontend (both configurations) | 4 | 8 | 0.6 | 0.6 | 0.4 |
+| lane | 4 | 16 | 116.4 | 30.6 | 106.3 |
+| model | 4 | 12 | 51.7 | 14.4 | 44.2 |
+| flow (one run, two threads) | 1 | 0 | 21.0 | 11.9 | 19.9 |
+| slicer (31 runs a corner) | 4 | 124 | 12.4 | 3.4 | 10.2 |
+| logic | 1 | 0 | 10.3 | 10.4 | 9.9 |
+| faults (slicer_threshold_msb_swapped, frontend_termination_finger and logic_trim_reset in winbidi.toml, the layout fault layout_termination_open in rx_frontend.toml, caught by LVS) | 4 | 8 | 2.1 | 31.8 | 1.6 |
+| frontend (both configurations) | 4 | 8 | 0.8 | 0.7 | 0.6 |
 | channel | 4 | 4 | 0.0 | 0.0 | 0.0 |
-| installation, build (with the layout and its extraction) and pytest | | 7 | 0.9 | 29.9 | 0.8 |
-| signoff itself (with rx_frontend's DRC, LVS and extraction) | | 0 | 1.4 | 29.9 | 1.1 |
-| whole run | | 179 | 195.1 | 29.9 | 154.5 |
+| installation, build (with the layout and its extraction) and pytest | | 10 | 1.0 | 33.3 | 0.9 |
+| signoff itself (with rx_frontend's DRC, LVS and extraction) | | 0 | 1.6 | 33.3 | 1.4 |
+| whole run | | 182 | 217.4 | 33.3 | 195.1 |
 
 Three things add up to the miss. The flow costs 19.9 to 23.0 CPU minutes
 against the 10 of its line (doc/flow.rst section 5). The logic bench doubled
 with the pipelined and dithered echo search: a standalone run of it on this
 RTL on an idle machine took 10.5 CPU minutes, against 5.3 at d556a0d, and
 where in the bench the time went was not measured. And the same decks cost
-more when more runs share the machine: the two-end lane ran at 4.34 to 4.69
-CPU seconds a UI here and 4.58 to 5.01 at 6465296, against 3.96 to 4.16 in the
-clean-clone run at 4462db3 and 4.46 to 4.67 at d556a0d, and runs of the same
-benches before the flow spread from 120.0 (5331f8b) to 171.6 CPU minutes
-(4462db3). The lane and model benches both make the same step runs at each
+more when more runs share the machine: the two-end lane ran at 4.57 to 4.84
+CPU seconds a UI here, 4.34 to 4.69 at 7cffbc6 and 4.58 to 5.01 at 6465296,
+against 3.96 to 4.16 in the clean-clone run at 4462db3 and 4.46 to 4.67 at
+d556a0d, and runs of the same benches before the flow spread from 120.0
+(5331f8b) to 171.6 CPU minutes (4462db3). What share of this run's rise over
+7cffbc6 comes from the resized slicer, whose devices load sum, ref and the
+clocks a little more, and what share from the machine's load was not
+measured. The lane and model benches both make the same step runs at each
 corner, about 40 CPU minutes of the lane's line, and sharing them needs an
 order between signoff's benches that the configuration can't give. The drawn
 front end's analog configuration (DRC in KLayout and Magic, LVS, extraction,
