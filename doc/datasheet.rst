@@ -94,12 +94,10 @@ other lanes of 7.1 mA each, whose independent 1 mA steps fall on the end's
 clock edges. The die's ground is the channel's reference, an ideal ground
 with no package in it. Inductance in the ground return with the other lanes
 switching together lowers the eye height, and the figures do not include
-it. With 0.25 nH and 50 mohm in both vdd and vss and the 15 lanes switching
-together, which moved the die by about 104 mV pp against the package ground,
-the lane carried PRBS7 without error at slow_cold, but end B's eye fell to
-57.9 mV against 97.6 mV with the testbench's package (standalone lane runs
-on the lane's phase and the codes of the clean-clone CI run at 6465296,
-schematic with the extracted front end).
+it. With 0.25 nH and 50 mohm in both vdd and vss of each end and the 15
+other lanes switching together, the lane with the slicer of section 2.6 made
+bit errors at slow_cold at both ends, on the lane testbench's phase and the
+codes of section 2.8.
 
 1.4 Latency
 -----------
