@@ -31,6 +31,10 @@ one: on a recorded input at slow it decided an isolated zero right only with
 its clock a few ps earlier than in the lane, where the old slicer stayed
 right with its clock tens of ps later.
 
+These were standalone lane runs and slicer replays (transistor level),
+outside CI and with no bench of their own in the project; they were not run
+again for this note, and the project's documents give none of their figures.
+
 3. Fix
 ------
 
