@@ -203,46 +203,47 @@ itself and the installation, build and pytest, from tools/run_cost.py.
 doc/run_time.rst gives where the CPU went before and what each change of the
 benches gave.
 
-The table below comes from the clean-clone `.ci/run` at 1431ada with an empty
+The table below comes from the clean-clone `.ci/run` at de4bde2 with an empty
 HOME, on this machine (8 cores, signoff's default of one run a core), which
 ended in SIGNOFF PASS for signoff/rx_frontend.toml and SIGNOFF OPEN for
 signoff/winbidi.toml with the same figure for every row as the run at 1e5f10c
-that the results table names (1431ada changed documents alone). It took 170.7
-CPU minutes and 26.6 minutes of wall time, within the 180-minute budget. Wall
-time is each bench's span from its first start to its last end, while the
-benches run side by side. The last column is the clean-clone run at 1e5f10c,
-with the same benches, which took 217.4 CPU minutes and 33.3 minutes.
+that the results table names (the commits since changed documents alone). It
+took 204.2 CPU minutes and 32.3 minutes of wall time, past the 180-minute
+budget (listed in signoff/pending as ci_cpu_budget). Wall time is each
+bench's span from its first start to its last end, while the benches run side
+by side. The last column is the clean-clone run at 1431ada, with the same
+benches, which took 170.7 CPU minutes and 26.6 minutes.
 
-| Bench | Corners | ngspice runs | CPU minutes | Wall minutes | CPU minutes at 1e5f10c |
+| Bench | Corners | ngspice runs | CPU minutes | Wall minutes | CPU minutes at 1431ada |
 |---|---|---|---|---|---|
-| lane | 4 | 16 | 93.1 | 24.7 | 116.4 |
-| model | 4 | 12 | 37.6 | 10.6 | 51.7 |
-| flow (one run, two threads) | 1 | 0 | 19.0 | 10.6 | 21.0 |
-| slicer (31 runs a corner) | 4 | 124 | 8.2 | 2.2 | 12.4 |
-| logic | 1 | 0 | 9.0 | 9.0 | 10.3 |
-| faults (slicer_threshold_msb_swapped, frontend_termination_finger and logic_trim_reset in winbidi.toml, the layout fault layout_termination_open in rx_frontend.toml, caught by LVS) | 4 | 8 | 1.6 | 25.5 | 2.1 |
-| frontend (both configurations) | 4 | 8 | 0.4 | 0.5 | 0.8 |
+| lane | 4 | 16 | 112.7 | 30.1 | 93.1 |
+| model | 4 | 12 | 46.8 | 13.5 | 37.6 |
+| flow (one run, two threads) | 1 | 0 | 21.4 | 12.0 | 19.0 |
+| logic | 1 | 0 | 10.3 | 10.3 | 9.0 |
+| slicer (31 runs a corner) | 4 | 124 | 8.6 | 2.3 | 8.2 |
+| faults (slicer_threshold_msb_swapped, frontend_termination_finger and logic_trim_reset in winbidi.toml, the layout fault layout_termination_open in rx_frontend.toml, caught by LVS) | 4 | 8 | 2.0 | 31.1 | 1.6 |
+| frontend (both configurations) | 4 | 8 | 0.4 | 0.5 | 0.4 |
 | channel | 4 | 4 | 0.0 | 0.0 | 0.0 |
-| installation, build (with the layout and its extraction) and pytest | | 10 | 0.7 | 26.6 | 1.0 |
-| signoff itself (with rx_frontend's DRC, LVS and extraction) | | 0 | 1.0 | 26.6 | 1.6 |
-| whole run | | 182 | 170.7 | 26.6 | 217.4 |
+| installation, build (with the layout and its extraction) and pytest | | 10 | 0.7 | 32.3 | 0.7 |
+| signoff itself (with rx_frontend's DRC, LVS and extraction) | | 0 | 1.2 | 32.3 | 1.0 |
+| whole run | | 182 | 204.2 | 32.3 | 170.7 |
 
-The same decks and seeds cost 46.7 CPU minutes more at 1e5f10c, for the
-same figures, so the difference lies in how fast the machine ran them: the
-two-end lane took 3.95 to 4.14 CPU seconds a UI at 1431ada against 4.57 to
-4.84 at 1e5f10c (lane_cpu_seconds_per_ui in the lane bench's log). What else
-ran on the machine during either run was not recorded. With 9.3 CPU minutes
-of room against a spread of that size, the budget is not yet held from run
-to run, and it stays listed in signoff/pending as ci_cpu_budget. The flow
-costs 19.0 to 23.0 CPU minutes against the 10 of its line (doc/flow.rst
-section 5), and the logic bench took 9.0 and 10.3 CPU minutes in the two
-runs against 5.3 at d556a0d, since the pipelined and dithered echo search;
-where in the bench its time goes was not measured. The lane and model benches both make the same step runs at each
-corner, about 40 CPU minutes of the lane's line at 1e5f10c, and sharing them
-needs an order between signoff's benches that the configuration can't give.
-The drawn front end's analog configuration (DRC in KLayout and Magic, LVS,
-extraction, the frontend bench and the layout fault) is counted under signoff
-itself, frontend and faults, within the 5 minutes of its line.
+Three clean-clone runs of the same decks and seeds, with the same figures,
+took 217.4 (1e5f10c), 170.7 (1431ada) and 204.2 CPU minutes (de4bde2), so the
+difference lies in how fast the machine ran them: the two-end lane took 4.57
+to 4.84, 3.95 to 4.14 and 4.60 to 4.86 CPU seconds a UI in those runs
+(lane_cpu_seconds_per_ui in the lane bench's log). What else ran on the
+machine during them was not recorded. The budget is met in one run of the
+three and is not held from run to run. The flow costs 19.0 to 23.0 CPU
+minutes against the 10 of its line (doc/flow.rst section 5), and the logic
+bench took 9.0 to 10.3 CPU minutes in the three runs against 5.3 at d556a0d,
+since the pipelined and dithered echo search; where in the bench its time
+goes was not measured. The lane and model benches both make the same step
+runs at each corner, about 40 CPU minutes of the lane's line at 1e5f10c, and
+sharing them needs an order between signoff's benches that the configuration
+can't give. The drawn front end's analog configuration (DRC in KLayout and
+Magic, LVS, extraction, the frontend bench and the layout fault) is counted
+under signoff itself, frontend and faults, within the 5 minutes of its line.
 
 The lane bench is the longest job: at each corner it runs the model bench's
 step runs, the logic's bring-up in Icarus and the two-end lane of 209 UI after
